@@ -1,0 +1,52 @@
+# Builds from source. PDK_ROOT must point at the installed SKY130 PDK.
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+YOSYS ?= yosys
+PYTHON ?= python3
+SIGNOFF ?= signoff
+KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS = $(wildcard signoff/*.toml)
+
+.PHONY: all controller setup read test unit signoff stimulus clean
+
+all: controller
+
+controller: build/controller.spice
+
+# abc writes its scratch files under TMPDIR
+build/controller.json: rtl/controller.sv synth/controller.tcl
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	mkdir -p build
+	TMPDIR=/tmp $(YOSYS) -q -l build/controller.yosys.log -c synth/controller.tcl
+
+build/controller.spice: build/controller.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py build/controller.json $(KIT_SPICE) $@
+
+# pytest is the only package the project installs
+setup:
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest==9.2.0
+
+# regenerates benches/stim from benches/sequences.py
+stimulus:
+	$(PYTHON) benches/sequences.py
+
+# main job: a read at typical on the default code pair
+read: controller
+	$(SIGNOFF) sim signoff/intwordlinesram.toml read --corner tt --samples 0
+
+unit: setup
+	$(PYTHON) -m pytest -q
+
+signoff: controller
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: unit signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -f build/controller.*

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed by reading and arithmetic before any circuit existed. The first table
+holds the findings of that review, the second the cases of a later reading of the plan
+against the ports and the power-down sequence. Each row names the bench or run that now
+covers the case. Where the cover is not built yet, the case is on the pending list.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The skew corners stressed the wrong devices. In this kit sf has the fast NMOS and the
+       slow PMOS, so a read on a fast-NMOS cell when hot and a write on a slow-NMOS cell when
+       cold were never simulated.
+     - high
+     - sf runs at 125 C and fs at -40 C, both at 1.62 V.
+     - snm and pattern benches at sf and fs
+   * - 2
+     - A divider of bare transistors does not hold its ratio. With the PMOS threshold near
+       1.1 V at ss and -40 C, the lowest level swings from about 25% to about 85% of VDD over
+       the corners.
+     - high
+     - Every branch is a switch in series with a res_high_po resistor, and the resistors set
+       the ratio.
+     - selector bench at all five corners
+   * - 3
+     - VDD_WL droops when the word line takes its charge and had not recovered at the peak.
+       Releasing wl_en with the word line high let VDD_WL float and share charge with the
+       leg foot.
+     - high
+     - wl_en falls only after the word line has fallen. The divider's output resistance is
+       set by its resistors. The lowest level is centred on its value at the word-line peak.
+     - selector bench, run in the macro's own edge sequence from VDD_WL at 0 V
+   * - 4
+     - Half-selected cells see the write code, and precharge returning on the edge that
+       ends the word line fought the selected row.
+     - high
+     - The write word line ends at 5.0 ns like a read, precharge returns at 7.5 ns, and the
+       write code is bounded from above by the half-selected SNM.
+     - snm bench (half-selected SNM at the write code), pattern bench
+   * - 5
+     - No row saw the bitline split at sae, so a 15 mV split would have passed every read row.
+       The worst case is the first read after VDD_WL leaked to 0 V.
+     - high
+     - The timed read follows a power-down, so it starts from VDD_WL at 0 V, and the read
+       bench prints the worst split at sae. Eight mismatch samples hold read access at ss.
+     - read bench (split_min_mv), read_access_mismatch
+   * - 6
+     - Controller clock power was over budget with every flop on the free 200 MHz clock.
+     - high
+     - Only the cs and pd sampling flops run on the free clock. The rest are clock-gated
+       to the access cycles.
+     - power bench, which prints the controller's share
+   * - 7
+     - Each access swings one bitline of all 16 columns fully, more than the bitline line of
+       the power budget.
+     - medium
+     - The bitline line is 80 uW and the margin 70 uW.
+     - power bench
+   * - 8
+     - The march takes 22 to 33 minutes of CPU, at or over a 30 minute allowance.
+     - medium
+     - The march bench is allowed 60 minutes, benches save only the nodes they measure, and
+       the CPU time of each bench is recorded in the README.
+     - CI log, README
+   * - 9
+     - The wake figure could be timed on a dout bit that already held its value, or on a
+       latch left mid-rail, so it could pass with no read at all.
+     - medium
+     - The bench reads the complement word before power-down and times the last of the
+       eight bits to turn over. A bit that does not turn over fails the run.
+     - wake bench, measure tests
+   * - 10
+     - At ff, 1.98 V and 125 C the controller's cells leak about as much as the array, so
+       the 2 uA retention stretch needs the controller's idle logic gated too.
+     - medium (stretch)
+     - Later work. The row is printed and gates nothing.
+     - retention bench at ff
+
+Ports and power-down review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No row limits the write code under cell mismatch. A write code that just flips a
+       nominal cell at fs can leave weaker cells unwritten, and a half-selected SNM of
+       10 mV at sf would pass because it was only printed.
+     - high
+     - The half-selected SNM at the write code gets a row of its own at every corner, mean
+       minus three sigma over cell mismatch, at the read SNM's limit. A write-margin bench
+       under mismatch and the model's write-safe floor derived from it come with the model.
+     - row halfsel_snm (snm bench); write margin on the pending list
+   * - 2
+     - The user could not tell when the clock may stop for power-down, because ready is
+       also low during an access. A clock stopped too early freezes the controller with a
+       word line up.
+     - high
+     - The clock must run for three rising edges after pd rises. The worst point is pd
+       rising together with an access request, and the wake, read and retention benches
+       enter power-down exactly there.
+     - wake, read and retention benches
+   * - 3
+     - A write requested at the same edge as pd could be dropped, since no access was in
+       progress at that edge.
+     - high
+     - An access sampled with ready high always completes, and power-down follows it.
+     - retention bench (the last write carries pd and is read back after wake), row
+       retention_write; the controller's self-checking bench is pending

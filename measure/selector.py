@@ -1,0 +1,134 @@
+"""VDD_WL per code at the word-line peak, from the table that benches/selector.sp writes."""
+
+import os
+import pathlib
+import sys
+
+from measure.wrdata import MeasureError, read
+
+TABLE = "selector.dat"
+CODES = 8
+COLUMNS = ("time", "v(vdd)", "v(wl_en)", "v(dec_n)", "v(wl)", "v(vdd_wl)")
+
+# VDD_WL must start each slot from the clamp, and the row must really rise
+START_SHARE = 0.05
+REACH_SHARE = 0.9
+EDGE_SHARE = 0.02
+
+
+def value_at(time, values, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"{when * 1e9:.3f} ns lies outside the simulated time")
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            span = time[index] - time[index - 1]
+            if span <= 0:
+                return values[index]
+            share = (when - time[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def crossings(time, values, level, rising, start=None):
+    found = []
+    for index in range(1, len(time)):
+        if start is not None and time[index] <= start:
+            continue
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def slot_levels(table):
+    time = table["time"]
+    supply = sum(table["v(vdd)"]) / len(table["v(vdd)"])
+    if supply <= 0:
+        raise MeasureError(f"supply reads {supply:.3f} V")
+    half = supply / 2
+
+    rises = crossings(time, table["v(wl_en)"], half, True)
+    falls = crossings(time, table["v(wl_en)"], half, False)
+    if len(rises) != CODES or len(falls) != CODES:
+        raise MeasureError(f"wl_en rose {len(rises)} and fell {len(falls)} times, {CODES} slots expected")
+
+    # the clamp check is made as wl_en starts to rise, before the divider acts
+    starts = crossings(time, table["v(wl_en)"], EDGE_SHARE * supply, True)
+    if len(starts) != CODES:
+        raise MeasureError(f"wl_en rose {len(starts)} times, {CODES} slots expected")
+
+    slots = []
+    for code, (begin, start, end) in enumerate(zip(starts, rises, falls)):
+        if end <= start:
+            raise MeasureError(f"code {code}: wl_en falls before it rises")
+
+        initial = value_at(time, table["v(vdd_wl)"], begin)
+        if initial > START_SHARE * supply:
+            raise MeasureError(f"code {code}: VDD_WL starts at {initial:.3f} V, not from the clamp")
+
+        row = [when for when in crossings(time, table["v(dec_n)"], half, False, start) if when < end]
+        if not row:
+            raise MeasureError(f"code {code}: dec_n never falls while wl_en is high")
+
+        # The peak is taken before dec_n starts to rise, because the driver's
+        # gate-drain coupling kicks the word line and VDD_WL up on that edge.
+        release = [when for when in crossings(time, table["v(dec_n)"], EDGE_SHARE * supply, True, row[0])
+                   if when < end]
+        if not release:
+            raise MeasureError(f"code {code}: dec_n is still low when wl_en falls")
+
+        window = [index for index, when in enumerate(time) if row[0] <= when <= release[0]]
+        if not window:
+            raise MeasureError(f"code {code}: no samples while the row is selected")
+        peak_index = max(window, key=lambda index: table["v(wl)"][index])
+        peak_time = time[peak_index]
+        peak_wl = table["v(wl)"][peak_index]
+        level = table["v(vdd_wl)"][peak_index]
+        if peak_wl < REACH_SHARE * level:
+            raise MeasureError(f"code {code}: word line peaks at {peak_wl:.3f} V under VDD_WL {level:.3f} V")
+
+        reached = crossings(time, table["v(wl)"], REACH_SHARE * level, True, row[0])
+        rise_ns = (reached[0] - row[0]) * 1e9 if reached else float("nan")
+        slots.append({"code": code, "vddwl": level, "peak_ns": peak_time * 1e9, "rise_ns": rise_ns})
+    return supply, slots
+
+
+def figures(supply, levels):
+    if len(levels) != CODES:
+        raise MeasureError(f"{len(levels)} levels, {CODES} expected")
+    lowest_pct = 100.0 * levels[-1] / supply
+    step_min_mv = min(1000.0 * (levels[code] - levels[code + 1]) for code in range(CODES - 1))
+    return lowest_pct, step_min_mv
+
+
+def table_path(argument):
+    if argument is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
+        return pathlib.Path(folder) / TABLE
+    path = pathlib.Path(argument)
+    return path / TABLE if path.is_dir() else path
+
+
+def main(arguments):
+    try:
+        table = read(table_path(arguments[0] if arguments else None), COLUMNS)
+        supply, slots = slot_levels(table)
+        lowest_pct, step_min_mv = figures(supply, [slot["vddwl"] for slot in slots])
+    except MeasureError as error:
+        print(f"selector: {error}", file=sys.stderr)
+        return 1
+
+    for slot in slots:
+        print(f"code {slot['code']}: VDD_WL {slot['vddwl']:.4f} V ({100 * slot['vddwl'] / supply:.2f}% of VDD)"
+              f" at the word-line peak, {slot['peak_ns']:.2f} ns,"
+              f" word line at 90% {slot['rise_ns']:.3f} ns after dec_n")
+    print(f"vddwl_lowest_pct = {lowest_pct:.3f}")
+    print(f"step_min_mv = {step_min_mv:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,57 @@
+# Controller
+
+The controller is rtl/controller.sv, synthesised by `make controller` to sky130_fd_sc_hd cells at tt and written out as build/controller.spice for the macro netlists. At each rising edge, three flops on the free clock decide whether an access is taken. The access flops load through one clock gate at the accepting edge. The falling-edge phase flop loads through a second gate that passes only the two falling edges of the access. Both gates are kit dlclkp cells on clk. The falling-edge flop is a dfrtn, so in effect it is clocked by the gated clock through an inverter. The gate latch closes at the rising edge, so the gated clock can only be high for a whole high phase of clk and its falling edge is the falling edge of clk.
+
+## Flops
+
+| flop | bits | clock | notes |
+|---|---|---|---|
+| first_cycle | 1 | clk | high from the accepting edge to the next rising edge |
+| asleep | 1 | clk | power-down, drives dec_sleep and clamp |
+| waking | 1 | clk | keeps ready low for one edge after wake |
+| precharge_off | 1 | phase_clock, falling edge (dlclkp_1, enable accept or first_cycle) | high from F0 to F1, drives pre_n |
+| write_access, leg, rsel_n, wsel | 12 | load_clock (dlclkp_2, enable accept) | reset while asleep |
+| row, dq | 12 | load_clock | hold until the next access |
+
+The outputs are single gates on these flops: wl_en is first_cycle or precharge_off, wle is both, wde is wle with write_access, sae is precharge_off without first_cycle on a read, and ready is low while any of first_cycle, precharge_off, asleep or waking is high. Only one of their inputs changes at any clock edge, so they cannot glitch. At a rising edge precharge_off is never high without first_cycle, which is why acceptance looks at the rising-edge flops only.
+
+## Measured at tt and ss
+
+The netlist was simulated in ngspice with the kit cell netlists, loads of 100 fF on pre_n, 80 fF on sae, 50 fF on dec_sleep, 40 fF on each rsel_n and wsel, 30 fF on wde, 20 fF on wl_en, 15 fF on wle, 10 fF on row, dq, ready and clamp and 5 fF on each leg. Inputs came through 200 ohm with 0.1 ns edges. The codes were rcode 7 and wcode 0, and a read at 10 ns, a write at 30 ns and alternating accesses every 20 ns up to 110 ns were followed by power-down at 170 ns. Delays are from the 50% point of the clk edge to the 50% point of the output.
+
+| event | edge | tt, 1.80 V, 25 C | ss, 1.62 V, -40 C |
+|---|---|---|---|
+| ready falls | R0 | 0.44 ns | 0.72 ns |
+| wl_en rises | R0 | 0.48 ns | 0.81 ns |
+| leg rises (read) or falls (write) | R0 | 0.48 ns | 0.79 to 0.81 ns |
+| rsel_n or wsel changes | R0 | 0.60 to 0.71 ns | 0.99 to 1.22 ns |
+| row, dq change | R0 | 0.52 ns | 0.86 ns |
+| wle rises | F0 | 0.56 ns | 0.95 ns |
+| pre_n rises | F0 | 0.64 ns | 1.09 ns |
+| wde rises | F0 | 0.60 ns | 1.01 ns |
+| wle falls | R1 | 0.49 ns | 0.79 ns |
+| wde falls | R1 | 0.54 ns | 0.86 ns |
+| sae rises | R1 | 0.67 ns | 1.15 ns |
+| pre_n falls | F1 | 0.54 ns | 0.86 ns |
+| sae falls | F1 | 0.57 ns | 0.93 ns |
+| wl_en falls | F1 | 0.60 ns | 1.02 ns |
+| ready rises | F1 | 0.63 ns | 1.09 ns |
+| clamp, dec_sleep rise | power-down edge | 0.41, 0.48 ns | 0.68, 0.78 ns |
+| leg falls, rsel_n rises | power-down edge | 0.62, 0.82 ns | 0.95, 1.29 ns |
+
+| figure | tt | ss |
+|---|---|---|
+| supply power, one access per 20 ns, 30 to 110 ns | 138 uW | 107 uW |
+| supply power, clock running with no access | 15.0 uW | 11.7 uW |
+| supply current in power-down with the clock stopped, 20 ns average | 14 nA | 11 nA |
+| CPU time of the 200 ns transient at a 10 ps print step | 220 s | 236 s |
+
+Neither gated clock showed a runt pulse, and neither did wl_en, pre_n, wle, sae, wde, ready, clamp or leg0. wle, wde and sae stayed below 0.1 mV wherever they must be low. About 40 uW of the active power at tt goes into the load capacitors above (measured on the first cut, which had the same loads). The netlist has 68 cells and 1,315 MOSFETs, which adds roughly a third to a whole-macro transient.
+
+## Design failures and fixes
+
+**Acceptance waited for the falling-edge flop.** In the first cut, ready and the acceptance decision were one NOR4 of all four state flops. It drove eight gates and rose 1.03 ns after F1 at tt. The load gate enable followed it, so about half of the 2.5 ns low phase was gone at tt. That version was never run at ss. Acceptance now uses first_cycle, asleep and waking only, and ready rises 0.63 ns after F1 at tt and 1.09 ns at ss.
+
+**Hold race at the load gate.** The gated clock reaches the access flops 0.2 to 0.5 ns after clk, depending on corner and gate size, which is about the clock-to-output delay of first_cycle and asleep. The first cut cleared the legs and column selects through D at the power-down edge, and D depended on those two flops (an earlier version also used accept), so D could change before the gated edge. No run showed a wrong value, because none had the legs high at power-down. The legs, column selects and write_access are now cleared by their asynchronous reset while asleep, and every D of the access flops comes from an input pin.
+
+**Power over budget.** The first cut drew 159 uW at tt against 150 uW. Powering each group of cells from its own source showed 52 uW in the output buffers (40 uW of it into the loads), 51 uW in the gated flops, 28 uW in the logic, 15 uW in the two clock gates and 13 uW in the three free flops. Three changes brought it to 138 uW. Hold muxes on row and dq were removed, because their select toggled twice per access on twelve muxes. The legs and column selects no longer take accept into D. The pre_n driver went from buf_8 to buf_4, because its edges are not on a critical path.

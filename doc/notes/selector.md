@@ -1,0 +1,29 @@
+# VDD_WL selector and word-line driver: problems met in the first cut
+
+The selector (cells/wl_selector.spice) is a ratioed divider in which every branch is a switch in series with a res_high_po resistor. The top branch is 3.33 kohm at tt and the seven legs run from 89.9 to 55.0 kohm, so code k sits at 1 - k/28 of VDD and code 7 at 75%. The output resistance at code 7 is 2.5 kohm at tt (2.3 to 2.75 kohm over the corners) at 133 uA. The notes below are what went wrong on the way there and how each was handled.
+
+## Word-line driver too slow at ss
+
+With a 4 um pull-up, the word line at ss and code 7 took 1.05 ns from dec_n to 90% of VDD_WL, against about 0.8 ns. The pull-up has only 1.2 V of gate drive there, and the row takes about 60 fF from VDD_WL, which droops by roughly 90 mV and recovers through the divider. We widened the pull-up to 8 um, which gives 0.79 ns.
+
+A low-Vt pull-up (pfet_01v8_lvt, 6 um by 0.35 um) reached 0.59 ns, but its off current on the fifteen idle rows loads the divider at code 0, where the idle pull-ups see no reverse gate bias. At ff, 1.98 V and 125 C it pulled code 0 down to 96.9% of VDD, so we kept the standard device.
+
+## Code 0 sits below VDD at ff
+
+Even with the standard pull-up, code 0 reads 98.0% of VDD at the word-line peak at ff, because the idle drivers leak through the 3.3 kohm top branch. The step from code 0 to code 1 shrinks to 50 mV there, which still holds monotonicity with a wide margin. Note that any extra load on VDD_WL at code 0 shows up directly in this step.
+
+## VDD_WL kicked by the falling edge of the row
+
+The first measurement took VDD_WL at the highest point of the word line and read code 0 as 101% of VDD. That point falls on the rising edge of dec_n, where the gate-drain and gate-source overlap of the driver kicks both the word line and VDD_WL up by 20 to 40 mV. measure/selector.py now takes the peak before dec_n leaves its low level (2% of VDD), which is the level the cells actually see while the row is open.
+
+## Switch share of the top branch
+
+With two 40 um PMOS, P1 and P2 came to about 210 ohm at ss and -40 C, close to 7% of the top resistor. They were widened to 60 um each (about 140 ohm, under 5%) and the resistor lengthened from 12.54 um to 12.79 um to keep 3.33 kohm at tt.
+
+## VDD_WL rises after release
+
+When wl_en falls, the nodes between P2, P1 and the top resistor are still near VDD and share their charge with VDD_WL, which rises from 1.35 V to about 1.59 V at tt and code 7 within 2 ns. This is harmless because the word line is already low, and the next access pulls VDD_WL back within its first 2.5 ns. It does mean that a floating VDD_WL between accesses is not at its code level.
+
+## ngspice: vectors do not survive a new plot
+
+In benches/snm.sp the sweep end was kept in a vector (`let top = v(vdd)`), and the second `dc` failed with "no such variable" because each analysis opens a new plot. The value is now copied into a control variable (`set top = "$&top"`), which persists across plots.
