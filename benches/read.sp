@@ -44,7 +44,6 @@ let sblb7 = v(xdut.xcore.xcolumn.sblb7)
 set wr_singlescale
 set wr_vecnames
 wrdata read.dat v(clk) v(vdd) v(pd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) sae sbl0 sblb0 sbl1 sblb1 sbl2 sblb2 sbl3 sblb3 sbl4 sblb4 sbl5 sblb5 sbl6 sblb6 sbl7 sblb7
-rusage totaltime
 .endc
 
 .end

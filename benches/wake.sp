@@ -18,7 +18,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(clk) v(vdd) v(pd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-rusage totaltime
 .endc
 
 .end

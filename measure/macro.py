@@ -5,6 +5,7 @@ import os
 import pathlib
 import sys
 
+from measure.waveform import crossings, value_at
 from measure.wrdata import MeasureError, read
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -14,29 +15,9 @@ LOW_SHARE = 0.2
 HIGH_SHARE = 0.8
 
 
-def value_at(time, values, when):
-    if not time or when < time[0] or when > time[-1]:
-        raise MeasureError(f"{when * 1e9:.3f} ns lies outside the simulated time")
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            span = time[index] - time[index - 1]
-            if span <= 0:
-                return values[index]
-            share = (when - time[index - 1]) / span
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
-
-
 def crossing(time, values, level, start, rising):
-    for index in range(1, len(time)):
-        if time[index] <= start:
-            continue
-        before, after = values[index - 1], values[index]
-        crossed = before < level <= after if rising else before > level >= after
-        if crossed:
-            share = (level - before) / (after - before)
-            return time[index - 1] + share * (time[index] - time[index - 1])
-    return None
+    found = crossings(time, values, level, rising, start)
+    return found[0] if found else None
 
 
 def average(time, values, start, end):

@@ -4,6 +4,7 @@ import os
 import pathlib
 import sys
 
+from measure.waveform import crossings, value_at
 from measure.wrdata import MeasureError, read
 
 TABLE = "selector.dat"
@@ -14,31 +15,6 @@ COLUMNS = ("time", "v(vdd)", "v(wl_en)", "v(dec_n)", "v(wl)", "v(vdd_wl)")
 START_SHARE = 0.05
 REACH_SHARE = 0.9
 EDGE_SHARE = 0.02
-
-
-def value_at(time, values, when):
-    if when < time[0] or when > time[-1]:
-        raise MeasureError(f"{when * 1e9:.3f} ns lies outside the simulated time")
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            span = time[index] - time[index - 1]
-            if span <= 0:
-                return values[index]
-            share = (when - time[index - 1]) / span
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
-
-
-def crossings(time, values, level, rising, start=None):
-    found = []
-    for index in range(1, len(time)):
-        if start is not None and time[index] <= start:
-            continue
-        before, after = values[index - 1], values[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            share = (level - before) / (after - before)
-            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return found
 
 
 def slot_levels(table):

@@ -32,11 +32,39 @@ read code and a write code.
 
 ## Results
 
-Figures from `signoff sim` runs of the benches on the transistor schematic (no layout is drawn
-yet), at the corner given, with the default code pair (rcode 7, wcode 0). "Met" means met at
-every corner that the row names in the run listed.
+All figures below come from one `signoff run signoff/intwordlinesram.toml` on the committed
+sources (run of 2026-12-23, SIGNOFF OPEN). Every one is from ngspice on transistors: the
+array, periphery, decoder and selector as hand-written schematics with estimated wire loads,
+and the controller as its synthesised sky130_fd_sc_hd netlist on the kit's cell netlists. No
+block is drawn yet, so nothing here is from an extracted layout. The default code pair is
+rcode 7 and wcode 0.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | sf | fs | status |
+|---|---|---|---|---|---|---|---|
+| read access at 1.62 V (ns) | at most 12 | 6.32 | 6.73 | 6.07 | 6.30 | 6.27 | met on the schematic |
+| read access at ss, 8 mismatch samples (ns) | at most 12 | | 6.73 to 6.79 | | | | met on the schematic |
+| read access, stretch (ns) | at most 8 | 6.32 | 6.73 | 6.07 | 6.30 | 6.27 | met (stretch) |
+| smallest bitline split at sae, timed read (mV) | printed | 828 | 659 | 1075 | 900 | 803 | no limit |
+| read SNM at rcode, mean - 3 sigma of 50 (mV) | at least 50 | 405 | 387 | 365 | 282 | 438 | met on the schematic |
+| half-selected SNM at wcode, mean - 3 sigma of 50 (mV) | at least 50 | 233 | 215 | 199 | 147 | 266 | met (project row) |
+| VDD_WL at code 7, at the word-line peak (% of VDD) | 68 to 82 | 75.25 | 74.41 | 75.97 | 75.32 | 75.19 | met on the schematic |
+| smallest VDD_WL step between codes (mV) | at least 1 | 61.95 | 56.69 | 49.98 | 54.76 | 55.98 | met on the schematic |
+| wake-up, pd release to valid data (ns) | at most 40 | 18.56 | 19.24 | 18.31 | 18.80 | 18.77 | met |
+| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 298.2 | | | | | met |
+| of which the controller (uW) | printed | 135.4 | | | | | no limit |
+| retention current, power-down, clock stopped (nA) | at most 100 | 30.2 | | | | | met |
+| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 8658 | | | missed (stretch) |
+| write sampled with pd, both words kept (wrong bits) | 0 | 0 | | 0 | | | met (project row) |
+| march over all 32 words (wrong bits) | 0 | 0 | | | | | met |
+| pattern over both halves and every address bit (wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| model agreement, controller bench, reset test, flow rows | | | | | | | not built, pending |
+
+The read SNM at the read code is held on the schematic by specification. The read access and
+VDD_WL rows are met here on the schematic only, because the specification holds them on the
+extracted selector, which is not drawn yet. The retention stretch at ff misses by a factor of
+four, as expected, because the controller's standard cells and the array leak several uA at
+125 C and the controller's idle logic is not gated in power-down yet. The macro has no feedback
+amplifier and no self-biased block, so no stability or start-up row applies.
 
 The corners are tt (1.80 V, 25 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 125 C, low R
 and C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C). Read access and wake-up are judged at 1.62 V
@@ -107,7 +135,23 @@ CI runs `bash .ci/run`, which installs what the project uses and calls `make tes
 
 ## CPU time
 
-CPU_TABLE
+Elapsed time of each bench's tt run in the signoff run above, which ran one ngspice thread a
+run with at most eight runs on eight cores, so it is close to the CPU time. The whole run took
+32.5 minutes of wall time and 148 minutes of CPU.
+
+| bench | simulated | tt run |
+|---|---|---|
+| march (64 accesses) | 1.29 us | 20 min |
+| pattern (16 accesses) | 0.33 us | 5.8 min |
+| wake (5 accesses, 100 ns in power-down) | 0.20 us | 6.4 min |
+| retention (4 accesses, 2 us in power-down) | 2.10 us | 4.0 min |
+| read (4 accesses, power-down) | 0.12 us | 3.9 min |
+| power (8 accesses) | 0.17 us | 3.9 min |
+| selector (8 codes, selector and one row) | 0.16 us | 15 s |
+| snm (one mismatch sample) | DC sweeps | about 1 s |
+
+A whole-macro run with mismatch takes about 2.3 GB of memory, because every MOSFET gets its own
+model card, so eight at once need about 18 GB.
 
 ## Layout of the repository
 

@@ -10,14 +10,14 @@ The controller is rtl/controller.sv, synthesised by `make controller` to sky130_
 | asleep | 1 | clk | power-down, drives dec_sleep and clamp |
 | waking | 1 | clk | keeps ready low for one edge after wake |
 | precharge_off | 1 | phase_clock, falling edge (dlclkp_1, enable accept or first_cycle) | high from F0 to F1, drives pre_n |
-| write_access, leg, rsel_n, wsel | 12 | load_clock (dlclkp_2, enable accept) | reset while asleep |
+| write_access, leg, half, wsel | 11 | load_clock (dlclkp_2, enable accept) | reset while asleep |
 | row, dq | 12 | load_clock | hold until the next access |
 
-The outputs are single gates on these flops: wl_en is first_cycle or precharge_off, wle is both, wde is wle with write_access, sae is precharge_off without first_cycle on a read, and ready is low while any of first_cycle, precharge_off, asleep or waking is high. Only one of their inputs changes at any clock edge, so they cannot glitch. At a rising edge precharge_off is never high without first_cycle, which is why acceptance looks at the rising-edge flops only.
+The outputs are single gates on these flops: wl_en is first_cycle or precharge_off, each rsel_n is wl_en for the half that is not addressed (so both are low while precharge is on), wle is both, wde is wle with write_access, sae is precharge_off without first_cycle on a read, and ready is low while any of first_cycle, precharge_off, asleep or waking is high. Only one of their inputs changes at any clock edge, so they cannot glitch. At a rising edge precharge_off is never high without first_cycle, which is why acceptance looks at the rising-edge flops only.
 
 ## Measured at tt and ss
 
-The netlist was simulated in ngspice with the kit cell netlists, loads of 100 fF on pre_n, 80 fF on sae, 50 fF on dec_sleep, 40 fF on each rsel_n and wsel, 30 fF on wde, 20 fF on wl_en, 15 fF on wle, 10 fF on row, dq, ready and clamp and 5 fF on each leg. Inputs came through 200 ohm with 0.1 ns edges. The codes were rcode 7 and wcode 0, and a read at 10 ns, a write at 30 ns and alternating accesses every 20 ns up to 110 ns were followed by power-down at 170 ns. Delays are from the 50% point of the clk edge to the 50% point of the output.
+These figures come from scratch ngspice decks that are not in the repository, run on the netlist before the rsel_n change described at the end of this note. The netlist was simulated in ngspice with the kit cell netlists, loads of 100 fF on pre_n, 80 fF on sae, 50 fF on dec_sleep, 40 fF on each rsel_n and wsel, 30 fF on wde, 20 fF on wl_en, 15 fF on wle, 10 fF on row, dq, ready and clamp and 5 fF on each leg. Inputs came through 200 ohm with 0.1 ns edges. The codes were rcode 7 and wcode 0, and a read at 10 ns, a write at 30 ns and alternating accesses every 20 ns up to 110 ns were followed by power-down at 170 ns. Delays are from the 50% point of the clk edge to the 50% point of the output.
 
 | event | edge | tt, 1.80 V, 25 C | ss, 1.62 V, -40 C |
 |---|---|---|---|
@@ -55,3 +55,5 @@ Neither gated clock showed a runt pulse, and neither did wl_en, pre_n, wle, sae,
 **Hold race at the load gate.** The gated clock reaches the access flops 0.2 to 0.5 ns after clk, depending on corner and gate size, which is about the clock-to-output delay of first_cycle and asleep. The first cut cleared the legs and column selects through D at the power-down edge, and D depended on those two flops (an earlier version also used accept), so D could change before the gated edge. No run showed a wrong value, because none had the legs high at power-down. The legs, column selects and write_access are now cleared by their asynchronous reset while asleep, and every D of the access flops comes from an input pin.
 
 **Power over budget.** The first cut drew 159 uW at tt against 150 uW. Powering each group of cells from its own source showed 52 uW in the output buffers (40 uW of it into the loads), 51 uW in the gated flops, 28 uW in the logic, 15 uW in the two clock gates and 13 uW in the three free flops. Three changes brought it to 138 uW. Hold muxes on row and dq were removed, because their select toggled twice per access on twelve muxes. The legs and column selects no longer take accept into D. The pre_n driver went from buf_8 to buf_4, because its edges are not on a critical path.
+
+**Sense lines left floating.** The first cut raised both rsel_n for writes and the unaddressed one for reads, and held them until the next access. The sense lines are precharged only through the read mux (see the column notes), so they floated between accesses and during power-down. rsel_n is now decoded from wl_en and the latched addr[0]: both are low whenever precharge is on, and only the half that is not addressed is cut off from R0 to F1. Every whole-macro bench in the README's results runs on this netlist.
