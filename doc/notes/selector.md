@@ -1,6 +1,6 @@
 # VDD_WL selector and word-line driver: problems met in the first cut
 
-The selector (cells/wl_selector.spice) is a ratioed divider in which every branch is a switch in series with a res_high_po resistor. The top branch is 3.33 kohm at tt and the seven legs run from 89.9 to 55.0 kohm, so code k sits at 1 - k/28 of VDD and code 7 at 75%. The output resistance at code 7 is 2.5 kohm at tt (2.3 to 2.75 kohm over the corners) at 133 uA. The notes below are what went wrong on the way there and how each was handled.
+The selector (cells/wl_selector.spice) is a ratioed divider in which every branch is a switch in series with a res_high_po resistor. The top branch is 3.33 kohm at tt and the seven legs run from 89.9 to 55.0 kohm, so code k sits at 1 - k/28 of VDD and code 7 at 75%. The output resistance at code 7 is 2.5 kohm at tt (2.3 to 2.75 kohm over the corners) at 133 uA. The notes below are what went wrong on the way there and how each was handled. Their figures come from the selector and snm benches run with `signoff sim` at one corner, and from scratch decks of the selector alone that are not in the repository.
 
 ## Word-line driver too slow at ss
 
