@@ -5,7 +5,7 @@ import os
 import pathlib
 import sys
 
-from measure.waveform import crossings, value_at
+from measure.waveform import crossings, supply, value_at
 from measure.wrdata import MeasureError, read
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -34,10 +34,6 @@ def average(time, values, start, end):
         high = value_at(time, values, right)
         area += 0.5 * (low + high) * (right - left)
     return area / (end - start)
-
-
-def supply(table):
-    return sum(table["v(vdd)"]) / len(table["v(vdd)"])
 
 
 def bit_errors(table, expect):

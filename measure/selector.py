@@ -5,6 +5,7 @@ import pathlib
 import sys
 
 from measure.waveform import crossings, value_at
+from measure.waveform import supply as supply_volts
 from measure.wrdata import MeasureError, read
 
 TABLE = "selector.dat"
@@ -19,9 +20,7 @@ EDGE_SHARE = 0.02
 
 def slot_levels(table):
     time = table["time"]
-    supply = sum(table["v(vdd)"]) / len(table["v(vdd)"])
-    if supply <= 0:
-        raise MeasureError(f"supply reads {supply:.3f} V")
+    supply = supply_volts(table)
     half = supply / 2
 
     rises = crossings(time, table["v(wl_en)"], half, True)

@@ -26,3 +26,11 @@ def crossings(time, values, level, rising, start=None):
             share = (level - before) / (after - before)
             found.append(time[index - 1] + share * (time[index] - time[index - 1]))
     return found
+
+
+def supply(table):
+    """Mean of the bench's v(vdd) column."""
+    volts = sum(table["v(vdd)"]) / len(table["v(vdd)"])
+    if volts <= 0:
+        raise MeasureError(f"supply reads {volts:.3f} V")
+    return volts
