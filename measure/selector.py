@@ -1,4 +1,4 @@
-"""VDD_WL per code at the word-line peak, from the table that benches/selector.sp writes."""
+"""VDD_WL per code at the word-line peak, drawn core and schematic, from the table that benches/selector.sp writes."""
 
 import os
 import pathlib
@@ -10,7 +10,10 @@ from measure.wrdata import MeasureError, read
 
 TABLE = "selector.dat"
 CODES = 8
-COLUMNS = ("time", "v(vdd)", "v(wl_en)", "v(dec_n)", "v(wl)", "v(vdd_wl)")
+COLUMNS = ("time", "v(vdd)", "v(wl_en)", "v(dec_n)", "v(wl)", "v(vdd_wl)", "v(wl_s)", "v(vdd_wl_s)")
+# column pairs (word line, VDD_WL) of the drawn core and of the schematic copy
+CORE = ("v(wl)", "v(vdd_wl)")
+SCHEMATIC = ("v(wl_s)", "v(vdd_wl_s)")
 
 # VDD_WL must start each slot from the clamp, and the row must really rise
 START_SHARE = 0.05
@@ -18,7 +21,8 @@ REACH_SHARE = 0.9
 EDGE_SHARE = 0.02
 
 
-def slot_levels(table):
+def slot_levels(table, copy=CORE):
+    wordline, vddwl = copy
     time = table["time"]
     supply = supply_volts(table)
     half = supply / 2
@@ -38,7 +42,7 @@ def slot_levels(table):
         if end <= start:
             raise MeasureError(f"code {code}: wl_en falls before it rises")
 
-        initial = value_at(time, table["v(vdd_wl)"], begin)
+        initial = value_at(time, table[vddwl], begin)
         if initial > START_SHARE * supply:
             raise MeasureError(f"code {code}: VDD_WL starts at {initial:.3f} V, not from the clamp")
 
@@ -56,14 +60,14 @@ def slot_levels(table):
         window = [index for index, when in enumerate(time) if row[0] <= when <= release[0]]
         if not window:
             raise MeasureError(f"code {code}: no samples while the row is selected")
-        peak_index = max(window, key=lambda index: table["v(wl)"][index])
+        peak_index = max(window, key=lambda index: table[wordline][index])
         peak_time = time[peak_index]
-        peak_wl = table["v(wl)"][peak_index]
-        level = table["v(vdd_wl)"][peak_index]
+        peak_wl = table[wordline][peak_index]
+        level = table[vddwl][peak_index]
         if peak_wl < REACH_SHARE * level:
             raise MeasureError(f"code {code}: word line peaks at {peak_wl:.3f} V under VDD_WL {level:.3f} V")
 
-        reached = crossings(time, table["v(wl)"], REACH_SHARE * level, True, row[0])
+        reached = crossings(time, table[wordline], REACH_SHARE * level, True, row[0])
         rise_ns = (reached[0] - row[0]) * 1e9 if reached else float("nan")
         slots.append({"code": code, "vddwl": level, "peak_ns": peak_time * 1e9, "rise_ns": rise_ns})
     return supply, slots
@@ -75,6 +79,13 @@ def figures(supply, levels):
     lowest_pct = 100.0 * levels[-1] / supply
     step_min_mv = min(1000.0 * (levels[code] - levels[code + 1]) for code in range(CODES - 1))
     return lowest_pct, step_min_mv
+
+
+def largest_gap_pct(supply, core, schematic):
+    """Largest difference between the two copies' levels over the codes, in % of VDD."""
+    if len(core) != CODES or len(schematic) != CODES:
+        raise MeasureError(f"{len(core)} and {len(schematic)} levels, {CODES} each expected")
+    return max(100.0 * abs(drawn - drawing) / supply for drawn, drawing in zip(core, schematic))
 
 
 def table_path(argument):
@@ -90,18 +101,26 @@ def table_path(argument):
 def main(arguments):
     try:
         table = read(table_path(arguments[0] if arguments else None), COLUMNS)
-        supply, slots = slot_levels(table)
-        lowest_pct, step_min_mv = figures(supply, [slot["vddwl"] for slot in slots])
+        supply, slots = slot_levels(table, CORE)
+        _, schematic_slots = slot_levels(table, SCHEMATIC)
+        core = [slot["vddwl"] for slot in slots]
+        schematic = [slot["vddwl"] for slot in schematic_slots]
+        lowest_pct, step_min_mv = figures(supply, core)
+        schematic_pct, _ = figures(supply, schematic)
+        gap_pct = largest_gap_pct(supply, core, schematic)
     except MeasureError as error:
         print(f"selector: {error}", file=sys.stderr)
         return 1
 
-    for slot in slots:
+    for slot, level in zip(slots, schematic):
         print(f"code {slot['code']}: VDD_WL {slot['vddwl']:.4f} V ({100 * slot['vddwl'] / supply:.2f}% of VDD)"
               f" at the word-line peak, {slot['peak_ns']:.2f} ns,"
-              f" word line at 90% {slot['rise_ns']:.3f} ns after dec_n")
+              f" word line at 90% {slot['rise_ns']:.3f} ns after dec_n;"
+              f" schematic {level:.4f} V ({100 * level / supply:.2f}%)")
     print(f"vddwl_lowest_pct = {lowest_pct:.3f}")
     print(f"step_min_mv = {step_min_mv:.2f}")
+    print(f"schematic_lowest_pct = {schematic_pct:.3f}")
+    print(f"schematic_gap_pct = {gap_pct:.3f}")
     return 0
 
 

@@ -18,13 +18,15 @@ xcontrol clk rst_n cs we addr4 addr3 addr2 addr1 addr0 din7 din6
 + leg1 leg0 wl_en clamp dec_sleep pre_n rsel_n1 rsel_n0 wsel1 wsel0 wde dq7
 + dq6 dq5 dq4 dq3 dq2 dq1 dq0 sae vddc vss controller
 
-* word-line supply
-xselector wl_en leg0 leg1 leg2 leg3 leg4 leg5 leg6 clamp vdd_wl vdd
-+ vss wl_selector
-
-xdecoder row0 row1 row2 row3 wle dec_sleep vdd_wl wl0 wl1 wl2 wl3
-+ wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xdecoder row0 row1 row2 row3 wle dec_sleep dec_n0 dec_n1 dec_n2 dec_n3 dec_n4
++ dec_n5 dec_n6 dec_n7 dec_n8 dec_n9 dec_n10 dec_n11 dec_n12 dec_n13 dec_n14 dec_n15
 + vdd vss decoder
+
+* word-line supply and drivers, the drawn core
+xwl_core wl_en leg0 leg1 leg2 leg3 leg4 leg5 leg6 clamp dec_n0 dec_n1 dec_n2
++ dec_n3 dec_n4 dec_n5 dec_n6 dec_n7 dec_n8 dec_n9 dec_n10 dec_n11 dec_n12 dec_n13
++ dec_n14 dec_n15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
++ wl14 wl15 vdd_wl vdd vss wl_core
 
 xarray bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5
 + blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11

@@ -44,16 +44,21 @@ def slot_signals(when, level, clamped=True, rises=True):
     return wl_en, dec_n, wl, vddwl
 
 
-def table_for(levels=LEVELS, unclamped=(), flat=(), slots=8):
+def table_for(levels=LEVELS, unclamped=(), flat=(), slots=8, schematic=None):
+    """The drawn core follows levels, the schematic copy schematic (the same by default)."""
+    schematic = levels if schematic is None else schematic
     time, columns = [], {name: [] for name in selector.COLUMNS if name != "time"}
     for step in range(int(slots * 20 / 0.01) + 1):
         when = step * 0.01
         slot = min(int(when // 20), slots - 1)
         signals = slot_signals(when - 20 * slot, levels[slot], slot not in unclamped, slot not in flat)
+        copy = slot_signals(when - 20 * slot, schematic[slot])
         time.append(when * NS)
         columns["v(vdd)"].append(VDD)
         for name, value in zip(("v(wl_en)", "v(dec_n)", "v(wl)", "v(vdd_wl)"), signals):
             columns[name].append(value)
+        columns["v(wl_s)"].append(copy[2])
+        columns["v(vdd_wl_s)"].append(copy[3])
     return {"time": time, **columns}
 
 
@@ -95,6 +100,40 @@ def test_non_monotonic_step_is_negative():
     assert selector.figures(supply, [slot["vddwl"] for slot in slots])[1] == pytest.approx(-20.0, abs=1.0)
 
 
+def test_schematic_copy_read_from_its_own_columns():
+    shifted = [level - 0.02 for level in LEVELS]
+    table = table_for(schematic=shifted)
+    _, core = selector.slot_levels(table, selector.CORE)
+    _, schematic = selector.slot_levels(table, selector.SCHEMATIC)
+    for drawn, drawing, level in zip(core, schematic, LEVELS):
+        assert drawn["vddwl"] == pytest.approx(level, abs=0.5e-3)
+        assert drawing["vddwl"] == pytest.approx(level - 0.02, abs=0.5e-3)
+
+
+def test_gap_known_answer():
+    # 9 mV at code 3 is 0.5% of 1.8 V
+    schematic = list(LEVELS)
+    schematic[3] += 0.009
+    supply, core = selector.slot_levels(table_for(schematic=schematic), selector.CORE)
+    _, drawing = selector.slot_levels(table_for(schematic=schematic), selector.SCHEMATIC)
+    gap = selector.largest_gap_pct(supply, [slot["vddwl"] for slot in core], [slot["vddwl"] for slot in drawing])
+    assert gap == pytest.approx(0.5, abs=0.03)
+
+
+def test_gap_largest_in_both_orders_and_signs():
+    core = [1.80, 1.74, 1.68, 1.62, 1.56, 1.50, 1.44, 1.36]
+    early = [1.80, 1.758, 1.68, 1.62, 1.56, 1.50, 1.44, 1.357]
+    late = [1.80, 1.737, 1.68, 1.62, 1.56, 1.50, 1.44, 1.378]
+    assert selector.largest_gap_pct(VDD, core, early) == pytest.approx(1.0)
+    assert selector.largest_gap_pct(VDD, core, late) == pytest.approx(1.0)
+    assert selector.largest_gap_pct(VDD, early, core) == pytest.approx(1.0)
+
+
+def test_gap_needs_every_code():
+    with pytest.raises(MeasureError, match="levels"):
+        selector.largest_gap_pct(VDD, LEVELS, LEVELS[:7])
+
+
 def test_vddwl_not_from_clamp_fails():
     with pytest.raises(MeasureError, match="not from the clamp"):
         selector.slot_levels(table_for(unclamped=(3,)))
@@ -129,6 +168,16 @@ def test_script_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "vddwl_lowest_pct = 75.5" in result.stdout
     assert "step_min_mv = " in result.stdout
+    assert "schematic_gap_pct = 0.000" in result.stdout
+
+
+def test_script_fails_without_schematic_copy(tmp_path):
+    table = table_for()
+    del table["v(vdd_wl_s)"]
+    write_table(tmp_path / "selector.dat", table)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
 
 
 @pytest.mark.parametrize("path", [CASES / "selector_garbled.dat", CASES / "selector_missing.dat"])

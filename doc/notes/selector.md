@@ -1,6 +1,6 @@
-# VDD_WL selector and word-line driver: problems met in the first cut
+# VDD_WL selector and word-line driver: problems met on the way
 
-The selector (cells/wl_selector.spice) is a ratioed divider in which every branch is a switch in series with a res_high_po resistor. The top branch is 3.33 kohm at tt and the seven legs run from 89.9 to 55.0 kohm, so code k sits at 1 - k/28 of VDD and code 7 at 75%. The output resistance at code 7 is 2.5 kohm at tt (2.3 to 2.75 kohm over the corners) at 133 uA. The notes below are what went wrong on the way there and how each was handled. Their figures come from the selector and snm benches run with `signoff sim` at one corner, and from scratch decks of the selector alone that are not in the repository.
+The selector (cells/wl_selector.spice) is a ratioed divider in which every branch is a switch in series with res_high_po resistors. Every resistor is built from one unit segment, 0.35 um by 5.5 um, about 6.43 kohm at tt. The top branch is two units in parallel (3.22 kohm) and leg i is 14, 13, 12, 11, 10, 9 or 8 units in series (90.0 down to 51.4 kohm), so code 7 sits near 75% of VDD in steps of 3.4 to 3.7%. The output resistance at code 7 is 2.5 kohm at tt (2.3 to 2.75 kohm over the corners) at 133 uA. The notes below are what went wrong on the way there and how each was handled. Their figures come from the selector and snm benches run with `signoff sim` at one corner, and from scratch decks of the selector alone that are not in the repository.
 
 ## Word-line driver too slow at ss
 
@@ -27,3 +27,20 @@ When wl_en falls, the nodes between P2, P1 and the top resistor are still near V
 ## ngspice: vectors do not survive a new plot
 
 In benches/snm.sp the sweep end was kept in a vector (`let top = v(vdd)`), and the second `dc` failed with "no such variable" because each analysis opens a new plot. The value is now copied into a control variable (`set top = "$&top"`), which persists across plots.
+
+## Resistors drawn as units
+
+The first cut used one resistor per branch, 1.41 um wide for the top and 0.35 um wide and 53 to 89 um long for the legs. The kit's res_high_po model adds 0.247 um to every device's length and a head of about 720 ohm at 0.35 um width (about 960 ohm with the length term), so a branch drawn as units in series is not one resistor of the summed length, and LVS does not compare resistor bodies. We now draw every resistor from one unit and let the unit counts set the ratio. cells/wl_selector.spice is typed out unit by unit by cells/gen_wl_selector.py, which holds the unit size and the counts.
+
+With the top branch at two units, the leg counts follow from R_top G_i = 1/28, 1/26, ... 1/16, which sums to 0.329 and puts code 7 at 75.2% before the switches and the droop. Two units in parallel also halve the current density in the top branch, which carries the whole divider current (about 130 uA). The counts were checked with the selector bench on the schematic at all five corners (`signoff sim signoff/intwordlinesram.toml selector`, before the bench took the drawn core):
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| code 7, % of VDD at the word-line peak | 75.05 | 74.70 | 75.25 | 75.05 | 75.00 |
+| smallest step between codes (mV) | 61.5 | 54.6 | 50.9 | 54.3 | 55.7 |
+
+The first cut spread from 74.41% (ss) to 75.97% (ff), so the unit resistors also narrowed the corner spread from 1.6% to 0.55% of VDD.
+
+## P2 leaked in power-down
+
+In power-down P2 sits off with the full supply across it. As a 60 um standard-Vt device it leaked about 4 uA at ff, 1.98 V and 125 C through P1, the top resistor and the clamp, which alone broke the 2 uA stretch. P2 is now a pfet_01v8_hvt of the same size. Its higher threshold costs overdrive at ss and -40 C, and the table above already includes it (with a standard P2 and the same resistors, code 7 read 74.78% at ss instead of 74.70%, from a copy of the ss run with only P2 changed).
