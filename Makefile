@@ -35,10 +35,28 @@ stimulus:
 read: controller
 	$(SIGNOFF) sim signoff/intwordlinesram.toml read --corner tt --samples 0
 
+# Magic exits 0 even when the script stops on an error, so the written GDS is the check.
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+.PHONY: layout plot-layout
+
+layout: build/layout/wl_core.gds
+
+build/layout/wl_core.gds: layout/wl_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/wl_core.tcl < /dev/null > build/layout/wl_core.log 2>&1
+	@test -s $@ || { tail -20 build/layout/wl_core.log; exit 1; }
+
+# PYTHON_EXE is the interpreter with the klayout module
+plot-layout: build/layout/wl_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py
+
 unit: setup
 	$(PYTHON) -m pytest -q
 
-signoff: controller
+signoff: controller layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

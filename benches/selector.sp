@@ -1,5 +1,11 @@
 intwordlinesram VDD_WL per code, drawn core against its schematic
 
+* The schematic copy and the row's cells are the bench's own, so the core's
+* configuration can hold the drawn core alone to its rows.
+.include $ROOT/cells/wl_selector.spice
+.include $ROOT/cells/wl_driver.spice
+.include $ROOT/cells/bitcell.spice
+
 vsup vdd 0 {vdd}
 
 * Controls, 100 ps edges, each copy through its own 300 ohm. Slot k starts at

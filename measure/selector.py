@@ -32,13 +32,15 @@ def slot_levels(table, copy=CORE):
     if len(rises) != CODES or len(falls) != CODES:
         raise MeasureError(f"wl_en rose {len(rises)} and fell {len(falls)} times, {CODES} slots expected")
 
-    # the clamp check is made as wl_en starts to rise, before the divider acts
+    # The clamp check is made as wl_en starts to rise, before the divider acts,
+    # and the settled level is read as wl_en starts to fall.
     starts = crossings(time, table["v(wl_en)"], EDGE_SHARE * supply, True)
-    if len(starts) != CODES:
-        raise MeasureError(f"wl_en rose {len(starts)} times, {CODES} slots expected")
+    stops = crossings(time, table["v(wl_en)"], (1.0 - EDGE_SHARE) * supply, False)
+    if len(starts) != CODES or len(stops) != CODES:
+        raise MeasureError(f"wl_en rose {len(starts)} and fell {len(stops)} times, {CODES} slots expected")
 
     slots = []
-    for code, (begin, start, end) in enumerate(zip(starts, rises, falls)):
+    for code, (begin, start, end, stop) in enumerate(zip(starts, rises, falls, stops)):
         if end <= start:
             raise MeasureError(f"code {code}: wl_en falls before it rises")
 
@@ -69,7 +71,9 @@ def slot_levels(table, copy=CORE):
 
         reached = crossings(time, table[wordline], REACH_SHARE * level, True, row[0])
         rise_ns = (reached[0] - row[0]) * 1e9 if reached else float("nan")
-        slots.append({"code": code, "vddwl": level, "peak_ns": peak_time * 1e9, "rise_ns": rise_ns})
+        settled = value_at(time, table[vddwl], stop)
+        slots.append({"code": code, "vddwl": level, "settled": settled, "peak_ns": peak_time * 1e9,
+                      "rise_ns": rise_ns})
     return supply, slots
 
 
@@ -103,24 +107,27 @@ def main(arguments):
         table = read(table_path(arguments[0] if arguments else None), COLUMNS)
         supply, slots = slot_levels(table, CORE)
         _, schematic_slots = slot_levels(table, SCHEMATIC)
-        core = [slot["vddwl"] for slot in slots]
-        schematic = [slot["vddwl"] for slot in schematic_slots]
-        lowest_pct, step_min_mv = figures(supply, core)
-        schematic_pct, _ = figures(supply, schematic)
-        gap_pct = largest_gap_pct(supply, core, schematic)
+        lowest_pct, step_min_mv = figures(supply, [slot["vddwl"] for slot in slots])
+        schematic_pct, _ = figures(supply, [slot["vddwl"] for slot in schematic_slots])
+        gap_pct = largest_gap_pct(supply, [slot["settled"] for slot in slots],
+                                  [slot["settled"] for slot in schematic_slots])
+        peak_gap_pct = largest_gap_pct(supply, [slot["vddwl"] for slot in slots],
+                                       [slot["vddwl"] for slot in schematic_slots])
     except MeasureError as error:
         print(f"selector: {error}", file=sys.stderr)
         return 1
 
-    for slot, level in zip(slots, schematic):
+    for slot, drawing in zip(slots, schematic_slots):
         print(f"code {slot['code']}: VDD_WL {slot['vddwl']:.4f} V ({100 * slot['vddwl'] / supply:.2f}% of VDD)"
               f" at the word-line peak, {slot['peak_ns']:.2f} ns,"
-              f" word line at 90% {slot['rise_ns']:.3f} ns after dec_n;"
-              f" schematic {level:.4f} V ({100 * level / supply:.2f}%)")
+              f" word line at 90% {slot['rise_ns']:.3f} ns after dec_n, settled {slot['settled']:.4f} V;"
+              f" schematic {drawing['vddwl']:.4f} V ({100 * drawing['vddwl'] / supply:.2f}%),"
+              f" settled {drawing['settled']:.4f} V")
     print(f"vddwl_lowest_pct = {lowest_pct:.3f}")
     print(f"step_min_mv = {step_min_mv:.2f}")
     print(f"schematic_lowest_pct = {schematic_pct:.3f}")
     print(f"schematic_gap_pct = {gap_pct:.3f}")
+    print(f"peak_gap_pct = {peak_gap_pct:.3f}")
     return 0
 
 

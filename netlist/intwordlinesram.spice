@@ -73,9 +73,6 @@ cleg6 leg6 vss 4.5f
 cwl_en wl_en vss 4.5f
 cclamp clamp vss 4.5f
 
-* VDD_WL strap along the 16 drivers and their n-well, the selector bench's estimate
-cvdd_wl vdd_wl vss 28f
-
 .ends intwordlinesram_core
 
 .subckt intwordlinesram clk rst_n cs we addr4 addr3 addr2 addr1 addr0 din7

@@ -32,7 +32,7 @@ def slot_signals(when, level, clamped=True, rises=True):
     if when >= 7.5:
         vddwl -= 0.1 * math.exp(-(when - 7.5) / 0.3)
     if when >= 10.0:
-        vddwl += 0.03 * ramp(when, 10.0)
+        vddwl += 0.03 * ramp(when, 10.0) * math.exp(-max(when - 10.1, 0.0) / 0.3)
     if when >= 15.0:
         vddwl *= 1.0 - ramp(when, 15.0, 0.5)
 
@@ -108,6 +108,13 @@ def test_schematic_copy_read_from_its_own_columns():
     for drawn, drawing, level in zip(core, schematic, LEVELS):
         assert drawn["vddwl"] == pytest.approx(level, abs=0.5e-3)
         assert drawing["vddwl"] == pytest.approx(level - 0.02, abs=0.5e-3)
+
+
+def test_settled_level_read_before_release():
+    # the row's droop and the dec_n kick have decayed by the time wl_en falls
+    _, slots = selector.slot_levels(table_for())
+    for slot, level in zip(slots, LEVELS):
+        assert slot["settled"] == pytest.approx(level, abs=0.5e-3)
 
 
 def test_gap_known_answer():
