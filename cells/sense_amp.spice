@@ -10,7 +10,7 @@ xinn n inn tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 
 
 * cross-coupled pair
 * The latch NMOS set most of the offset at minimum size, so they are lengthened and widened.
-* With 1.0/0.15 the offset sigma was near 19 mV at ss, with 2.0/0.3 about 7 mV.
+* With 1.0/0.15 the offset sigma was 25 mV at ss, with 2.0/0.3 about 12 mV.
 xln0 s_n r_n p vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xln1 r_n s_n n vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlp0 s_n r_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,147 @@
+"""Write margin per code, as the bitline trip voltage in % of VDD, from the sweeps that benches/write_margin.sp writes."""
+
+import argparse
+import os
+import pathlib
+import re
+import statistics
+import sys
+
+from measure.waveform import supply
+from measure.wrdata import MeasureError, read
+
+CODES = 8
+COLUMNS = ("v(vdd)", "v(code)", "v(write_code)", "v(vdd_wl)", "v(bl)", "v(xcell.q)", "v(xcell.qb)")
+SAMPLE_FOLDER = re.compile(r"(\w+)_sample_(\d+)")
+MIN_SAMPLES = 2
+
+
+def table_name(code):
+    return f"write_margin_code{code}.dat"
+
+
+def code_of(table, column, name):
+    values = table[column]
+    code = round(values[0])
+    if any(abs(value - code) > 0.01 for value in values) or not 0 <= code < CODES:
+        raise MeasureError(f"{name}: {column} reads {values[0]:.3f}, not one code from 0 to {CODES - 1}")
+    return code
+
+
+def trip_volts(table, name):
+    """Bitline voltage at which the cell, holding 1 on bl, flips."""
+    bitline, q, qb = table["v(bl)"], table["v(xcell.q)"], table["v(xcell.qb)"]
+    if bitline[-1] >= bitline[0]:
+        raise MeasureError(f"{name}: bl is not swept down")
+    if q[0] <= qb[0]:
+        raise MeasureError(f"{name}: the cell does not hold 1 at the start of the sweep")
+
+    flips = [index for index in range(1, len(q)) if q[index - 1] > qb[index - 1] and q[index] <= qb[index]]
+    if not flips:
+        raise MeasureError(f"{name}: the cell does not flip down to a bitline of {bitline[-1]:.3f} V")
+    if any(q[index] > qb[index] for index in range(flips[0], len(q))):
+        raise MeasureError(f"{name}: the cell flips back during the sweep")
+    if flips[0] < 2:
+        raise MeasureError(f"{name}: the cell flips at the first step, so the trip lies above the sweep")
+
+    # Take the trip halfway between the last point that held and the next
+    # step of the sweep. The bitline itself jumps at the flip, because the
+    # cell's current through the source resistance changes.
+    last = flips[0] - 1
+    return bitline[last] - (bitline[last - 1] - bitline[last]) / 2
+
+
+def margins(folder):
+    """(write code, [(VDD_WL in V, margin in % of VDD) for codes 0 to 7])."""
+    write_codes, results = set(), []
+    for code in range(CODES):
+        name = table_name(code)
+        table = read(folder / name, COLUMNS)
+        if code_of(table, "v(code)", name) != code:
+            raise MeasureError(f"{name} was simulated at code {code_of(table, 'v(code)', name)}")
+        write_codes.add(code_of(table, "v(write_code)", name))
+        top = supply(table)
+        results.append((table["v(vdd_wl)"][0], 100.0 * trip_volts(table, name) / top))
+    if len(write_codes) != 1:
+        raise MeasureError(f"the tables disagree on the write code: {sorted(write_codes)}")
+    return write_codes.pop(), results
+
+
+def safe_floor(margins_pct, guard_pct):
+    """Highest code up to which every code holds the guard, or -1 where code 0 misses it."""
+    floor = -1
+    for code, margin in enumerate(margins_pct):
+        if margin < guard_pct:
+            break
+        floor = code
+    return floor
+
+
+def corner_statistics(spec_folder):
+    """{corner: [mean minus three sigma of each code over the samples]}."""
+    spec_folder = pathlib.Path(spec_folder)
+    if not spec_folder.is_dir():
+        raise MeasureError(f"{spec_folder} is not a folder")
+    samples = {}
+    for folder in sorted(spec_folder.iterdir()):
+        match = SAMPLE_FOLDER.fullmatch(folder.name)
+        if match and folder.is_dir():
+            _, results = margins(folder)
+            samples.setdefault(match.group(1), []).append([margin for _, margin in results])
+    if not samples:
+        raise MeasureError(f"{spec_folder} holds no sample folders")
+
+    lows = {}
+    for corner, rows in samples.items():
+        if len(rows) < MIN_SAMPLES:
+            raise MeasureError(f"{corner}: {len(rows)} sample, at least {MIN_SAMPLES} expected")
+        lows[corner] = [statistics.mean(column) - 3 * statistics.stdev(column) for column in zip(*rows)]
+    return {corner: (len(samples[corner]), values) for corner, values in lows.items()}
+
+
+def print_floors(spec_folder, guard_pct):
+    print(f"mean - 3 sigma of the write margin (% of VDD), guard {guard_pct:g}%")
+    print("| corner | samples | " + " | ".join(f"code {code}" for code in range(CODES)) + " | write-safe floor |")
+    print("|---" * (CODES + 3) + "|")
+    for corner, (count, values) in corner_statistics(spec_folder).items():
+        floor = safe_floor(values, guard_pct)
+        print(f"| {corner} | {count} | " + " | ".join(f"{value:.1f}" for value in values)
+              + f" | {floor if floor >= 0 else 'none'} |")
+
+
+def run_folder(argument):
+    if argument:
+        return pathlib.Path(argument)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.write_margin")
+    parser.add_argument("folder", nargs="?", help="a run folder, or with --floor the bench's folder of samples")
+    parser.add_argument("--floor", type=float, metavar="GUARD_PCT",
+                        help="print mean - 3 sigma per corner and code, and the highest code holding this guard")
+    options = parser.parse_args(arguments)
+    try:
+        if options.floor is not None:
+            if not options.folder:
+                raise MeasureError("--floor needs the folder of the bench's samples")
+            print_floors(options.folder, options.floor)
+            return 0
+        write_code, results = margins(run_folder(options.folder))
+    except MeasureError as error:
+        print(f"write_margin: {error}", file=sys.stderr)
+        return 1
+
+    for code, (vddwl, margin) in enumerate(results):
+        print(f"code {code}: VDD_WL {vddwl:.4f} V, trip at {margin:.2f}% of VDD")
+    for code, (_, margin) in enumerate(results):
+        print(f"margin_code{code}_pct = {margin:.3f}")
+    print(f"write_margin_pct = {results[write_code][1]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,140 @@
+import pathlib
+import statistics
+import subprocess
+import sys
+
+import pytest
+
+from measure import write_margin
+from measure.wrdata import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+TRIPS = [0.72, 0.66, 0.59, 0.53, 0.46, 0.40, 0.33, 0.26]
+
+
+def sweep(code, trip, write_code=0, table_code=None, flips=True, flips_back=False):
+    """A 1 mV sweep from 10 mV over the trip. At the flip the bitline drops by 90 mV, as through 1 kohm."""
+    columns = {name: [] for name in ("v-sweep",) + write_margin.COLUMNS}
+    for step in range(41):
+        source = trip + 0.0105 - 0.001 * step
+        held = source > trip or not flips
+        if flips_back and step > 30:
+            held = True
+        bitline = source if held else source - 0.09
+        values = (source, VDD, code if table_code is None else table_code, write_code, 1.8 - 0.06 * code,
+                  bitline, 1.5 if held else 0.05, 0.2 if held else 1.75)
+        for name, value in zip(columns, values):
+            columns[name].append(value)
+    return columns
+
+
+def write_sweeps(folder, trips=TRIPS, write_code=0, changes=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    for code, trip in enumerate(trips):
+        table = sweep(code, trip, write_code, **(changes or {}).get(code, {}))
+        with open(folder / write_margin.table_name(code), "w") as handle:
+            handle.write(" ".join(table) + "\n")
+            for row in zip(*table.values()):
+                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, "-m", "measure.write_margin", *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def figures(result):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+
+
+def test_trip_known_answer():
+    assert write_margin.trip_volts(sweep(0, 0.4321), "test") == pytest.approx(0.4321, abs=0.001)
+
+
+@pytest.mark.parametrize("change, message", [({"flips": False}, "does not flip"),
+                                             ({"flips_back": True}, "flips back")])
+def test_bad_sweep_fails(change, message):
+    with pytest.raises(MeasureError, match=message):
+        write_margin.trip_volts(sweep(0, 0.5, **change), "test")
+
+
+def test_sweep_that_starts_flipped_fails():
+    table = sweep(0, 0.5)
+    table["v(xcell.q)"][0], table["v(xcell.qb)"][0] = 0.05, 1.75
+    with pytest.raises(MeasureError, match="does not hold 1"):
+        write_margin.trip_volts(table, "test")
+
+
+def test_margins_follow_the_code(tmp_path):
+    write_sweeps(tmp_path, write_code=3)
+    write_code, results = write_margin.margins(tmp_path)
+    assert write_code == 3
+    for (vddwl, margin), code, trip in zip(results, range(8), TRIPS):
+        assert vddwl == pytest.approx(1.8 - 0.06 * code)
+        assert margin == pytest.approx(100 * trip / VDD, abs=0.06)
+
+
+def test_table_of_another_code_fails(tmp_path):
+    write_sweeps(tmp_path, changes={5: {"table_code": 4}})
+    with pytest.raises(MeasureError, match="simulated at code 4"):
+        write_margin.margins(tmp_path)
+
+
+@pytest.mark.parametrize("margins, floor", [([30, 20, 12, 9, 11, 5, 4, 3], 2),
+                                            ([30, 20, 12, 11, 9, 5, 4, 3], 3),
+                                            ([9, 20, 30, 40, 50, 60, 70, 80], -1),
+                                            ([80, 70, 60, 50, 40, 30, 20, 10], 7)])
+def test_safe_floor(margins, floor):
+    assert write_margin.safe_floor(margins, 10) == floor
+
+
+def test_corner_statistics(tmp_path):
+    # three samples a corner, the trips shifted by -10, 0 and +10 mV
+    for corner, base in (("tt", 0.0), ("fs", -0.1)):
+        for sample, shift in enumerate((-0.01, 0.0, 0.01), start=1):
+            write_sweeps(tmp_path / f"{corner}_sample_{sample}", [trip + base + shift for trip in TRIPS])
+    result = write_margin.corner_statistics(tmp_path)
+    assert set(result) == {"tt", "fs"}
+    spread = 3 * statistics.stdev([-1.0, 0.0, 1.0]) / VDD
+    for corner, base in (("tt", 0.0), ("fs", -0.1)):
+        count, lows = result[corner]
+        assert count == 3
+        for low, trip in zip(lows, TRIPS):
+            assert low == pytest.approx(100 * (trip + base) / VDD - spread, abs=0.06)
+
+
+def test_script_prints_every_code_and_the_write_code(tmp_path):
+    write_sweeps(tmp_path, write_code=6)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    for code, trip in enumerate(TRIPS):
+        assert values[f"margin_code{code}_pct"] == pytest.approx(100 * trip / VDD, abs=0.06)
+    assert values["write_margin_pct"] == pytest.approx(100 * TRIPS[6] / VDD, abs=0.06)
+
+
+def test_floor_script(tmp_path):
+    for sample, shift in enumerate((-0.01, 0.0, 0.01), start=1):
+        write_sweeps(tmp_path / f"fs_sample_{sample}", [trip + shift for trip in TRIPS])
+    result = run_script("--floor", 20, tmp_path)
+    assert result.returncode == 0, result.stderr
+    # code 5 has 0.40 V, 22.2% of VDD less 1.7%, and code 6 misses 20%
+    assert result.stdout.splitlines()[-1].endswith("| 5 |")
+
+
+@pytest.mark.parametrize("folder, message", [("write_margin_garbled", "not a number"),
+                                             ("write_margin_missing_code", "write_margin_code7.dat")])
+def test_script_fails_on_bad_input(folder, message):
+    result = run_script(CASES / folder)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_floor_script_fails_without_samples(tmp_path):
+    result = run_script("--floor", 10, tmp_path)
+    assert result.returncode != 0
+    assert "no sample folders" in result.stderr

@@ -10,17 +10,39 @@ We now put an inverter on each of s_n and r_n and build the latch from NOR gates
 
 ## Sense amp offset
 
-The input pair alone does not set the offset of this StrongARM. The cross-coupled NMOS carry the full tail current at the start of regeneration, and at minimum size they dominated. Each row below is 30 fixed-seed mismatch samples at ss, 1.62 V and -40 C, with the input split stepped in 5 mV steps through 5 kOhm and 25 fF. The sigma therefore carries about 1.5 mV of quantisation.
+The offset bench loads the sense amp with its output latch and feeds both inputs through 5 kohm and 25 fF, with sae rising in 100 ps through 300 ohm. As on a read, the higher input sits at VDD and the lower one |split| under it. Each mismatch sample is one run, in which the split is searched with alterparam and reset, so the sample's mismatch draw holds for every step. The search tries both ends (-600 and +600 mV, four times the split budget, so that a lopsided latch is still measured) and then halves the bracket twelve times, to 0.3 mV, and measure/offset.py prints the split at which the decision turns over as `offset_mv`. A positive offset means that inp must be that much above inn to read 1.
+
+Each row below is 30 samples, on the schematic, from `signoff sim signoff/intwordlinesram.toml offset --corner CORNER -j 2 --out build/work/offset/CORNER` of 2026-12-24.
+
+| corner | sigma | mean | largest | six sigma |
+|---|---|---|---|---|
+| tt | 14.2 mV | -3.8 mV | -31.8 mV | 85 mV |
+| ss | 12.1 mV | -3.0 mV | -28.0 mV | 73 mV |
+| ff | 15.2 mV | -4.1 mV | -34.1 mV | 91 mV |
+| sf | 14.7 mV | -4.0 mV | -33.0 mV | 88 mV |
+| fs | 12.0 mV | -3.1 mV | -27.1 mV | 72 mV |
+
+The sense_offset row is met at every corner, and six sigma stays well inside the 150 mV split of the read access budget. The mean is within 1.5 standard errors of zero, and it is about the same at every corner because every corner uses the same seeds. Without mismatch the bench reads -0.15 mV at tt and 0.0 mV at ss.
+
+The input pair alone does not set the offset of this StrongARM. The cross-coupled NMOS carry the full tail current at the start of regeneration, and at minimum size they dominated. The table below is the same bench at ss with the sizes changed in a copy of the cell, and its fourth row is in sense_amp.spice. It was run before the output latch's pull-ups became high-Vt, which moves the fourth row from 12.10 to 12.09 mV. Without mismatch and with a 150 mV split at ss, the fourth row takes 0.51 ns from sae to dout, against 0.46 ns with the minimum-size latch of the second row.
 
 | input pair W/L (um) | latch NMOS W/L | latch PMOS W/L | offset sigma | largest offset |
 |---|---|---|---|---|
-| 2.0/0.3 | 1.0/0.15 | 1.0/0.15 | 19.3 mV | 42.5 mV |
-| 4.0/0.5 | 1.0/0.15 | 1.0/0.15 | 16.8 mV | 37.5 mV |
-| 4.0/0.5 | 1.0/0.3 | 1.0/0.3 | 12.2 mV | 32.5 mV |
-| 4.0/0.5 | 2.0/0.3 | 1.0/0.3 | 6.9 mV | 22.5 mV |
-| 4.0/0.5 | 2.0/0.3 | 2.0/0.3 | 6.9 mV | 22.5 mV |
+| 2.0/0.3 | 1.0/0.15 | 1.0/0.15 | 32.9 mV | 69.3 mV |
+| 4.0/0.5 | 1.0/0.15 | 1.0/0.15 | 25.3 mV | 52.3 mV |
+| 4.0/0.5 | 1.0/0.3 | 1.0/0.3 | 19.7 mV | 43.8 mV |
+| 4.0/0.5 | 2.0/0.3 | 1.0/0.3 | 12.1 mV | 27.7 mV |
+| 4.0/0.5 | 2.0/0.3 | 2.0/0.3 | 12.1 mV | 28.0 mV |
 
-The fourth row is in sense_amp.spice. Six sigma is then about 42 mV against the 150 mV split budgeted at sae. The larger devices cost about 0.2 ns from sae to dout at ss (0.58 ns against 0.35 ns). This sweep ran outside the repository and is not yet a committed bench.
+An earlier sweep in 5 mV steps, made outside the repository, gave sigmas about 0.6 times these, 6.9 mV for the chosen sizes. We could not reproduce it. Moving the common mode of the bench to 75 mV under VDD, split evenly, gives 10.6 mV at ss, so the common mode does not explain it. The figures above are the ones to use.
+
+### Latch left metastable near the offset
+
+The first version of the bench ended each step 1.7 ns after sae. At ss, 1.62 V and -40 C a split 0.15 mV from the offset left s_n and r_n at 0.69 and 0.62 V at the end of the step, and all 30 samples at ss failed. Both outputs hang near 0.65 V, where the cross-coupled pair has little gain at ss and -40 C, so their difference grew by only about 40 mV a ns. A split 4.5 mV from the offset still took 1 ns to resolve. A read is not affected, because its split at sae is at least 659 mV at ss. Each step now runs 8 ns. A step that still does not settle has found the balance point, which is the offset itself, so measure/offset.py takes its split as the offset. Without mismatch this happens at a split of exactly zero.
+
+### Reproducing a sample by hand
+
+A sample's run.sp gives other results when ngspice runs it without the start-up file that signoff writes (it sets ngbehavior=hsa, among others). Set SPICE_USERINIT_DIR to the run's spice folder (build/work/offset/CORNER/spice) and PDK=sky130A before running it. With that set, a sample rerun at one fixed split, without alterparam or reset, decides exactly as the search did.
 
 ## Sense lines floating above VDD
 
