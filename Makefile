@@ -32,7 +32,7 @@ stimulus:
 	$(PYTHON) benches/sequences.py
 
 # main job: a read at typical on the default code pair
-read: controller
+read: controller layout
 	$(SIGNOFF) sim signoff/intwordlinesram.toml read --corner tt --samples 0
 
 # Magic exits 0 even when the script stops on an error, so the written GDS is the check.
@@ -68,3 +68,4 @@ test: unit signoff
 
 clean:
 	rm -f build/controller.*
+	rm -rf build/layout

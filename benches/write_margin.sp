@@ -31,18 +31,23 @@ vleg6 leg6 0 {code > 6 ? vdd : 0}
 xselector en leg0 leg1 leg2 leg3 leg4 leg5 leg6 0 vdd_wl vdd 0 wl_selector
 xdriver 0 wl vdd_wl 0 wl_driver
 
-* Written bitline swept down from VDD, the other held at VDD. 1 kohm stands
-* for the write driver's stack and the mux NMOS in series. The trip is read
-* on bl itself, so the resistor does not enter the figure.
-vbl bl_src 0 {vdd}
+* Written bitline ramped down from VDD at 10 mV/ns, the other held at VDD.
+* 1 kohm stands for the write driver's stack and the mux NMOS in series. The
+* trip is read on bl itself, so the resistor does not enter the figure. The
+* ramp runs on to 0.3 V under ground, so a cell that a grounded bitline
+* cannot write still gives a figure, a negative one.
+.param ramp_ns={100 * (vdd + 0.3)}
+vbl bl_src 0 pwl(0 {vdd} 1n {vdd} {1n + ramp_ns * 1n} -0.3)
 rbl bl_src bl 1k
 vblb blb_src 0 {vdd}
 rblb blb_src blb 1k
 
 xcell bl blb wl vdd 0 bitcell
 
-* cell holds 1 on bl at the start of every sweep
-.nodeset v(xcell.qb)=0
+* The cell holds 1 on bl at the start of every ramp. A DC sweep left the
+* state to the operating point, which at ff, 1.98 V and -40 C settled on the
+* cell's metastable point, so the sweep is a slow transient from a set state.
+.ic v(xcell.qb)=0
 
 .save v(vdd) v(code) v(write_code) v(vdd_wl) v(bl) v(xcell.q) v(xcell.qb)
 
@@ -51,24 +56,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let top = v(vdd)
-set top = "$&top"
+let stop = (v(vdd) + 0.3) * 100n + 2n
+set stop = "$&stop"
 
 * The mismatch draw of the sample holds across alterparam and reset, so all
-* eight codes see the same cell. A 20 mV sweep finds the flip and a 1 mV
-* sweep from just above it is kept, which costs a tenth of a whole 1 mV
-* sweep. The coarse sweep runs on to 0.3 V under ground, so a cell that a
-* grounded bitline cannot write still gives a figure, a negative one.
+* eight codes see the same cell. A 100 ps step moves the bitline by 1 mV.
 foreach level 0 1 2 3 4 5 6 7
   alterparam code = $level
   reset
-  dc vbl $top -0.3 -20m
-  let held = mean(v(xcell.q) gt v(xcell.qb)) * length(v(xcell.q))
-  let start = $top - 0.02 * (held - 1) + 0.01
-  let stop = start - 0.04
-  set start = "$&start"
-  set stop = "$&stop"
-  dc vbl $start $stop -1m
+  tran 100p $stop
   wrdata write_margin_code{$level}.dat v(vdd) v(code) v(write_code) v(vdd_wl) v(bl) v(xcell.q) v(xcell.qb)
 end
 .endc

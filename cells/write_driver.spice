@@ -2,7 +2,10 @@
 .subckt write_driver din wde wbl wblb vdd vss
 
 * data inverter
-xip din_n din vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* High-Vt pull-up, because dq keeps the last written data through power-down and a standard
+* device here leaked about 0.15 uA at ff and 125 C for every bit left at 1. It has the whole
+* 2.5 ns from dq to wde to settle.
+xip din_n din vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xin din_n din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-down stacks, enable next to the output

@@ -14,6 +14,11 @@ STROBE_NS = 12.0
 LOW_SHARE = 0.2
 HIGH_SHARE = 0.8
 
+# the leakage bench runs the retention stimulus with one supply source a part
+STIMULUS = {"leakage": "retention"}
+PARTS = {"array": "i(vvdd)", "column": "i(vvddcol)", "decoder": "i(vvdddec)",
+         "selector": "i(vvddsel)", "controller": "i(vvddc)"}
+
 
 def crossing(time, values, level, start, rising):
     found = crossings(time, values, level, rising, start)
@@ -126,6 +131,20 @@ def supply_power(table, current, expect):
     return average(time, power, start, end) * 1e6
 
 
+def supply_current(table, current, expect):
+    """Average current drawn from a supply source over the window, in nA."""
+    if current not in table:
+        raise MeasureError(f"the table has no column {current}")
+    start, end = window(expect)
+    return -average(table["time"], table[current], start, end) * 1e9
+
+
+def leakage(table, expect):
+    result = {f"i_{part}_na": supply_current(table, current, expect) for part, current in PARTS.items()}
+    result["i_total_na"] = sum(result.values())
+    return result
+
+
 def figures(bench, table, expect):
     result = {"errors": bit_errors(table, expect)}
     if bench == "read":
@@ -139,8 +158,9 @@ def figures(bench, table, expect):
         result["p_active_uw"] = core + controller
         result["p_controller_uw"] = controller
     elif bench == "retention":
-        start, end = window(expect)
-        result["i_retention_na"] = -average(table["time"], table["i(vvdd)"], start, end) * 1e9
+        result["i_retention_na"] = supply_current(table, "i(vvdd)", expect)
+    elif bench == "leakage":
+        result.update(leakage(table, expect))
     elif bench not in ("march", "pattern"):
         raise MeasureError(f"no figures are defined for bench {bench}")
     return result
@@ -155,7 +175,8 @@ def main(arguments):
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
         table = read(folder / f"{bench}.dat", ["time", "v(clk)", "v(vdd)"])
         try:
-            expect = json.loads((ROOT / "benches" / "stim" / f"{bench}.json").read_text())
+            stimulus = STIMULUS.get(bench, bench)
+            expect = json.loads((ROOT / "benches" / "stim" / f"{stimulus}.json").read_text())
         except (OSError, ValueError) as error:
             raise MeasureError(f"cannot read the expectations of {bench}: {error}") from error
         result = figures(bench, table, expect)

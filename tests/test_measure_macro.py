@@ -159,3 +159,81 @@ def test_cli_fails_on_missing_column(tmp_path):
     result = run_cli("pattern", tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
+
+
+PART_CURRENTS = {"i(vvdd)": 60e-9, "i(vvddcol)": 300e-9, "i(vvdddec)": 25e-9, "i(vvddsel)": 7e-9,
+                 "i(vvddc)": 140e-9}
+
+
+def leakage_table(currents=PART_CURRENTS):
+    """Each supply draws its current inside 100 to 200 ns and ten times as much outside."""
+    time = [0.0, 99 * NS, 100 * NS, 200 * NS, 201 * NS, 300 * NS]
+    table = {"time": time}
+    for name, amps in currents.items():
+        table[name] = [-(amps if 100 * NS <= when <= 200 * NS else 10 * amps) for when in time]
+    return table
+
+
+LEAKAGE_WINDOW = {"window_start_ns": 100.0, "window_end_ns": 200.0}
+
+
+def test_leakage_known_answer_per_part():
+    result = macro.leakage(leakage_table(), LEAKAGE_WINDOW)
+    assert result["i_array_na"] == pytest.approx(60.0)
+    assert result["i_column_na"] == pytest.approx(300.0)
+    assert result["i_decoder_na"] == pytest.approx(25.0)
+    assert result["i_selector_na"] == pytest.approx(7.0)
+    assert result["i_controller_na"] == pytest.approx(140.0)
+    assert result["i_total_na"] == pytest.approx(532.0)
+
+
+def test_leakage_follows_its_own_column():
+    swapped = dict(PART_CURRENTS, **{"i(vvdd)": 300e-9, "i(vvddcol)": 60e-9})
+    result = macro.leakage(leakage_table(swapped), LEAKAGE_WINDOW)
+    assert result["i_array_na"] == pytest.approx(300.0)
+    assert result["i_column_na"] == pytest.approx(60.0)
+    assert result["i_total_na"] == pytest.approx(532.0)
+
+
+def test_leakage_window_excludes_the_accesses():
+    wide = {"window_start_ns": 0.0, "window_end_ns": 300.0}
+    assert macro.leakage(leakage_table(), wide)["i_array_na"] > 300.0
+    with pytest.raises(MeasureError, match="no measurement window"):
+        macro.leakage(leakage_table(), {})
+
+
+def test_leakage_returned_current_reads_negative():
+    table = leakage_table()
+    table["i(vvddsel)"] = [-value for value in table["i(vvddsel)"]]
+    assert macro.leakage(table, LEAKAGE_WINDOW)["i_selector_na"] == pytest.approx(-7.0)
+
+
+def test_leakage_missing_supply_fails():
+    table = leakage_table()
+    del table["i(vvdddec)"]
+    with pytest.raises(MeasureError, match="no column i\\(vvdddec\\)"):
+        macro.leakage(table, LEAKAGE_WINDOW)
+
+
+def test_leakage_cli_uses_the_retention_stimulus(tmp_path):
+    (tmp_path / "leakage.dat").write_text((CASES / "leakage_good.dat").read_text())
+    result = run_cli("leakage", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["errors"]) == 0
+    assert float(printed["i_array_na"]) == pytest.approx(60.0)
+    assert float(printed["i_column_na"]) == pytest.approx(300.0)
+    assert float(printed["i_decoder_na"]) == pytest.approx(25.0)
+    assert float(printed["i_selector_na"]) == pytest.approx(7.0)
+    assert float(printed["i_controller_na"]) == pytest.approx(140.0)
+    assert float(printed["i_total_na"]) == pytest.approx(532.0)
+
+
+@pytest.mark.parametrize("case, message", [("leakage_no_selector.dat", "no column i(vvddsel)"),
+                                           ("leakage_garbled.dat", "not a number")])
+def test_leakage_cli_fails_on_bad_table(tmp_path, case, message):
+    (tmp_path / "leakage.dat").write_text((CASES / case).read_text())
+    result = run_cli("leakage", tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert result.stdout == ""

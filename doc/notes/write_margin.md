@@ -6,30 +6,30 @@ The guard is 10% of VDD, and its reason is given with the write_margin row. The 
 
 ## Bench
 
-The write-margin bench has one bit cell whose word line comes from the schematic selector and word-line driver, held on at a code as in the SNM bench. Both bitlines are fed through 1 kohm, and the trip is read on the cell's bitline itself. All eight codes are swept inside one run with alterparam, so every code sees the same mismatch draw of the cell, selector and driver. For each code a 20 mV sweep finds the flip, and a 1 mV sweep from 10 mV above it is written out. measure/write_margin.py takes the trip halfway between the last point that still held and the next step, because the bitline jumps by about 90 mV at the flip as the cell's current through the 1 kohm changes. It prints `margin_code0_pct` to `margin_code7_pct` and, as `write_margin_pct`, the margin at the write code of the default code pair (wcode 0).
+The write-margin bench has one bit cell whose word line comes from the schematic selector and word-line driver, held on at a code as in the SNM bench. Both bitlines are fed through 1 kohm, and the trip is read on the cell's bitline itself. All eight codes are swept inside one run with alterparam, so every code sees the same mismatch draw of the cell, selector and driver. For each code the written bitline is ramped down from VDD at 10 mV/ns in a transient that starts from the cell holding 1 (.ic on its 0 node), and the table is written with a 100 ps step, 1 mV of bitline a step. measure/write_margin.py takes the trip halfway between the last point that still held and the next one, because the bitline jumps by about 90 mV at the flip as the cell's current through the 1 kohm changes. It prints `margin_code0_pct` to `margin_code7_pct` and, as `write_margin_pct`, the margin at the write code of the default code pair (wcode 0). The ramp runs on to 0.3 V under ground, so a cell that cannot be written still gives a negative figure instead of failing the run. A sample costs 2 to 3 s of CPU.
 
-A whole 1 mV sweep from VDD down cost about 16 s of CPU a sample at tt, against 2 to 4.5 s for the two-step sweep. The coarse sweep runs on to 0.3 V under ground, so a cell that cannot be written still gives a negative figure instead of failing the run.
+## The first bench left the state to the operating point
+
+The first version swept the bitline with two DC sweeps (20 mV steps to find the flip, then 1 mV steps from just above it) and set the cell's state with a .nodeset on its 0 node. At the crossing of ff, 1.98 V and -40 C all 50 samples failed: the operating point settled on the cell's metastable point (q at 0.87 V and qb at 0.96 V with both bitlines high) instead of the stored 1, and the sweep started from there. A .nodeset on both nodes settled on the same point. A DC sweep restarts from an operating point, so no guess holds the state reliably. The bench now ramps the bitline in a transient from a state set by .ic, which the solver holds while it finds the initial point. At the five locked corners the two versions agree within 1.2% of VDD on every code.
 
 ## Results
 
-Mean minus three sigma over 50 mismatch samples, in % of VDD, on the schematic, from `signoff sim` of 2026-12-24. The write-safe floor is the highest code up to which every code holds the guard. A higher code gives a lower VDD_WL and a weaker write, so a write code above the floor is flagged.
+Mean minus three sigma over 50 mismatch samples, in % of VDD, on the schematic, from `signoff sim` of 2026-12-24 with the transient bench. The write-safe floor is the highest code up to which every code holds the guard. A higher code gives a lower VDD_WL and a weaker write, so a write code above the floor is flagged.
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | write-safe floor |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 34.6 | 31.0 | 27.3 | 23.7 | 20.1 | 16.5 | 12.9 | 9.2 | 6 |
-| ss | 33.8 | 30.1 | 26.4 | 22.8 | 19.2 | 15.6 | 12.0 | 8.4 | 6 |
-| ff | 32.6 | 29.1 | 25.6 | 22.1 | 18.6 | 15.1 | 11.6 | 8.0 | 6 |
-| sf | 37.8 | 34.2 | 30.6 | 27.1 | 23.5 | 20.0 | 16.4 | 12.8 | 7 |
-| fs | 27.5 | 23.7 | 20.0 | 16.4 | 12.7 | 9.1 | 5.4 | 1.7 | 4 |
+| tt | 33.6 | 30.3 | 26.7 | 23.1 | 19.5 | 15.9 | 12.3 | 8.8 | 6 |
+| ss | 33.2 | 29.4 | 25.8 | 22.2 | 18.6 | 15.0 | 11.4 | 7.7 | 6 |
+| ff | 31.9 | 28.5 | 25.1 | 21.7 | 18.2 | 14.7 | 11.2 | 7.7 | 6 |
+| sf | 36.7 | 33.0 | 29.8 | 26.1 | 22.7 | 19.2 | 15.7 | 12.1 | 7 |
+| fs | 27.0 | 23.2 | 19.5 | 15.9 | 12.2 | 8.6 | 4.9 | 1.3 | 4 |
 
 The table was made by these commands:
 
-    for corner in tt ss ff sf fs; do
-      signoff sim signoff/intwordlinesram.toml write_margin --corner $corner -j 2 --out build/work/write_margin/$corner
-      python3 -m measure.write_margin --floor 10 build/work/write_margin/$corner/spec/write_margin
-    done
+    signoff sim signoff/intwordlinesram.toml write_margin -j 3 --out build/work/wm5
+    python3 -m measure.write_margin --floor 10 build/work/wm5/spec/write_margin
 
-The row itself, at wcode 0, is met at every corner, with fs lowest at 27.5%. Across the corners the floor is code 4, set by fs (slow NMOS pass gate, fast PMOS pull-up, -40 C). The default write code of 0 is therefore safe everywhere. Tying both codes to the read code of 7 would not be, because code 7 keeps only 1.7% at fs.
+The row itself, at wcode 0, is met at every corner, with fs lowest at 27.0%. Across the corners the floor is code 4, set by fs (slow NMOS pass gate, fast PMOS pull-up, -40 C). The default write code of 0 is therefore safe everywhere. Tying both codes to the read code of 7 would not be, because code 7 keeps only 1.3% at fs.
 
 The margin falls by about 3.6% of VDD a code at every corner, which is close to the 3.57% step of VDD_WL itself. Down to code 7 (VDD_WL at 75% of VDD) we see no knee of the kind that the reference paper places at a word line about 26% under VDD. The sigma is 1.4 to 1.7% of VDD and barely changes with the code.
 
