@@ -1,12 +1,10 @@
 """Input-referred offset of the sense amplifier, from the bisection steps that benches/offset.sp writes."""
 
-import os
-import pathlib
 import re
 import sys
 
 from measure.waveform import crossings, supply, value_at
-from measure.wrdata import MeasureError, read
+from measure.wrdata import MeasureError, read, run_folder
 
 STEP_NAME = re.compile(r"offset_step(\d+)\.dat")
 COLUMNS = ("time", "v(vdd)", "v(sae)", "v(inp)", "v(inn)", "v(s_n)", "v(r_n)", "v(dout)")
@@ -96,15 +94,6 @@ def step_tables(folder):
     if [number for number, _ in numbered] != list(range(len(numbered))):
         raise MeasureError(f"{folder} holds steps {[number for number, _ in numbered]}, not 0 to n-1")
     return [path for _, path in numbered]
-
-
-def run_folder(argument):
-    if argument:
-        return pathlib.Path(argument)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
-    return pathlib.Path(folder)
 
 
 def main(arguments):

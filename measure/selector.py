@@ -1,12 +1,10 @@
 """VDD_WL per code at the word-line peak, drawn core and schematic, from the table that benches/selector.sp writes."""
 
-import os
-import pathlib
 import sys
 
 from measure.waveform import crossings, value_at
 from measure.waveform import supply as supply_volts
-from measure.wrdata import MeasureError, read
+from measure.wrdata import MeasureError, read, run_folder
 
 TABLE = "selector.dat"
 CODES = 8
@@ -93,12 +91,7 @@ def largest_gap_pct(supply, core, schematic):
 
 
 def table_path(argument):
-    if argument is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
-        return pathlib.Path(folder) / TABLE
-    path = pathlib.Path(argument)
+    path = run_folder(argument)
     return path / TABLE if path.is_dir() else path
 
 

@@ -1,10 +1,8 @@
 """Static noise margin of the read and half-selected cells, from the two sweeps that benches/snm.sp writes."""
 
-import os
-import pathlib
 import sys
 
-from measure.wrdata import MeasureError, read
+from measure.wrdata import MeasureError, read, run_folder
 
 Q_TABLE = "snm_q.dat"
 QB_TABLE = "snm_qb.dat"
@@ -76,15 +74,6 @@ def margins(q_table, qb_table):
         check_sweep(qb_table, qb, supply)
         results[name] = 1000.0 * butterfly_snm(q_table[q], q_table[qb], qb_table[qb], qb_table[q])
     return results
-
-
-def run_folder(argument):
-    if argument:
-        return pathlib.Path(argument)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
-    return pathlib.Path(folder)
 
 
 def main(arguments):

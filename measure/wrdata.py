@@ -1,6 +1,8 @@
 """Reader for tables written by ngspice's wrdata with wr_singlescale and wr_vecnames set."""
 
 import math
+import os
+import pathlib
 
 
 class MeasureError(Exception):
@@ -34,3 +36,13 @@ def read(path, names=()):
         if name not in columns:
             raise MeasureError(f"{path} has no column {name}")
     return columns
+
+
+def run_folder(argument):
+    """The folder named on the command line, else signoff's run folder."""
+    if argument:
+        return pathlib.Path(argument)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)

@@ -1,14 +1,13 @@
 """Write margin per code, as the bitline trip voltage in % of VDD, from the sweeps that benches/write_margin.sp writes."""
 
 import argparse
-import os
 import pathlib
 import re
 import statistics
 import sys
 
 from measure.waveform import supply
-from measure.wrdata import MeasureError, read
+from measure.wrdata import MeasureError, read, run_folder
 
 CODES = 8
 COLUMNS = ("v(vdd)", "v(code)", "v(write_code)", "v(vdd_wl)", "v(bl)", "v(xcell.q)", "v(xcell.qb)")
@@ -107,15 +106,6 @@ def print_floors(spec_folder, guard_pct):
         floor = safe_floor(values, guard_pct)
         print(f"| {corner} | {count} | " + " | ".join(f"{value:.1f}" for value in values)
               + f" | {floor if floor >= 0 else 'none'} |")
-
-
-def run_folder(argument):
-    if argument:
-        return pathlib.Path(argument)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
-    return pathlib.Path(folder)
 
 
 def main(arguments):
