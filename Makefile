@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all controller setup read test unit signoff stimulus clean
+.PHONY: all controller setup read test unit signoff stimulus crossings clean
 
 all: controller
 
@@ -52,6 +52,15 @@ build/layout/wl_core.gds: layout/wl_core.tcl
 # PYTHON_EXE is the interpreter with the klayout module
 plot-layout: build/layout/wl_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py
+
+# the shortest bench of each block at the corners that the specification's
+# ranges allow besides the locked five; outside CI, results in doc/notes/crossings.md
+CROSSINGS = ss_hot,ff_low_hot,ff_cold,ss_low_rc,ff_high_rc
+crossings: controller layout
+	$(SIGNOFF) sim benches/design.toml selector snm write_margin offset \
+	  --corner $(CROSSINGS) -j 4 --out build/crossings/blocks
+	$(SIGNOFF) sim benches/design.toml read pattern --samples 0 \
+	  --corner $(CROSSINGS) -j 4 --out build/crossings/macro
 
 unit: setup
 	$(PYTHON) -m pytest -q

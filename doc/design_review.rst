@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed by reading and arithmetic before any circuit existed. The first table
 holds the findings of that review, the second the cases of a later reading of the plan
-against the ports and the power-down sequence. Each row names the bench or run that now
+against the ports and the power-down sequence, and the third those of a reading of the
+later parts of the plan. Each row names the bench or run that now
 covers the case. Where the cover is not built yet, the case is on the pending list.
 
 Plan review
@@ -84,8 +85,13 @@ Plan review
      - At ff, 1.98 V and 125 C the controller's cells leak about as much as the array, so
        the 2 uA retention stretch needs the controller's idle logic gated too.
      - medium (stretch)
-     - Later work. The row is printed and gates nothing.
-     - retention bench at ff
+     - The finding was wrong. Measured on the first cut, the controller drew 0.16 uA of
+       the 8.66 uA. The rest leaked through standard-Vt PMOS left off across the full
+       supply: the selector's P2 (4.07 uA), the output latches (3.45 uA), the write
+       drivers' data inverters (0.59 uA) and the decoder header (0.34 uA). All of them
+       are now high-Vt, and the stretch row is met.
+     - retention bench at ff (row retention_fast); leakage bench in benches/design.toml,
+       outside CI, for the breakdown by block
 
 Ports and power-down review
 ---------------------------
@@ -107,7 +113,8 @@ Ports and power-down review
      - The half-selected SNM at the write code gets a row of its own at every corner, mean
        minus three sigma over cell mismatch, at the read SNM's limit. A write-margin bench
        under mismatch and the model's write-safe floor derived from it come with the model.
-     - row halfsel_snm (snm bench); write margin on the pending list
+     - row halfsel_snm (snm bench); row write_margin (write-margin bench, 50 samples at
+       every corner)
    * - 2
      - The user could not tell when the clock may stop for power-down, because ready is
        also low during an access. A clock stopped too early freezes the controller with a
@@ -124,3 +131,63 @@ Ports and power-down review
      - An access sampled with ready high always completes, and power-down follows it.
      - retention bench (the last write carries pd and is read back after wake), row
        retention_write; the controller's self-checking bench is pending
+
+Second review: power-down leakage, the drawn core, the model and the flow
+---------------------------------------------------------------------------
+
+After the first cut was simulated, the new parts of the plan were read again against the
+built netlists, with the same method. Cases 11 and 15 belong to the model and the flow,
+which are not built yet, so their cover is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The model's locked row cannot fail a wrong model, because sae fires on a clock edge
+       and fixes most of the read access.
+     - high
+     - The model bench will also print its error on the bitline split at sae, the word
+       line's 90% time and VDD_WL at the peak, held by project rows.
+     - not built; model and model_agreement are pending
+   * - 12
+     - The write-safe floor could not reach the model, and a flag below a floor code never
+       flags code 7, the weakest write.
+     - medium
+     - The floor is defined on VDD_WL. The write margin is the bitline trip voltage with the
+       word line at VDD_WL of the code, the guard is 10% of VDD, and a write code above the
+       highest code whose margin holds the guard is flagged. The write-margin bench holds
+       the guard at the write code under mismatch and prints every code's margin.
+     - row write_margin at every corner (50 samples each, all eight codes in each sample);
+       floors per corner in doc/notes/write_margin.md
+   * - 13
+     - Resistor units drawn in series are not the schematic's single resistor, because every
+       res_high_po device adds 0.247 um of length and a head resistance, and LVS does not
+       compare resistor bodies.
+     - medium
+     - Every resistor is one unit of 0.35 by 5.5 um. cells/wl_selector.spice is typed out
+       unit by unit by cells/gen_wl_selector.py, code 7 was re-centred on it (75.05% at tt),
+       and the selector bench compares the extracted core with its schematic in one deck.
+       Signoff's LVS was also seen to sum the lengths of units in series, so a unit left out
+       of a leg fails it.
+     - row vddwl_schematic_match and the drc and lvs checks in the wl_core configuration;
+       the planted layout fault layout_unit_missing
+   * - 14
+     - The new benches, the wl_core checks, the flow and the faults add 60 to 90 CPU
+       minutes, which reaches the 120 minute limit on a 2-core machine.
+     - medium
+     - The write codes are swept inside each mismatch sample, the write-margin and offset
+       samples take a few seconds each, and the README's CPU table lists every bench.
+     - README CPU table, from the CI run
+   * - 15
+     - The flow's platform ships only the typical Liberty and no derate, so slow and fast
+       corners stop at the first Liberty load.
+     - medium
+     - The flow script will set SLOW_LIB_FILES and FAST_LIB_FILES and the derate in the SDC.
+     - not built; the flow rows are pending
+

@@ -44,3 +44,9 @@ The first cut spread from 74.41% (ss) to 75.97% (ff), so the unit resistors also
 ## P2 leaked in power-down
 
 In power-down P2 sits off with the full supply across it. As a 60 um standard-Vt device it leaked about 4 uA at ff, 1.98 V and 125 C through P1, the top resistor and the clamp, which alone broke the 2 uA stretch. P2 is now a pfet_01v8_hvt of the same size. Its higher threshold costs overdrive at ss and -40 C, and the table above already includes it (with a standard P2 and the same resistors, code 7 read 74.78% at ss instead of 74.70%, from a copy of the ss run with only P2 changed).
+
+## The drawn core charges VDD_WL more slowly
+
+The first comparison of the extracted core with its schematic took both at the word-line peak, and at ss it differed by 2.07% of VDD at code 0 against the 0.5% that the project row holds. The resistors were not the cause. The extracted VDD_WL net carries about 40 fF to ground, 2.3 fF to each word line and 1.3 fF to each dec_n line, and the drivers' n-well adds its junction to the substrate, against the 28 fF that the schematic was designed with. Every slot starts from VDD_WL at 0 V, so at code 0, where only the top branch charges the node, the extracted core reaches 96.9% of VDD at the peak at ss and the schematic 99.0%. At code 7 the two differ by 0.5% (74.20% against 74.69%), because the legs lower the source resistance.
+
+LVS cannot see the units' head resistance, and that is what the row is for, so the row now compares the level each copy settles to, read as wl_en starts to fall, 5 ns after the row opened. There the two copies agree within 0.25% of VDD at the five locked corners (worst at ss, code 0) and within 0.36% at the crossings (worst at ss and 125 C), and within 0.07% at code 7 everywhere (selector bench of the wl_core configuration and of `make crossings`, 2026-12-24). The bench still prints the gap at the peak as peak_gap_pct. vddwl_lowest is judged at the peak on the extracted core, as before.
