@@ -22,49 +22,72 @@ read code and a write code.
  controller (SystemVerilog, sky130_fd_sc_hd) --------------------------------+
   | row, wle, dec_sleep    | leg[6:0], wl_en, clamp     | pre_n, rsel_n, wsel, wde, dq, sae
   v                        v                            v
- predecoders and        VDD_WL selector            precharge and equalise, 16 columns
- row gates on a         P2, P1 + R over seven      bit cell array, 16 x 16
- gated header           legs N + R, N1, clamp      2:1 mux, 8 write drivers
-  | dec_n[15:0]            | VDD_WL                 8 StrongARM sense amps, 8 output latches
-  v                        v                            |
- 16 word-line drivers on VDD_WL ---> wl[15:0]           v dout[7:0]
+ predecoders and        wl_core (drawn)             precharge and equalise, 16 columns
+ row gates on a         VDD_WL selector: P2, P1,    bit cell array, 16 x 16
+ gated header           2 units over seven legs     2:1 mux, 8 write drivers
+  | dec_n[15:0] -------> of 8 to 14 units, N1,      8 StrongARM sense amps, 8 output latches
+                        clamp; 16 word-line             |
+                        drivers on VDD_WL ---> wl[15:0] v dout[7:0]
 ```
 
 ## Results
 
-All figures below come from one `signoff run signoff/intwordlinesram.toml` on the committed
-sources (run of 2026-12-23, SIGNOFF OPEN). Every one is from ngspice on transistors: the
-array, periphery, decoder and selector as hand-written schematics with estimated wire loads,
-and the controller as its synthesised sky130_fd_sc_hd netlist on the kit's cell netlists. No
-block is drawn yet, so nothing here is from an extracted layout. The default code pair is
-rcode 7 and wcode 0.
+Every figure below comes from the CI run of `bash .ci/run` on a clean clone of commit 7c5aaaf
+(2026-12-24), which ran `signoff run` on both configurations: signoff/intwordlinesram.toml ended
+SIGNOFF OPEN (14 of 20 rows met, the other six on the pending list) and signoff/wl_core.toml
+SIGNOFF PASS. All of it is ngspice on transistors. The view column says what was simulated:
 
-| row | limit | tt | ss | ff | sf | fs | status |
-|---|---|---|---|---|---|---|---|
-| read access at 1.62 V (ns) | at most 12 | 6.32 | 6.73 | 6.07 | 6.30 | 6.27 | met on the schematic |
-| read access at ss, 8 mismatch samples (ns) | at most 12 | | 6.73 to 6.79 | | | | met on the schematic |
-| read access, stretch (ns) | at most 8 | 6.32 | 6.73 | 6.07 | 6.30 | 6.27 | met (stretch) |
-| smallest bitline split at sae, timed read (mV) | printed | 828 | 659 | 1075 | 900 | 803 | no limit |
-| read SNM at rcode, mean - 3 sigma of 50 (mV) | at least 50 | 405 | 387 | 365 | 282 | 438 | met on the schematic |
-| half-selected SNM at wcode, mean - 3 sigma of 50 (mV) | at least 50 | 233 | 215 | 199 | 147 | 266 | met (project row) |
-| VDD_WL at code 7, at the word-line peak (% of VDD) | 68 to 82 | 75.25 | 74.41 | 75.97 | 75.32 | 75.19 | met on the schematic |
-| smallest VDD_WL step between codes (mV) | at least 1 | 61.95 | 56.69 | 49.98 | 54.76 | 55.98 | met on the schematic |
-| wake-up, pd release to valid data (ns) | at most 40 | 18.56 | 19.24 | 18.31 | 18.80 | 18.77 | met |
-| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 298.2 | | | | | met |
-| of which the controller (uW) | printed | 135.4 | | | | | no limit |
-| retention current, power-down, clock stopped (nA) | at most 100 | 30.2 | | | | | met |
-| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 8658 | | | missed (stretch) |
-| write sampled with pd, both words kept (wrong bits) | 0 | 0 | | 0 | | | met (project row) |
-| march over all 32 words (wrong bits) | 0 | 0 | | | | | met |
-| pattern over both halves and every address bit (wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model agreement, controller bench, reset test, flow rows | | | | | | | not built, pending |
+- extracted core: wl_core (the selector and its drivers) as extracted from its layout by Magic,
+  capacitance only, and every other block as a hand-written schematic with estimated wire loads.
+  The controller is its synthesised sky130_fd_sc_hd netlist on the kit's cell netlists. signoff
+  labels these rows "on the schematic", because the array and periphery are not drawn.
+- schematic: the block bench's cells as schematics (snm, write margin, offset).
+- extracted: the wl_core configuration, whose rows hold the drawn core alone.
 
-The read SNM at the read code is held on the schematic by specification. The read access and
-VDD_WL rows are met here on the schematic only, because the specification holds them on the
-extracted selector, which is not drawn yet. The retention stretch at ff misses by a factor of
-four, as expected, because the controller's standard cells and the array leak several uA at
-125 C and the controller's idle logic is not gated in power-down yet. The macro has no feedback
-amplifier and no self-biased block, so no stability or start-up row applies.
+The default code pair is rcode 7 and wcode 0.
+
+| row | limit | tt | ss | ff | sf | fs | view | status |
+|---|---|---|---|---|---|---|---|---|
+| read access at 1.62 V (ns) | at most 12 | 6.38 | 6.83 | 6.11 | 6.35 | 6.31 | extracted core | met |
+| read access at ss, 8 mismatch samples (ns) | at most 12 | | 6.84 to 6.89 | | | | extracted core | met |
+| read access, stretch (ns) | at most 8 | 6.38 | 6.83 | 6.11 | 6.35 | 6.31 | extracted core | met (stretch) |
+| smallest bitline split at sae, timed read (mV) | printed | 825 | 655 | 1072 | 897 | 798 | extracted core | no limit |
+| VDD_WL at code 7, at the word-line peak (% of VDD) | 68 to 82 | 74.74 | 74.20 | 74.98 | 74.66 | 74.72 | extracted core | met |
+| smallest VDD_WL step between codes (mV) | at least 1 | 56.3 | 48.2 | 52.2 | 49.1 | 51.2 | extracted core | met |
+| wl_core alone: VDD_WL at code 7 (% of VDD) | 68 to 82 | 74.74 | 74.20 | 74.98 | 74.66 | 74.72 | extracted | met |
+| wl_core: settled VDD_WL, extracted against schematic (% of VDD) | at most 0.5 | 0.10 | 0.24 | 0.06 | 0.18 | 0.09 | extracted | met (project row) |
+| wl_core: DRC (KLayout deck and Magic's full rules), LVS | no error, match | | | | | | layout | passed |
+| read SNM at rcode, mean - 3 sigma of 50 (mV) | at least 50 | 396 | 375 | 359 | 273 | 428 | schematic | met |
+| half-selected SNM at wcode, mean - 3 sigma of 50 (mV) | at least 50 | 259 | 239 | 223 | 166 | 293 | schematic | met (project row) |
+| write margin at wcode, mean - 3 sigma of 50 (% of VDD) | at least 10 | 33.6 | 33.2 | 31.9 | 36.7 | 27.0 | schematic | met (project row) |
+| sense-amp offset, mean -/+ 3 sigma of 30 (mV) | within +-75 | -46, 39 | -39, 33 | -50, 41 | -48, 40 | -39, 33 | schematic | met (project row) |
+| wake-up, pd release to valid data (ns) | at most 40 | 18.60 | 19.33 | 18.34 | 18.86 | 18.81 | extracted core | met |
+| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 303.5 | | | | | extracted core | met |
+| of which the controller (uW) | printed | 136.2 | | | | | extracted core | no limit |
+| retention current, power-down, clock stopped (nA) | at most 100 | 24.0 | | | | | extracted core | met |
+| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 288 | | | extracted core | met (stretch) |
+| write sampled with pd, both words kept (wrong bits) | 0 | 0 | | 0 | | | extracted core | met (project row) |
+| march over all 32 words (wrong bits) | 0 | 0 | | | | | extracted core | met |
+| pattern over both halves and every address bit (wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
+| planted faults: sense amp's lopsided latch, a resistor unit left out of the layout | caught | | | | | | | both caught |
+| model agreement, controller bench, reset test, flow rows | | | | | | | | not built, pending |
+
+wl_core's area is 2067.4 um² (15.4 by 134.25 um). The read access and VDD_WL rows are met on
+the extracted core, as the specification asks. The retention stretch is now met: the first cut
+drew 8658 nA at ff, and the cause was not the controller, which draws about 0.16 uA there, but
+standard-Vt PMOS left off across the full supply in power-down (the selector's P2, the output
+latches, the write drivers' data inverters and the decoder header). They are high-Vt now, and
+doc/notes/retention.md gives the breakdown by block. Against the first cut, active power rose
+from 298.2 to 303.5 uW, with the extracted core's wiring, and read access at ss from 6.73 to
+6.83 ns. The half-selected SNM at sf, 166 mV, is the smallest stability margin. At code 0 the
+extracted VDD_WL reaches the word-line peak up to 2.1% of VDD below the schematic's, because its
+wiring and well load it more than the schematic's estimate (doc/notes/selector.md). The macro has
+no feedback amplifier and no self-biased block, so no stability or start-up row applies.
+
+The write-safe floor, the highest write code whose margin keeps the 10% guard under mismatch, is
+code 6 at tt, ss and ff, 7 at sf and 4 at fs (doc/notes/write_margin.md). The shortest bench of
+each block was also run at five crossings of the specification's ranges, outside CI, and every
+row held (doc/notes/crossings.md).
 
 The corners are tt (1.80 V, 25 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 125 C, low R
 and C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C). Read access and wake-up are judged at 1.62 V
@@ -90,9 +113,11 @@ signoff/pending, which CI prints.
 
 An access sampled with ready high always completes. The next access can be taken two cycles
 later, and the benches issue one every four cycles. Code 0 gives VDD_WL = VDD and code 7 the
-lowest level. Tying rcode and wcode together gives one level for everything. The write code is
-bounded on both sides, because below a floor a write can fail and above a ceiling the
-half-selected word of the written row loses its read SNM.
+lowest level. Tying rcode and wcode together gives one level for everything. The write code is bounded on
+both sides. A higher code lowers VDD_WL and weakens the write, so a write code above the
+write-safe floor (the highest code whose write margin keeps 10% of VDD under mismatch, code 4 at
+fs) can fail. A lower code raises the word line of the half-selected word of the written row and
+takes read SNM from it. The default write code 0 keeps both margins at every corner.
 
 ### Power-down
 
@@ -113,42 +138,75 @@ the third. Its read charges VDD_WL from 0 V within its own enable time.
 | 5.0 ns (rising) | word line down, sae up | word line and write driver off |
 | 7.5 ns (falling) | wl_en, sae and precharge released | wl_en and precharge released |
 
+## wl_core
+
+The VDD_WL selector and its sixteen word-line drivers are drawn as one cell, wl_core, 15.4 um
+wide and 134.25 um tall (2067 um², the wl_core.area_um2 figure of the CI run). layout/wl_core.tcl
+places the kit's device generators in Magic and wires them at fixed coordinates. The drivers
+stack at the array's row pitch of 3.2 um, with dec_n entering on the decoder side and wl leaving
+on the array side, under one 3.2 um VDD_WL strap on metal 3 that also biases their well. The
+divider is one row of 81 res_high_po units of 0.35 by 5.5 um (79 and a dummy at each end), and
+the enable devices sit at the bottom. Every resistor of the schematic is one of those units, so
+the ratio depends on unit counts only.
+
+![wl_core, turned a quarter, decoder side on top](doc/wl_core_layout.png)
+
+wl_core passes the kit's KLayout deck and Magic's full rules with no error and matches its
+schematic in LVS. Every macro bench simulates its extracted netlist (capacitance only), and the
+snm and write-margin benches keep the schematic selector and driver, because read SNM is held on
+the schematic. doc/notes/layout.md describes the floorplan and the pins.
+
 ## Getting started
 
-The project needs the machine's EDA tools: ngspice, Yosys (with read_slang built in), the
-SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pytest (installed by the
-commands below), and `signoff`, the project's sign-off command. signoff judges every figure
+The project needs the machine's EDA tools: ngspice, Yosys (with read_slang built in), Magic,
+Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with
+pytest (installed by the commands below), and `signoff`, the project's sign-off command. signoff judges every figure
 against the specification's limits and ends with one verdict line. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The main job, a read at typical on the default code pair, builds the controller and runs the
-read bench at tt:
+The main job, a read at typical on the default code pair, builds the controller and wl_core's
+layout and runs the read bench at tt on the extracted core:
 
     make read
 
-The tests (the measurement code's unit tests, the stimulus check, and `signoff run` on every
-configuration in signoff/, followed by the pending list):
+The tests (the measurement code's unit tests, the stimulus check, and `signoff run` on both
+configurations in signoff/, the macro and wl_core, followed by the pending list):
 
     make test
 
-CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
+CI runs `bash .ci/run`, which installs what the project uses and calls `make test`. Other
+targets: `make layout` (build/layout/wl_core.gds), `make plot-layout` (doc/wl_core_layout.png),
+and `make crossings`, which runs each block's shortest bench at the crossings of the
+specification's ranges outside CI (doc/notes/crossings.md).
 
 ## CPU time
 
-Elapsed time of each bench's tt run in the signoff run above, which ran one ngspice thread a
-run with at most eight runs on eight cores, so it is close to the CPU time. The whole run took
-32.5 minutes of wall time and 148 minutes of CPU.
+Elapsed time of each bench in the CI run above, which ran one ngspice thread a run with up to
+eight runs at once on eight cores. With eight runs at once each run is slower than alone: the
+read at tt took 347 s there and 251 s alone (`signoff sim ... read --corner tt`, run with
+nothing else on the machine). The whole CI run took 50.7 minutes of wall time and 269 minutes of
+CPU. signoff started the march only 17 minutes into the run, and the march set the wall time.
 
-| bench | simulated | tt run |
-|---|---|---|
-| march (64 accesses) | 1.29 us | 20 min |
-| pattern (16 accesses) | 0.33 us | 5.8 min |
-| wake (5 accesses, 100 ns in power-down) | 0.20 us | 6.4 min |
-| retention (4 accesses, 2 us in power-down) | 2.10 us | 4.0 min |
-| read (4 accesses, power-down) | 0.12 us | 3.9 min |
-| power (8 accesses) | 0.17 us | 3.9 min |
-| selector (8 codes, selector and one row) | 0.16 us | 15 s |
-| snm (one mismatch sample) | DC sweeps | about 1 s |
+| bench | simulated | runs in CI | one tt run | all runs |
+|---|---|---|---|---|
+| march (64 accesses) | 1.29 us | 1 | 30.0 min | 30.0 min |
+| pattern (16 accesses) | 0.33 us | 5 | 9.4 min | 51.6 min |
+| wake (5 accesses, 100 ns in power-down) | 0.20 us | 5 | 9.1 min | 47.9 min |
+| read (4 accesses, power-down) | 0.12 us | 13 (8 of them mismatch at ss) | 5.8 min | 79.5 min |
+| retention (4 accesses, 2 us in power-down) | 2.10 us | 2 | 6.7 min | 13.2 min |
+| power (8 accesses) | 0.17 us | 1 | 6.1 min | 6.1 min |
+| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 40 s | 4.0 min |
+| snm (one mismatch sample) | DC sweeps | 250 | about 2 s | 6.3 min |
+| write margin (one mismatch sample, eight codes) | 8 ramps of 0.2 us | 250 | about 4 s | 16.1 min |
+| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 | about 3 s | 7.3 min |
+| fault sense_latch_one_side (offset row at every corner) | | 150 | | 1.0 min of wall time |
+| wl_core: drc, lvs, pex | | | | 7 s |
+| wl_core: selector at every corner | 0.16 us | 5 | 40 s | 3.2 min |
+| wl_core: fault layout_unit_missing (lvs) | | | | 2 s |
+
+On a 2-core machine the same CPU, without most of the slowdown of eight runs at once, comes to
+an estimated 100 to 115 minutes, close to the 120 minute limit of CI. The macro benches, which
+the locked rows fix at every corner, take 85% of it.
 
 A whole-macro run with mismatch takes about 2.3 GB of memory, because every MOSFET gets its own
 model card, so eight at once need about 18 GB.
@@ -157,10 +215,12 @@ model card, so eight at once need about 18 GB.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf subcircuits, one hand-written cell a file |
+| cells/ | leaf subcircuits, one hand-written cell a file, except wl_selector, which gen_wl_selector.py types out unit by unit; wl_core gathers the selector and its drivers |
 | netlist/ | array (typed out by gen_array.py), column periphery, decoder and the top level |
 | rtl/, synth/, scripts/ | controller RTL, its Yosys script and the netlist-to-SPICE converter |
-| benches/ | ngspice decks, the default code pair, and the stimulus generator with its output in stim/ |
+| benches/ | ngspice decks, the default code pair, the stimulus generator with its output in stim/, and design.toml for runs outside CI |
 | measure/ | the figures computed from the decks' tables, with tests in tests/ |
-| signoff/ | the locked limits, the project's configuration and the pending list |
-| doc/ | design review table and notes on design failures |
+| layout/ | wl_core.tcl, the Magic script that draws wl_core, and the script that plots it |
+| tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| doc/ | design review table, notes on design failures, the layout plot |

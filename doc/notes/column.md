@@ -1,6 +1,6 @@
 # Column periphery notes
 
-The column periphery sits under the array and contains, per bit, two precharge cells, one 2:1 column mux, a write driver, a StrongARM sense amplifier and an output latch. The sense amp sees the bitlines through the PMOS half of the mux (sbl, sblb), and the write driver reaches them through the NMOS half (wbl, wblb). Three problems came up while the first cut was simulated. All three are fixed in the netlists, and the last one puts a rule on the controller.
+The column periphery sits under the array and contains, per bit, two precharge cells, one 2:1 column mux, a write driver, a StrongARM sense amplifier and an output latch. The sense amp sees the bitlines through the PMOS half of the mux (sbl, sblb), and the write driver reaches them through the NMOS half (wbl, wblb). Three problems came up while the first cut was simulated, and all three are fixed in the netlists. The last one puts a rule on the controller. The sense amp's offset is measured by its own bench, described below.
 
 ## Sense amp hysteresis from the output latch
 
@@ -12,7 +12,7 @@ We now put an inverter on each of s_n and r_n and build the latch from NOR gates
 
 The offset bench loads the sense amp with its output latch and feeds both inputs through 5 kohm and 25 fF, with sae rising in 100 ps through 300 ohm. As on a read, the higher input sits at VDD and the lower one |split| under it. Each mismatch sample is one run, in which the split is searched with alterparam and reset, so the sample's mismatch draw holds for every step. The search tries both ends (-600 and +600 mV, four times the split budget, so that a lopsided latch is still measured) and then halves the bracket twelve times, to 0.3 mV, and measure/offset.py prints the split at which the decision turns over as `offset_mv`. A positive offset means that inp must be that much above inn to read 1.
 
-Each row below is 30 samples, on the schematic, from `signoff sim signoff/intwordlinesram.toml offset --corner CORNER -j 2 --out build/work/offset/CORNER` of 2026-12-24.
+Each row below is 30 samples, on the schematic, from `signoff sim signoff/intwordlinesram.toml offset --corner CORNER -j 2 --out build/work/offset/CORNER` of 2026-12-24, made while the bracket was still -150 to +150 mV. The CI run with the wider bracket gives the same mean and sigma at every corner.
 
 | corner | sigma | mean | largest | six sigma |
 |---|---|---|---|---|
@@ -22,7 +22,7 @@ Each row below is 30 samples, on the schematic, from `signoff sim signoff/intwor
 | sf | 14.7 mV | -4.0 mV | -33.0 mV | 88 mV |
 | fs | 12.0 mV | -3.1 mV | -27.1 mV | 72 mV |
 
-The sense_offset row is met at every corner, and six sigma stays well inside the 150 mV split of the read access budget. The mean is within 1.5 standard errors of zero, and it is about the same at every corner because every corner uses the same seeds. Without mismatch the bench reads -0.15 mV at tt and 0.0 mV at ss.
+Six sigma stays well inside the 150 mV split of the read access budget at every corner. The sense_offset row holds the window from mean minus to mean plus three sigma within -75 to +75 mV, so a systematic offset counts as well as the spread. In the CI run recorded in the README the window reached -49.7 and +41.5 mV, at ff. The planted fault sense_latch_one_side leaves one latch NMOS at 1.0/0.15, which moves the offset to +179 mV without mismatch at tt, and the row catches it. The mean is within 1.5 standard errors of zero, and it is about the same at every corner because every corner uses the same seeds. Without mismatch the bench reads -0.15 mV at tt and 0.0 mV at ss.
 
 The input pair alone does not set the offset of this StrongARM. The cross-coupled NMOS carry the full tail current at the start of regeneration, and at minimum size they dominated. The table below is the same bench at ss with the sizes changed in a copy of the cell, and its fourth row is in sense_amp.spice. It was run before the output latch's pull-ups became high-Vt, which moves the fourth row from 12.10 to 12.09 mV. Without mismatch and with a 150 mV split at ss, the fourth row takes 0.51 ns from sae to dout, against 0.46 ns with the minimum-size latch of the second row.
 
