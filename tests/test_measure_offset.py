@@ -6,6 +6,7 @@ import pytest
 
 from measure import offset
 from measure.wrdata import MeasureError
+from tests.tables import write_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -57,10 +58,7 @@ def search(true_offset, span=0.15, halvings=10):
 def write_steps(folder, steps, changes=None):
     for index, (split, read_one) in enumerate(steps):
         table = step_table(split, read_one, **(changes or {}).get(index, {}))
-        with open(folder / f"offset_step{index}.dat", "w") as handle:
-            handle.write(" ".join(table) + "\n")
-            for row in zip(*table.values()):
-                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+        write_table(folder / f"offset_step{index}.dat", table)
 
 
 def run_script(folder):

@@ -7,6 +7,7 @@ import pytest
 
 from measure import selector
 from measure.wrdata import MeasureError, read
+from tests.tables import write_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -60,14 +61,6 @@ def table_for(levels=LEVELS, unclamped=(), flat=(), slots=8, schematic=None):
         columns["v(wl_s)"].append(copy[2])
         columns["v(vdd_wl_s)"].append(copy[3])
     return {"time": time, **columns}
-
-
-def write_table(path, table):
-    names = list(table)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(table[name] for name in names)):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
 def test_levels_at_word_line_peak():

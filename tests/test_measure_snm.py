@@ -7,6 +7,7 @@ import pytest
 
 from measure import snm
 from measure.wrdata import MeasureError
+from tests.tables import write_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -75,10 +76,7 @@ def write_tables(folder, read_thresholds, half_thresholds, top=VDD):
             else:
                 columns[f"v({cell}.q)"] = [inverter(qb, second) for qb in forced]
                 columns[f"v({cell}.qb)"] = forced
-        with open(folder / name, "w") as handle:
-            handle.write(" ".join(columns) + "\n")
-            for row in zip(*columns.values()):
-                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+        write_table(folder / name, columns)
 
 
 def run_script(folder):

@@ -7,6 +7,7 @@ import pytest
 
 from measure import write_margin
 from measure.wrdata import MeasureError
+from tests.tables import write_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -34,10 +35,7 @@ def write_sweeps(folder, trips=TRIPS, write_code=0, changes=None):
     folder.mkdir(parents=True, exist_ok=True)
     for code, trip in enumerate(trips):
         table = sweep(code, trip, write_code, **(changes or {}).get(code, {}))
-        with open(folder / write_margin.table_name(code), "w") as handle:
-            handle.write(" ".join(table) + "\n")
-            for row in zip(*table.values()):
-                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+        write_table(folder / write_margin.table_name(code), table)
 
 
 def run_script(*arguments):
