@@ -5,6 +5,8 @@ import pathlib
 
 PERIOD = 5.0
 HALF = PERIOD / 2
+# clock high time, at the end of the 45 to 55% duty range that shortens the low phase
+HIGH = 0.55 * PERIOD
 EDGE = 0.1
 SOURCE_OHMS = 200
 FIRST_EDGE = 10.0
@@ -21,12 +23,8 @@ def march_data(address):
 
 
 SEQUENCES = {
-    # first read after power-down, VDD_WL starts at 0 V
-    "read": [
-        ("write", 21, 0x5A), ("write", 20, 0xA5),
-        ("read", 20, {"pd": True}), ("stop", 20.0), ("wake",),
-        ("read", 21, {"timed": True}),
-    ],
+    # one timed read from the power-up state of the array, VDD_WL starting at 0 V
+    "read": [("preset",), ("read", 21, {"timed": True})],
     "wake": [
         ("write", 10, 0x33), ("write", 11, 0xCC),
         ("read", 11, {"pd": True}), ("stop", 100.0), ("wake",),
@@ -46,8 +44,6 @@ SEQUENCES = {
     ],
     "march": ([("write", address, march_data(address)) for address in range(32)]
               + [("read", address) for address in range(32)]),
-    # the model bench's one timed read, from the power-up state of the array
-    "model_read": [("preset",), ("read", 21, {"timed": True})],
     # both words of a row before either is read, first and last rows, walking address bits
     "pattern": [
         ("write", 0, 0x5A), ("write", 1, 0xA5), ("write", 30, 0x3C), ("write", 31, 0xC3),
@@ -121,7 +117,7 @@ def build(operations):
             edge += PERIOD * cycles
 
         elif kind == "stop":
-            stopped = clock_edges[-1] + HALF
+            stopped = clock_edges[-1] + HIGH
             if "window" in options:
                 first, last = options["window"]
                 expect["window_start_ns"] = stopped + first
@@ -136,11 +132,12 @@ def build(operations):
             edge += 2 * PERIOD
 
     clock_edges.append(edge)
-    expect["stop_ns"] = edge + HALF
+    expect["stop_ns"] = edge + HIGH
+    expect["high_ns"] = HIGH
     clock = Waveform(0)
     for rise in clock_edges:
         clock.set(rise, 1)
-        clock.set(rise + HALF, 0)
+        clock.set(rise + HIGH, 0)
     pins["clk"] = clock
     return pins, expect
 
@@ -184,9 +181,9 @@ def initial_lines(latched=0):
 def main(folder=pathlib.Path(__file__).parent / "stim"):
     folder.mkdir(exist_ok=True)
     (folder / "initial.inc").write_text("\n".join(initial_lines()) + "\n")
-    # the model bench's read turns every dout bit over
+    # the timed read turns every dout bit over
     turned = ~initial_data(21) & 0xFF
-    (folder / "model_initial.inc").write_text("\n".join(initial_lines(turned)) + "\n")
+    (folder / "read_initial.inc").write_text("\n".join(initial_lines(turned)) + "\n")
     for name, operations in SEQUENCES.items():
         pins, expect = build(operations)
         (folder / f"{name}.inc").write_text("\n".join(deck_lines(name, pins, expect)) + "\n")

@@ -110,7 +110,7 @@ def corner():
     def run(name, deck=None, pair=None):
         simulate(folder, name, deck or DECKS / f"{name}.sp", header, netlist, kit, pair)
 
-    expect = json.loads((ROOT / "benches" / "stim" / "model_read.json").read_text())
+    expect = json.loads((ROOT / "benches" / "stim" / "read.json").read_text())
     return folder, run, expect
 
 
@@ -184,7 +184,7 @@ def main():
     # A transistor read that cannot be measured leaves the comparisons
     # unprinted, so their rows fail as not measured, while the model's own
     # figures above are still judged.
-    run("read")
+    run("read", ROOT / "benches" / "read.sp")
     try:
         transistors = model.read_figures(read(folder / "read.dat"), expect)
     except MeasureError as error:
@@ -206,7 +206,7 @@ def sweep():
     codes = default_codes()
     passing = []
     for code in range(model.CODES):
-        run(f"read_code{code}", DECKS / "read.sp", (code, codes["wcode"]))
+        run(f"read_code{code}", ROOT / "benches" / "read.sp", (code, codes["wcode"]))
         (folder / "read.dat").rename(folder / f"read_code{code}.dat")
         figures = model.read_figures(read(folder / f"read_code{code}.dat"), expect)
         passes = figures["split_mv"] >= SWEEP_SPLIT_MV and figures["access_ns"] <= SWEEP_ACCESS_NS

@@ -19,7 +19,7 @@ def rising(points):
 
 
 def test_power_down_holds_three_rising_edges_after_pd():
-    for bench in ("read", "wake", "retention"):
+    for bench in ("wake", "retention"):
         pins, expect = sequences.build(sequences.SEQUENCES[bench])
         pd_rise = rising(pins["pd"].points)[0]
         edges = [time for time in rising(pins["clk"].points) if pd_rise < time < expect["pd_fall_ns"]]
@@ -31,3 +31,24 @@ def test_reads_expect_what_was_written():
     assert len(expect["reads"]) == 32
     assert len({access["data"] for access in expect["reads"]}) == 32
     assert all(access["data"] == sequences.march_data(access["address"]) for access in expect["reads"])
+
+
+def test_clock_is_high_for_55_percent_of_each_period():
+    pins, expect = sequences.build(sequences.SEQUENCES["pattern"])
+    points = pins["clk"].points
+    rises = rising(points)
+    falls = [time for (time, level), (_, after) in zip(points, points[1:]) if level == 1 and after == 0]
+    assert len(rises) == len(falls) > 8
+    assert all(abs(fall - rise - 2.75) < 1e-9 for rise, fall in zip(rises, falls))
+    assert expect["high_ns"] == 2.75
+
+
+def test_timed_read_starts_from_the_preset_state():
+    _, expect = sequences.build(sequences.SEQUENCES["read"])
+    (access,) = expect["reads"]
+    assert access["timed"] and access["data"] == sequences.initial_data(access["address"])
+    latched = (ROOT / "benches" / "stim" / "read_initial.inc").read_text()
+    # every output latch starts on the complement, so each dout bit must turn over
+    for bit in range(8):
+        low = "q" if (access["data"] >> bit) & 1 else "qb"
+        assert f".ic v(xdut.xcore.xcolumn.xol{bit}.{low})=0" in latched

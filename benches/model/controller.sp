@@ -3,7 +3,7 @@ Controller delays of a read, loaded by the decoder, the drawn core and the sense
 .include $ROOT/build/controller.spice
 .include $ROOT/netlist/decoder.spice
 .include $ROOT/benches/codes.inc
-.include $ROOT/benches/stim/model_read.inc
+.include $ROOT/benches/stim/read.inc
 
 vvdd vdd 0 {vdd}
 
