@@ -12,7 +12,9 @@ CONFIGS = $(wildcard signoff/*.toml)
 
 all: controller
 
-controller: build/controller.spice
+# The macro's controller is the routed block. build/controller.json is the plain Yosys netlist,
+# which the logic bench's reset test and the fault builds use.
+controller: build/controller.spice build/controller.json
 
 # abc writes its scratch files under TMPDIR
 build/controller.json: rtl/controller.sv synth/controller.tcl
@@ -20,8 +22,26 @@ build/controller.json: rtl/controller.sv synth/controller.tcl
 	mkdir -p build
 	TMPDIR=/tmp $(YOSYS) -q -l build/controller.yosys.log -c synth/controller.tcl
 
-build/controller.spice: build/controller.json scripts/netlist_to_spice.py
-	$(PYTHON) scripts/netlist_to_spice.py build/controller.json $(KIT_SPICE) $@
+# routed block
+# The flow runs in a folder of its own, because the flow bench clears build/flow/run while other
+# benches simulate build/controller.spice.
+CONTROLLER_FLOW = build/flow/controller
+ROUTED = $(CONTROLLER_FLOW)/results/sky130hd/controller/base
+
+$(ROUTED)/6_final.v: rtl/controller.sv flow/controller.mk flow/controller.sdc flow/keep.tcl flow/run.sh \
+  flow/layout.tcl flow/timing.tcl flow/figures.py
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	mkdir -p build
+	FLOW_WORK=$(CURDIR)/$(CONTROLLER_FLOW) bash flow/run.sh > build/controller.flow.txt
+	@cat build/controller.flow.txt
+
+build/controller_routed.json: $(ROUTED)/6_final.v synth/routed.tcl
+	ROUTED_NETLIST=$< TMPDIR=/tmp $(YOSYS) -q -l build/controller_routed.yosys.log -c synth/routed.tcl
+
+build/controller.spice: build/controller_routed.json build/controller.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py build/controller_routed.json $(KIT_SPICE) $@ \
+	  --spef $(ROUTED)/6_final.spef --ports-from build/controller.json \
+	  --source "the routed block's 6_final.v and 6_final.spef (OpenROAD, sky130_fd_sc_hd)"
 
 # pytest is the only package the project installs
 setup:
@@ -101,7 +121,8 @@ test: unit signoff
 	@cat signoff/pending
 
 clean:
-	rm -f build/controller.*
+	rm -f build/controller.* build/controller_routed.*
+	rm -rf build/flow
 	rm -rf build/layout
 
 # the tester's code sweep on the model at one corner, and the read codes on

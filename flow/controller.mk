@@ -32,9 +32,9 @@ export PRE_FLOORPLAN_TCL = $(ROOT)/flow/keep.tcl
 export BUFFER_PORTS_ARGS = -inputs
 
 # clock tree
-# The tree is built under the load gate only. clk itself reaches three flops and the two gates,
-# and a tree there put up to 1.7 ns of latency ahead of the outputs at ss when padded to match
-# the gates' own delay, and 0.6 ns without the padding.
+# The tree is built under the load gate only. clk itself reaches six flops and the gate, and a
+# tree there put up to 1.7 ns of latency ahead of the outputs at ss when padded to match the
+# gate's own delay, and 0.6 ns without the padding.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -clk_nets load_clock
 
 # repair

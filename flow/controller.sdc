@@ -1,6 +1,24 @@
 # intwordlinesram controller at 200 MHz
 set period 5.0
-create_clock -name clk -period $period [get_ports clk]
+
+# duty cycle
+# The clock may be 45 to 55% high, and each end shortens one of the half periods by 0.25 ns. P&R
+# sees a 50% clock with that 0.25 ns as setup uncertainty between opposite edges only, so the
+# repair works on the half-period paths of both ends at once. flow/timing.tcl then sets
+# CLOCK_HIGH_NS to time the routed block at each end with its own waveform and no extra uncertainty.
+set duty_step [expr {0.05 * $period}]
+if {[info exists ::env(CLOCK_HIGH_NS)]} {
+  set high $::env(CLOCK_HIGH_NS)
+  set duty_uncertainty 0
+} else {
+  set high [expr {$period / 2}]
+  set duty_uncertainty $duty_step
+}
+create_clock -name clk -period $period -waveform [list 0 $high] [get_ports clk]
+if {$duty_uncertainty > 0} {
+  set_clock_uncertainty -setup $duty_uncertainty -rise_from clk -fall_to clk
+  set_clock_uncertainty -setup $duty_uncertainty -fall_from clk -rise_to clk
+}
 
 # inputs
 # The benches change every input half a period before the sampling rising edge and hold it half
@@ -25,11 +43,6 @@ set_false_path -hold -from [get_ports rst_n]
 set outputs [all_outputs]
 set_output_delay -clock clk 0 $outputs
 set_output_delay -clock clk 0 $outputs -clock_fall -add_delay
-
-# write_access loads only at an accepting edge, where precharge_off is low and so is sae. sae
-# rises at the next rising edge at the earliest, so the half-period check from write_access is
-# no real path. Its full-period check stays.
-set_false_path -from [get_cells write_access*] -through [get_ports sae] -fall_to [get_clocks clk]
 
 # periphery loads, in pF
 set_load 0.100 [get_ports pre_n]

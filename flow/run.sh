@@ -7,7 +7,9 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 export PDK_ROOT
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
-work=$root/build/flow/run
+# make controller runs the flow in a folder of its own, so that this bench can run beside the
+# benches that use the controller's netlist
+work=${FLOW_WORK:-$root/build/flow/run}
 results=$work/results/sky130hd/controller/base
 figures=$work/figures
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -15,6 +17,10 @@ liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # The slow pair sits 20 mV under the 1.62 V end of the supply, and the fast pair at 1.95 V,
 # because the kit has no library at 1.98 V.
 libraries=(ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95)
+
+# ends of the duty-cycle range, percent of the period high
+duty_ends=(45 55)
+period_ns=5.0
 
 fail() {
   echo "run.sh: $1" >&2
@@ -44,12 +50,17 @@ RESULTS_DIR=$results REPORT=$figures/layout.rpt DRC_REPORT=$figures/drc.rpt \
   openroad -exit -no_init "$root/flow/layout.tcl" > layout.log 2>&1 \
   || fail "the layout report failed" layout.log
 
-# slack at each candidate library, one session each
+# slack at each candidate library and each end of the duty cycle, one session each
 for library in "${libraries[@]}"; do
-  RESULTS_DIR=$results SDC_FILE=$root/flow/controller.sdc LIBERTY=$liberty/sky130_fd_sc_hd__$library.lib \
-    REPORT=$figures/$library.rpt openroad -exit -no_init "$root/flow/timing.tcl" > "timing_$library.log" 2>&1 \
-    || fail "timing at $library failed" "timing_$library.log"
+  for duty in "${duty_ends[@]}"; do
+    name=${library}_high$duty
+    high=$(python3 -c "print($period_ns * $duty / 100)")
+    RESULTS_DIR=$results SDC_FILE=$root/flow/controller.sdc LIBERTY=$liberty/sky130_fd_sc_hd__$library.lib \
+      CLOCK_HIGH_NS=$high REPORT=$figures/$name.rpt \
+      openroad -exit -no_init "$root/flow/timing.tcl" > "timing_$name.log" 2>&1 \
+      || fail "timing at $library, $duty% high, failed" "timing_$name.log"
+  done
 done
 
 # area_um2 is the die area, the block's outline
-python3 "$root/flow/figures.py" "$figures" "${libraries[@]}"
+python3 "$root/flow/figures.py" "$figures" --libraries "${libraries[@]}" --duty "${duty_ends[@]}"

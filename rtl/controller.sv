@@ -1,8 +1,8 @@
 // Access sequencer, leg decoder and power-down control of the SRAM macro.
 // An access is taken at a rising edge while cs and ready are high, and its events then fall on the
-// next three clock edges, so ready is back one half cycle before the fourth edge. Only the acceptance
-// and power-down flops see the free clock. The access flops load through a clock gate that opens at
-// the accepting edge, and the falling-edge phase flop through a second gate that opens for the access.
+// next three clock edges, so ready is back one half cycle before the fourth edge. The acceptance and
+// power-down flops, the falling-edge phase flop and the two flops that steer half-period outputs run
+// on the free clock. The other access flops load through a clock gate that opens at the accepting edge.
 module controller (
   input  logic       clk,
   input  logic       rst_n,
@@ -45,15 +45,25 @@ module controller (
   assign accept = cs & idle;
 
   // free-running flops
+  // write_access and half_q feed outputs that must settle within the high phase after the
+  // accepting edge. On the gated clock its tree's insertion delay left no room at 45% high, so
+  // they sit on clk and hold their value through D between accesses. Neither needs clearing
+  // in power-down, because wl_en and precharge_off are low there.
+  logic half_q;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      first_cycle <= 1'b0;
-      asleep      <= 1'b0;
-      waking      <= 1'b0;
+      first_cycle    <= 1'b0;
+      asleep         <= 1'b0;
+      waking         <= 1'b0;
+      write_access   <= 1'b0;
+      half_q         <= 1'b0;
     end else begin
-      first_cycle <= accept;
-      asleep      <= pd & (asleep | ~first_cycle & ~accept);
-      waking      <= asleep & ~pd;
+      first_cycle    <= accept;
+      asleep         <= pd & (asleep | ~first_cycle & ~accept);
+      waking         <= asleep & ~pd;
+      write_access   <= accept ? we : write_access;
+      half_q         <= accept ? addr[0] : half_q;
     end
   end
 
@@ -63,7 +73,6 @@ module controller (
   logic [3:0] row_q;
   logic [7:0] dq_q;
   logic [6:0] leg_q;
-  logic       half_q;
   logic [1:0] wsel_q;
   logic [2:0] code;
 
@@ -78,15 +87,11 @@ module controller (
 
   always_ff @(posedge load_clock or negedge access_reset_n) begin
     if (!access_reset_n) begin
-      write_access <= 1'b0;
-      leg_q        <= '0;
-      half_q       <= 1'b0;
-      wsel_q       <= 2'b00;
+      leg_q  <= '0;
+      wsel_q <= 2'b00;
     end else begin
-      write_access <= we;
-      leg_q        <= 7'((8'd1 << code) - 8'd1);  // thermometer, leg[i] = code > i
-      half_q       <= addr[0];
-      wsel_q       <= we ? (addr[0] ? 2'b10 : 2'b01) : 2'b00;
+      leg_q  <= 7'((8'd1 << code) - 8'd1);  // thermometer, leg[i] = code > i
+      wsel_q <= we ? (addr[0] ? 2'b10 : 2'b01) : 2'b00;
     end
   end
 
@@ -101,13 +106,10 @@ module controller (
   end
 
   // falling-edge phase flop
-  // The gate latch closes at the rising edge, so the gated clock carries the falling edges F0 and F1
-  // of an access and nothing else. Its falling edge is the active one.
-  logic phase_clock;
-
-  sky130_fd_sc_hd__dlclkp_1 phase_gate (.CLK(clk), .GATE(accept | first_cycle), .GCLK(phase_clock));
-
-  always_ff @(negedge phase_clock or negedge rst_n) begin
+  // It samples first_cycle at every falling edge, which is high at F0 only. It runs on clk itself
+  // because a clock gate's delay in front of it left sae, rsel_n and ready short of the next
+  // rising edge at 55% high.
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) precharge_off <= 1'b0;
     else        precharge_off <= first_cycle;
   end
