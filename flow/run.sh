@@ -41,6 +41,8 @@ mkdir -p "$work" "$figures"
 cd "$work"
 
 # RTL to routed, filled and extracted block
+# The SDC gives the flow its 50% clock with the duty-cycle uncertainty only without CLOCK_HIGH_NS.
+unset CLOCK_HIGH_NS
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/controller.mk" WORK_HOME="$work" \
   NUM_CORES="$(nproc)" finish > flow.log 2>&1 || fail "the flow failed, see $work/flow.log" flow.log
 [[ -f $results/6_final.odb && -f $results/6_final.spef ]] || fail "the flow left no 6_final.odb or .spef"

@@ -1,7 +1,7 @@
 // Access sequencer, leg decoder and power-down control of the SRAM macro.
 // An access is taken at a rising edge while cs and ready are high, and its events then fall on the
 // next three clock edges, so ready is back one half cycle before the fourth edge. The acceptance and
-// power-down flops, the falling-edge phase flop and the two flops that steer half-period outputs run
+// power-down flops, the falling-edge phase flops and the two flops that steer half-period outputs run
 // on the free clock. The other access flops load through a clock gate that opens at the accepting edge.
 module controller (
   input  logic       clk,
@@ -105,32 +105,35 @@ module controller (
     end
   end
 
-  // falling-edge phase flop
-  // It samples first_cycle at every falling edge, which is high at F0 only. It runs on clk itself
-  // because a clock gate's delay in front of it left sae, rsel_n and ready short of the next
-  // rising edge at 55% high.
+  // falling-edge phase flops
+  // precharge_off samples first_cycle at every falling edge, which is high at F0 only. It runs on
+  // clk itself because a clock gate's delay in front of it left sae, rsel_n and ready short of the
+  // next rising edge at 55% high. select_phase is an instantiated copy that carries the loads of
+  // wl_en and rsel_n. The kit's only falling-edge flop with reset is dfrtn_1, which was too slow
+  // with all eight loads, and synthesis would merge a copy written as RTL.
+  logic select_phase;
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) precharge_off <= 1'b0;
     else        precharge_off <= first_cycle;
   end
 
+  sky130_fd_sc_hd__dfrtn_1 select_phase_flop (.CLK_N(clk), .D(first_cycle), .RESET_B(rst_n),
+                                              .Q(select_phase));
+
   // output decode
   logic ready_d;
-  logic wl_en_d;
   logic wle_d;
   logic wde_d;
   logic sae_d;
-  logic [1:0] rsel_n_d;
 
-  assign ready_d = idle & ~precharge_off;
-  assign wl_en_d = first_cycle | precharge_off;
-  assign wle_d   = first_cycle & precharge_off;
-  assign wde_d   = first_cycle & precharge_off & write_access;
-  assign sae_d   = precharge_off & ~first_cycle & ~write_access;
+  assign wle_d = first_cycle & precharge_off;
+  assign wde_d = first_cycle & precharge_off & write_access;
+  assign sae_d = precharge_off & ~first_cycle & ~write_access;
 
-  // The sense lines are precharged only through the read mux, so both halves stay connected
-  // whenever precharge is on. During an access only the other half is cut off.
-  assign rsel_n_d = {wl_en_d & ~half_q, wl_en_d & half_q};
+  // ready has a gate of its own, because synthesis shared it with the OR of wl_en.
+  sky130_fd_sc_hd__nor4_1 ready_gate (.A(first_cycle), .B(precharge_off), .C(asleep), .D(waking),
+                                      .Y(ready_d));
 
   assign row = row_q;
   assign dq  = dq_q;
@@ -141,12 +144,20 @@ module controller (
   // precharge gates) but no critical edge.
   sky130_fd_sc_hd__buf_2 ready_buffer     (.A(ready_d),       .X(ready));
   sky130_fd_sc_hd__buf_2 wle_buffer       (.A(wle_d),         .X(wle));
-  sky130_fd_sc_hd__buf_2 wl_en_buffer     (.A(wl_en_d),       .X(wl_en));
   sky130_fd_sc_hd__buf_2 clamp_buffer     (.A(asleep),        .X(clamp));
   sky130_fd_sc_hd__buf_4 dec_sleep_buffer (.A(asleep),        .X(dec_sleep));
   sky130_fd_sc_hd__buf_4 pre_n_buffer     (.A(precharge_off), .X(pre_n));
-  sky130_fd_sc_hd__buf_4 rsel_n1_buffer   (.A(rsel_n_d[1]),   .X(rsel_n[1]));
-  sky130_fd_sc_hd__buf_4 rsel_n0_buffer   (.A(rsel_n_d[0]),   .X(rsel_n[0]));
+
+  // wl_en and rsel_n are decoded in their drivers, without a gate ahead of a buffer, so that they
+  // settle within a 45% high or low phase. The sense lines are precharged only through the read
+  // mux, so both rsel_n stay low whenever precharge is on. During an access only the other half
+  // is cut off.
+  sky130_fd_sc_hd__or2_2   wl_en_buffer   (.A(first_cycle), .B(select_phase), .X(wl_en));
+  sky130_fd_sc_hd__o21ba_2 rsel_n1_buffer (.A1(first_cycle), .A2(select_phase), .B1_N(half_q),
+                                           .X(rsel_n[1]));
+  sky130_fd_sc_hd__o21a_2  rsel_n0_buffer (.A1(first_cycle), .A2(select_phase), .B1(half_q),
+                                           .X(rsel_n[0]));
+
   sky130_fd_sc_hd__buf_4 wsel1_buffer     (.A(wsel_q[1]),     .X(wsel[1]));
   sky130_fd_sc_hd__buf_4 wsel0_buffer     (.A(wsel_q[0]),     .X(wsel[0]));
   sky130_fd_sc_hd__buf_4 wde_buffer       (.A(wde_d),         .X(wde));

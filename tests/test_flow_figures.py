@@ -26,15 +26,15 @@ def reports(tmp_path, replace=None):
 def test_known_answer():
     results = figures.figures(CASES / "good", LIBRARIES, DUTY)
     assert results["route_violations"] == 0
-    assert results["setup_slack_ns"] == pytest.approx(0.0199, abs=1e-6)
-    assert results["hold_slack_ns"] == pytest.approx(0.3377, abs=1e-6)
+    assert results["setup_slack_ns"] == pytest.approx(0.1275, abs=1e-6)
+    assert results["hold_slack_ns"] == pytest.approx(0.3423, abs=1e-6)
     assert results["area_um2"] == pytest.approx(3600.0)
-    assert results["cells"] == 107
+    assert results["cells"] == 105
     assert results["setup_report"] == "ss_n40C_1v60_high45"
     assert results["hold_report"].startswith("ff_n40C_1v95")
-    assert results["ends"][45]["setup_slack_ns"] == pytest.approx(0.0199, abs=1e-6)
-    assert results["ends"][55]["setup_slack_ns"] == pytest.approx(0.0596, abs=1e-6)
-    assert results["ends"][55]["hold_slack_ns"] == pytest.approx(0.3377, abs=1e-6)
+    assert results["ends"][45]["setup_slack_ns"] == pytest.approx(0.1275, abs=1e-6)
+    assert results["ends"][55]["setup_slack_ns"] == pytest.approx(0.2166, abs=1e-6)
+    assert results["ends"][55]["hold_slack_ns"] == pytest.approx(0.3423, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [LIBRARIES, LIBRARIES[::-1]])
@@ -43,9 +43,9 @@ def test_worst_follows_the_values_not_the_names(tmp_path, order):
     folder = reports(tmp_path, {"ss_n40C_1v60_high45.rpt": "good/ss_100C_1v60_high45.rpt",
                                 "ss_100C_1v60_high45.rpt": "good/ss_n40C_1v60_high45.rpt"})
     results = figures.figures(folder, order, DUTY)
-    assert results["setup_slack_ns"] == pytest.approx(0.0199, abs=1e-6)
+    assert results["setup_slack_ns"] == pytest.approx(0.1275, abs=1e-6)
     assert results["setup_report"] == "ss_100C_1v60_high45"
-    assert results["hold_slack_ns"] == pytest.approx(0.3377, abs=1e-6)
+    assert results["hold_slack_ns"] == pytest.approx(0.3423, abs=1e-6)
 
 
 @pytest.mark.parametrize("duty", [DUTY, DUTY[::-1]])
@@ -55,9 +55,9 @@ def test_each_end_keeps_its_own_worst(tmp_path, duty):
     (folder / "ff_100C_1v95_high45.rpt").write_text("setup_slack_ns = 1.5000\nhold_slack_ns = 0.1000\n")
     results = figures.figures(folder, LIBRARIES, duty)
     assert results["ends"][55]["setup_slack_ns"] == pytest.approx(-0.2, abs=1e-6)
-    assert results["ends"][45]["setup_slack_ns"] == pytest.approx(0.0199, abs=1e-6)
+    assert results["ends"][45]["setup_slack_ns"] == pytest.approx(0.1275, abs=1e-6)
     assert results["ends"][45]["hold_slack_ns"] == pytest.approx(0.1, abs=1e-6)
-    assert results["ends"][55]["hold_slack_ns"] == pytest.approx(0.3377, abs=1e-6)
+    assert results["ends"][55]["hold_slack_ns"] == pytest.approx(0.3423, abs=1e-6)
     assert results["setup_slack_ns"] == pytest.approx(-0.2, abs=1e-6)
     assert (results["setup_report"], results["hold_report"]) == ("ss_100C_1v60_high55", "ff_100C_1v95_high45")
 
@@ -101,10 +101,10 @@ def test_script_prints_figures_or_fails(tmp_path):
     good = subprocess.run([sys.executable, script, CASES / "good", *arguments], capture_output=True, text=True)
     assert good.returncode == 0
     assert good.stdout.splitlines() == [
-        "route_violations = 0", "setup_slack_ns = 0.020", "hold_slack_ns = 0.338",
-        "setup_slack_high45_ns = 0.020", "hold_slack_high45_ns = 0.338",
-        "setup_slack_high55_ns = 0.060", "hold_slack_high55_ns = 0.338",
-        "area_um2 = 3600.0", "cells = 107",
+        "route_violations = 0", "setup_slack_ns = 0.128", "hold_slack_ns = 0.342",
+        "setup_slack_high45_ns = 0.128", "hold_slack_high45_ns = 0.342",
+        "setup_slack_high55_ns = 0.217", "hold_slack_high55_ns = 0.342",
+        "area_um2 = 3600.0", "cells = 105",
     ]
 
     folder = reports(tmp_path, {"ss_n40C_1v60_high45.rpt": "missing_hold.rpt"})

@@ -1,6 +1,6 @@
 # Controller
 
-The controller is rtl/controller.sv, synthesised by `make controller` to sky130_fd_sc_hd cells at tt and written out as build/controller.spice for the macro netlists. At each rising edge, three flops on the free clock decide whether an access is taken. The access flops load through one clock gate at the accepting edge. The falling-edge phase flop loads through a second gate that passes only the two falling edges of the access. Both gates are kit dlclkp cells on clk. The falling-edge flop is a dfrtn, so in effect it is clocked by the gated clock through an inverter. The gate latch closes at the rising edge, so the gated clock can only be high for a whole high phase of clk and its falling edge is the falling edge of clk.
+The controller is rtl/controller.sv. `make controller` takes it through the OpenROAD flow (see below) and writes the routed block, with each net's wiring capacitance, as build/controller.spice for the macro netlists. At each rising edge, three flops on the free clock decide whether an access is taken. The flops that hold the address, data, legs and column selects load through a clock gate (a kit dlclkp on clk) at the accepting edge. The two falling-edge flops, and the two rising-edge flops whose outputs must settle within half a period (write_access and half_q), run on clk itself.
 
 ## Flops
 
@@ -9,15 +9,17 @@ The controller is rtl/controller.sv, synthesised by `make controller` to sky130_
 | first_cycle | 1 | clk | high from the accepting edge to the next rising edge |
 | asleep | 1 | clk | power-down, drives dec_sleep and clamp |
 | waking | 1 | clk | keeps ready low for one edge after wake |
-| precharge_off | 1 | phase_clock, falling edge (dlclkp_1, enable accept or first_cycle) | high from F0 to F1, drives pre_n |
-| write_access, leg, half, wsel | 11 | load_clock (dlclkp_2, enable accept) | reset while asleep |
+| write_access, half_q | 2 | clk | loaded through D at the accepting edge, held otherwise |
+| precharge_off | 1 | clk, falling edge | high from F0 to F1, drives pre_n, wle, wde, sae and ready |
+| select_phase | 1 | clk, falling edge | instantiated copy of precharge_off for wl_en and rsel_n |
+| leg, wsel | 9 | load_clock (dlclkp_2, enable accept) | reset while asleep |
 | row, dq | 12 | load_clock | hold until the next access |
 
-The outputs are single gates on these flops: wl_en is first_cycle or precharge_off, each rsel_n is wl_en for the half that is not addressed (so both are low while precharge is on), wle is both, wde is wle with write_access, sae is precharge_off without first_cycle on a read, and ready is low while any of first_cycle, precharge_off, asleep or waking is high. Only one of their inputs changes at any clock edge, so they cannot glitch. At a rising edge precharge_off is never high without first_cycle, which is why acceptance looks at the rising-edge flops only.
+The outputs are single gates on these flops: wl_en is first_cycle or select_phase, each rsel_n is wl_en for the half that is not addressed (so both are low while precharge is on), wle is first_cycle and precharge_off, wde is wle with write_access, sae is precharge_off without first_cycle on a read, and ready is low while any of first_cycle, precharge_off, asleep or waking is high. wl_en and rsel_n are decoded in their driver cells, and ready in a NOR4 of its own. Only one of their inputs changes at any clock edge, so they cannot glitch. At a rising edge precharge_off is never high without first_cycle, which is why acceptance looks at the rising-edge flops only.
 
 ## Measured at tt and ss
 
-These figures come from scratch ngspice decks that are not in the repository, run on the netlist before the rsel_n change described at the end of this note. The netlist was simulated in ngspice with the kit cell netlists, loads of 100 fF on pre_n, 80 fF on sae, 50 fF on dec_sleep, 40 fF on each rsel_n and wsel, 30 fF on wde, 20 fF on wl_en, 15 fF on wle, 10 fF on row, dq, ready and clamp and 5 fF on each leg. Inputs came through 200 ohm with 0.1 ns edges. The codes were rcode 7 and wcode 0, and a read at 10 ns, a write at 30 ns and alternating accesses every 20 ns up to 110 ns were followed by power-down at 170 ns. Delays are from the 50% point of the clk edge to the 50% point of the output.
+These figures come from scratch ngspice decks that are not in the repository, run on the Yosys netlist without a clock tree or wiring, before the rsel_n change and the duty-cycle changes described below. The netlist was simulated in ngspice with the kit cell netlists, loads of 100 fF on pre_n, 80 fF on sae, 50 fF on dec_sleep, 40 fF on each rsel_n and wsel, 30 fF on wde, 20 fF on wl_en, 15 fF on wle, 10 fF on row, dq, ready and clamp and 5 fF on each leg. Inputs came through 200 ohm with 0.1 ns edges. The codes were rcode 7 and wcode 0, and a read at 10 ns, a write at 30 ns and alternating accesses every 20 ns up to 110 ns were followed by power-down at 170 ns. Delays are from the 50% point of the clk edge to the 50% point of the output.
 
 | event | edge | tt, 1.80 V, 25 C | ss, 1.62 V, -40 C |
 |---|---|---|---|
@@ -60,7 +62,22 @@ Neither gated clock showed a runt pulse, and neither did wl_en, pre_n, wle, sae,
 
 ## Through the OpenROAD flow
 
-flow/run.sh takes the RTL through the stock flow for sky130hd on a 60 by 60 um die and then times the routed block with OpenSTA at four of the kit's hd libraries, one session each, with the 5% derate of the SDC. The figures below are from `signoff sim` with a scratch configuration holding the flow bench, run while the flow was written.
+flow/run.sh takes the RTL through the stock flow for sky130hd on a 60 by 60 um die and then times the routed block with OpenSTA and the flow's SPEF at four of the kit's hd libraries, one session each, with the 5% derate of the SDC. The datasheet allows a clock of 45 to 55% high, so every library is timed at both ends of that range, and the flow's figures are the worst over all eight sessions.
+
+The flow itself cannot time two waveforms at once. It sees a 50% clock with 0.25 ns of extra setup uncertainty between opposite edges only (rising to falling and falling to rising), which is exactly what either end of the range takes from a half-period path. timing.tcl then sets CLOCK_HIGH_NS, and the SDC creates the clock with that waveform and drops the extra uncertainty. No path is set false for the duty cycle.
+
+The figures below come from `bash flow/run.sh` on 2026-12-24 at the commit that added this section, from the routed block with its extracted wiring.
+
+| library | setup, 45% high | setup, 55% high | hold, either end |
+|---|---|---|---|
+| ss_n40C_1v60 | 0.128 ns | 0.217 ns | 1.056 ns |
+| ss_100C_1v60 | 0.266 ns | 0.492 ns | 1.002 ns |
+| ff_n40C_1v95 | 1.578 ns | 1.623 ns | 0.342 ns |
+| ff_100C_1v95 | 1.544 ns | 1.631 ns | 0.359 ns |
+
+The worst setup path at 45% high runs from first_cycle to ready, and at 55% high from precharge_off to sae. The clock tree under the load gate has 0.83 ns of insertion delay at both slow libraries and 0.30 to 0.32 ns at the fast ones. It reaches only the leg, wsel, row and dq flops. The block has 105 cells on its 3600 um² die (the CORE cells that flow/layout.tcl counts, without taps and fill).
+
+Before the duty-cycle work, at a 50% clock, the slack was:
 
 | library | setup slack | hold slack |
 |---|---|---|
@@ -73,8 +90,20 @@ flow/run.sh takes the RTL through the stock flow for sky130hd on a 60 by 60 um d
 
 **No room for a periphery budget.** A first SDC gave the outputs 1.0 ns of budget for the periphery and failed setup by about 1.5 ns, because clock-to-output reaches about 2.4 ns at ss_n40C_1v60. Every output is now checked against the next clock edge of either polarity, with no further budget. The periphery's own delays are timed by the transistor benches, which run the controller's netlist.
 
-**A half-period path that cannot happen.** write_access loads at an accepting edge, where precharge_off and sae are low, and sae can first rise at the next rising edge. The half-period check from write_access to sae, which failed by 0.15 ns, is set false in the SDC. The full-period check stays. The logic bench checks that sae stays low through every write.
+**A half-period path that cannot happen.** write_access loads at an accepting edge, where precharge_off and sae are low, and sae can first rise at the next rising edge. The half-period check from write_access to sae, which failed by 0.15 ns, was set false in the SDC. Since write_access moved to clk (see the duty cycle below) that path meets its check, and the false path is gone.
 
-**Clock tree on clk left out.** clk drives the three free flops and the two clock gates directly. A tree on clk, padded to match the gates' delay, put 0.6 to 1.7 ns of latency ahead of every output at ss, so the tree is built under the load gate only.
+**Clock tree on clk left out.** clk drives the free flops and the clock gates directly. A tree on clk, padded to match the gates' delay, put 0.6 to 1.7 ns of latency ahead of every output at ss, so the tree is built under the load gate only.
 
 **Reset.** rst_n is released only while the clock is stopped, in every bench, so it is constrained as a 2.5 ns bound rather than against an edge. Hold repair at the fast library put a 1 ns delay cell on access_reset_n, the removal race between asleep and the gated clock that the RTL's comment describes.
+
+## Duty cycle and the routed netlist
+
+**Half-period paths failed at both ends of the duty cycle.** The block of 0cc1c44 had 0.09 ns of setup slack at a 50% clock. Routed with the edge-specific uncertainty in the SDC and timed at both ends, it still failed setup at ss_n40C_1v60 by 0.17 ns at 45% high (write_access to wde and half_q to rsel_n, against the falling edge) and by 0.25 ns at 55% (precharge_off to rsel_n, ready, wle and sae, against the rising edge). The flow's repair_timing gave up (RSZ-0062). It may not size the outputs' own buffers, which keep.tcl keeps, and the kit has no stronger falling-edge flop with reset than dfrtn_1. The causes were clock latency and shared logic. write_access and half_q sat behind the load gate and its tree (0.83 ns at ss), precharge_off behind a second clock gate (0.28 ns), and wl_en, both rsel_n and ready shared one OR gate that took about 0.7 ns at ss_n40C_1v60. The fix is in the RTL. write_access and half_q run on clk with a hold through D, precharge_off runs on clk without its gate, and an instantiated copy of it (select_phase) carries wl_en and rsel_n, whose drivers decode them in one cell (or2_2, o21a_2, o21ba_2). ready has its own NOR4. The phase gate is gone, so precharge_off and select_phase see every falling edge, which costs two flops' clock power against the gate's own. The planted thermometer fault's patch was moved to the new lines of the leg flops.
+
+**The routed block replaces the Yosys netlist.** `make controller` runs flow/run.sh in build/flow/controller, reads its 6_final.v into Yosys JSON (synth/routed.tcl), and scripts/netlist_to_spice.py writes it as the `controller` subcircuit with the port order of the RTL's Yosys netlist. Each net gets its total capacitance from 6_final.spef as one capacitor to ground (130 of them, 1 fF or so each). Wire resistance is left out, and coupling capacitance is counted as if to ground, without its Miller effect. The final netlist holds no tap or fill cell, and the converter drops any cell whose kit subcircuit holds no device. The flow placed no decap cell. build/controller.json stays the plain Yosys netlist, for the logic bench's reset test and for the thermometer fault, which rebuilds only that file.
+
+**An open pin had no direction.** The clock tree's dummy load (clkload0, a clkbuf_1 with X open) stopped the converter with "input X of clkload0 is not connected". Yosys lists pin directions on an instance only for its connected pins. The converter now takes the others from the cell's black-box module in the same JSON, so an open output becomes a dangling node and an open input, or a pin of unknown direction, still stops it.
+
+**Port order.** OpenROAD writes the module's ports sorted, scalars first, which is not the RTL's order. The converter takes the order from build/controller.json and stops if the two port lists differ.
+
+**The read with the routed controller.** `signoff sim signoff/intwordlinesram.toml model --corner ss --out build/h1_model` on 2026-12-24 (schematic blocks, the drawn core and the routed controller, on transistors) measured clk to wl_en 0.95 ns, clk to wle 0.93 ns and clk to sae 1.04 ns, against 0.85, 0.98 and 1.12 ns in model/params/ss.params from the Yosys netlist. The transistor read's access was 6.75 ns (README 6.83 ns at ss, from the read bench), and its word line reached 90% 4.46 ns after the sampling edge (the model 4.50 ns, README 4.52 ns). The model rows held (access -0.81%, split 3.98%, word line 0.89%, VDD_WL 1.23%). The clock tree's 0.83 ns does not show up in the read, because wle, sae and pre_n come from flops on clk, and the tree reaches only the leg, wsel, row and dq flops, which settle before wle rises. sae comes 0.08 ns earlier than before because precharge_off lost its clock gate, and wl_en 0.10 ns later, now driven by an or2_2 straight from the flops. model/params was not regenerated here.
