@@ -15,9 +15,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 5000
 # The supply is 1.62 to 1.98 V. ss_n40C_1v76 is the only ss library inside that range and is
 # optimistic at 1.62 V, so the slow side is taken from the 1.60 V pair just below it. The fast
 # side has 1.95 V at most. The hd libraries stop at 100 C, short of the specification's 125 C.
-# run.sh times the routed block at all four, and ss_n40C_1v60 gave the worst setup slack
-# (0.089 ns against 0.179 ns at ss_100C_1v60), ff_n40C_1v95 the worst hold slack (0.317 ns
-# against 0.324 ns at ff_100C_1v95).
+# run.sh times the routed block at all four and at both ends of the duty cycle. ss_n40C_1v60 gave
+# the worst setup slack (0.128 ns at 45% high, against 0.266 ns at ss_100C_1v60), ff_n40C_1v95
+# the worst hold slack (0.342 ns, against 0.359 ns at ff_100C_1v95).
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
