@@ -53,17 +53,17 @@ module controller (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      first_cycle    <= 1'b0;
-      asleep         <= 1'b0;
-      waking         <= 1'b0;
-      write_access   <= 1'b0;
-      half_q         <= 1'b0;
+      first_cycle  <= 1'b0;
+      asleep       <= 1'b0;
+      waking       <= 1'b0;
+      write_access <= 1'b0;
+      half_q       <= 1'b0;
     end else begin
-      first_cycle    <= accept;
-      asleep         <= pd & (asleep | ~first_cycle & ~accept);
-      waking         <= asleep & ~pd;
-      write_access   <= accept ? we : write_access;
-      half_q         <= accept ? addr[0] : half_q;
+      first_cycle  <= accept;
+      asleep       <= pd & (asleep | ~first_cycle & ~accept);
+      waking       <= asleep & ~pd;
+      write_access <= accept ? we : write_access;
+      half_q       <= accept ? addr[0] : half_q;
     end
   end
 
