@@ -76,8 +76,8 @@ model-params:
 	    cat $(MODEL_RUN)/$$corner/model.params; } > model/params/$$corner.params; \
 	done
 
-# controller logic in Icarus, with the model's parameter file
-MODEL_PARAMS ?= model/params/tt.params
+# controller logic in Icarus, once with each corner's model parameters
+MODEL_PARAMS ?= $(MODEL_CORNERS:%=model/params/%.params)
 .PHONY: logic
 
 logic: controller

@@ -1,6 +1,8 @@
 """Parameters of the real-number model from the model bench's block runs, and the figures of its transistor read."""
 
 import math
+import re
+import statistics
 
 from measure import macro, selector, write_margin
 from measure.waveform import crossings, supply, value_at
@@ -24,8 +26,12 @@ def first(found, what):
     return found[0]
 
 
-def controller_delays(table, edge_ns):
-    """Delays of the controller and decoder in one read accepted at the clock edge near edge_ns."""
+def controller_delays(table, edge_ns, leaves=("v(clk)",)):
+    """Delays of the controller and decoder in one read accepted at the clock edge near edge_ns.
+
+    leaves are the columns of the clock pins of the controller's sequential cells. The earliest rising
+    edge among them at the edge that fires sae gives the clock tree's insertion delay, clk_tree_ns.
+    """
     time = table["time"]
     half = supply(table) / 2
     sample = first(crossings(time, table["v(clk)"], half, True, (edge_ns - 1.0) * 1e-9), "the sampling edge")
@@ -37,12 +43,78 @@ def controller_delays(table, edge_ns):
     row = first(crossings(time, table["v(dec_n10)"], half, False, wle), "dec_n10 falling")
     sae = first(crossings(time, table["v(sae)"], half, True, sense), "sae rising")
 
+    arrivals = []
+    for leaf in leaves:
+        if leaf == "v(clk)":
+            arrivals.append(sense)
+            continue
+        if leaf not in table:
+            raise MeasureError(f"no column {leaf} for a clock pin")
+        # a gated clock that stays low at this edge carries no arrival
+        found = crossings(time, table[leaf], half, True, sense - 0.5 * HALF_PERIOD_NS * 1e-9)
+        if found and found[0] < sae:
+            arrivals.append(found[0])
+    if not arrivals:
+        raise MeasureError("no clock pin rises at the edge that fires sae")
+
     delays = {"clk_wl_en_ns": (wl_en - sample) * 1e9, "clk_wle_ns": (wle - falling) * 1e9,
               "wle_decn_ns": (row - wle) * 1e9, "clk_sae_ns": (sae - sense) * 1e9}
     for name, value in delays.items():
         if not 0 < value < HALF_PERIOD_NS:
             raise MeasureError(f"{name} is {value:.3f} ns, outside its half period")
+    delays["clk_tree_ns"] = (min(arrivals) - sense) * 1e9
+    if not -0.05 < delays["clk_tree_ns"] < delays["clk_sae_ns"]:
+        raise MeasureError(f"the clock reaches the flip-flops {delays['clk_tree_ns']:.3f} ns after the pin,"
+                           " outside the time to sae")
     return delays
+
+
+def clock_pins(netlist, kit, name="controller"):
+    """Nets on the positive-edge clock pins (CLK) of the sequential cells in subcircuit name.
+
+    Returns (nets, ports): the nets found and the subcircuit's own ports, so a probe can tell a port,
+    which the testbench sees under its own name, from an inner net.
+    """
+    pins = {}
+    for line in joined(kit):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and "CLK" in words[2:]:
+            pins[words[1]] = words[2:].index("CLK")
+
+    ports, nets, inside = None, set(), False
+    for line in joined(netlist):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = words[2:], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and words[-1] in pins:
+            nodes = words[1:-1]
+            index = pins[words[-1]]
+            if index >= len(nodes):
+                raise MeasureError(f"{words[0]}: too few nodes for {words[-1]}")
+            nets.add(nodes[index])
+    if ports is None:
+        raise MeasureError(f"the netlist holds no subcircuit {name}")
+    if not nets:
+        raise MeasureError(f"subcircuit {name} holds no clocked cell")
+    return sorted(nets), ports
+
+
+def joined(text):
+    """SPICE lines with their + continuations joined, comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
 
 
 def wordline_levels(table):
@@ -132,3 +204,49 @@ def write_margins(folder):
 def write_floor(margins_pct, guard_pct):
     """Highest code up to which every code holds the guard; a code without a margin holds none."""
     return write_margin.safe_floor([-1e9 if margin is None else margin for margin in margins_pct], guard_pct)
+
+
+def sample_margins(folders):
+    """Write margin per code in % of VDD for each mismatch sample's folder; None where the cell never flips."""
+    if not folders:
+        raise MeasureError("no mismatch samples")
+    return [write_margins(folder) for folder in folders]
+
+
+def sigma_lows(samples, sigma):
+    """Mean minus sigma times the standard deviation per code, or None for a code where a sample never flips."""
+    if len(samples) < 2:
+        raise MeasureError(f"{len(samples)} mismatch sample, at least 2 expected")
+    lows = []
+    for code in range(CODES):
+        column = [row[code] for row in samples]
+        if any(margin is None for margin in column):
+            lows.append(None)
+        else:
+            lows.append(statistics.mean(column) - sigma * statistics.stdev(column))
+    return lows
+
+
+def sigma_floor(samples, sigma, guard_pct):
+    """Highest code up to which every code keeps mean - sigma x standard deviation at or above the guard."""
+    means, sigmas = [], []
+    for code in range(CODES):
+        column = [row[code] for row in samples]
+        if any(margin is None for margin in column):
+            means.append(-math.inf)
+            sigmas.append(0.0)
+        else:
+            means.append(statistics.mean(column))
+            sigmas.append(statistics.stdev(column))
+    return write_margin.floor_at_sigma(means, sigmas, sigma, guard_pct)
+
+
+def mismatch_header(header, seed):
+    """signoff's corner header with cell mismatch on and the given seed."""
+    text, switched = re.subn(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", header, flags=re.MULTILINE)
+    if switched != 1:
+        raise MeasureError("the corner header does not set MC_MM_SWITCH=0 once")
+    text, seeded = re.subn(r"^\.option seed=\d+\s*$", f".option seed={seed}", text, flags=re.MULTILINE)
+    if seeded != 1:
+        raise MeasureError("the corner header does not set one seed")
+    return text

@@ -88,6 +88,20 @@ def safe_floor(margins_pct, guard_pct):
     return floor
 
 
+def floor_at_sigma(means, sigmas, sigma=4.5, guard_pct=10.0):
+    """Highest code such that it and every lower code keep mean - sigma x sigmas at or above the guard, -1 for none."""
+    if len(means) != len(sigmas) or not means:
+        raise MeasureError(f"{len(means)} means and {len(sigmas)} sigmas")
+    if any(value < 0 for value in sigmas):
+        raise MeasureError("a negative sigma")
+    floor = -1
+    for code, (mean, spread) in enumerate(zip(means, sigmas)):
+        if mean - sigma * spread < guard_pct:
+            break
+        floor = code
+    return floor
+
+
 def corner_statistics(spec_folder):
     """{corner: [mean minus three sigma of each code over the samples]}."""
     spec_folder = pathlib.Path(spec_folder)

@@ -23,6 +23,14 @@ DEFAULT_PAIR = re.compile(r"^\.param rcode=(\d) wcode=(\d)$", re.MULTILINE)
 SWEEP_SPLIT_MV = 150.0
 SWEEP_ACCESS_NS = 12.0
 SNM_COLUMNS = ["v(vdd)"] + [f"v({cell}.{node})" for cell in snm.CELLS.values() for node in ("q", "qb")]
+CLOCK = DECKS / "clock.inc"
+CLOCK_PARAMS = re.compile(r"^\.param clock_period=([\d.]+)n clock_duty=([\d.]+)$", re.MULTILINE)
+CONTROLLER = ROOT / "build" / "controller.spice"
+# The write-safe floor is held at 4.5 sigma of the cell, from 50 fixed-seed
+# mismatch samples of the write-margin deck (seeds 1 to 50, as signoff gives
+# the write-margin bench's samples), and the 3-sigma floor is printed beside it.
+FLOOR_SIGMA = 4.5
+SAMPLES = 50
 
 
 def environment(name):
@@ -61,6 +69,53 @@ def simulate(folder, name, deck, header, netlist, kit, codes=None):
         raise MeasureError(f"{name}.sp: {errors[0]}")
 
 
+def clock():
+    """(period in ns, share of the period with the clock high) of the model bench's decks and reads."""
+    found = CLOCK_PARAMS.findall(CLOCK.read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{CLOCK.name} gives no single clock period and duty cycle")
+    period, duty = (float(value) for value in found[0])
+    if not 0.4 <= duty <= 0.6:
+        raise MeasureError(f"{CLOCK.name}: duty cycle {duty}, outside 0.4 to 0.6")
+    return period, duty
+
+
+def controller_deck(folder):
+    """The controller deck with a probe on every clock pin of the controller's sequential cells."""
+    kit = pathlib.Path(environment("PDK_ROOT")) / KIT_SPICE
+    nets, ports = model.clock_pins(CONTROLLER.read_text(), kit.read_text())
+    probes = [f"v({net})" if net in ports else f"v(xcontrol.{net})" for net in nets]
+    extra = " ".join(probe for probe in probes if probe != "v(clk)")
+    text = (DECKS / "controller.sp").read_text()
+    if text.count("$CLOCK_PINS") != 2:
+        raise MeasureError("controller.sp does not save and write $CLOCK_PINS")
+    path = folder / "controller_deck.sp"
+    path.write_text(text.replace("$CLOCK_PINS", extra))
+    return path, probes
+
+
+def write_samples(folder):
+    """Write margins of the mismatch samples, one run folder a seed, with the tables removed once read."""
+    header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
+    netlist = environment("SIGNOFF_NETLIST")
+    kit = pathlib.Path(environment("PDK_ROOT")) / KIT_SPICE
+    samples = []
+    for seed in range(1, SAMPLES + 1):
+        sample = folder / "write_samples" / f"seed_{seed}"
+        sample.mkdir(parents=True, exist_ok=True)
+        (sample / "header.spice").write_text(model.mismatch_header(header, seed))
+        simulate(sample, "write_margin", ROOT / "benches" / "write_margin.sp", sample / "header.spice",
+                 netlist, kit)
+        samples.append(model.write_margins(sample))
+        for code in range(model.CODES):
+            (sample / f"write_margin_code{code}.dat").unlink()
+    with open(folder / "write_samples.csv", "w") as table:
+        table.write("seed," + ",".join(f"code{code}_pct" for code in range(model.CODES)) + "\n")
+        for seed, row in enumerate(samples, start=1):
+            table.write(f"{seed}," + ",".join("" if value is None else f"{value:.4f}" for value in row) + "\n")
+    return samples
+
+
 def icarus(folder, params, codes):
     """Runs the model's reads in Icarus and returns what it prints as name = number."""
     pdk = pathlib.Path(environment("PDK_ROOT"))
@@ -72,7 +127,7 @@ def icarus(folder, params, codes):
     with open(folder / "icarus.log", "w") as log:
         if subprocess.run(compile_line, stdout=log, stderr=subprocess.STDOUT).returncode != 0:
             raise MeasureError("iverilog failed, see icarus.log")
-        run = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params}",
+        run = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params}", f"+clock_duty={clock()[1]}",
                               f"+rcode={codes['rcode']}", f"+wcode={codes['wcode']}"],
                              capture_output=True, text=True)
         log.write(run.stdout + run.stderr)
@@ -83,7 +138,7 @@ def icarus(folder, params, codes):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    for name in ("access_ns", "split_mv", "wl90_ns", "vddwl_peak_v", "wake_ns", "write_safe_code"):
+    for name in ("access_ns", "split_mv", "wl90_ns", "wl90_lead_ns", "vddwl_peak_v", "wake_ns", "write_safe_code"):
         if name not in figures:
             raise MeasureError(f"the model printed no {name}")
     return figures
@@ -120,10 +175,13 @@ def main():
     codes = default_codes()
     edge_ns = model.macro.timed_read(expect)["edge_ns"]
 
+    period, duty = clock()
+
     # controller and decoder, then the word line driven with their delays
-    run("controller")
-    delays = model.controller_delays(read(folder / "controller.dat"), edge_ns)
-    dec_delay = model.HALF_PERIOD_NS + delays["clk_wle_ns"] + delays["wle_decn_ns"] - delays["clk_wl_en_ns"]
+    deck, leaves = controller_deck(folder)
+    run("controller", deck)
+    delays = model.controller_delays(read(folder / "controller.dat"), edge_ns, leaves)
+    dec_delay = duty * period + delays["clk_wle_ns"] + delays["wle_decn_ns"] - delays["clk_wl_en_ns"]
     (folder / "timing.inc").write_text(f".param dec_delay={dec_delay:.4f}n\n")
     run("wordline")
     slots = model.wordline_levels(read(folder / "wordline.dat"))
@@ -137,7 +195,11 @@ def main():
     sense = [(float(split), model.sense_delay(read(folder / f"sense_{split}.dat"))) for split in SPLITS]
     run("write_margin", ROOT / "benches" / "write_margin.sp")
     margins = model.write_margins(folder)
-    floor = model.write_floor(margins, model.GUARD_PCT)
+    nominal_floor = model.write_floor(margins, model.GUARD_PCT)
+    samples = write_samples(folder)
+    lows = model.sigma_lows(samples, FLOOR_SIGMA)
+    floor = model.sigma_floor(samples, FLOOR_SIGMA, model.GUARD_PCT)
+    three_sigma_floor = model.sigma_floor(samples, 3.0, model.GUARD_PCT)
 
     # read SNM with the word line at each code, no mismatch
     snm_mv = []
@@ -148,7 +210,7 @@ def main():
 
     params = {"vdd": vdd, "clk_wl_en_ns": delays["clk_wl_en_ns"],
               "clk_wle_ns": delays["clk_wle_ns"], "wle_decn_ns": delays["wle_decn_ns"],
-              "clk_sae_ns": delays["clk_sae_ns"],
+              "clk_sae_ns": delays["clk_sae_ns"], "clk_tree_ns": delays["clk_tree_ns"],
               "bitline_gain": gain, "bitline_vt": threshold, "split_max_v": split_max, "write_floor": floor}
     for slot in slots:
         params[f"wl50_ns_{slot['code']}"] = slot["half_ns"]
@@ -175,10 +237,20 @@ def main():
             print(f"model bench: code {code}: the write-margin sweep does not flip the cell", file=sys.stderr)
         else:
             print(f"write_margin_code{code}_pct = {margin:.3f}")
+    for code, low in enumerate(lows):
+        if low is None:
+            print(f"model bench: code {code}: a mismatch sample's sweep does not flip the cell", file=sys.stderr)
+        else:
+            print(f"write_margin_code{code}_4p5sigma_pct = {low:.3f}")
+    print(f"write_floor_nominal = {nominal_floor}")
+    print(f"write_floor_3sigma = {three_sigma_floor}")
+    print(f"write_floor_4p5sigma = {floor}")
+    print(f"clk_tree_ns = {delays['clk_tree_ns']:.4f}")
     print(f"access_ns = {ours['access_ns']:.4f}")
     print(f"wake_ns = {ours['wake_ns']:.4f}")
     print(f"split_mv = {ours['split_mv']:.2f}")
     print(f"wl90_ns = {ours['wl90_ns']:.4f}")
+    print(f"wl90_lead_ns = {ours['wl90_lead_ns']:.4f}")
     print(f"write_safe_code = {int(ours['write_safe_code'])}")
 
     # A transistor read that cannot be measured leaves the comparisons

@@ -33,6 +33,7 @@ module intwordlinesram_model (
   real clk_wle_ns;                   // falling edge to wle
   real wle_decn_ns;                  // wle to the selected dec_n
   real clk_sae_ns;                   // rising edge to sae
+  real clk_tree_ns;                  // clock pin to the earliest clock pin of a flip-flop, the tree's insertion delay
   real wl50_ns   [CODES];            // dec_n to word line at 50%, per code
   real wl90_ns   [CODES];            // dec_n to word line at 90%, per code
   real vddwl_peak[CODES];            // VDD_WL at the word-line peak, first access from 0 V, V
@@ -41,7 +42,7 @@ module intwordlinesram_model (
   real split_max_v;                  // split where the read mux stops passing the bitline, V
   real sense_split_v[SPLITS];        // split at sae of the sense delay table, V, rising
   real sense_ns     [SPLITS];        // sae to dout at 50%
-  int  write_floor;                  // highest code whose nominal write margin holds the guard, -1 for none
+  int  write_floor;                  // highest code whose write margin at 4.5 sigma holds the guard, -1 for none
 
   // controller
   logic [3:0] row;
@@ -87,6 +88,7 @@ module intwordlinesram_model (
         "clk_wle_ns":    clk_wle_ns = value;
         "wle_decn_ns":   wle_decn_ns = value;
         "clk_sae_ns":    clk_sae_ns = value;
+        "clk_tree_ns":   clk_tree_ns = value;
         "bitline_gain":  bitline_gain = value;
         "bitline_vt":    bitline_vt = value;
         "split_max_v":   split_max_v = value;
@@ -97,9 +99,9 @@ module intwordlinesram_model (
       endcase
     end
     $fclose(file);
-    if (seen != 9 + 3 * CODES + 2 * SPLITS)
+    if (seen != 10 + 3 * CODES + 2 * SPLITS)
       $fatal(1, "intwordlinesram_model: %0s holds %0d parameters, %0d expected", path, seen,
-             9 + 3 * CODES + 2 * SPLITS);
+             10 + 3 * CODES + 2 * SPLITS);
     if (!complete()) $fatal(1, "intwordlinesram_model: %0s repeats a parameter and misses another", path);
   endfunction
 
@@ -131,6 +133,7 @@ module intwordlinesram_model (
     clk_wle_ns = UNSET;
     wle_decn_ns = UNSET;
     clk_sae_ns = UNSET;
+    clk_tree_ns = UNSET;
     bitline_gain = UNSET;
     bitline_vt = UNSET;
     split_max_v = UNSET;
@@ -150,7 +153,7 @@ module intwordlinesram_model (
 
   function automatic bit complete();
     complete = vdd != UNSET && clk_wl_en_ns != UNSET && clk_wle_ns != UNSET && wle_decn_ns != UNSET
-               && clk_sae_ns != UNSET && bitline_gain != UNSET && bitline_vt != UNSET
+               && clk_sae_ns != UNSET && clk_tree_ns != UNSET && bitline_gain != UNSET && bitline_vt != UNSET
                && split_max_v != UNSET && write_floor != UNSET_CODE;
     for (int index = 0; index < CODES; index++)
       complete &= wl50_ns[index] != UNSET && wl90_ns[index] != UNSET && vddwl_peak[index] != UNSET;
@@ -184,6 +187,7 @@ module intwordlinesram_model (
   real        access_ns;
   real        split_v;
   real        wl90_at_ns;
+  real        fire_ns;                   // the edge that fires sae, as it reaches the flip-flops
   real        vddwl_at_peak;
   int         read_count;
 
@@ -212,6 +216,7 @@ module intwordlinesram_model (
   end
 
   always @(posedge sae) begin
+    fire_ns       = $realtime + clk_tree_ns;
     sae_ns        = $realtime + clk_sae_ns;
     slope         = bitline_gain * (vddwl_peak[code] - bitline_vt);
     split_v       = split_max_v * (1.0 - $exp(-slope * (sae_ns - wl50_at_ns) / split_max_v));

@@ -28,14 +28,18 @@ module read_tb;
     return 8'((address * 8'h3d + 8'h11) & 8'hff);
   endfunction
 
+  // high share of the period, from the model bench's clock (+clock_duty)
+  real high;
+  real low;
+
   task automatic clock_edges(input int count);
     repeat (count) begin
-      #(PERIOD / 2) clk = 1;
-      #(PERIOD / 2) clk = 0;
+      #low clk = 1;
+      #high clk = 0;
     end
   endtask
 
-  // pins change half a period before the sampling edge
+  // pins change a low phase before the sampling edge
   task automatic read(input int address);
     cs = 1;
     we = 0;
@@ -46,6 +50,11 @@ module read_tb;
   int  failures = 0;
 
   initial begin
+    real duty;
+    if (!$value$plusargs("clock_duty=%f", duty)) $fatal(1, "read_tb: no +clock_duty=SHARE");
+    if (duty < 0.4 || duty > 0.6) $fatal(1, "read_tb: clock duty %f outside 0.4 to 0.6", duty);
+    high = duty * PERIOD;
+    low = PERIOD - high;
     if (!$value$plusargs("rcode=%d", rcode)) rcode = 7;
     if (!$value$plusargs("wcode=%d", wcode)) wcode = 0;
     for (int address = 0; address < 32; address++) model.memory[address] = initial_data(address);
@@ -54,9 +63,9 @@ module read_tb;
     // reset, then the timed read at 10 ns
     rst_n = 0;
     #3 rst_n = 1;
-    #4.5 read(TIMED);
-    #2.5 clk = 1;
-    #2.5 clk = 0;
+    #(7.0 - low) read(TIMED);
+    #low clk = 1;
+    #high clk = 0;
     cs = 0;
     clock_edges(3);
     if (dout !== initial_data(TIMED)) begin
@@ -66,25 +75,26 @@ module read_tb;
     $display("access_ns = %.4f", model.access_ns);
     $display("split_mv = %.2f", 1000.0 * model.split_v);
     $display("wl90_ns = %.4f", model.wl90_at_ns - model.accept_ns);
+    $display("wl90_lead_ns = %.4f", model.fire_ns - model.wl90_at_ns);
     $display("vddwl_peak_v = %.4f", model.vddwl_at_peak);
 
     // power-down sampled with a read, three edges, 100 ns stopped, wake, first read
     read(WAKE);
     pd = 1;
-    #2.5 clk = 1;
-    #2.5 clk = 0;
+    #low clk = 1;
+    #high clk = 0;
     cs = 0;
     clock_edges(2);
-    #(PERIOD / 2);
+    #low;
     #100;
     pd = 0;
     pd_fall_ns = $realtime;
-    #(PERIOD / 2) clk = 1;
-    #(PERIOD / 2) clk = 0;
+    #low clk = 1;
+    #high clk = 0;
     clock_edges(1);
     read(TIMED);
-    #(PERIOD / 2) clk = 1;
-    #(PERIOD / 2) clk = 0;
+    #low clk = 1;
+    #high clk = 0;
     cs = 0;
     clock_edges(3);
     if (dout !== initial_data(TIMED)) begin

@@ -58,6 +58,71 @@ def test_controller_delay_past_half_period_fails(tmp_path):
         model.controller_delays(controller_table(tmp_path / "c.dat", sae=2.6), 10.0)
 
 
+def with_leaves(table, path, delays):
+    """Adds clock-pin columns, each the clock delayed by its own time in ns; None for a gate held off."""
+    columns = dict(table)
+    step = round((table["time"][1] - table["time"][0]) / NS / STEP)
+    for name, delay in delays.items():
+        if delay is None:
+            columns[name] = [0.0] * len(table["time"])
+        else:
+            shift = round(delay / STEP) * step
+            columns[name] = [0.0] * shift + table["v(clk)"][:len(table["time"]) - shift]
+    write_table(path, columns)
+    return read(path)
+
+
+def test_clock_tree_without_tree_is_zero(tmp_path):
+    delays = model.controller_delays(controller_table(tmp_path / "c.dat"), 10.0)
+    assert delays["clk_tree_ns"] == pytest.approx(0.0, abs=0.001)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.5), (0.5, 0.3)])
+def test_clock_tree_takes_the_earliest_pin_in_either_order(tmp_path, first, second):
+    table = with_leaves(controller_table(tmp_path / "c.dat", sae=1.3), tmp_path / "t.dat",
+                        {"v(xcontrol.a)": first, "v(xcontrol.b)": second})
+    delays = model.controller_delays(table, 10.0, ["v(xcontrol.a)", "v(xcontrol.b)"])
+    assert delays["clk_tree_ns"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_clock_tree_skips_a_gated_pin(tmp_path):
+    table = with_leaves(controller_table(tmp_path / "c.dat", sae=1.3), tmp_path / "t.dat",
+                        {"v(xcontrol.a)": None, "v(xcontrol.b)": 0.4})
+    delays = model.controller_delays(table, 10.0, ["v(xcontrol.a)", "v(xcontrol.b)"])
+    assert delays["clk_tree_ns"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_clock_tree_without_a_rising_pin_fails(tmp_path):
+    table = with_leaves(controller_table(tmp_path / "c.dat"), tmp_path / "t.dat", {"v(xcontrol.a)": None})
+    with pytest.raises(MeasureError):
+        model.controller_delays(table, 10.0, ["v(xcontrol.a)"])
+
+
+def test_clock_tree_missing_column_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.controller_delays(controller_table(tmp_path / "c.dat"), 10.0, ["v(xcontrol.a)"])
+
+
+PINS = pathlib.Path(__file__).resolve().parent / "cases" / "model_clock_pins"
+
+
+def test_clock_pins_of_the_sequential_cells():
+    nets, ports = model.clock_pins((PINS / "controller.spice").read_text(), (PINS / "kit.spice").read_text())
+    # the falling-edge flip-flop on clk and the other subcircuit's flip-flop are left out
+    assert nets == ["clknet_1_0__leaf_clk", "gated"]
+    assert ports == ["clk", "d", "rst_n", "q0", "q1", "q2", "vdd", "vss"]
+
+
+def test_clock_pins_without_a_clocked_cell_fail():
+    with pytest.raises(MeasureError):
+        model.clock_pins((PINS / "unclocked.spice").read_text(), (PINS / "kit.spice").read_text())
+
+
+def test_clock_pins_without_the_subcircuit_fail():
+    with pytest.raises(MeasureError):
+        model.clock_pins((PINS / "controller.spice").read_text(), (PINS / "kit.spice").read_text(), "nokit")
+
+
 def bitline_table(path, level, slope, settled, offset=0.0, rising=True):
     """Word line to level at 3 ns; split = settled (1 - exp(-slope t / settled)) after its 50% point."""
     columns = {name: [] for name in ("time", "v(vdd)", "v(wl)", "v(sbl)", "v(sblb)")}
@@ -215,3 +280,62 @@ def test_missing_write_table_fails(tmp_path):
     (tmp_path / "write_margin_code4.dat").unlink()
     with pytest.raises(MeasureError):
         model.write_margins(tmp_path)
+
+
+# margins per sample and code: code 0 from 30 +- 1 (sigma 1.58), code 1 all 12, code 2 from 11 +- 2
+SAMPLES = [[29.0, 12.0, 9.0, 5.0], [31.0, 12.0, 13.0, 5.0], [30.0, 12.0, 11.0, None]]
+
+
+def padded(rows):
+    return [row + [0.0] * (model.CODES - len(row)) for row in rows]
+
+
+def test_sigma_lows_known():
+    lows = model.sigma_lows(padded(SAMPLES), 4.5)
+    assert lows[0] == pytest.approx(30.0 - 4.5 * 1.0)
+    assert lows[1] == pytest.approx(12.0)
+    assert lows[2] == pytest.approx(11.0 - 4.5 * 2.0)
+    assert lows[3] is None
+
+
+def test_sigma_floor_known():
+    # code 2 keeps 11 - 3 x 2 = 5 at 3 sigma and 10 at half a sigma, and code 3 is never written
+    assert model.sigma_floor(padded(SAMPLES), 4.5, 10.0) == 1
+    assert model.sigma_floor(padded(SAMPLES), 3.0, 10.0) == 1
+    assert model.sigma_floor(padded(SAMPLES), 0.5, 10.0) == 2
+    assert model.sigma_floor(padded(SAMPLES), 4.5, 13.0) == 0
+
+
+def test_sigma_floor_stops_at_an_unwritten_code():
+    rows = [[30.0, None] + [30.0] * 6, [31.0, 30.0] + [30.0] * 6]
+    assert model.sigma_floor(rows, 4.5, 10.0) == 0
+    assert model.sigma_floor(list(reversed(rows)), 4.5, 10.0) == 0
+
+
+def test_sigma_statistics_need_two_samples():
+    with pytest.raises(MeasureError):
+        model.sigma_lows(padded(SAMPLES[:1]), 4.5)
+
+
+HEADER = """* ss
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.option seed=1 
+.temp -40
+"""
+
+
+def test_mismatch_header_sets_the_switch_and_seed():
+    text = model.mismatch_header(HEADER, 17)
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    assert ".option seed=17\n" in text
+    assert "seed=1 " not in text
+
+
+@pytest.mark.parametrize("header", [HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"),
+                                    HEADER.replace(".option seed=1 \n", ""),
+                                    HEADER + ".option seed=2\n"])
+def test_mismatch_header_that_cannot_be_set_fails(header):
+    with pytest.raises(MeasureError):
+        model.mismatch_header(header, 3)

@@ -136,3 +136,35 @@ def test_floor_script_fails_without_samples(tmp_path):
     result = run_script("--floor", 10, tmp_path)
     assert result.returncode != 0
     assert "no sample folders" in result.stderr
+
+
+# mean - 4.5 sigma per code: 20.0, 14.5, 10.0, 9.55, 11.0
+SIGMA_MEANS = [29.0, 23.5, 19.0, 19.0, 20.0]
+SIGMA_SPREADS = [2.0, 2.0, 2.0, 2.1, 2.0]
+
+
+def test_floor_at_sigma_known():
+    assert write_margin.floor_at_sigma(SIGMA_MEANS, SIGMA_SPREADS) == 2
+    # at 3 sigma code 3 keeps 12.7%, code 4 14%
+    assert write_margin.floor_at_sigma(SIGMA_MEANS, SIGMA_SPREADS, sigma=3.0) == 4
+    # the guard is a floor of its own: 15% stops at code 0
+    assert write_margin.floor_at_sigma(SIGMA_MEANS, SIGMA_SPREADS, guard_pct=15.0) == 0
+
+
+def test_floor_at_sigma_stops_at_the_first_miss_in_either_order():
+    # a code above the miss that keeps the guard again never raises the floor
+    assert write_margin.floor_at_sigma([30.0, 12.0, 30.0], [1.0, 1.0, 1.0]) == 0
+    assert write_margin.floor_at_sigma([30.0, 30.0, 12.0], [1.0, 1.0, 1.0]) == 1
+    # the spread, not the mean, decides: the same means with the sigmas swapped
+    assert write_margin.floor_at_sigma([25.0, 25.0], [1.0, 4.0]) == 0
+    assert write_margin.floor_at_sigma([25.0, 25.0], [4.0, 1.0]) == -1
+
+
+def test_floor_at_sigma_exactly_at_the_guard_passes():
+    assert write_margin.floor_at_sigma([19.0], [2.0]) == 0
+
+
+@pytest.mark.parametrize("means, sigmas", [([20.0, 19.0], [1.0]), ([], []), ([20.0], [-1.0])])
+def test_floor_at_sigma_bad_input_fails(means, sigmas):
+    with pytest.raises(MeasureError):
+        write_margin.floor_at_sigma(means, sigmas)

@@ -1,8 +1,14 @@
 #!/usr/bin/env bash
-# Controller logic bench, run from the repository root: bash verif/run.sh [PARAMETER_FILE]
+# Controller logic bench, run from the repository root: bash verif/run.sh [PARAMETER_FILE...]
 set -euo pipefail
 
-params=${1:-model/params/tt.params}
+# The model's bench runs once with each corner's parameters, because the
+# write-safe floor, and so the write_unsafe flag, differs between corners.
+if (( $# > 0 )); then
+  params=("$@")
+else
+  params=(model/params/{tt,ss,ff,sf,fs}.params)
+fi
 out=${SIGNOFF_DIR:-build/logic}
 kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 flags=(-g2012 -DFUNCTIONAL -DUNIT_DELAY=#0)
@@ -17,7 +23,9 @@ fail() {
 # inputs
 command -v iverilog > /dev/null || fail "iverilog not found"
 command -v vvp > /dev/null || fail "vvp not found"
-[[ -f $params ]] || fail "no parameter file $params"
+for file in "${params[@]}"; do
+  [[ -f $file ]] || fail "no parameter file $file"
+done
 for file in "${cells[@]}" rtl/controller.sv model/intwordlinesram_model.sv; do
   [[ -f $file ]] || fail "missing $file"
 done
@@ -25,11 +33,9 @@ done
 [[ $netlist -nt rtl/controller.sv ]] || fail "$netlist is not newer than rtl/controller.sv, run make controller"
 
 mkdir -p "$out"
-for name in logic_tb reset_rtl reset_netlist; do
+for name in logic_tb reset_rtl reset_netlist logic_tb_{tt,ss,ff,sf,fs}; do
   rm -f "$out/$name.vvp" "$out/$name.log" "$out/$name.compile.log"
 done
-
-cp "$params" "$out/model.params"
 
 compile() {
   local name=$1
@@ -42,9 +48,8 @@ compile() {
 
 # runs one testbench and prints its figure, which must appear once in a run that ends at $finish
 simulate() {
-  local name=$1 figure=$2
-  local log=$out/$name.log
-  if ! (cd "$out" && vvp -n "$name.vvp" +model_params=model.params) > "$log" 2>&1; then
+  local name=$1 figure=$2 params=${3:-tt.params} log=$out/${4:-$1}.log
+  if ! (cd "$out" && vvp -n "$name.vvp" "+model_params=$params") > "$log" 2>&1; then
     cat "$log" >&2
     fail "vvp failed on $name"
   fi
@@ -60,9 +65,16 @@ compile logic_tb verif/logic_tb.sv model/intwordlinesram_model.sv rtl/controller
 compile reset_rtl verif/reset_tb.sv rtl/controller.sv
 compile reset_netlist verif/reset_tb.sv "$netlist"
 
-failures=$(simulate logic_tb failures)
-unknown_rtl=$(simulate reset_rtl reset_unknown_outputs)
-unknown_netlist=$(simulate reset_netlist reset_unknown_outputs)
+failures=0
+for file in "${params[@]}"; do
+  corner=$(basename "$file" .params)
+  cp "$file" "$out/$corner.params"
+  found=$(simulate logic_tb failures "$corner.params" "logic_tb_$corner")
+  echo "logic_tb with $file: $found failed checks" >&2
+  failures=$((failures + found))
+done
+unknown_rtl=$(simulate reset_rtl reset_unknown_outputs "$corner.params")
+unknown_netlist=$(simulate reset_netlist reset_unknown_outputs "$corner.params")
 
 echo "failures = $failures"
 echo "reset_unknown_outputs = $((unknown_rtl + unknown_netlist))"

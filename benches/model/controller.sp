@@ -3,7 +3,37 @@ Controller delays of a read, loaded by the decoder, the drawn core and the sense
 .include $ROOT/build/controller.spice
 .include $ROOT/netlist/decoder.spice
 .include $ROOT/benches/codes.inc
-.include $ROOT/benches/stim/model_read.inc
+.include $ROOT/benches/model/clock.inc
+
+* One read of address 21, sampled at the first rising edge of the clock at
+* 10 ns. The pins change a low phase before it and cs drops at the falling
+* edge after it. rst_n is released at 3 ns.
+.param sample_edge={2 * clock_period}
+.param pins={sample_edge - clock_low} pins_off={sample_edge + clock_high}
+vclk clk_src 0 pulse(0 {vdd} {sample_edge - 50p} 100p 100p {clock_high - 100p} {clock_period})
+rclk clk_src clk 200
+vrst_n rst_n_src 0 pwl(0 0 3n 0 3.1n {vdd})
+rrst_n rst_n_src rst_n 200
+vcs cs_src 0 pwl(0 0 {pins} 0 {pins + 100p} {vdd} {pins_off} {vdd} {pins_off + 100p} 0)
+rcs cs_src cs 200
+vaddr addr_src 0 pwl(0 0 {pins} 0 {pins + 100p} {vdd})
+raddr0 addr_src addr0 200
+raddr2 addr_src addr2 200
+raddr4 addr_src addr4 200
+
+* pins held low
+raddr1 addr1 0 200
+raddr3 addr3 0 200
+rwe we 0 200
+rpd pd 0 200
+rdin0 din0 0 200
+rdin1 din1 0 200
+rdin2 din2 0 200
+rdin3 din3 0 200
+rdin4 din4 0 200
+rdin5 din5 0 200
+rdin6 din6 0 200
+rdin7 din7 0 200
 
 vvdd vdd 0 {vdd}
 
@@ -113,7 +143,9 @@ xcell15 vdd vdd wl10 vdd 0 bitcell
 .ic v(xcell12.q)=0 v(xcell13.q)={vdd} v(xcell14.q)=0 v(xcell15.q)={vdd}
 .ic v(vdd_wl)=0
 
-.save v(clk) v(vdd) v(wl_en) v(wle) v(dec_n10) v(sae)
+* model/bench.py adds the clock pin of every sequential cell of the
+* controller here, for the clock tree's insertion delay.
+.save v(clk) v(vdd) v(wl_en) v(wle) v(dec_n10) v(sae) $CLOCK_PINS
 .tran 50p 22n 0 50p
 
 .control
@@ -121,7 +153,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata controller.dat v(clk) v(vdd) v(wl_en) v(wle) v(dec_n10) v(sae)
+wrdata controller.dat v(clk) v(vdd) v(wl_en) v(wle) v(dec_n10) v(sae) $CLOCK_PINS
 .endc
 
 .end

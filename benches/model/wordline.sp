@@ -4,15 +4,17 @@ Word-line rise and VDD_WL per code, drawn core
 * (timing.inc, written by model/bench.py): dec_delay is the time from wl_en to
 * the selected dec_n, as in the macro.
 .include timing.inc
+.include $ROOT/benches/model/clock.inc
 
 vsup vdd 0 {vdd}
 
 * Slot k starts at 20k ns and carries code k. wl_en rises 5 ns into the slot,
-* dec_n falls dec_delay later for 2.5 ns, and wl_en falls 7.5 ns after it rose.
+* dec_n falls dec_delay later for the clock's low phase, and wl_en falls a
+* period and a high phase after it rose, as the controller times them.
 * The clamp holds VDD_WL at 0 V between slots, as after a long idle.
-vwlen wl_en_src 0 pulse(0 {vdd} 5n 100p 100p 7.4n 20n)
+vwlen wl_en_src 0 pulse(0 {vdd} 5n 100p 100p {clock_period + clock_high - 100p} 20n)
 vclamp clamp_src 0 pulse({vdd} 0 2.5n 100p 100p 12.4n 20n)
-vdec dec_n_src 0 pulse({vdd} 0 {5n + dec_delay} 100p 100p 2.4n 20n)
+vdec dec_n_src 0 pulse({vdd} 0 {5n + dec_delay} 100p 100p {clock_low - 100p} 20n)
 
 * thermometer legs, leg i comes on with wl_en in slot i+1 and stays on
 vleg0 leg0_src 0 pwl(0 0 25n 0 25.1n {vdd})
