@@ -173,14 +173,13 @@ def main():
     folder, run, expect = corner()
     vdd = float(environment("SIGNOFF_VDD"))
     codes = default_codes()
-    edge_ns = model.macro.timed_read(expect)["edge_ns"]
-
     period, duty = clock()
 
     # controller and decoder, then the word line driven with their delays
+    # The controller deck samples its read at its first rising edge, two periods in.
     deck, leaves = controller_deck(folder)
     run("controller", deck)
-    delays = model.controller_delays(read(folder / "controller.dat"), edge_ns, leaves)
+    delays = model.controller_delays(read(folder / "controller.dat"), 2 * period, leaves)
     dec_delay = duty * period + delays["clk_wle_ns"] + delays["wle_decn_ns"] - delays["clk_wl_en_ns"]
     (folder / "timing.inc").write_text(f".param dec_delay={dec_delay:.4f}n\n")
     run("wordline")

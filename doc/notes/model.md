@@ -30,4 +30,36 @@ The circuit fault that moves a model figure was first a pass gate typed 4.2 um w
 
 ## The tester's sweep passes every read code
 
-The model's split at sae stays above 687 mV and its access within 6.8 ns at every code and corner, so every read code passes the sweep's rule of 150 mV and 12 ns. The sweep then picks code 7 for reads, because no higher code fails. Writes keep one code under the highest code that the flag allows, because the flag is set on the nominal write margin and mismatch takes about one code of it.
+The model's split at sae stays above 687 mV and its access within 6.8 ns at every code and corner, so every read code passes the sweep's rule of 150 mV and 12 ns. The sweep then picks code 7 for reads, because no higher code fails. Writes keep one code under the highest code that the flag allows. That rule was set while the flag took the nominal write margin, and mismatch took about one code of it. With the flag now at 4.5 sigma (below), the code of margin is kept twice, and the sweep picks 5 at tt, 4 at ss and 2 at fs. The rule is left as it is until the datasheet's sweep is redone.
+
+## The write-safe flag at 4.5 sigma
+
+The flag was first set on the nominal write margin, which put its floor one code above the mismatch run's (7 against 6 at tt), so a write at code 7 raised no warning. The floor is now taken where the array needs it. With 256 cells, a floor held at 4.5 sigma of the cell leaves about one die in a thousand with a cell beyond it, where 3 sigma leaves about 29%. The model bench runs the write-margin deck (benches/write_margin.sp) 50 times more at its corner, with cell mismatch switched on and seeds 1 to 50 in signoff's corner header, and takes the mean and standard deviation of each code's margin. The floor is the highest code up to which every code keeps mean minus 4.5 sigma at or above the 10% guard. This is a Gaussian extrapolation from 50 samples, not a count of failing cells. A code at which one sample's sweep never flips the cell has no statistic and ends the floor.
+
+The seeds are the ones signoff gives the write-margin bench's samples, and the deck is the same, so each sample reproduces that bench's run of the same seed (seeds 1 and 2 at ss agree to 0.001% of VDD). The flag therefore never sits above the floor that the write-margin bench's own statistics give. The sample tables are removed once read, and write_samples.csv in the run folder keeps the margins.
+
+Results of `signoff sim signoff/intwordlinesram.toml model --corner tt,ss,ff,sf,fs -j 2 --out build/h3_model` (schematic cells, 2026-12-24):
+
+| corner | nominal floor | 3-sigma floor | 4.5-sigma floor | code at the 4.5-sigma floor, mean - 4.5 sigma (% of VDD) | next code (% of VDD) |
+|---|---|---|---|---|---|
+| tt | 7 | 6 | 6 | 10.07 | 6.60 |
+| ss | 7 | 6 | 5 | 12.65 | 9.04 |
+| ff | 7 | 6 | 5 | 12.54 | 9.11 |
+| sf | 7 | 7 | 6 | 13.30 | 9.73 |
+| fs | 5 | 4 | 3 | 13.41 | 9.73 |
+
+model.params carries the 4.5-sigma floor as write_floor, and the bench prints every code's mean minus 4.5 sigma (write_margin_codeN_4p5sigma_pct) and the three floors. The logic bench now runs once with each corner's parameter file, so the flag is checked against every corner's floor.
+
+We first tried one deck holding 50 copies of the selector, driver and cell, since each MOSFET instance draws its own mismatch. One code took 130 s at tt, against about 2.8 s for a whole sample of eight codes in its own run. Every copy's flip forces short time steps on the whole matrix. The 50 separate runs take 132 to 155 s a corner in the run above (two runs at once), which adds about 140 s to each model bench. The planted fault that reruns the model bench at every corner pays it again.
+
+## The model's read at 55% high
+
+The macro's clock may run 45 to 55% high, and the end that shortens the low phase is the one the word line must beat, so the model's own read runs at 55% high. benches/model/clock.inc holds the period and duty cycle once. The controller deck takes its clock from it, with its own stimulus of the same read (address 21 sampled at 10 ns), the word-line deck times dec_n and wl_en from it, and model/bench.py passes the duty cycle to the model's Icarus read (+clock_duty). At ss the word line now reaches 90% 4.73 ns after the sampling edge, against 4.52 ns at 50%.
+
+Note that the transistor read that the model is compared with still ran at 50% in the run above. The model's word-line time then reads 6.1 to 8.2% late against it (1.4 to 1.8% before), inside the 10% of the model_wordline row. It should return to about 2% once the transistor read also runs at 55%.
+
+## The word line's lead over sae with a clock tree
+
+The row wordline_before_sense held the model's word line at 90% to at most 5.0 ns after the sampling edge, which assumes that the edge firing sae reaches the controller's flip-flops at exactly 5.0 ns. A routed controller with a clock tree (about 0.8 ns at ss) moves both clk to wle and clk to sae by the insertion delay, so that figure would fail while the word line still leads sae.
+
+The figure is now wl90_lead_ns, the time from the word line at 90% to the edge that fires sae as it reaches the controller's first flip-flop, with a minimum of 0. The controller deck probes the clock pin (CLK) of every sequential cell of the controller's netlist, found from the kit's pin order, and the earliest rising arrival at the sae edge gives clk_tree_ns. The model adds it to the clock edge. Falling-edge flip-flops are left out, and a gated clock that does not rise at that edge is skipped. Without a tree every clock pin sits on clk, clk_tree_ns is 0, and the figure is exactly 5.0 ns minus the old one, so it fails wherever the old row failed. Taking the earliest clock pin errs on the strict side by the tree's skew. The figures were 1.07 ns at tt, 0.27 ns at ss, 1.27 ns at ff, 0.91 ns at sf and 0.89 ns at fs. The pass_gate_long fault moved the old figure to 5.57 ns at ss at 50%.
