@@ -2,11 +2,22 @@
 
 import json
 import pathlib
+import re
 
-PERIOD = 5.0
+CLOCK = pathlib.Path(__file__).parent / "clock.inc"
+
+
+def clock(text):
+    """(period in ns, share of it high) from the clock include's parameter line."""
+    found = re.findall(r"^\.param clock_period=([\d.]+)n clock_duty=([\d.]+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError("the clock include gives no single period and duty cycle")
+    return float(found[0][0]), float(found[0][1])
+
+
+PERIOD, DUTY = clock(CLOCK.read_text())
 HALF = PERIOD / 2
-# clock high time, at the end of the 45 to 55% duty range that shortens the low phase
-HIGH = 0.55 * PERIOD
+HIGH = DUTY * PERIOD
 EDGE = 0.1
 SOURCE_OHMS = 200
 FIRST_EDGE = 10.0

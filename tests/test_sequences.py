@@ -2,6 +2,8 @@ import importlib.util
 import json
 import pathlib
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("sequences", ROOT / "benches" / "sequences.py")
 sequences = importlib.util.module_from_spec(spec)
@@ -52,3 +54,11 @@ def test_timed_read_starts_from_the_preset_state():
     for bit in range(8):
         low = "q" if (access["data"] >> bit) & 1 else "qb"
         assert f".ic v(xdut.xcore.xcolumn.xol{bit}.{low})=0" in latched
+
+
+def test_clock_include_gives_one_period_and_duty():
+    assert sequences.clock(".param clock_period=5n clock_duty=0.45\n") == (5.0, 0.45)
+    for garbled in ("", ".param clock_period=5n\n",
+                    ".param clock_period=5n clock_duty=0.55\n.param clock_period=4n clock_duty=0.5\n"):
+        with pytest.raises(ValueError, match="no single period"):
+            sequences.clock(garbled)
