@@ -1,6 +1,7 @@
 """Write margin per code, as the bitline trip voltage in % of VDD, from the sweeps that benches/write_margin.sp writes."""
 
 import argparse
+import math
 import pathlib
 import re
 import statistics
@@ -85,6 +86,26 @@ def safe_floor(margins_pct, guard_pct):
         if margin < guard_pct:
             break
         floor = code
+    return floor
+
+
+def floor_at_sigma(means, sigmas, sigma=4.5, guard_pct=10.0):
+    """Highest code up to which every code keeps mean - sigma x sigmas at or above the guard, or -1 for none.
+
+    means and sigmas are the margins' statistics in % of VDD, indexed by code. Beyond the samples'
+    own spread this is a Gaussian extrapolation.
+    """
+    means, sigmas = list(means), list(sigmas)
+    if not means or len(means) != len(sigmas):
+        raise MeasureError(f"{len(means)} means and {len(sigmas)} sigmas, one of each per code expected")
+    floor = -1
+    for code, (mean, spread) in enumerate(zip(means, sigmas)):
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (mean, spread)):
+            raise MeasureError(f"code {code}: mean {mean!r} and sigma {spread!r} must be finite numbers")
+        if spread < 0:
+            raise MeasureError(f"code {code}: negative sigma {spread}")
+        if floor == code - 1 and mean - sigma * spread >= guard_pct:
+            floor = code
     return floor
 
 

@@ -136,3 +136,41 @@ def test_floor_script_fails_without_samples(tmp_path):
     result = run_script("--floor", 10, tmp_path)
     assert result.returncode != 0
     assert "no sample folders" in result.stderr
+
+
+# fs at 4.5 sigma: code 3 keeps 10.4%, code 4 about 9.6%
+FS_MEANS = [32.1, 28.3, 24.6, 20.9, 17.2, 13.5, 9.8, 6.0]
+FS_SIGMAS = [1.70, 1.69, 1.69, 1.66, 1.65, 1.63, 1.60, 1.57]
+
+
+def test_floor_at_sigma_known_answer():
+    assert write_margin.floor_at_sigma(FS_MEANS, FS_SIGMAS) == 3
+    # at three sigma the same statistics keep code 4
+    assert write_margin.floor_at_sigma(FS_MEANS, FS_SIGMAS, sigma=3) == 4
+    assert write_margin.floor_at_sigma(FS_MEANS, FS_SIGMAS, guard_pct=5.0) == 5
+
+
+@pytest.mark.parametrize("means, floor", [([30, 25, 20, 14, 22, 12, 11, 30], 2),
+                                          ([30, 20, 25, 12, 14, 22, 11, 30], 2),
+                                          ([30, 25, 20, 19, 14, 30, 30, 30], 3),
+                                          ([18, 30, 30, 30, 30, 30, 30, 30], -1),
+                                          ([30, 30, 30, 30, 30, 30, 30, 18], 6)])
+def test_floor_at_sigma_stops_at_the_first_miss(means, floor):
+    # a sigma of 2 takes 9% at 4.5 sigma, so a mean under 19% misses the guard
+    assert write_margin.floor_at_sigma(means, [2.0] * 8) == floor
+
+
+def test_floor_at_sigma_weighs_each_code_by_its_own_sigma():
+    # the same means, with the wide spread on code 1 or on code 2
+    assert write_margin.floor_at_sigma([20, 20, 20], [1.0, 3.0, 1.0]) == 0
+    assert write_margin.floor_at_sigma([20, 20, 20], [1.0, 1.0, 3.0]) == 1
+
+
+@pytest.mark.parametrize("means, sigmas, message", [([20, 20], [1.0], "2 means and 1 sigmas"),
+                                                    ([], [], "0 means"),
+                                                    ([20, float("nan")], [1.0, 1.0], "finite"),
+                                                    ([20, "18"], [1.0, 1.0], "finite"),
+                                                    ([20, 18], [1.0, -1.0], "negative sigma")])
+def test_floor_at_sigma_fails_on_bad_input(means, sigmas, message):
+    with pytest.raises(MeasureError, match=message):
+        write_margin.floor_at_sigma(means, sigmas)

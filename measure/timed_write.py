@@ -1,0 +1,165 @@
+"""Time from each written cell's flip to the fall of its word line, from the table that benches/timed_write.sp writes."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+from measure.waveform import crossings, supply
+from measure.wrdata import MeasureError, read, run_folder
+
+TABLE = "timed_write.dat"
+CELLS = ("xr0c0", "xr0c1")
+COLUMNS = ("time", "v(clk)", "v(vdd)", "v(addr0)", "v(din0)", "v(wl0)") + tuple(
+    f"v({cell}.{node})" for cell in CELLS for node in ("q", "qb"))
+
+SETTLE_CELLS = (("xone", 1), ("xzero", 0))
+SETTLE_TABLE = re.compile(r"settle_(\d+)\.dat")
+
+# a word-line pulse is found at a quarter of VDD, under the lowest VDD_WL
+PULSE_SHARE = 0.25
+
+
+def pulses(time, wordline, level):
+    """(rise, fall) of each word-line pulse, crossing the given level."""
+    rises = crossings(time, wordline, level, rising=True)
+    falls = crossings(time, wordline, level, rising=False)
+    if wordline[0] >= level:
+        raise MeasureError("the word line is high at the start")
+    if len(falls) != len(rises) or any(fall <= rise for rise, fall in zip(rises, falls)):
+        raise MeasureError("a word-line pulse does not end within the run")
+    return list(zip(rises, falls))
+
+
+def level_at(time, values, when):
+    """Sample at the first time point at or after when."""
+    for index, point in enumerate(time):
+        if point >= when:
+            return values[index]
+    raise MeasureError(f"{when * 1e9:.3f} ns lies past the simulated time")
+
+
+def write_results(table):
+    """[(start of the pulse in s, cell, written bit, flip to word-line fall in s, or None if the cell failed)]."""
+    time, wordline = table["time"], table["v(wl0)"]
+    top = supply(table)
+    found = pulses(time, wordline, PULSE_SHARE * top)
+    if not found:
+        raise MeasureError("the word line never rises")
+
+    results = []
+    for number, (rise, fall) in enumerate(found):
+        # the cell's state is judged just before the next write, or at the end of the run
+        end = found[number + 1][0] if number + 1 < len(found) else time[-1]
+        cell = CELLS[1 if level_at(time, table["v(addr0)"], rise) > top / 2 else 0]
+        bit = 1 if level_at(time, table["v(din0)"], rise) > top / 2 else 0
+        q, qb = table[f"v({cell}.q)"], table[f"v({cell}.qb)"]
+        split = [high - low for high, low in zip(q, qb)]
+        if (level_at(time, split, rise) > 0) == bool(bit):
+            raise MeasureError(f"write at {rise * 1e9:.2f} ns: {cell} already holds {bit}")
+
+        # the word line's fall at half its own peak
+        inside = [index for index, point in enumerate(time) if rise <= point <= fall]
+        peak_index = max(inside, key=lambda index: wordline[index])
+        falls = crossings(time, wordline, wordline[peak_index] / 2, rising=False, start=time[peak_index])
+        if not falls:
+            raise MeasureError(f"write at {rise * 1e9:.2f} ns: the word line does not fall")
+
+        window = [index for index, point in enumerate(time) if rise <= point <= end]
+        held = (split[window[-1]] > 0) == bool(bit)
+        flips = crossings([time[index] for index in window], [split[index] for index in window], 0.0, rising=bool(bit))
+        if not held or not flips:
+            results.append((rise, cell, bit, None))
+        else:
+            results.append((rise, cell, bit, falls[0] - flips[-1]))
+    return results
+
+
+def figures(table):
+    results = write_results(table)
+    errors = sum(1 for *_, margin in results if margin is None)
+    values = {"errors": float(errors)}
+    if not errors:
+        values["margin_ns"] = min(margin for *_, margin in results) * 1e9
+    return results, values
+
+
+def settle_cut(tables):
+    """Flip to word-line fall of the shortest cut after which every longer cut keeps the written bit, per cell.
+
+    tables are the sweep's runs in any order, each with the word line cut at its v(fall_time) in ns.
+    Returns {cell: (cut in ns, flip to fall in s)}.
+    """
+    if not tables:
+        raise MeasureError("no sweep tables")
+    tables = sorted(tables, key=lambda table: table["v(fall_time)"][0])
+    result = {}
+    for cell, bit in SETTLE_CELLS:
+        outcomes = []
+        for table in tables:
+            time, wordline = table["time"], table["v(wl)"]
+            split = [high - low for high, low in zip(table[f"v({cell}.q)"], table[f"v({cell}.qb)"])]
+            if (split[0] > 0) == bool(bit):
+                raise MeasureError(f"{cell} already holds {bit} at the start")
+            falls = crossings(time, wordline, max(wordline) / 2, rising=False)
+            flips = crossings(time, split, 0.0, rising=bool(bit))
+            kept = (split[-1] > 0) == bool(bit)
+            if not falls:
+                raise MeasureError(f"the word line cut at {table['v(fall_time)'][0]:.3f} ns does not fall")
+            outcomes.append((table["v(fall_time)"][0], kept and bool(flips), falls[0] - flips[-1] if flips else None))
+        if not outcomes[-1][1]:
+            raise MeasureError(f"{cell} is not written even by the longest cut")
+        first = len(outcomes)
+        while first > 0 and outcomes[first - 1][1]:
+            first -= 1
+        if first == 0:
+            raise MeasureError(f"{cell} is written even by the shortest cut, so the sweep starts too late")
+        result[cell] = (outcomes[first][0], outcomes[first][2])
+    return result
+
+
+def print_settle(spec_folder):
+    folders = sorted(folder for folder in pathlib.Path(spec_folder).iterdir() if folder.is_dir())
+    if not folders:
+        raise MeasureError(f"{spec_folder} holds no run folders")
+    worst = None
+    for folder in folders:
+        paths = [path for path in folder.iterdir() if SETTLE_TABLE.fullmatch(path.name)]
+        tables = [read(path, ("time", "v(fall_time)", "v(wl)")) for path in paths]
+        for cell, (cut, margin) in settle_cut(tables).items():
+            print(f"{folder.name} {cell}: shortest cut {cut:.2f} ns, flip {margin * 1e9:.3f} ns before the fall")
+            worst = margin if worst is None else max(worst, margin)
+    print(f"settle_ns = {worst * 1e9:.4g}")
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.timed_write")
+    parser.add_argument("folder", nargs="?", help="a run folder, or with --settle the sweep's folder of runs")
+    parser.add_argument("--settle", action="store_true",
+                        help="print the flip to word-line fall at the shortest cut that writes, per run and cell")
+    options = parser.parse_args(arguments)
+    try:
+        if options.settle:
+            if not options.folder:
+                raise MeasureError("--settle needs the folder of the sweep's runs")
+            print_settle(options.folder)
+            return 0
+        folder = run_folder(options.folder)
+        results, values = figures(read(folder / TABLE, COLUMNS))
+    except MeasureError as error:
+        print(f"timed_write: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"timed_write: the table has no column {error}", file=sys.stderr)
+        return 1
+
+    for rise, cell, bit, margin in results:
+        outcome = "not written" if margin is None else f"flips {margin * 1e9:.3f} ns before its word line falls"
+        print(f"write of {bit} at {rise * 1e9:.2f} ns into {cell}: {outcome}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

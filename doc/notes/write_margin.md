@@ -34,3 +34,19 @@ The row itself, at wcode 0, is met at every corner, with fs lowest at 27.0%. Acr
 The margin falls by about 3.6% of VDD a code at every corner, which is close to the 3.57% step of VDD_WL itself. Down to code 7 (VDD_WL at 75% of VDD) we see no knee of the kind that the reference paper places at a word line about 26% under VDD. The sigma is 1.4 to 1.7% of VDD and barely changes with the code.
 
 The values.csv of a run holds only the row's mean minus and plus three sigma, so the per-code figures above are computed by `--floor` from the sample folders' tables with the same code as the bench's post.
+
+## Floors at 4.5 sigma
+
+With 256 cells a die has a cell beyond three sigma about 29% of the time, so the floors are stated at 4.5 sigma, which leaves about one die in a thousand with a cell beyond. `floor_at_sigma` in measure/write_margin.py takes each code's mean and sigma over the 50 samples and returns the highest code up to which every code keeps mean minus 4.5 sigma at or above the 10% guard. 50 samples reach only about 2.3 sigma, so the figure is a Gaussian extrapolation of their mean and sigma.
+
+Mean minus 4.5 sigma in % of VDD, on the schematic, from `signoff sim signoff/intwordlinesram.toml write_margin --corner ss,fs --samples 50 -j 2 --out build/h2_wm` and the same with `--corner tt,ff,sf --out build/h2_wm3` (2026-12-24):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | floor at 4.5 sigma | floor at 3 sigma |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 31.1 | 27.9 | 24.4 | 20.8 | 17.2 | 13.6 | 10.1 | 6.6 | 6 | 6 |
+| ss | 30.7 | 27.0 | 23.3 | 19.9 | 16.2 | 12.6 | 9.0 | 5.4 | 5 | 6 |
+| ff | 29.4 | 26.1 | 22.7 | 19.4 | 16.0 | 12.5 | 9.1 | 5.7 | 5 | 6 |
+| sf | 34.1 | 30.4 | 27.3 | 23.6 | 20.3 | 16.8 | 13.3 | 9.7 | 6 | 7 |
+| fs | 24.4 | 20.7 | 17.0 | 13.4 | 9.7 | 6.1 | 2.5 | -1.1 | 3 | 4 |
+
+The floor drops by one code at ss, ff, sf and fs and holds at tt, where code 6 keeps 10.1%, so the lowest floor across the corners is now code 3, at fs. The floors at three sigma are those of the table above. The sigma is 1.4 to 1.7% of VDD at every corner and code, so 1.5 more sigma costs 2.1 to 2.6% of VDD, a little under one code's step of about 3.6%.
