@@ -40,7 +40,8 @@ def level_at(time, values, when):
 
 
 def write_results(table):
-    """[(start of the pulse in s, cell, written bit, flip to word-line fall in s, or None if the cell failed)]."""
+    """[(start of the pulse in s, cell, written bit, flip to word-line fall in s or None if the cell failed,
+    word-line peak in V)]."""
     time, wordline = table["time"], table["v(wl0)"]
     top = supply(table)
     found = pulses(time, wordline, PULSE_SHARE * top)
@@ -68,19 +69,24 @@ def write_results(table):
         window = [index for index, point in enumerate(time) if rise <= point <= end]
         held = (split[window[-1]] > 0) == bool(bit)
         flips = crossings([time[index] for index in window], [split[index] for index in window], 0.0, rising=bool(bit))
-        if not held or not flips:
-            results.append((rise, cell, bit, None))
-        else:
-            results.append((rise, cell, bit, falls[0] - flips[-1]))
+        margin = falls[0] - flips[-1] if held and flips else None
+        results.append((rise, cell, bit, margin, wordline[peak_index]))
     return results
 
 
 def figures(table):
+    """The smallest flip to fall in ns, printed only when every cell was written, the failed cells, and
+    the lowest word-line peak in % of VDD.
+
+    The peak is there so that a run whose every write fails still prints a figure that mismatch moves.
+    """
     results = write_results(table)
-    errors = sum(1 for *_, margin in results if margin is None)
-    values = {"errors": float(errors)}
+    margins = [result[3] for result in results]
+    errors = sum(1 for margin in margins if margin is None)
+    values = {"errors": float(errors),
+              "wordline_peak_pct": 100.0 * min(result[4] for result in results) / supply(table)}
     if not errors:
-        values["margin_ns"] = min(margin for *_, margin in results) * 1e9
+        values["margin_ns"] = min(margins) * 1e9
     return results, values
 
 
@@ -153,7 +159,7 @@ def main(arguments):
         print(f"timed_write: the table has no column {error}", file=sys.stderr)
         return 1
 
-    for rise, cell, bit, margin in results:
+    for rise, cell, bit, margin, _ in results:
         outcome = "not written" if margin is None else f"flips {margin * 1e9:.3f} ns before its word line falls"
         print(f"write of {bit} at {rise * 1e9:.2f} ns into {cell}: {outcome}")
     for name, value in values.items():

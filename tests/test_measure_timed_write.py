@@ -57,14 +57,15 @@ def table(writes, end_ns=None, disturbs=()):
 
 
 def margins(results):
-    return [None if margin is None else margin * 1e9 for *_, margin in results]
+    return [None if result[3] is None else result[3] * 1e9 for result in results]
 
 
 def test_known_answer():
     # flip at 4.0 ns, word line at half its peak at 5.1 ns
     results, values = timed_write.figures(table([(3.0, 5.0, 0, 1, 4.0, 1.2, 0.2)]))
     assert margins(results) == [pytest.approx(1.1, abs=0.005)]
-    assert values == {"errors": 0.0, "margin_ns": pytest.approx(1.1, abs=0.005)}
+    assert values == {"errors": 0.0, "margin_ns": pytest.approx(1.1, abs=0.005),
+                      "wordline_peak_pct": pytest.approx(100 * 1.2 / VDD)}
     assert results[0][1:3] == ("xr0c0", 1)
 
 
@@ -92,13 +93,22 @@ def test_cell_that_does_not_flip_is_an_error():
     writes = [(3.0, 5.0, 0, 1, 4.0, 1.2, 0.2), (23.0, 25.0, 1, 0, None, 1.2, 0.2)]
     results, values = timed_write.figures(table(writes))
     assert margins(results) == [pytest.approx(1.1, abs=0.005), None]
-    assert values == {"errors": 1.0}
+    assert values["errors"] == 1.0
+    assert "margin_ns" not in values
+
+
+@pytest.mark.parametrize("peaks", [(1.2, 1.35), (1.35, 1.2)])
+def test_lowest_word_line_peak_in_both_orders(peaks):
+    writes = [(3.0, 5.0, 0, 1, 4.0, peaks[0], 0.2), (23.0, 25.0, 1, 0, None, peaks[1], 0.2)]
+    _, values = timed_write.figures(table(writes))
+    assert values["wordline_peak_pct"] == pytest.approx(100 * 1.2 / VDD)
 
 
 def test_cell_that_flips_back_is_an_error():
     # written to 1 at 4.0 ns, back to 0 at 8.0 ns after its word line fell
     _, values = timed_write.figures(table([(3.0, 5.0, 0, 1, 4.0, 1.2, 0.2)], disturbs=[(0, 0, 8.0)]))
-    assert values == {"errors": 1.0}
+    assert values["errors"] == 1.0
+    assert "margin_ns" not in values
 
 
 def test_write_into_a_cell_that_already_holds_the_bit_fails():

@@ -30,7 +30,7 @@ The pins are typed by hand in benches/timed_write_pins.inc, because the stimulus
 
 So both directions are written, one in each column of the pair. Cells and the output latch start from .ic, and VDD_WL starts at 0 V as after power-down, so the first write also charges VDD_WL within its own enable time. That first write is the slower one by about 0.1 ns. A first version wrote four times, turning each cell over and back, with a 20 ps cap on the time step, and took 3.7 minutes at ss. Its first write set the figure there too (1.924 ns, the other three 2.009 and 2.010 ns). The deck now writes twice with a 50 ps cap, and the figure moved by 7 ps (1.931 ns).
 
-measure/timed_write.py finds each pulse of wl0, reads addr0 and din0 at its rise to know which cell is written with which bit, and takes the flip as the last crossing of that cell's q and qb in the direction of the written bit, between the pulse's rise and the next pulse. The word line's fall is taken at half of its own peak, not at half of VDD, because the word line peaks at VDD_WL, 84% of VDD at ss and code 5. It prints `margin_ns`, the smallest time from a flip to its word line's fall, and `errors`, the written cells that did not flip or did not keep the value until the next write. A write into a cell that already holds the bit fails the measurement, since it would time nothing. With any error the margin is not printed, so the margin rows fail too.
+measure/timed_write.py finds each pulse of wl0, reads addr0 and din0 at its rise to know which cell is written with which bit, and takes the flip as the last crossing of that cell's q and qb in the direction of the written bit, between the pulse's rise and the next pulse. The word line's fall is taken at half of its own peak, not at half of VDD, because the word line peaks at VDD_WL, about 84% of VDD at ss and code 5 and 91% at fs and code 3. It prints `margin_ns`, the smallest time from a flip to its word line's fall, `errors`, the written cells that did not flip or did not keep the value until the next write, and `wordline_peak_pct`, the lowest word-line peak in % of VDD. A write into a cell that already holds the bit fails the measurement, since it would time nothing. With any error the margin is not printed, so the margin rows fail too. The word-line peak is printed because signoff judges a count that is the same in every mismatch sample only when an analog figure beside it shows that mismatch acts (see Problems met).
 
 ## Floor codes
 
@@ -64,19 +64,21 @@ and these commands (schematic selector, driver and column, 2026-12-24):
 
 On the extracted wl_core with every other block as a schematic, 2026-12-24:
 
-    signoff sim signoff/intwordlinesram.toml timed_write --corner ss --at wcode=5 --samples 8 -j 2 --out build/h2_twmc
-    signoff sim signoff/intwordlinesram.toml timed_write --corner fs --at wcode=3 --samples 8 -j 2 --out build/h2_twmc_fs
+    signoff sim signoff/intwordlinesram.toml timed_write --corner ss --at wcode=5 --samples 8 -j 2 --out build/h2_final_ss
+    signoff sim signoff/intwordlinesram.toml timed_write --corner fs --at wcode=3 --samples 8 -j 2 --out build/h2_final_fs
 
-| corner, code | samples | margin_ns, smallest to largest | mean | sigma | mean - 4.5 sigma | errors |
-|---|---|---|---|---|---|---|
-| ss, 5 | 8 | 1.833 to 1.998 | 1.907 | 0.057 | 1.65 | 0 in every sample |
-| fs, 3 | 8 | 1.989 to 2.137 | 2.056 | 0.052 | 1.82 | 0 in every sample |
+| corner, code | samples | margin_ns, smallest to largest | mean | sigma | mean - 4.5 sigma | errors | wordline_peak_pct |
+|---|---|---|---|---|---|---|---|
+| ss, 5 | 8 | 1.833 to 1.998 | 1.907 | 0.057 | 1.65 | 0 in every sample | 83.9 to 84.8 |
+| fs, 3 | 8 | 1.989 to 2.137 | 2.056 | 0.052 | 1.82 | 0 in every sample | 91.0 to 92.1 |
 
-Without mismatch the figure is 1.931 ns at ss and 2.089 ns at fs. In every run the smaller figure is the first write's, which also charges VDD_WL from 0 V. The column of mean minus 4.5 sigma is a Gaussian extrapolation of the 8 samples, given only to show how far the array's worst cell is from the 0.05 ns limit.
+All four rows were met in these runs.
+
+Without mismatch the figure is 1.931 ns at ss and 2.089 ns at fs. Outside CI, each at its own floor code and without mismatch, it is 2.042 ns at tt (code 6), 2.070 ns at ff (code 5) and 2.124 ns at sf (code 6). In every run the smaller figure is the first write's, which also charges VDD_WL from 0 V. The column of mean minus 4.5 sigma is a Gaussian extrapolation of the 8 samples, given only to show how far the array's worst cell is from the 0.05 ns limit.
 
 At ss the word line of the first write crosses 50% of its peak 1.47 ns after the falling clock edge and 90% after 2.07 ns, and the cell flips 1.78 ns after the edge, between the two. The word line falls back through 50% 1.45 ns after the next rising edge. So the cell flips about 0.3 ns after its word line is half up, well before it is fully up, and the window that is left after the flip, about 1.9 ns, is far longer than the 0.05 ns the cell needs. The worry that a 1.5 ns driven window is too short for a reduced code does not hold on this deck, because the write driver has the bitline near ground long before the word line is up. The cells, column and decoder are schematics with estimated wire loads, and only wl_core is extracted.
 
-A run costs 37 to 57 s with other simulations on the machine (6.3 minutes of user time for the 8 samples at fs, 47 s a run), so the 16 runs take about 13 minutes of CPU, about 7 minutes of wall time on 2 cores. The fault reruns the 8 samples at ss, about 6 more minutes of CPU.
+A run took 41 to 62 s, from its deck to its table, with two runs at once and other simulations on the machine (6.3 minutes of user time for 8 samples at fs, about 47 s a run), so the 16 runs take about 13 minutes of CPU, about 7 minutes of wall time on 2 cores. The fault reruns the 8 samples at ss, about 6 more minutes of CPU.
 
 ## Planted fault
 
@@ -89,7 +91,7 @@ Applied to a copy of the worktree and run at each corner's floor code without mi
 | ss, 5 | not written | flips 2.012 ns before the fall | 1 |
 | fs, 3 | not written | flips 2.138 ns before the fall | 1 |
 
-The fault is listed against timed_write_errors_ss, which it fails with one cell at ss. The fault check reruns that row with its 8 mismatch samples, which was not run here. With an error the bench prints no margin, so timed_write_ss fails as well. The pattern bench, which writes both words of a row and reads them back, was not run with the fault.
+The fault is listed against timed_write_errors_ss. With the row's own 8 mismatch samples on the patched copy (`signoff sim signoff/intwordlinesram.toml timed_write --corner ss --at wcode=5 --samples 8 -j 2`), the row was missed with 1 cell in each of the 8 samples, and timed_write_ss was not measured because no sample printed a margin. signoff's own fault check, which also reruns the whole specification as its baseline, was not run. The pattern bench, which writes both words of a row and reads them back, was not run with the fault.
 
 We also tried slips in the write path that only weaken or slow the write. None is caught, and none should be, because each leaves more than 1.3 ns between the flip and the fall (ss at code 5 unless noted, without mismatch, each on a patched copy of the worktree):
 
@@ -102,3 +104,9 @@ We also tried slips in the write path that only weaken or slow the write. None i
 | cell pull-ups standard Vt instead of high Vt (fs, code 3) | 2.032, against 2.089 as designed |
 
 The timed write therefore catches a write path that cannot write at the floor code, not one that is a few times too weak.
+
+## Problems met
+
+The first run of the planted fault with mismatch left both error rows unmeasured. Every sample printed `errors = 1` and, with an error, no margin, so the run printed no figure that mismatch moves, and signoff refused to judge a count that was the same in all 8 samples. The bench now always prints the lowest word-line peak, which spreads over about 1% of VDD between samples (83.9 to 84.9% at ss, code 5, sigma 0.37%), and the same fault then missed timed_write_errors_ss in all 8 samples.
+
+`signoff sim ... timed_write --corner ss,fs --samples 8` without `--at` runs every code that a row of the bench names at every corner given, so it also started fs at code 5, which was stopped. Give each corner its own `--at wcode=N`, as in the commands above.
