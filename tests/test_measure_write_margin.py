@@ -138,33 +138,39 @@ def test_floor_script_fails_without_samples(tmp_path):
     assert "no sample folders" in result.stderr
 
 
-# mean - 4.5 sigma per code: 20.0, 14.5, 10.0, 9.55, 11.0
-SIGMA_MEANS = [29.0, 23.5, 19.0, 19.0, 20.0]
-SIGMA_SPREADS = [2.0, 2.0, 2.0, 2.1, 2.0]
+# fs at 4.5 sigma: code 3 keeps 10.4%, code 4 about 9.6%
+FS_MEANS = [32.1, 28.3, 24.6, 20.9, 17.2, 13.5, 9.8, 6.0]
+FS_SIGMAS = [1.70, 1.69, 1.69, 1.66, 1.65, 1.63, 1.60, 1.57]
 
 
-def test_floor_at_sigma_known():
-    assert write_margin.floor_at_sigma(SIGMA_MEANS, SIGMA_SPREADS) == 2
-    # at 3 sigma code 3 keeps 12.7%, code 4 14%
-    assert write_margin.floor_at_sigma(SIGMA_MEANS, SIGMA_SPREADS, sigma=3.0) == 4
-    # the guard is a floor of its own: 15% stops at code 0
-    assert write_margin.floor_at_sigma(SIGMA_MEANS, SIGMA_SPREADS, guard_pct=15.0) == 0
+def test_floor_at_sigma_known_answer():
+    assert write_margin.floor_at_sigma(FS_MEANS, FS_SIGMAS) == 3
+    # at three sigma the same statistics keep code 4
+    assert write_margin.floor_at_sigma(FS_MEANS, FS_SIGMAS, sigma=3) == 4
+    assert write_margin.floor_at_sigma(FS_MEANS, FS_SIGMAS, guard_pct=5.0) == 5
 
 
-def test_floor_at_sigma_stops_at_the_first_miss_in_either_order():
-    # a code above the miss that keeps the guard again never raises the floor
-    assert write_margin.floor_at_sigma([30.0, 12.0, 30.0], [1.0, 1.0, 1.0]) == 0
-    assert write_margin.floor_at_sigma([30.0, 30.0, 12.0], [1.0, 1.0, 1.0]) == 1
-    # the spread, not the mean, decides: the same means with the sigmas swapped
-    assert write_margin.floor_at_sigma([25.0, 25.0], [1.0, 4.0]) == 0
-    assert write_margin.floor_at_sigma([25.0, 25.0], [4.0, 1.0]) == -1
+@pytest.mark.parametrize("means, floor", [([30, 25, 20, 14, 22, 12, 11, 30], 2),
+                                          ([30, 20, 25, 12, 14, 22, 11, 30], 2),
+                                          ([30, 25, 20, 19, 14, 30, 30, 30], 3),
+                                          ([18, 30, 30, 30, 30, 30, 30, 30], -1),
+                                          ([30, 30, 30, 30, 30, 30, 30, 18], 6)])
+def test_floor_at_sigma_stops_at_the_first_miss(means, floor):
+    # a sigma of 2 takes 9% at 4.5 sigma, so a mean under 19% misses the guard
+    assert write_margin.floor_at_sigma(means, [2.0] * 8) == floor
 
 
-def test_floor_at_sigma_exactly_at_the_guard_passes():
-    assert write_margin.floor_at_sigma([19.0], [2.0]) == 0
+def test_floor_at_sigma_weighs_each_code_by_its_own_sigma():
+    # the same means, with the wide spread on code 1 or on code 2
+    assert write_margin.floor_at_sigma([20, 20, 20], [1.0, 3.0, 1.0]) == 0
+    assert write_margin.floor_at_sigma([20, 20, 20], [1.0, 1.0, 3.0]) == 1
 
 
-@pytest.mark.parametrize("means, sigmas", [([20.0, 19.0], [1.0]), ([], []), ([20.0], [-1.0])])
-def test_floor_at_sigma_bad_input_fails(means, sigmas):
-    with pytest.raises(MeasureError):
+@pytest.mark.parametrize("means, sigmas, message", [([20, 20], [1.0], "2 means and 1 sigmas"),
+                                                    ([], [], "0 means"),
+                                                    ([20, float("nan")], [1.0, 1.0], "finite"),
+                                                    ([20, "18"], [1.0, 1.0], "finite"),
+                                                    ([20, 18], [1.0, -1.0], "negative sigma")])
+def test_floor_at_sigma_fails_on_bad_input(means, sigmas, message):
+    with pytest.raises(MeasureError, match=message):
         write_margin.floor_at_sigma(means, sigmas)
