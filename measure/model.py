@@ -232,12 +232,13 @@ def sigma_floor(samples, sigma, guard_pct):
     means, sigmas = [], []
     for code in range(CODES):
         column = [row[code] for row in samples]
+        # a code where some sample never flips ends the floor
         if any(margin is None for margin in column):
-            means.append(-math.inf)
-            sigmas.append(0.0)
-        else:
-            means.append(statistics.mean(column))
-            sigmas.append(statistics.stdev(column))
+            break
+        means.append(statistics.mean(column))
+        sigmas.append(statistics.stdev(column))
+    if not means:
+        return -1
     return write_margin.floor_at_sigma(means, sigmas, sigma, guard_pct)
 
 
