@@ -10,7 +10,7 @@ xdut clk rst_n cs we addr4 addr3 addr2 addr1 addr0 din7 din6 din5 din4 din3 din2
 + rcode2 rcode1 rcode0 wcode2 wcode1 wcode0 pd dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ready
 + vdd 0 intwordlinesram
 
-.tran 200p {stop_time} 0 200p
+.tran 1n {stop_time} 0 1n
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ xdut clk rst_n cs we addr4 addr3 addr2 addr1 addr0 din7 din6 din5 din4 din3 din2
 + vdd vddc 0 split_supply
 
 .save i(vvdd) i(vvddc)
-.tran 100p {stop_time} 0 100p
+.tran 1n {stop_time} 0 1n
 
 .control
 set num_threads=1
