@@ -199,3 +199,82 @@ built netlists, with the same method.
        times the routed block at the four candidate libraries and prints the worst slack.
      - rows flow_violations, flow_setup_slack and flow_hold_slack in the README's CI run
 
+
+Third review: the timing behind the codes and the CI budget
+-----------------------------------------------------------
+
+With the specification met, the landed macro and the plan's later sections were read once
+more, by reading and arithmetic. The cases below are the ones that this round of work covers.
+Cases 21, 23 and 25 belong to the drawn array and stay open with the bitcell item on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - No transient write ran at any code but 0, and at ss a reduced code leaves about 1.5 ns
+       of driven bitline, not the 2.5 ns that the write guard assumes.
+     - high
+     - benches/timed_write.sp writes 1 and 0 at each corner's floor code on a reduced deck
+       (routed controller, decoder, extracted wl_core, one bit of column periphery, two full
+       columns), clock 55% high, cells under fixed-seed mismatch. The time from the cell's
+       flip to its word line's fall is held at 0.05 ns or more, the settle time measured by
+       cutting the word line short.
+     - rows timed_write_ss, timed_write_fs, timed_write_errors_ss and timed_write_errors_fs
+       (8 samples each); the planted fault write_select_swapped
+   * - 17
+     - The transistor read's split at sae was printed but judged by no row, so a slow
+       bitline passed every read row.
+     - medium
+     - A project row holds read.split_min_mv at 150 mV or more.
+     - rows read_split (every corner) and read_split_mismatch (8 samples at ss)
+   * - 18
+     - The clock's duty cycle was unstated, and the half-period paths had 0.09 ns of slack
+       at 50%, so either end of a 45 to 55% range failed timing.
+     - high
+     - The datasheet states 45 to 55% high. The flow repairs with 0.25 ns of extra
+       uncertainty between opposite edges and times both waveforms. The controller's RTL
+       was changed where the repair could not close a path (doc/notes/controller.md).
+       Every macro bench, the model bench and the timed write run at 55% high, from one
+       clock include.
+     - flow_setup_slack and flow_hold_slack, worst over both duty ends; the read and
+       timed-write rows
+   * - 19
+     - The model's write_unsafe flag used the nominal floor, one code above the mismatch
+       floor.
+     - medium
+     - The model bench runs 50 fixed-seed mismatch samples of the write margin itself and
+       sets the flag at the 4.5-sigma floor.
+     - model bench (write_floor_4p5sigma at every corner); logic bench checks the flag
+       against all five corner parameter files
+   * - 20
+     - Floors at three sigma of 50 samples leave about 29% of dies with a cell beyond them,
+       and fs code 4 keeps only about 9.6% at 4.5 sigma.
+     - medium
+     - Floors are stated at 4.5 sigma, a Gaussian extrapolation from the mean and sigma of
+       50 samples: code 6 at tt and sf, 5 at ss and ff, 3 at fs.
+     - write_margin bench (measure.write_margin.floor_at_sigma); datasheet floor table
+   * - 22
+     - The simulated controller was not the routed one, which has hold and placement
+       buffers, a clock tree and taps.
+     - high
+     - build/controller.spice is converted from the flow's final netlist, with each net's
+       wiring capacitance from its SPEF, and is the controller of every macro bench, the
+       model bench, the timed write and the fault builds. The clock tree now reaches only
+       flops that settle before wle rises, so the read did not move by its insertion delay.
+     - every macro bench in the CI run; the assembled macro's LVS is later work
+   * - 24
+     - The macro benches took about 350 minutes of run time in a CI run, and each drawn
+       tile will add more.
+     - high
+     - The timed read starts from a preset state (23 ns instead of 115 ns), and the time
+       step is capped at 1 ns in the function and power benches and 250 ps in the wake
+       bench. A tolerance of 2% on every printed figure, exact on error counts, was held
+       against the old decks at tt and ss (doc/notes/benches.md).
+     - README CPU table, from the CI run pinned to two cores

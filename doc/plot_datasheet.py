@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure import write_margin  # noqa: E402
+from measure import samples, write_margin  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -25,6 +25,9 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # per-code figures of the model bench, by their key in the tables
 PER_CODE = {"vddwl": "vddwl_code{}_pct", "snm": "snm_code{}_mv", "write_margin": "write_margin_code{}_pct"}
 MODEL_FIGURES = ("access_ns", "wake_ns", "split_mv", "write_safe_code")
+# 256 cells: at 4.5 sigma about one die in a thousand has a cell beyond the figure
+ARRAY_SIGMA = 4.5
+SNM_FIGURES = ("read_snm_mv", "halfsel_snm_mv")
 
 
 def parse_figures(text, name):
@@ -147,6 +150,40 @@ def markdown(figures, lows):
     return "\n\n".join(parts)
 
 
+def array_sigma_tables(spec):
+    """Write margin per code and the SNMs at ARRAY_SIGMA from the samples' own figures, with the floors."""
+    spec = pathlib.Path(spec)
+    names = [f"margin_code{code}_pct" for code in range(CODES)]
+    margins = samples.sample_figures(spec / "write_margin", names)
+    snms = samples.sample_figures(spec / "snm", SNM_FIGURES)
+    missing = [corner for corner in CORNERS if corner not in margins or corner not in snms]
+    if missing:
+        raise MeasureError(f"no write-margin or SNM samples at {', '.join(missing)}")
+
+    rows = []
+    for code, name in enumerate(names):
+        rows.append([f"code {code}"] + [f"{samples.low([s[name] for s in margins[c]], ARRAY_SIGMA):.1f}"
+                                        for c in CORNERS])
+    floors = ["write-safe floor"]
+    for corner in CORNERS:
+        means, sigmas = zip(*[samples.spread([sample[name] for sample in margins[corner]]) for name in names])
+        floors.append(floor_text(write_margin.floor_at_sigma(means, sigmas, ARRAY_SIGMA, GUARD_PCT)))
+    rows.append(floors)
+    counts = sorted({len(margins[corner]) for corner in CORNERS})
+    write_part = (f"Write margin (% of VDD), schematic, mean - {ARRAY_SIGMA:g} sigma of "
+                  f"{' or '.join(map(str, counts))} mismatch samples (a Gaussian extrapolation)\n\n"
+                  + table(["code"] + list(CORNERS), rows))
+
+    snm_rows = []
+    for name in SNM_FIGURES:
+        for sigma in (3.0, ARRAY_SIGMA):
+            snm_rows.append([f"{name}, mean - {sigma:g} sigma"]
+                            + [f"{samples.low([s[name] for s in snms[c]], sigma):.0f}" for c in CORNERS])
+    snm_part = ("SNM (mV) at the read code and, half-selected, at the write code, schematic\n\n"
+                + table(["figure"] + list(CORNERS), snm_rows))
+    return write_part + "\n\n" + snm_part
+
+
 # plots
 
 def draw(figures, lows, output, source):
@@ -225,6 +262,12 @@ def main(arguments):
         return 1
 
     print(markdown(figures, lows))
+    if lows is not None:
+        try:
+            print("\n" + array_sigma_tables(options.spec))
+        except MeasureError as error:
+            print(f"plot_datasheet: {error}", file=sys.stderr)
+            return 1
     if not options.no_plots:
         draw(figures, lows, options.out, options.spec)
         print(f"\nwrote {pathlib.Path(options.out) / VDDWL_PNG} and {pathlib.Path(options.out) / MARGINS_PNG}",

@@ -130,3 +130,32 @@ def test_tables_without_samples():
     result = run_script(SPEC, "--no-plots")
     assert result.returncode == 0, result.stderr
     assert cells(result.stdout, "Read SNM (mV)")[("code 3", "ss")] == "331.0"
+
+
+def write_samples(folder, corner, figures):
+    for index, values in enumerate(figures, start=1):
+        sample = folder / f"{corner}_sample_{index}"
+        sample.mkdir(parents=True)
+        (sample / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
+def test_array_sigma_tables_take_the_floor_at_4p5_sigma(tmp_path):
+    # every code has mean 20% - 4 x code and sigma 2, so mean - 4.5 sigma is 11 - 4 x code: floor 0
+    for corner in plot_datasheet.CORNERS:
+        margins = [{f"margin_code{code}_pct": 20.0 - 4 * code + offset for code in range(8)} for offset in (-2, 0, 2)]
+        write_samples(tmp_path / "write_margin", corner, margins)
+        write_samples(tmp_path / "snm", corner, [{"read_snm_mv": 300 + offset, "halfsel_snm_mv": 200 + offset}
+                                                 for offset in (-20, 0, 20)])
+    text = plot_datasheet.array_sigma_tables(tmp_path)
+    assert "| write-safe floor | 0 | 0 | 0 | 0 | 0 |" in text
+    assert "| code 0 | 11.0 | 11.0 | 11.0 | 11.0 | 11.0 |" in text
+    # SNM mean 300, sigma 20
+    assert "| read_snm_mv, mean - 3 sigma | 240 | 240 | 240 | 240 | 240 |" in text
+    assert "| read_snm_mv, mean - 4.5 sigma | 210 | 210 | 210 | 210 | 210 |" in text
+
+
+def test_array_sigma_tables_need_every_corner(tmp_path):
+    write_samples(tmp_path / "write_margin", "tt", [{f"margin_code{code}_pct": 30.0 for code in range(8)}] * 2)
+    write_samples(tmp_path / "snm", "tt", [{"read_snm_mv": 300, "halfsel_snm_mv": 200}] * 2)
+    with pytest.raises(MeasureError, match="no write-margin or SNM samples at ss"):
+        plot_datasheet.array_sigma_tables(tmp_path)
