@@ -11,7 +11,10 @@ xdut clk rst_n cs we addr4 addr3 addr2 addr1 addr0 din7 din6 din5 din4 din3 din2
 + vdd 0 intwordlinesram
 
 .save i(vvdd)
-.tran 1n {stop_time} 0 1n
+* Gear integration, because trapezoidal steps of 10 ns ring in the supply
+* current, and its average over the window came out negative.
+.option method=gear
+.tran 10n {stop_time} 0 10n
 
 .control
 set num_threads=1
