@@ -2,7 +2,9 @@
 
 The macro benches share one stimulus generator, benches/sequences.py. It types out each bench's pin waveforms (a PWL source and 200 ohm a pin, 100 ps edges, inputs changed at the falling edge before the sampling edge) and a JSON file of what the bench expects: each read's clock edge and data, the pd release, and the averaging window. measure/macro.py reads the table that the deck writes with wrdata and that JSON file, and prints the figures. The same sequence therefore drives the circuit and judges it.
 
-Every read is sampled 12 ns after its clock edge, and a dout bit counts as right only beyond 80% or below 20% of VDD. The timed read of the read and wake benches must turn all eight dout bits over, so each of those benches first reads the complement word. The read bench enters power-down before its timed read, so VDD_WL starts from 0 V as it would after a long idle. Power-down is entered at the worst point, with pd raised together with the last access, and the clock runs for exactly three rising edges after pd rises.
+Every read is sampled 12 ns after its clock edge, and a dout bit counts as right only beyond 80% or below 20% of VDD. The timed read of the read and wake benches must turn all eight dout bits over. The wake bench first reads the complement word. The read bench starts from a preset state instead: every cell and output latch is set by .ic (each latch on the complement of the word read) and VDD_WL starts at 0 V, as after a long power-down, so the deck simulates 23 ns instead of 115 ns. The pattern and march benches prove the writes. Power-down is entered at the worst point, with pd raised together with the last access, and the clock runs for exactly three rising edges after pd rises.
+
+Every bench runs its clock 55% high, the end of the datasheet's 45 to 55% range that shortens the low phase, in which the word line must rise before sae and a write must flip its cell. The period and duty are written once, in benches/clock.inc, which the stimulus generator and the model bench read.
 
 ## Cells started metastable
 
@@ -11,3 +13,38 @@ Without initial conditions the operating point leaves every bit cell and output 
 ## Runs killed for memory
 
 A whole-macro run with mismatch takes about 2.3 GB, because every MOSFET gets its own model card. Nine such runs at once beside other simulations exhausted the 24 GB of the machine, and the kernel killed one sample. Nothing in the design was at fault. We run the mismatch samples of the read bench with nothing else heavy beside them.
+
+## Cost of the macro benches
+
+A whole-macro run costs about 55 s of CPU before its first time point (reading 4,500 MOSFETs with their model cards and the operating point), and then about 0.15 s a time point. Most time points are set by the truncation error around the clock edges and accesses, so a step cap only pays where the deck is idle, and the fine cap is kept where an edge is measured.
+
+Each setting was compared with the deck of 0cc1c44 on 0cc1c44's netlists (Yosys controller, 50% clock) by running both with `/usr/bin/time` on one machine, with eight to ten other simulations beside them, on 2026-12-24. The tolerance is 2% of every printed timing, split, power and current figure, and an error count must be equal. CPU is user plus system seconds of the ngspice run.
+
+| bench, corner | deck of 0cc1c44 | new deck | figures of 0cc1c44 | figures, new | CPU, 0cc1c44 (s) | CPU, new (s) |
+|---|---|---|---|---|---|---|
+| read, tt | 115 ns, writes and power-down first, 50 ps cap | 23 ns from a preset state, 50 ps cap | 6.3825 ns, split 825.3 mV | 6.3838 ns, 826.1 mV | 303 | 107 |
+| read, ss | as above | as above | 6.8337 ns, 655.2 mV | 6.8330 ns, 662.1 mV | | |
+| pattern, tt | 200 ps cap | 1 ns cap | 0 wrong bits | 0 | 511 | 431 |
+| pattern, ss | 200 ps cap | 1 ns cap | 0 | 0 | | 548 |
+| wake, tt | 50 ps cap | 250 ps cap | 18.6024 ns | 18.6269 ns | 445 | 198 |
+| wake, ss | 50 ps cap | 250 ps cap | 19.3337 ns | 19.3173 ns | | 293 |
+| power, tt | 100 ps cap | 1 ns cap | 303.45 uW (controller 136.22) | 304.47 uW (136.85) | 427 | 252 |
+| retention, tt | 1 ns cap | 10 ns cap, Gear | 23.98 nA | 23.61 nA | 430 | 251 |
+| march, tt | 200 ps cap | 1 ns cap | 0 wrong bits | see the CI run | | |
+
+The new read's CPU was taken on the 55% clock, and its figures on a 50% copy of the same deck, so that only the preset state differs from 0cc1c44. The march was not rerun on the old netlists. Its new figure and time come from the CI run in the README. The model bench's transistor read is now the read bench's deck, so it gains nothing more.
+
+Settings tried and not taken:
+
+| setting | result | why not |
+|---|---|---|
+| read at a 250 ps cap, tt | 6.4496 ns, 827.4 mV, 91 s | access 1.05% late for a 15% saving, on the locked figure |
+| read with 1 ns outside and a breakpoint every 50 ps in the access window | split 868.7 mV | each breakpoint cuts the integration order and the step, which costs more than a 50 ps cap and moved the split by 5% |
+| retention at a 10 ns cap, trapezoidal | -20.67 nA | trapezoidal steps ring in the supply current, and the average over the window came out negative. Gear holds it within 2% |
+| pattern with Gear, 1 ns cap | 3869 time points against 2885, 601 s | more time points than the trapezoidal run |
+
+With the runs that CI makes (read 13, pattern 5, wake 5, power 1, retention 2), the CPU of those benches at the figures above falls from about 10,000 s to about 5,300 s, 53%. The read's mismatch samples cost more than a nominal run in both decks. The README's CPU table gives the time of every bench in the CI run pinned to two cores.
+
+## Memory
+
+A whole-macro run takes 2.2 to 2.5 GB, with or without mismatch. Ten at once on this 24 GB machine, beside other work, had the kernel kill three of them (exit code -9). CI on two cores runs two at a time.

@@ -21,7 +21,7 @@ benches/timed_write.sp is a reduced deck. It keeps every block that a write pass
 
 Every word line sees the load of its 16 cells and 32 pass gates. Row 0 is the written row, so its other 14 cells are real. A half-selected cell draws read current from its bitline, and its pass gates load the word line differently as that bitline droops. The other rows never rise during the run, so their remaining cells are capacitors. The cell's load of 1.10 fF and each bit's load on the control lines are the charge drawn over a full swing in a transient at tt and 1.8 V, one bit's mux, write driver and sense amplifier at a time, with the bitlines held at VDD. That transient was a short deck of our own, run once with plain ngspice and not kept in the project. All 16 precharge cells are real, because pre_n must release before the write driver pulls a bitline down. The 15 idle cells on each bitline of columns 2 to 15 are left out. They only slow the half-selected bitline's droop.
 
-The pins are typed by hand in benches/timed_write_pins.inc, because the stimulus generator has no duty cycle other than 50%. Reset is released at 3 ns and two writes are sampled at 10 and 30 ns, four cycles apart:
+The pins are typed by hand in benches/timed_write_pins.inc, which was written before the stimulus generator took its clock from benches/clock.inc. Its clock is 55% high like that include's, but typed out, so a change of the duty must be made in both. Reset is released at 3 ns and two writes are sampled at 10 and 30 ns, four cycles apart:
 
 | sampled at | word | din0 | cell | holds before |
 |---|---|---|---|---|
