@@ -40,14 +40,15 @@ work. The view column says what was simulated:
 
 - extracted core: wl_core (the selector and its drivers) as extracted from its layout by Magic,
   capacitance only, and every other block as a hand-written schematic with estimated wire loads.
-  The controller is its synthesised sky130_fd_sc_hd netlist on the kit's cell netlists. signoff
-  labels these rows "on the schematic", because the array and periphery are not drawn.
+  The controller is its routed sky130_fd_sc_hd netlist from the OpenROAD flow, with each net's
+  wiring capacitance from the flow's SPEF, on the kit's cell netlists. signoff labels these rows
+  "on the schematic", because the array and periphery are not drawn.
 - schematic: the block bench's cells as schematics (snm, write margin, offset).
 - extracted: the wl_core configuration, whose rows hold the drawn core alone.
 - model: the real-number model in Icarus, with parameters from the model bench's block runs on
   the extracted core and schematics, against the model bench's own transistor read.
-- RTL, routed: the controller's RTL (and for the reset test its synthesised netlist) in Icarus,
-  and the controller routed by the stock OpenROAD flow.
+- RTL, routed: the controller's RTL (and for the reset test its Yosys netlist) in Icarus, and
+  the controller routed by the stock OpenROAD flow.
 
 The default code pair is rcode 7 and wcode 0.
 
@@ -116,7 +117,7 @@ signoff/pending, which CI prints.
 
 | pin | direction | function |
 |---|---|---|
-| clk | in | clock, 200 MHz at most |
+| clk | in | clock, 200 MHz at most, 45 to 55% high |
 | rst_n | in | asynchronous reset of the controller, active low |
 | cs | in | access request, sampled at the rising edge while ready is high |
 | we | in | 1 writes din, 0 reads, sampled with cs |
@@ -133,8 +134,8 @@ An access sampled with ready high always completes. The next access can be taken
 later, and the benches issue one every four cycles. Code 0 gives VDD_WL = VDD and code 7 the
 lowest level. Tying rcode and wcode together gives one level for everything. The write code is bounded on
 both sides. A higher code lowers VDD_WL and weakens the write, so a write code above the
-write-safe floor (the highest code whose write margin keeps 10% of VDD under mismatch, code 4 at
-fs) can fail. A lower code raises the word line of the half-selected word of the written row and
+write-safe floor (the highest code whose write margin keeps 10% of VDD at 4.5 sigma of cell
+mismatch, code 3 at fs) can fail. A lower code raises the word line of the half-selected word of the written row and
 takes read SNM from it. The default write code 0 keeps both margins at every corner.
 
 ### Power-down
@@ -183,27 +184,33 @@ times at VDD_WL of the code, the sense lines' split as an exponential approach w
 by the word line's overdrive, and the sense amplifier's delay after the clock edge that fires
 sae. The model bench (model/bench.py, a command bench of the macro's configuration) measures
 those stages at each corner on transistors, with the extracted wl_core, writes the parameter
-file, runs one short transistor read from a preset state with VDD_WL starting at 0 V
-(benches/model/read.sp), and runs the model in Icarus on the same sequence. It prints the
+file, runs the read bench's own deck (benches/read.sp, one timed read from a preset state with
+VDD_WL starting at 0 V), and runs the model in Icarus on the same sequence, with the clock 55%
+high as in every bench. It prints the
 model's read access error for the locked model_agreement row, and its error on three figures
 that the sense clock edge does not fix: the smallest bitline split at sae, the time to the word
 line at 90% of VDD_WL, and VDD_WL at the word-line peak. Project rows hold each of those within
 one tolerance of 10%. Two more project rows hold the model's own figures: the split at sae must
 cover the 150 mV that the sense_offset row holds the offset window to, and the word line must
-reach 90% before the edge that fires sae. The bench also sweeps the nominal write margin and
-the read SNM over the eight codes, and takes the write-safe floor for the model's flag as the
-highest code whose nominal margin keeps the 10% guard. doc/datasheet.md describes how to use the
+reach 90% before the edge that fires sae, counted from the earliest clock pin of the controller
+so that a clock tree's insertion delay moves both (wl90_lead_ns, at least 0). The bench also
+sweeps the nominal write margin and the read SNM over the eight codes, runs the write-margin
+deck for 50 fixed-seed mismatch samples of its own, and sets the model's write_unsafe flag at
+the floor of mean minus 4.5 sigma, a Gaussian extrapolation from those samples. doc/datasheet.md describes how to use the
 model and its parameter files in model/params/.
 
 verif/logic_tb.sv drives the model with the controller inside it through reads and writes at
 both column halves, code changes with the leg thermometer checked, ready, power-down sampled
 with an access and the clock stopped exactly three edges later, a write sampled with pd, wake
-and the first read after it, and the write_unsafe flag, and prints its failed checks.
-verif/reset_tb.sv holds reset with and without a clock on the RTL and on the synthesised
-netlist and counts output bits that are still unknown. flow/run.sh runs the controller through
-the stock OpenROAD flow for sky130hd (flow/controller.mk, flow/controller.sdc) and prints route
-violations and the worst setup and hold slack over the kit's slow and fast hd libraries with a
-5% derate. All three are command benches of the macro's configuration with rows at one corner.
+and the first read after it, and the write_unsafe flag at every code against each of the five
+corners' parameter files, and prints its failed checks.
+verif/reset_tb.sv holds reset with and without a clock on the RTL and on the Yosys netlist and
+counts output bits that are still unknown. flow/run.sh runs the controller through the stock
+OpenROAD flow for sky130hd (flow/controller.mk, flow/controller.sdc) and prints route violations
+and the worst setup and hold slack over the kit's slow and fast hd libraries with a 5% derate,
+at both ends of the clock's 45 to 55% duty range, and each end's own slack. `make controller`
+runs the same flow in a folder of its own and converts its final netlist, with each net's SPEF
+capacitance, to build/controller.spice, the controller of every transistor bench. All three are command benches of the macro's configuration with rows at one corner.
 
 ## Getting started
 
@@ -230,7 +237,7 @@ targets:
 | target | does |
 |---|---|
 | `make layout`, `make plot-layout` | build/layout/wl_core.gds, and doc/wl_core_layout.png from it |
-| `make logic` | the controller's logic bench and reset test in Icarus, with model/params/tt.params |
+| `make logic` | the controller's logic bench and reset test in Icarus, with the five corners' files in model/params/ |
 | `make flow` | the controller through the stock OpenROAD flow, with its figures |
 | `make code-sweep CORNER=ss` | the tester's code sweep on the model at one corner |
 | `make code-sweep-transistors CORNER=ss` | the read codes on transistors at one corner, outside CI |

@@ -8,7 +8,7 @@ Every figure here names its view: the model (the real-number model's bench), the
 
 | pin | direction | function |
 |---|---|---|
-| clk | in | clock, 200 MHz at most |
+| clk | in | clock, 200 MHz at most, high for 45 to 55% of each period |
 | rst_n | in | asynchronous reset of the controller, active low |
 | cs | in | access request, sampled at the rising edge while ready is high |
 | we | in | 1 writes din, 0 reads, sampled with cs |
@@ -21,7 +21,7 @@ Every figure here names its view: the model (the real-number model's bench), the
 | ready | out | high when an access can be taken |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-Inputs must be stable from half a period before the sampling edge to half a period after it. The benches drive every input through 200 ohm with 100 ps edges, and load every output with one sky130_fd_sc_hd__inv_1 and 5 fF.
+The clock must be high for 45 to 55% of each period. The controller's flow times both ends of that range at the slow and fast libraries with a 5% derate, and every bench runs the clock 55% high, the end that shortens the low phase, in which the word line must rise before sae fires and a write must flip its cell. Inputs must be stable from half a period before the sampling edge to half a period after it. The benches drive every input through 200 ohm with 100 ps edges, and load every output with one sky130_fd_sc_hd__inv_1 and 5 fF.
 
 ## Access sequence
 
@@ -30,9 +30,9 @@ An access is taken at a rising edge while cs and ready are high. Its events fall
 | time from the sampling edge | read | write |
 |---|---|---|
 | 0 (rising) | address latched, legs set from rcode, wl_en raised | the same with wcode, data latched |
-| T/2 (falling) | precharge off, word line up | the same, and the write driver on |
+| falling, 0.45T to 0.55T | precharge off, word line up | the same, and the write driver on |
 | T (rising) | word line down, sae up | word line and write driver off |
-| 3T/2 (falling) | wl_en, sae and precharge released | wl_en and precharge released |
+| next falling | wl_en, sae and precharge released | wl_en and precharge released |
 
 The sense amplifier fires on the rising edge one period after the sampling edge. Read access therefore grows with the clock period T:
 
