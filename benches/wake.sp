@@ -10,6 +10,9 @@ xdut clk rst_n cs we addr4 addr3 addr2 addr1 addr0 din7 din6 din5 din4 din3 din2
 + rcode2 rcode1 rcode0 wcode2 wcode1 wcode0 pd dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ready
 + vdd 0 intwordlinesram
 
+* The truncation-error tolerance is loosened to 20 (7 by default). At tt it
+* moved the wake time by 0.3% and took an eighth of the time points off.
+.option trtol=20
 .tran 250p {stop_time} 0 250p
 
 .control

@@ -227,7 +227,7 @@ pending list.
        flip to its word line's fall is held at 0.05 ns or more, the settle time measured by
        cutting the word line short.
      - rows timed_write_ss, timed_write_fs, timed_write_errors_ss and timed_write_errors_fs
-       (8 samples each); the planted fault write_select_swapped
+       (4 samples each); the planted fault write_select_swapped
    * - 17
      - The transistor read's split at sae was printed but judged by no row, so a slow
        bitline passed every read row.

@@ -78,6 +78,8 @@ Without mismatch the figure is 1.931 ns at ss and 2.089 ns at fs. Outside CI, ea
 
 At ss the word line of the first write crosses 50% of its peak 1.47 ns after the falling clock edge and 90% after 2.07 ns, and the cell flips 1.78 ns after the edge, between the two. The word line falls back through 50% 1.45 ns after the next rising edge. So the cell flips about 0.3 ns after its word line is half up, well before it is fully up, and the window that is left after the flip, about 1.9 ns, is far longer than the 0.05 ns the cell needs. The worry that a 1.5 ns driven window is too short for a reduced code does not hold on this deck, because the write driver has the bitline near ground long before the word line is up. The cells, column and decoder are schematics with estimated wire loads, and only wl_core is extracted.
 
+CI runs 4 samples at each corner instead of 8, to keep CI on two cores near its time budget. The 8-sample runs above were made while designing. With a sigma of about 0.055 ns, the smallest margin sits more than 30 sigma above the 0.05 ns limit, so 4 samples lose little.
+
 A run took 41 to 62 s, from its deck to its table, with two runs at once and other simulations on the machine (6.3 minutes of user time for 8 samples at fs, about 47 s a run), so the 16 runs take about 13 minutes of CPU, about 7 minutes of wall time on 2 cores. The fault reruns the 8 samples at ss, about 6 more minutes of CPU.
 
 ## Planted fault
