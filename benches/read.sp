@@ -26,7 +26,7 @@ xdut clk rst_n cs we addr4 addr3 addr2 addr1 addr0 din7 din6 din5 din4 din3 din2
 .save v(xdut.xcore.xcolumn.sbl5) v(xdut.xcore.xcolumn.sblb5)
 .save v(xdut.xcore.xcolumn.sbl6) v(xdut.xcore.xcolumn.sblb6)
 .save v(xdut.xcore.xcolumn.sbl7) v(xdut.xcore.xcolumn.sblb7)
-.tran 50p 23n 0 50p
+.tran 50p 18n 0 50p
 
 .control
 set num_threads=1

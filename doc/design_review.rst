@@ -273,8 +273,10 @@ pending list.
      - The macro benches took about 350 minutes of run time in a CI run, and each drawn
        tile will add more.
      - high
-     - The timed read starts from a preset state (23 ns instead of 115 ns), and the time
-       step is capped at 1 ns in the function and power benches and 250 ps in the wake
-       bench. A tolerance of 2% on every printed figure, exact on error counts, was held
-       against the old decks at tt and ss (doc/notes/benches.md).
+     - The timed read starts from a preset state (18 ns instead of 115 ns), and the time
+       step is capped at 1 ns in the function and power benches, 250 ps in the wake bench
+       and 10 ns with Gear integration in the retention bench, and the function and wake
+       benches take a truncation-error tolerance of 20. A tolerance of 2% on every printed
+       figure, exact on error counts, was held against the old decks at tt and ss
+       (doc/notes/benches.md).
      - README CPU table, from the CI run pinned to two cores

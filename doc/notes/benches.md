@@ -2,7 +2,7 @@
 
 The macro benches share one stimulus generator, benches/sequences.py. It types out each bench's pin waveforms (a PWL source and 200 ohm a pin, 100 ps edges, inputs changed at the falling edge before the sampling edge) and a JSON file of what the bench expects: each read's clock edge and data, the pd release, and the averaging window. measure/macro.py reads the table that the deck writes with wrdata and that JSON file, and prints the figures. The same sequence therefore drives the circuit and judges it.
 
-Every read is sampled 12 ns after its clock edge, and a dout bit counts as right only beyond 80% or below 20% of VDD. The timed read of the read and wake benches must turn all eight dout bits over. The wake bench first reads the complement word. The read bench starts from a preset state instead: every cell and output latch is set by .ic (each latch on the complement of the word read) and VDD_WL starts at 0 V, as after a long power-down, so the deck simulates 23 ns instead of 115 ns. The pattern and march benches prove the writes. Power-down is entered at the worst point, with pd raised together with the last access, and the clock runs for exactly three rising edges after pd rises.
+Every read is sampled 12 ns after its clock edge, and a dout bit counts as right only beyond 80% or below 20% of VDD. The timed read of the read and wake benches must turn all eight dout bits over. The wake bench first reads the complement word. The read bench starts from a preset state instead: every cell and output latch is set by .ic (each latch on the complement of the word read) and VDD_WL starts at 0 V, as after a long power-down, so the deck simulates 18 ns instead of 115 ns. The pattern and march benches prove the writes. Power-down is entered at the worst point, with pd raised together with the last access, and the clock runs for exactly three rising edges after pd rises.
 
 Every bench runs its clock 55% high, the end of the datasheet's 45 to 55% range that shortens the low phase, in which the word line must rise before sae and a write must flip its cell. The period and duty are written once, in benches/clock.inc, which the stimulus generator and the model bench read.
 
@@ -30,9 +30,16 @@ Each setting was compared with the deck of 0cc1c44 on 0cc1c44's netlists (Yosys 
 | wake, ss | 50 ps cap | 250 ps cap | 19.3337 ns | 19.3173 ns | | 293 |
 | power, tt | 100 ps cap | 1 ns cap | 303.45 uW (controller 136.22) | 304.47 uW (136.85) | 427 | 252 |
 | retention, tt | 1 ns cap | 10 ns cap, Gear | 23.98 nA | 23.61 nA | 430 | 251 |
-| march, tt | 200 ps cap | 1 ns cap | 0 wrong bits | see the CI run | | |
+| march, tt | 200 ps cap | 1 ns cap, trtol 20 | 0 wrong bits | see the CI run | | |
 
-The new read's CPU was taken on the 55% clock, and its figures on a 50% copy of the same deck, so that only the preset state differs from 0cc1c44. The march was not rerun on the old netlists. Its new figure and time come from the CI run in the README. The model bench's transistor read is now the read bench's deck, so it gains nothing more.
+The function and wake benches then took a truncation-error tolerance (trtol) of 20 instead of ngspice's 7, on the same netlists and with the same tolerance. The CPU figures of this second set were taken with fewer runs beside them, so they compare with each other and not with the table above.
+
+| bench, corner | trtol 7 | trtol 20 |
+|---|---|---|
+| pattern, tt, 1 ns cap | 0 wrong bits, 2885 time points, 480 s | 0 wrong bits, 2002 time points, 331 s |
+| wake, tt, 250 ps cap | 18.6269 ns, 1261 time points | 18.5506 ns (0.3% under 0cc1c44's), 1122 time points, 164 s |
+
+After these runs the first sampling edge of every sequence moved from 10 to 5 ns (reset is still released at 3 ns), which takes 100 of the read's 500 or so time points off, and the read now stops at 18 ns. On the routed controller the read at tt gave 6.35704 ns and 867.54 mV with either edge. The new read's CPU above was taken on the 55% clock with the edge at 10 ns, and its figures on a 50% copy of the same deck, so that only the preset state differs from 0cc1c44. The march was not rerun on the old netlists. Its new figure and time come from the CI run in the README. The model bench's transistor read is now the read bench's deck, so it gains nothing more.
 
 Settings tried and not taken:
 
