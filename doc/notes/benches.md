@@ -55,3 +55,7 @@ With the runs that CI makes (read 13, pattern 5, wake 5, power 1, retention 2), 
 ## Memory
 
 A whole-macro run takes 2.2 to 2.5 GB, with or without mismatch. Ten at once on this 24 GB machine, beside other work, had the kernel kill three of them (exit code -9). CI on two cores runs two at a time.
+
+## Where a macro run's set-up goes
+
+The read deck of the CI run at tt, rerun alone to 0.2 ns with `rusage all` (2026-12-24, routed controller), took 90 s. Netlist expansion and parsing took 20 s, and the operating point 48 Newton iterations, whose device loads took 71 s, about 1.5 s an iteration, against about 20 ms an iteration in the transient. The same deck started with `uic`, without the operating point, took 23 s in all. The operating point is therefore the largest cost of every short macro run, and finding why its loads are 75 times dearer than a transient's is the next lever on CI time. `uic` itself is no fix as the decks stand, because the preset state gives only the low node of each latch and relies on the operating point to pull the other node up.

@@ -93,3 +93,9 @@ The read, wake and power figures also carry the extracted wl_core, so their chan
 ## What is left
 
 At ff the controller (159 nA) and the array (74 nA) now take 80% of the retention current, and both are inside their budget at ff (0.2 uA and 0.1 uA). The bit cell, the sense amp (0.7 nA a bit), the selector with its drivers (6.2 nA) and the word-line drivers need no change for retention.
+
+## The routed controller leaks more
+
+With the routed controller in the macro, the retention bench at tt gave 39.5 nA in the CI run pinned to two cores, against 24.0 nA with the Yosys netlist. The leakage breakdown (`signoff sim benches/design.toml leakage --corner tt`, 2026-12-24, extracted core and routed controller) put 34.1 nA in the controller (19.3 nA before), 2.0 nA in the array, 1.3 nA in the column, 1.4 nA in the selector and 0.01 nA in the decoder, 38.8 nA in all. The routed block holds 21 clkdlybuf4s15_1 hold buffers, which the 0.83 ns clock tree at ss makes necessary on the inputs, and 15 buf_4 and buf_8 port buffers, none of which the Yosys netlist had. At ff, 1.98 V and 125 C the macro drew 394 nA, against 288 nA before.
+
+Both figures keep their limits (100 nA at tt, 2 uA at ff for the stretch), but at tt the controller is now over the 30 nA that the budget gives the periphery and the controller together, and the 20 nA margin takes it. We left it so, because the hold buffers follow from the clock tree and the input timing. Gating the controller's idle logic in power-down, or high-Vt hold buffers, would take it back.
