@@ -279,4 +279,5 @@ pending list.
        benches take a truncation-error tolerance of 20. A tolerance of 2% on every printed
        figure, exact on error counts, was held against the old decks at tt and ss
        (doc/notes/benches.md).
-     - README CPU table, from the CI run pinned to two cores
+     - README CPU table, from the CI run pinned to two cores. That run took 144 minutes, so
+       the 2-core budget is still missed and stays on the pending list as ci_two_cores

@@ -112,7 +112,7 @@ def code_table(columns, digits):
 
 
 def model_table(figures, lows):
-    header = ["corner", "access (ns)", "wake (ns)", "split at sae (mV)", "write-safe floor, nominal"]
+    header = ["corner", "access (ns)", "wake (ns)", "split at sae (mV)", "floor of write_unsafe"]
     if lows is not None:
         header.append("write-safe floor, mean - 3 sigma")
     rows = []

@@ -64,8 +64,8 @@ def test_values_land_in_their_cells():
     model = cells(text, "Model bench per corner")
     assert model[("ss", "split at sae (mV)")] == "950"
     assert model[("fs", "access (ns)")] == "6.40"
-    assert model[("ss", "write-safe floor, nominal")] == "6"
-    assert model[("fs", "write-safe floor, nominal")] == "5"
+    assert model[("ss", "floor of write_unsafe")] == "6"
+    assert model[("fs", "floor of write_unsafe")] == "5"
     assert "no write-margin samples" in text
 
 

@@ -32,11 +32,13 @@ read code and a write code.
 
 ## Results
 
-Every figure below comes from the CI run of `bash .ci/run` on a clean clone of commit f9811a5
-(2026-12-24), which ran `signoff run` on both configurations: signoff/intwordlinesram.toml and
-signoff/wl_core.toml both ended SIGNOFF PASS, with every row met and every planted fault caught.
-The pending list holds only the aging drift of the codes, which the specification leaves to later
-work. The view column says what was simulated:
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit c6205cc
+(2026-12-24), pinned to two cores with `taskset -c 0,1`, with a read-only copy of shared/ beside
+it, an empty HOME and CI=true. It ran `signoff run` on both configurations:
+signoff/intwordlinesram.toml ended SIGNOFF PASS (31 of 31 rows, 4 of 4 faults) and signoff/wl_core.toml SIGNOFF PASS (3 of 3 rows, DRC, LVS, 1 of 1 fault). The run
+took 144.0 minutes, over the 100 minutes that it was meant to take on two cores (see CPU time
+below). The pending list holds the aging drift of the codes, the three tiles that are not drawn
+yet, and that CI time. The view column says what was simulated:
 
 - extracted core: wl_core (the selector and its drivers) as extracted from its layout by Magic,
   capacitance only, and every other block as a hand-written schematic with estimated wire loads.
@@ -50,13 +52,16 @@ work. The view column says what was simulated:
 - RTL, routed: the controller's RTL (and for the reset test its Yosys netlist) in Icarus, and
   the controller routed by the stock OpenROAD flow.
 
-The default code pair is rcode 7 and wcode 0.
+The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% high, the end of the
+45 to 55% range that shortens the low phase.
 
 | row | limit | tt | ss | ff | sf | fs | view | status |
 |---|---|---|---|---|---|---|---|---|
-| read access at 1.62 V (ns) | at most 12 | 6.38 | 6.83 | 6.11 | 6.36 | 6.31 | extracted core | met |
-| read access at ss, 8 mismatch samples (ns) | at most 12 | | 6.84 to 6.89 | | | | extracted core | met |
-| read access, stretch (ns) | at most 8 | 6.38 | 6.83 | 6.11 | 6.36 | 6.31 | extracted core | met (stretch) |
+| read access at 1.62 V (ns) | at most 12 | 6.36 | 6.75 | 6.10 | 6.33 | 6.30 | extracted core | met |
+| read access at ss, 8 mismatch samples (ns) | at most 12 | | 6.77 to 6.82 | | | | extracted core | met |
+| read access, stretch (ns) | at most 8 | 6.36 | 6.75 | 6.10 | 6.33 | 6.30 | extracted core | met (stretch) |
+| smallest bitline split at sae, timed read at 1.62 V (mV) | at least 150 | 868 | 637 | 1041 | 879 | 815 | extracted core | met (project row) |
+| split at sae at ss, 8 mismatch samples (mV) | at least 150 | | 604 to 638 | | | | extracted core | met (project row) |
 | VDD_WL at code 7, at the word-line peak (% of VDD) | 68 to 82 | 74.74 | 74.20 | 74.98 | 74.66 | 74.72 | extracted core | met |
 | smallest VDD_WL step between codes (mV) | at least 1 | 56.3 | 48.2 | 52.2 | 49.1 | 51.2 | extracted core | met |
 | wl_core alone: VDD_WL at code 7 (% of VDD) | 68 to 82 | 74.74 | 74.20 | 74.98 | 74.66 | 74.72 | extracted | met |
@@ -66,32 +71,48 @@ The default code pair is rcode 7 and wcode 0.
 | half-selected SNM at wcode, mean - 3 sigma of 50 (mV) | at least 50 | 259 | 239 | 223 | 166 | 293 | schematic | met (project row) |
 | write margin at wcode, mean - 3 sigma of 50 (% of VDD) | at least 10 | 33.6 | 33.2 | 31.9 | 36.7 | 27.0 | schematic | met (project row) |
 | sense-amp offset, mean -/+ 3 sigma of 30 (mV) | within +-75 | -46, 39 | -39, 33 | -50, 41 | -48, 40 | -39, 33 | schematic | met (project row) |
-| wake-up, pd release to valid data (ns) | at most 40 | 18.60 | 19.33 | 18.34 | 18.86 | 18.81 | extracted core | met |
-| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 303.4 | | | | | extracted core | met |
-| retention current, power-down, clock stopped (nA) | at most 100 | 24.0 | | | | | extracted core | met |
-| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 288 | | | extracted core | met (stretch) |
+| timed write at the 4.5-sigma floor code, cell flip to word-line fall, 4 samples (ns) | at least 0.05 | | 2.09 to 2.16 (code 5) | | | 2.18 to 2.24 (code 3) | extracted core | met (project row) |
+| timed write, written cells that did not flip, 4 samples | 0 | | 0 | | | 0 | extracted core | met (project row) |
+| wake-up, pd release to valid data (ns) | at most 40 | 18.60 | 19.37 | 18.43 | 18.87 | 18.95 | extracted core | met |
+| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 360.7 | | | | | extracted core | met |
+| retention current, power-down, clock stopped (nA) | at most 100 | 39.5 | | | | | extracted core | met |
+| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 394 | | | extracted core | met (stretch) |
 | write sampled with pd, both words kept (wrong bits) | 0 | 0 | | 0 | | | extracted core | met (project row) |
 | march over all 32 words (wrong bits) | 0 | 0 | | | | | extracted core | met |
 | pattern over both halves and every address bit (wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
-| model's read access against the transistors (%) | within 15 | -0.58 | -0.81 | -0.42 | -0.50 | -0.59 | model | met |
-| model's split at sae against the transistors (%) | within 10 | 6.89 | 3.78 | 6.68 | 4.69 | 0.24 | model | met (project row) |
-| model's word line at 90% against the transistors (%) | within 10 | 1.78 | 1.35 | 1.80 | 1.81 | 1.70 | model | met (project row) |
-| model's VDD_WL at the peak against the transistors (%) | within 10 | 0.64 | 1.47 | 0.42 | 0.76 | 0.92 | model | met (project row) |
-| model's split at sae (mV) | at least 150 | 1056 | 687 | 1439 | 953 | 814 | model | met (project row) |
-| model's word line at 90%, from the sampling edge (ns) | at most 5.0 | 3.72 | 4.52 | 3.51 | 3.87 | 3.88 | model | met (project row) |
-| controller's logic bench (failed checks of 903) | 0 | 0 | | | | | RTL | met |
+| model's read access against the transistors (%) | within 15 | -0.29 | -0.81 | -0.24 | -0.49 | -0.72 | model | met |
+| model's split at sae against the transistors (%) | within 10 | 2.20 | 3.03 | 8.45 | 5.20 | -4.68 | model | met (project row) |
+| model's word line at 90% against the transistors (%) | within 10 | 1.77 | 0.65 | 1.61 | 1.29 | 1.76 | model | met (project row) |
+| model's VDD_WL at the peak against the transistors (%) | within 10 | 0.55 | 1.22 | 0.42 | 0.63 | 1.23 | model | met (project row) |
+| model's split at sae (mV) | at least 150 | 1030 | 657 | 1406 | 924 | 777 | model | met (project row) |
+| model's word line at 90% ahead of the edge that fires sae (ns) | at least 0 | 1.11 | 0.31 | 1.30 | 0.95 | 0.90 | model | met (project row) |
+| model's write-safe floor: nominal, 3 sigma, 4.5 sigma (code) | | 7, 6, 6 | 7, 6, 5 | 7, 6, 5 | 7, 7, 6 | 5, 4, 3 | model | the flag takes 4.5 sigma |
+| controller's logic bench, all five corners' parameters (failed checks of 5 x 903) | 0 | 0 | | | | | RTL | met |
 | controller outputs unknown after reset (bits of 31, RTL and netlist) | 0 | 0 | | | | | RTL, netlist | met |
 | controller routed: DRC violations | 0 | 0 | | | | | routed | met |
-| controller: worst setup and hold slack, slow and fast hd libraries, 5% derate (ns) | at least 0 | 0.089, 0.317 | | | | | routed | met |
-| planted faults | caught | | | | | | | all five caught |
+| controller: worst setup and hold slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate (ns) | at least 0 | 0.128, 0.342 | | | | | routed | met |
+| planted faults | caught | | | | | | | 5 of 5 caught |
 
 The model and the transistors are compared at each corner's own supply, which is 1.62 V at
-ss, sf and fs. The five planted faults are a sense amplifier with one latch NMOS left at its
-first size (caught by sense_offset, +294 mV at ff), a pass gate typed ten times long (caught by
-wordline_before_sense, 5.57 ns at ss), the controller's leg thermometer one step high (caught by
-logic_bench, 108 failed checks), and a resistor unit left out of wl_core's layout (caught by LVS).
-The routed controller takes a 60 by 60 um die with 106 cells. Its setup slack is thin and comes
-at ss_n40C_1v60, a library 20 mV under the supply range (doc/notes/controller.md).
+ss, sf and fs. The planted faults, four in the macro's configuration and one in wl_core's,
+were all caught: a sense amplifier with one latch NMOS left at its first size (sense_offset,
++294 mV at ff), a pass gate typed ten times long (wordline_before_sense, the word line 0.70 ns
+after the edge that fires sae at ss), the controller's leg thermometer one step high
+(logic_bench, 540 failed checks over the five corners' parameter files), blb0's write pass
+device put on the other column's select (timed_write_errors_ss, 1 cell in every sample), and a
+resistor unit left out of wl_core's layout (LVS).
+
+The controller is now the routed block at every level: the flow's final netlist with its SPEF
+capacitance is the controller of every transistor bench, the model bench and the timed write.
+Its clock tree reaches only flops that settle before wle rises, so the read did not move by the
+tree's insertion delay (6.75 ns at ss against 6.83 ns on the Yosys netlist at a 50% clock). It
+costs power and leakage instead: the power bench gave 360.7 uW against 303.4 uW, of which the
+controller 192.5 uW against 136.2 uW, mostly because four flops that the duty-cycle fix moved
+onto the free clock now see every edge (doc/notes/controller.md), and the retention current at tt
+rose from 24.0 to 39.5 nA, 34.1 nA of it in the controller's hold and port buffers
+(doc/notes/retention.md). Both keep their limits. The routed controller takes a 60 by 60 um die
+with 105 cells (1405 um² of cells). It is timed with its clock 45% and 55% high, and its worst
+setup slack, 0.128 ns at 45% high, comes at ss_n40C_1v60, a library 20 mV under the supply range.
 
 wl_core's area is 2067.4 um² (15.4 by 134.25 um). The read access and VDD_WL rows are met on
 the extracted core, as the specification asks. The half-selected SNM at sf, 166 mV, is the
@@ -101,12 +122,18 @@ estimate (doc/notes/selector.md). The macro has no feedback amplifier and no sel
 so no stability or start-up row applies. doc/datasheet.md gives the code table per corner, the
 tester's code sweep and the area.
 
-The write-safe floor, the highest write code whose margin keeps the 10% guard under mismatch, is
-code 6 at tt, ss and ff, 7 at sf and 4 at fs (doc/notes/write_margin.md). The model's flag uses
-the nominal margin, whose floor is one code higher (7, and 5 at fs), so the tester's code sweep
-keeps one code of margin under it. The shortest bench of
-each block was also run at five crossings of the specification's ranges, outside CI, and every
-row held (doc/notes/crossings.md).
+The write-safe floor is the highest write code up to which every code keeps 10% of VDD of write
+margin at 4.5 sigma of the cell, a Gaussian extrapolation from the mean and sigma of 50 mismatch
+samples, because the array holds 256 cells. It is code 6 at tt and sf, 5 at ss and ff, and 3 at
+fs, one code under the three-sigma floor at four of the five corners (doc/notes/write_margin.md,
+doc/datasheet.md). The model bench takes the same floor from 50 samples of its own and raises
+write_unsafe above it, and the logic bench checks the flag against each corner's parameter file.
+The timed write writes both values at the floor code at ss and fs, from the controller's own
+edges, on a reduced deck, and every written cell flipped at least 2.09 ns before its word line fell,
+against the 0.05 ns that a cell needs to settle past its metastable point
+(doc/notes/timed_write.md). The shortest bench of each block was also run at five crossings of
+the specification's ranges before this issue's changes, outside CI, and every row held
+(doc/notes/crossings.md).
 
 The corners are tt (1.80 V, 25 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 125 C, low R
 and C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C). Read access is judged at 1.62 V at every
@@ -247,43 +274,49 @@ targets:
 
 ## CPU time
 
-Elapsed time of each bench in the CI run above, which ran one ngspice thread a run with up to
-eight runs at once on eight cores, taken from the first and last file that each run wrote. With
-eight runs at once each run is slower than alone: the read at tt took 5.5 minutes there and
-251 s alone. The whole CI run took 52.0 minutes of wall time and 258 minutes of CPU. signoff
-started the march 16 minutes into the run, and the march and then the faults set the wall time.
+Elapsed time of each bench in the CI run above, pinned to two cores, with one ngspice thread a
+run and two runs at once, taken from the first and last file that each run wrote. The whole CI
+run took 144.0 minutes: 107.2 for the macro's rows, 32.7 for its planted faults,
+and the rest for the build, the unit tests and wl_core's configuration. That is over the 100
+minutes that CI was to take on two cores and over the 120-minute limit of a CI run on a 2-core
+machine, so the pending list carries it. On this session's 8-core machine the same CI runs with
+eight runs at once.
 
 | bench | simulated | runs in CI | one tt run | all runs |
 |---|---|---|---|---|
-| march (64 accesses) | 1.29 us | 1 | 27.7 min | 27.7 min |
-| pattern (16 accesses) | 0.33 us | 5 | 8.6 min | 43.3 min |
-| wake (5 accesses, 100 ns in power-down) | 0.20 us | 5 | 6.5 min | 34.6 min |
-| read (4 accesses, power-down) | 0.12 us | 13 (8 of them mismatch at ss) | 5.5 min | 70.6 min |
-| retention (4 accesses, 2 us in power-down) | 2.10 us | 2 | 5.0 min | 9.9 min |
-| power (8 accesses) | 0.17 us | 1 | 4.8 min | 4.8 min |
-| model (block runs, one 22 ns read, eight SNM and write-margin codes, Icarus) | | 5 | 2.5 min | 13.9 min |
-| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 47 s | 3.8 min |
-| snm (one mismatch sample) | DC sweeps | 250 | about 2 s | 6.3 min |
-| write margin (one mismatch sample, eight codes) | 8 ramps of 0.2 us | 250 | about 3 s | 12.6 min |
-| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 | about 3 s | 6.4 min |
-| logic (logic bench and reset test in Icarus) | | 1 | 1 s | 1 s |
-| flow (controller through OpenROAD, timed at four libraries) | | 1 | 85 s | 85 s |
-| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one) | | | | 7.9 min of wall time |
-| wl_core: drc, lvs, pex | | | | 6 s |
-| wl_core: selector at every corner | 0.16 us | 5 | 39 s | 3.3 min |
-| wl_core: fault layout_unit_missing (lvs) | | | | 2 s |
+| march (64 accesses, 1 ns cap, trtol 20) | 1.29 us | 1 | 32.0 min | 32.0 min |
+| pattern (16 accesses, 1 ns cap, trtol 20) | 0.33 us | 5 | 9.2 min | 46.3 min |
+| wake (3 accesses, 100 ns in power-down, 250 ps cap, trtol 20) | 0.19 us | 5 | 3.9 min | 20.0 min |
+| read (one timed read from a preset state, 50 ps cap) | 18 ns | 13 (8 of them mismatch at ss) | 109 s | 26.8 min |
+| retention (4 accesses, 2 us in power-down, 10 ns cap, Gear) | 2.10 us | 2 | 4.3 min | 8.3 min |
+| power (8 accesses, 1 ns cap) | 0.17 us | 1 | 5.3 min | 5.3 min |
+| model (block runs, 50 write-margin samples, eight SNM codes, one 18 ns read, Icarus) | | 5 | 6.9 min | 31.9 min |
+| timed write (two writes on the reduced deck, one mismatch sample) | 40 ns | 8 (4 at ss, 4 at fs) | | 9.1 min |
+| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 39 s | 3.7 min |
+| snm (one mismatch sample) | DC sweeps | 250 | about 1 s | 5.9 min |
+| write margin (one mismatch sample, eight codes) | 8 ramps of 0.2 us | 250 | about 4 s | 15.3 min |
+| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 | about 3 s | 6.9 min |
+| logic (logic bench at five corners' parameters and reset test in Icarus) | | 1 | 1 s | 1 s |
+| flow (controller through OpenROAD, timed at four libraries and two duty ends) | | 1 | 115 s | 115 s |
+| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one, write_select_swapped) | | | | 32.7 min of wall time |
+| wl_core: drc, lvs, pex, its selector at every corner and its layout fault | | | | 2.5 min of wall time |
 
-The model bench took 148 s at tt, 152 s at ss, 169 s at ff, 175 s at sf and 187 s at fs. Its
-22 ns transistor read is about 90 s of each, alone at tt. The fault pass_gate_long reruns the
-model bench at every corner, and sense_latch_one_side the offset bench's 30 samples at every
-corner.
+The macro benches (march, pattern, wake, read, retention, power and the model bench) summed to
+170.6 minutes of run time over their run folders, against about 350 minutes in the 8-core CI run
+of 0cc1c44. The two runs are not one measure, because eight runs at once slow each run. On one
+measure, CPU seconds of each bench at tt on the old netlists with and without the new settings,
+the macro benches come to about 45% of their old cost, weighted by the runs that CI makes
+(doc/notes/benches.md). The routed controller then made each macro run dearer again: the
+pattern took 550 s at tt here, against 331 s with the same settings on the old netlist.
 
-On a 2-core machine the same CPU, without most of the slowdown of eight runs at once, comes to
-an estimated 100 to 115 minutes, close to the 120 minute limit of CI. The macro benches, which
-the locked rows fix at every corner, take about 80% of it.
+Most of a short macro run is its operating point: the read's 109 s hold about 70 s of it, whose
+device loads cost about 75 times a transient iteration's (doc/notes/benches.md). The model bench
+and its fault (ten runs of about 6 minutes, a third of them the 50 write-margin samples), the
+pattern and the march are the other large items. These are where the 2-core time must come
+from next.
 
-A whole-macro run with mismatch takes about 2.3 GB of memory, because every MOSFET gets its own
-model card, so eight at once need about 18 GB.
+A whole-macro run takes 2.2 to 2.5 GB of memory, with or without mismatch, so eight at once need
+about 20 GB.
 
 ## Layout of the repository
 

@@ -50,7 +50,7 @@ Settings tried and not taken:
 | retention at a 10 ns cap, trapezoidal | -20.67 nA | trapezoidal steps ring in the supply current, and the average over the window came out negative. Gear holds it within 2% |
 | pattern with Gear, 1 ns cap | 3869 time points against 2885, 601 s | more time points than the trapezoidal run |
 
-With the runs that CI makes (read 13, pattern 5, wake 5, power 1, retention 2), the CPU of those benches at the figures above falls from about 10,000 s to about 5,300 s, 53%. The read's mismatch samples cost more than a nominal run in both decks. The README's CPU table gives the time of every bench in the CI run pinned to two cores.
+With the runs that CI makes (read 13, pattern 5, wake 5, power 1, retention 2), the CPU of those benches at the figures above falls from about 10,000 s to about 5,300 s, 53%. Scaling the pattern and wake by the trtol runs below (0.69 and 0.88) and the read by the earlier first edge (about 0.9) brings it to about 4,400 s, 44%. These are products of ratios measured in pairs, not one run of every bench. The read's mismatch samples cost more than a nominal run in both decks. The README's CPU table gives the time of every bench in the CI run pinned to two cores.
 
 ## Memory
 
