@@ -1,5 +1,6 @@
 """Model bench: block runs at the corner, the model's parameters, one transistor read and the model in Icarus."""
 
+import importlib.util
 import json
 import os
 import pathlib
@@ -24,7 +25,6 @@ SWEEP_SPLIT_MV = 150.0
 SWEEP_ACCESS_NS = 12.0
 SNM_COLUMNS = ["v(vdd)"] + [f"v({cell}.{node})" for cell in snm.CELLS.values() for node in ("q", "qb")]
 CLOCK = ROOT / "benches" / "clock.inc"
-CLOCK_PARAMS = re.compile(r"^\.param clock_period=([\d.]+)n clock_duty=([\d.]+)$", re.MULTILINE)
 CONTROLLER = ROOT / "build" / "controller.spice"
 # The write-safe floor is held at 4.5 sigma of the cell, from 50 fixed-seed
 # mismatch samples of the write-margin deck (seeds 1 to 50, as signoff gives
@@ -71,10 +71,14 @@ def simulate(folder, name, deck, header, netlist, kit, codes=None):
 
 def clock():
     """(period in ns, share of the period with the clock high) of the model bench's decks and reads."""
-    found = CLOCK_PARAMS.findall(CLOCK.read_text())
-    if len(found) != 1:
-        raise MeasureError(f"{CLOCK.name} gives no single clock period and duty cycle")
-    period, duty = (float(value) for value in found[0])
+    # the stimulus generator's own reader, so the benches and the model read the include alike
+    spec = importlib.util.spec_from_file_location("sequences", ROOT / "benches" / "sequences.py")
+    sequences = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(sequences)
+        period, duty = sequences.clock(CLOCK.read_text())
+    except ValueError as error:
+        raise MeasureError(f"{CLOCK.name}: {error}") from error
     if not 0.4 <= duty <= 0.6:
         raise MeasureError(f"{CLOCK.name}: duty cycle {duty}, outside 0.4 to 0.6")
     return period, duty
