@@ -1,4 +1,7 @@
 all 32 words written with distinct data and read back
+* KLU, and no direct Newton at the operating point, which does not converge at fs
+.option klu noopiter
+
 .include $ROOT/netlist/intwordlinesram.spice
 .include $ROOT/benches/codes.inc
 .include $ROOT/benches/macro_pins.inc

@@ -1,4 +1,7 @@
 write and read pattern over both column halves, first and last rows and every address bit
+* KLU, and no direct Newton at the operating point, which does not converge at fs
+.option klu noopiter
+
 .include $ROOT/netlist/intwordlinesram.spice
 .include $ROOT/benches/codes.inc
 .include $ROOT/benches/macro_pins.inc

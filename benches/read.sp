@@ -1,4 +1,6 @@
 One timed read from a preset state, VDD_WL starting from 0 V
+* KLU, and no direct Newton at the operating point, which does not converge at fs
+.option klu noopiter
 
 * The array and the output latches start in a set state instead of being
 * written, and VDD_WL starts at 0 V, as after a long power-down. The pattern

@@ -1,4 +1,6 @@
 Timed write at the write code, reduced deck, clock 55% high
+* KLU, and no direct Newton at the operating point, which does not converge at fs
+.option klu noopiter
 
 * The controller, the decoder and wl_core of the macro drive one bit of column
 * periphery and its two columns of 16 cells. Cell r0c0 holds 0 and r0c1 holds 1

@@ -169,8 +169,9 @@ built netlists, with the same method.
        highest code whose margin holds the guard is flagged. The write-margin bench holds
        the guard at the write code under mismatch and prints every code's margin.
      - row write_margin at every corner (50 samples each, all eight codes in each sample);
-       floors per corner in doc/notes/write_margin.md; the model bench's nominal floor per
-       corner (write_safe_code) and the logic bench's check of write_unsafe at every code
+       floors per corner in doc/notes/write_margin.md; the floor bench's floors per corner
+       (write_floor_nominal, write_floor_4p5sigma) and the logic bench's check of
+       write_unsafe at every code
    * - 13
      - Resistor units drawn in series are not the schematic's single resistor, because every
        res_high_po device adds 0.247 um of length and a head resistance, and LVS does not

@@ -1,4 +1,4 @@
-"""Datasheet plots and tables per code and corner from a signoff run's model bench and write-margin samples."""
+"""Datasheet plots and tables per code and corner from a signoff run's model and floor benches and samples."""
 
 import argparse
 import math
@@ -22,9 +22,12 @@ VDDWL_PNG = "datasheet_vddwl.png"
 MARGINS_PNG = "datasheet_margins.png"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-# per-code figures of the model bench, by their key in the tables
-PER_CODE = {"vddwl": "vddwl_code{}_pct", "snm": "snm_code{}_mv", "write_margin": "write_margin_code{}_pct"}
-MODEL_FIGURES = ("access_ns", "wake_ns", "split_mv", "write_safe_code")
+# per-code figures by their key in the tables, with the bench that prints them
+PER_CODE = {"vddwl": ("model", "vddwl_code{}_pct"), "snm": ("floor", "snm_code{}_mv"),
+            "write_margin": ("floor", "write_margin_code{}_pct")}
+MODEL_FIGURES = ("access_ns", "wake_ns", "split_mv")
+FLOOR_FIGURE = "write_floor_4p5sigma"
+BENCHES = ("model", "floor")
 # 256 cells: at 4.5 sigma about one die in a thousand has a cell beyond the figure
 ARRAY_SIGMA = 4.5
 SNM_FIGURES = ("read_snm_mv", "halfsel_snm_mv")
@@ -56,31 +59,34 @@ def number(found, key, name):
     return value
 
 
-def corner_figures(path):
-    """{"vddwl", "snm", "write_margin": [code 0 to 7], and the model's access, wake, split and floor}."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no {path}")
-    found = parse_figures(path.read_text(), str(path))
-    figures = {key: [number(found, pattern.format(code), str(path)) for code in range(CODES)]
-               for key, pattern in PER_CODE.items()}
+def corner_figures(model_log, floor_log):
+    """{"vddwl", "snm", "write_margin": [code 0 to 7], the model's access, wake and split, and the floor}."""
+    logs = dict(zip(BENCHES, map(pathlib.Path, (model_log, floor_log))))
+    found = {}
+    for bench, path in logs.items():
+        if not path.is_file():
+            raise MeasureError(f"no {path}")
+        found[bench] = parse_figures(path.read_text(), str(path))
+    figures = {key: [number(found[bench], pattern.format(code), str(logs[bench])) for code in range(CODES)]
+               for key, (bench, pattern) in PER_CODE.items()}
     for key in MODEL_FIGURES:
-        figures[key] = number(found, key, str(path))
-    if figures["write_safe_code"] != int(figures["write_safe_code"]):
-        raise MeasureError(f"{path}: write_safe_code is {figures['write_safe_code']}, not a code")
-    figures["write_safe_code"] = int(figures["write_safe_code"])
+        figures[key] = number(found["model"], key, str(logs["model"]))
+    floor = number(found["floor"], FLOOR_FIGURE, str(logs["floor"]))
+    if floor != int(floor):
+        raise MeasureError(f"{logs['floor']}: {FLOOR_FIGURE} is {floor}, not a code")
+    figures["write_floor"] = int(floor)
     return figures
 
 
 def spec_figures(spec):
-    """{corner: corner_figures} for the five corners of the model bench in a signoff spec folder."""
+    """{corner: corner_figures} for the five corners of the model and floor benches in a signoff spec folder."""
     spec = pathlib.Path(spec)
     result = {}
     for corner in CORNERS:
-        folder = spec / "model" / corner
-        if not folder.is_dir():
-            raise MeasureError(f"no model bench run at {corner}: {folder} is missing")
-        result[corner] = corner_figures(folder / "command.log")
+        for bench in BENCHES:
+            if not (spec / bench / corner).is_dir():
+                raise MeasureError(f"no {bench} bench run at {corner}: {spec / bench / corner} is missing")
+        result[corner] = corner_figures(*(spec / bench / corner / "command.log" for bench in BENCHES))
     return result
 
 
@@ -119,7 +125,7 @@ def model_table(figures, lows):
     for corner in CORNERS:
         values = figures[corner]
         row = [corner, f"{values['access_ns']:.2f}", f"{values['wake_ns']:.2f}", f"{values['split_mv']:.0f}",
-               floor_text(values["write_safe_code"])]
+               floor_text(values["write_floor"])]
         if lows is not None:
             row.append(floor_text(write_margin.safe_floor(lows[corner][1], GUARD_PCT)))
         rows.append(row)

@@ -1,4 +1,4 @@
-"""Model bench: block runs at the corner, the model's parameters, one transistor read and the model in Icarus."""
+"""Model benches: the read's block runs, the model in Icarus and one transistor read; and the write-safe floor."""
 
 import importlib.util
 import json
@@ -142,7 +142,7 @@ def icarus(folder, params, codes):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    for name in ("access_ns", "split_mv", "wl90_ns", "wl90_lead_ns", "vddwl_peak_v", "wake_ns", "write_safe_code"):
+    for name in ("access_ns", "split_mv", "wl90_ns", "wl90_lead_ns", "vddwl_peak_v", "wake_ns"):
         if name not in figures:
             raise MeasureError(f"the model printed no {name}")
     return figures
@@ -160,7 +160,7 @@ def write_params(path, values):
 
 
 def corner():
-    """The run folder, a runner of decks there with signoff's header and cells, and the read's expectations."""
+    """The run folder, and a runner of decks there with signoff's header and cells."""
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -169,13 +169,16 @@ def corner():
     def run(name, deck=None, pair=None):
         simulate(folder, name, deck or DECKS / f"{name}.sp", header, netlist, kit, pair)
 
-    expect = json.loads((ROOT / "benches" / "stim" / "read.json").read_text())
-    return folder, run, expect
+    return folder, run
+
+
+def read_expectations():
+    return json.loads((ROOT / "benches" / "stim" / "read.json").read_text())
 
 
 def main():
-    folder, run, expect = corner()
-    vdd = float(environment("SIGNOFF_VDD"))
+    folder, run = corner()
+    expect = read_expectations()
     codes = default_codes()
     period, duty = clock()
 
@@ -189,32 +192,20 @@ def main():
     run("wordline")
     slots = model.wordline_levels(read(folder / "wordline.dat"))
 
-    # sense lines, sense amplifier, write margin
+    # sense lines and sense amplifier
     run("bitline")
     bitlines = [model.sense_slope(read(folder / f"bitline_{level}.dat")) for level in LEVELS]
     gain, threshold = model.bitline_line([(level, slope) for level, slope, _ in bitlines])
     split_max = sum(settled for _, _, settled in bitlines) / len(bitlines)
     run("sense")
     sense = [(float(split), model.sense_delay(read(folder / f"sense_{split}.dat"))) for split in SPLITS]
-    run("write_margin", ROOT / "benches" / "write_margin.sp")
-    margins = model.write_margins(folder)
-    nominal_floor = model.write_floor(margins, model.GUARD_PCT)
-    samples = write_samples(folder)
-    lows = model.sigma_lows(samples, FLOOR_SIGMA)
-    floor = model.sigma_floor(samples, FLOOR_SIGMA, model.GUARD_PCT)
-    three_sigma_floor = model.sigma_floor(samples, 3.0, model.GUARD_PCT)
 
-    # read SNM with the word line at each code, no mismatch
-    snm_mv = []
-    for code in range(model.CODES):
-        run(f"snm_code{code}", ROOT / "benches" / "snm.sp", (code, code))
-        snm_mv.append(snm.margins(read(folder / snm.Q_TABLE, SNM_COLUMNS),
-                                  read(folder / snm.QB_TABLE, SNM_COLUMNS))["read_snm_mv"])
-
-    params = {"vdd": vdd, "clk_wl_en_ns": delays["clk_wl_en_ns"],
+    # The write-safe floor comes from the floor bench, so this file leaves it
+    # out and the model's write_unsafe stays unknown in the reads below.
+    params = {"vdd": float(environment("SIGNOFF_VDD")), "clk_wl_en_ns": delays["clk_wl_en_ns"],
               "clk_wle_ns": delays["clk_wle_ns"], "wle_decn_ns": delays["wle_decn_ns"],
               "clk_sae_ns": delays["clk_sae_ns"], "clk_tree_ns": delays["clk_tree_ns"],
-              "bitline_gain": gain, "bitline_vt": threshold, "split_max_v": split_max, "write_floor": floor}
+              "bitline_gain": gain, "bitline_vt": threshold, "split_max_v": split_max}
     for slot in slots:
         params[f"wl50_ns_{slot['code']}"] = slot["half_ns"]
         params[f"wl90_ns_{slot['code']}"] = slot["rise_ns"]
@@ -232,29 +223,13 @@ def main():
     for level, slope, settled in bitlines:
         print(f"word line at {level:.3f} V: split rises at {slope:.3f} V/ns and levels off at {settled:.4f} V")
     for slot in slots:
-        print(f"vddwl_code{slot['code']}_pct = {100 * slot['vddwl'] / vdd:.3f}")
-    for code, value in enumerate(snm_mv):
-        print(f"snm_code{code}_mv = {value:.2f}")
-    for code, margin in enumerate(margins):
-        if margin is None:
-            print(f"model bench: code {code}: the write-margin sweep does not flip the cell", file=sys.stderr)
-        else:
-            print(f"write_margin_code{code}_pct = {margin:.3f}")
-    for code, low in enumerate(lows):
-        if low is None:
-            print(f"model bench: code {code}: a mismatch sample's sweep does not flip the cell", file=sys.stderr)
-        else:
-            print(f"write_margin_code{code}_4p5sigma_pct = {low:.3f}")
-    print(f"write_floor_nominal = {nominal_floor}")
-    print(f"write_floor_3sigma = {three_sigma_floor}")
-    print(f"write_floor_4p5sigma = {floor}")
+        print(f"vddwl_code{slot['code']}_pct = {100 * slot['vddwl'] / params['vdd']:.3f}")
     print(f"clk_tree_ns = {delays['clk_tree_ns']:.4f}")
     print(f"access_ns = {ours['access_ns']:.4f}")
     print(f"wake_ns = {ours['wake_ns']:.4f}")
     print(f"split_mv = {ours['split_mv']:.2f}")
     print(f"wl90_ns = {ours['wl90_ns']:.4f}")
     print(f"wl90_lead_ns = {ours['wl90_lead_ns']:.4f}")
-    print(f"write_safe_code = {int(ours['write_safe_code'])}")
 
     # A transistor read that cannot be measured leaves the comparisons
     # unprinted, so their rows fail as not measured, while the model's own
@@ -275,9 +250,50 @@ def main():
     return 0
 
 
+def floor():
+    """The write-safe floor of the model's flag, and the nominal margins and read SNM per code for the datasheet."""
+    folder, run = corner()
+
+    # write margin, nominal and under mismatch
+    run("write_margin", ROOT / "benches" / "write_margin.sp")
+    margins = model.write_margins(folder)
+    nominal_floor = model.write_floor(margins, model.GUARD_PCT)
+    samples = write_samples(folder)
+    lows = model.sigma_lows(samples, FLOOR_SIGMA)
+    safe_floor = model.sigma_floor(samples, FLOOR_SIGMA, model.GUARD_PCT)
+    three_sigma_floor = model.sigma_floor(samples, 3.0, model.GUARD_PCT)
+    write_params(folder / "floor.params", {"write_floor": safe_floor})
+
+    # read SNM with the word line at each code, no mismatch
+    snm_mv = []
+    for code in range(model.CODES):
+        run(f"snm_code{code}", ROOT / "benches" / "snm.sp", (code, code))
+        snm_mv.append(snm.margins(read(folder / snm.Q_TABLE, SNM_COLUMNS),
+                                  read(folder / snm.QB_TABLE, SNM_COLUMNS))["read_snm_mv"])
+
+    for code, value in enumerate(snm_mv):
+        print(f"snm_code{code}_mv = {value:.2f}")
+    for code, margin in enumerate(margins):
+        if margin is None:
+            print(f"floor bench: code {code}: the write-margin sweep does not flip the cell", file=sys.stderr)
+        else:
+            print(f"write_margin_code{code}_pct = {margin:.3f}")
+    for code, low in enumerate(lows):
+        if low is None:
+            print(f"floor bench: code {code}: a mismatch sample's sweep does not flip the cell", file=sys.stderr)
+        else:
+            print(f"write_margin_code{code}_4p5sigma_pct = {low:.3f}")
+    print(f"write_floor_nominal = {nominal_floor}")
+    print(f"write_floor_3sigma = {three_sigma_floor}")
+    print(f"write_floor_4p5sigma = {safe_floor}")
+    print(f"default_write_headroom = {safe_floor - default_codes()['wcode']}")
+    return 0
+
+
 def sweep():
     """The tester's read-code sweep on transistors: the model bench's timed read at every code."""
-    folder, run, expect = corner()
+    folder, run = corner()
+    expect = read_expectations()
     codes = default_codes()
     passing = []
     for code in range(model.CODES):
@@ -300,7 +316,11 @@ def sweep():
 
 if __name__ == "__main__":
     try:
-        sys.exit(sweep() if sys.argv[1:] == ["--sweep"] else main())
+        modes = {(): main, ("--floor",): floor, ("--sweep",): sweep}
+        mode = modes.get(tuple(sys.argv[1:]))
+        if mode is None:
+            raise MeasureError(f"usage: python3 -m model.bench [--floor | --sweep], not {' '.join(sys.argv[1:])}")
+        sys.exit(mode())
     except (MeasureError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,8 @@
 // The controller's own RTL sequences every access, and this module stands in for the transistors around it: it
 // stores the 32 words, drives VDD_WL as a real for the code that the controller's legs select, and puts read data
 // on dout one access time after the sampling edge. The access is built stage by stage from delays that the model
-// bench measures on transistors at one corner and passes in a parameter file (+model_params=FILE).
+// bench measures on transistors at one corner and passes in a parameter file (+model_params=FILE). The file may
+// leave out the write-safe floor, and write_unsafe is then unknown.
 `timescale 1ns / 1ps
 
 module intwordlinesram_model (
@@ -27,7 +28,7 @@ module intwordlinesram_model (
   localparam real UNSET = -1.0e30;
   localparam int  UNSET_CODE = -100;
 
-  // parameters, all from the file
+  // parameters, all from the file, write_floor optional
   real vdd;                          // supply, V
   real clk_wl_en_ns;                 // sampling edge to wl_en
   real clk_wle_ns;                   // falling edge to wle
@@ -72,6 +73,7 @@ module intwordlinesram_model (
     name_t name;
     real   value;
     int    seen;
+    int    expected;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "intwordlinesram_model: cannot open %0s", path);
@@ -99,9 +101,9 @@ module intwordlinesram_model (
       endcase
     end
     $fclose(file);
-    if (seen != 10 + 3 * CODES + 2 * SPLITS)
-      $fatal(1, "intwordlinesram_model: %0s holds %0d parameters, %0d expected", path, seen,
-             10 + 3 * CODES + 2 * SPLITS);
+    expected = 9 + 3 * CODES + 2 * SPLITS + (write_floor != UNSET_CODE);
+    if (seen != expected)
+      $fatal(1, "intwordlinesram_model: %0s holds %0d parameters, %0d expected", path, seen, expected);
     if (!complete()) $fatal(1, "intwordlinesram_model: %0s repeats a parameter and misses another", path);
   endfunction
 
@@ -154,7 +156,7 @@ module intwordlinesram_model (
   function automatic bit complete();
     complete = vdd != UNSET && clk_wl_en_ns != UNSET && clk_wle_ns != UNSET && wle_decn_ns != UNSET
                && clk_sae_ns != UNSET && clk_tree_ns != UNSET && bitline_gain != UNSET && bitline_vt != UNSET
-               && split_max_v != UNSET && write_floor != UNSET_CODE;
+               && split_max_v != UNSET;
     for (int index = 0; index < CODES; index++)
       complete &= wl50_ns[index] != UNSET && wl90_ns[index] != UNSET && vddwl_peak[index] != UNSET;
     for (int index = 0; index < SPLITS; index++)
@@ -191,13 +193,17 @@ module intwordlinesram_model (
   real        vddwl_at_peak;
   int         read_count;
 
-  assign write_unsafe = int'(wcode) > write_floor;
+  // Without a floor the flag is unknown, never a silent 0.
+  assign write_unsafe = write_floor == UNSET_CODE ? 1'bx : int'(wcode) > write_floor;
 
   always @(posedge clk) if (cs && ready) accept_ns = $realtime;
 
   always @(posedge wde) begin
     memory[{row, wsel[1]}] = dq;
-    if (code_of(leg) > write_floor)
+    if (write_floor == UNSET_CODE)
+      $display("%t intwordlinesram_model: write at code %0d, and no write-safe floor was given", $realtime,
+               code_of(leg));
+    else if (code_of(leg) > write_floor)
       $display("%t intwordlinesram_model: write at code %0d, above the write-safe floor %0d",
                $realtime, code_of(leg), write_floor);
   end

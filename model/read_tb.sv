@@ -102,8 +102,12 @@ module read_tb;
       failures++;
     end
     $display("wake_ns = %.4f", model.accept_ns + model.access_ns - pd_fall_ns);
-    $display("write_safe_code = %0d", model.write_floor);
-    if (failures != 0) $fatal(1, "read_tb: %0d failed reads", failures);
+    // The model bench's parameters leave the write-safe floor to the floor bench.
+    if (write_unsafe !== 1'bx) begin
+      $display("read_tb: write_unsafe is %b with no write-safe floor", write_unsafe);
+      failures++;
+    end
+    if (failures != 0) $fatal(1, "read_tb: %0d failed checks", failures);
     $finish;
   end
 

@@ -38,7 +38,8 @@ def run_script(*arguments):
 
 
 def test_corner_known_values():
-    figures = plot_datasheet.corner_figures(SPEC / "model" / "ss" / "command.log")
+    figures = plot_datasheet.corner_figures(SPEC / "model" / "ss" / "command.log",
+                                            SPEC / "floor" / "ss" / "command.log")
     assert figures["vddwl"][0] == pytest.approx(98.1)
     assert figures["vddwl"][7] == pytest.approx(77.1)
     assert figures["snm"][3] == pytest.approx(331.0)
@@ -46,7 +47,7 @@ def test_corner_known_values():
     assert figures["access_ns"] == pytest.approx(6.1)
     assert figures["wake_ns"] == pytest.approx(18.6)
     assert figures["split_mv"] == pytest.approx(950.0)
-    assert figures["write_safe_code"] == 6
+    assert figures["write_floor"] == 6
 
 
 def test_values_land_in_their_cells():
@@ -85,16 +86,16 @@ def test_sample_lows_land_in_their_cells():
 
 def test_missing_figure_fails():
     with pytest.raises(MeasureError, match="no snm_code3_mv"):
-        plot_datasheet.corner_figures(CASES / "missing_figure.log")
+        plot_datasheet.corner_figures(SPEC / "model" / "ss" / "command.log", CASES / "missing_figure.log")
 
 
 def test_garbled_value_fails():
     with pytest.raises(MeasureError, match="write_margin_code5_pct reads '20,.200'"):
-        plot_datasheet.corner_figures(CASES / "garbled_value.log")
+        plot_datasheet.corner_figures(SPEC / "model" / "ss" / "command.log", CASES / "garbled_value.log")
 
 
 def test_conflicting_repeat_fails():
-    text = (SPEC / "model" / "tt" / "command.log").read_text() + "snm_code2_mv = 999.00\n"
+    text = (SPEC / "floor" / "tt" / "command.log").read_text() + "snm_code2_mv = 999.00\n"
     with pytest.raises(MeasureError, match="snm_code2_mv is given twice"):
         plot_datasheet.parse_figures(text, "test")
 
@@ -113,8 +114,23 @@ def test_missing_corner_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     shutil.copytree(SPEC, tmp_path / "spec")
     (tmp_path / "spec" / "model" / "ff" / "command.log").unlink()
-    with pytest.raises(MeasureError, match="ff/command.log"):
+    with pytest.raises(MeasureError, match="model/ff/command.log"):
         plot_datasheet.spec_figures(tmp_path / "spec")
+
+
+def test_missing_floor_run_fails(tmp_path):
+    shutil.copytree(SPEC, tmp_path / "spec")
+    shutil.rmtree(tmp_path / "spec" / "floor" / "fs")
+    with pytest.raises(MeasureError, match="no floor bench run at fs"):
+        plot_datasheet.spec_figures(tmp_path / "spec")
+
+
+def test_floor_that_is_no_code_fails(tmp_path):
+    floor_log = tmp_path / "floor.log"
+    floor_log.write_text((SPEC / "floor" / "tt" / "command.log").read_text().replace(
+        "write_floor_4p5sigma = 7", "write_floor_4p5sigma = 6.5"))
+    with pytest.raises(MeasureError, match="write_floor_4p5sigma is 6.5, not a code"):
+        plot_datasheet.corner_figures(SPEC / "model" / "tt" / "command.log", floor_log)
 
 
 def test_samples_at_some_corners_fail(tmp_path):

@@ -220,11 +220,17 @@ line at 90% of VDD_WL, and VDD_WL at the word-line peak. Project rows hold each 
 one tolerance of 10%. Two more project rows hold the model's own figures: the split at sae must
 cover the 150 mV that the sense_offset row holds the offset window to, and the word line must
 reach 90% before the edge that fires sae, counted from the earliest clock pin of the controller
-so that a clock tree's insertion delay moves both (wl90_lead_ns, at least 0). The bench also
-sweeps the nominal write margin and the read SNM over the eight codes, runs the write-margin
-deck for 50 fixed-seed mismatch samples of its own, and sets the model's write_unsafe flag at
-the floor of mean minus 4.5 sigma, a Gaussian extrapolation from those samples. doc/datasheet.md describes how to use the
-model and its parameter files in model/params/.
+so that a clock tree's insertion delay moves both (wl90_lead_ns, at least 0). Its parameter
+file leaves out the write-safe floor, so the model's write_unsafe stays unknown in these reads.
+
+The floor bench (`model/bench.py --floor`, a second command bench) sweeps the nominal write
+margin and the read SNM over the eight codes, runs the write-margin deck for 50 fixed-seed
+mismatch samples of its own, and writes the floor of mean minus 4.5 sigma, a Gaussian
+extrapolation from those samples, at which the model raises write_unsafe. A project row holds
+the default write code at or under that floor at every corner. The two benches are apart so
+that the planted fault on the model's read rows reruns only the read's block runs.
+`make model-params` joins both benches' files into one parameter file per corner, and
+doc/datasheet.md describes how to use the model with those files in model/params/.
 
 verif/logic_tb.sv drives the model with the controller inside it through reads and writes at
 both column halves, code changes with the leg thermometer checked, ready, power-down sampled
@@ -268,7 +274,7 @@ targets:
 | `make flow` | the controller through the stock OpenROAD flow, with its figures |
 | `make code-sweep CORNER=ss` | the tester's code sweep on the model at one corner |
 | `make code-sweep-transistors CORNER=ss` | the read codes on transistors at one corner, outside CI |
-| `make model-params` | copies the model bench's parameter files out of a signoff run into model/params/ |
+| `make model-params` | joins the model and floor benches' parameter files of a signoff run into model/params/ |
 | `make plots` | the datasheet's plots and tables from a signoff run (installs matplotlib if missing) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/notes/crossings.md) |
 

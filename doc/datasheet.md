@@ -118,7 +118,7 @@ Write margin (% of VDD), schematic, mean minus three sigma of 50 mismatch sample
 
 ![read SNM and write margin per code](datasheet_margins.png)
 
-The write-safe floor is the highest write code up to which every code keeps the 10% guard. It is stated at 4.5 sigma of the cell, because the array holds 256 cells: at three sigma about 29% of dies would have a cell beyond the figure, at 4.5 sigma about one in a thousand. The 4.5-sigma figures are a Gaussian extrapolation from the mean and sigma of the 50 samples, which reach only about 2.3 sigma on their own. The model's write_unsafe output is raised for a write code above the 4.5-sigma floor of its corner, which the model bench takes from 50 mismatch samples of its own.
+The write-safe floor is the highest write code up to which every code keeps the 10% guard. It is stated at 4.5 sigma of the cell, because the array holds 256 cells: at three sigma about 29% of dies would have a cell beyond the figure, at 4.5 sigma about one in a thousand. The 4.5-sigma figures are a Gaussian extrapolation from the mean and sigma of the 50 samples, which reach only about 2.3 sigma on their own. The model's write_unsafe output is raised for a write code above the 4.5-sigma floor of its corner, which the floor bench takes from 50 mismatch samples of its own.
 
 Write margin (% of VDD), schematic, mean minus 4.5 sigma of the same 50 mismatch samples (a Gaussian extrapolation):
 
@@ -230,4 +230,4 @@ model/intwordlinesram_model.sv has the macro's ports, plus VDD_WL as a real (`vd
       $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/{primitives.v,sky130_fd_sc_hd.v}
     vvp a.out +model_params=model/params/ss.params
 
-The files in model/params/ were written by the model bench in that run and copied out of it with `make model-params`. A read's dout changes once, at its access time, and dout is unknown until the first read, as on silicon.
+The files in model/params/ were written in that run by the model bench (the timing) and the floor bench (the write-safe floor, `write_floor`) and joined by `make model-params`. A file without `write_floor` still loads, and write_unsafe is then unknown (x) rather than 0. A read's dout changes once, at its access time, and dout is unknown until the first read, as on silicon.

@@ -52,6 +52,32 @@ Settings tried and not taken:
 
 With the runs that CI makes (read 13, pattern 5, wake 5, power 1, retention 2), the CPU of those benches at the figures above falls from about 10,000 s to about 5,300 s, 53%. Scaling the pattern and wake by the trtol runs below (0.69 and 0.88) and the read by the earlier first edge (about 0.9) brings it to about 4,400 s, 44%. These are products of ratios measured in pairs, not one run of every bench. The read's mismatch samples cost more than a nominal run in both decks. The README's CPU table gives the time of every bench in the CI run pinned to two cores.
 
+## Solver
+
+Every whole-macro deck (read, pattern, march, wake, power, retention, leakage) and the timed write carry `.option klu noopiter` after their title: the KLU sparse solver, with the operating point sent straight to gmin stepping. Direct Newton on the macro's operating point converges slowly at tt and not at all at fs, where it first used up its iterations and only then fell back to gmin stepping. The small block decks (snm, write margin, offset, selector and the model bench's block decks) keep ngspice's default solver, because noopiter tripled the SNM sweeps, and a bench that runs .noise must keep KLU off.
+
+The same tolerance holds as above: 2% of every printed figure, and equal error counts. Each run below was made with `signoff sim signoff/intwordlinesram.toml BENCH --corner CORNER --samples 0 -j 1` on 2026-12-25 with the line, several runs at once on an 8-core machine, and is compared with the figure of the CI run of c6205cc in the README, which used the default solver on the same netlists and decks. CPU is the user time of the whole command.
+
+| bench, corner | default solver (CI run of c6205cc) | KLU and noopiter | CPU with the line (s) |
+|---|---|---|---|
+| pattern, tt | 0 wrong bits | 0 | 208 |
+| march, tt | 0 wrong bits | 0 | 754 |
+| wake, tt | 18.60 ns | 18.5971 ns | 127 |
+| power, tt | 360.7 uW | 360.704 uW | 194 |
+| retention, tt | 39.5 nA, 0 wrong bits | 39.4986 nA, 0 | 182 |
+| retention, ff | 394 nA, 0 wrong bits | 394.291 nA, 0 | 157 |
+| model bench, tt (access, split, word line and VDD_WL errors) | -0.29, 2.20, 1.77, 0.55% | -0.286, 2.202, 1.768, 0.551% | 104 |
+
+The timed write was run at ss and code 5 with two mismatch samples (`--samples 2 --at wcode=5 -j 2`), once with the line and once in a copy of the deck without it: both gave 2.0861 and 2.1154 ns and no wrong cell, in 65 s of CPU with the line against 92 s without. The read was run at every corner with both solvers on the netlists of 8b39308, one corner at a time, with the CPU of the whole command below, and every figure came out the same.
+
+| corner | default solver | KLU, noopiter | figures with both |
+|---|---|---|---|
+| tt | 138 s | 65 s | 6.35704 ns, 867.541 mV |
+| ss | 190 s | 83 s | 6.7525 ns, 637.493 mV |
+| sf | 142 s | 76 s | 6.33277 ns, 878.506 mV |
+| ff | 134 s | 92 s | 6.0977 ns, 1040.75 mV |
+| fs | 151 s | 67 s | 6.2957 ns, 814.933 mV |
+
 ## Memory
 
 A whole-macro run takes 2.2 to 2.5 GB, with or without mismatch. Ten at once on this 24 GB machine, beside other work, had the kernel kill three of them (exit code -9). CI on two cores runs two at a time.

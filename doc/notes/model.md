@@ -48,9 +48,9 @@ Results of `signoff sim signoff/intwordlinesram.toml model --corner tt,ss,ff,sf,
 | sf | 7 | 7 | 6 | 13.30 | 9.73 |
 | fs | 5 | 4 | 3 | 13.41 | 9.73 |
 
-model.params carries the 4.5-sigma floor as write_floor, and the bench prints every code's mean minus 4.5 sigma (write_margin_codeN_4p5sigma_pct) and the three floors. The logic bench now runs once with each corner's parameter file, so the flag is checked against every corner's floor.
+The floor bench's floor.params carries the 4.5-sigma floor as write_floor, and the bench prints every code's mean minus 4.5 sigma (write_margin_codeN_4p5sigma_pct) and the three floors. The logic bench now runs once with each corner's parameter file, so the flag is checked against every corner's floor.
 
-We first tried one deck holding 50 copies of the selector, driver and cell, since each MOSFET instance draws its own mismatch. One code took 130 s at tt, against about 2.8 s for a whole sample of eight codes in its own run. Every copy's flip forces short time steps on the whole matrix. The 50 separate runs take 132 to 155 s a corner in the run above (two runs at once), which adds about 140 s to each model bench. The planted fault that reruns the model bench at every corner pays it again.
+We first tried one deck holding 50 copies of the selector, driver and cell, since each MOSFET instance draws its own mismatch. One code took 130 s at tt, against about 2.8 s for a whole sample of eight codes in its own run. Every copy's flip forces short time steps on the whole matrix. The 50 separate runs take 132 to 155 s a corner in the run above (two runs at once), which added about 140 s to each model bench, and the planted fault pass_gate_long, which reruns its row's bench at every corner, paid it again. The samples, the nominal write margins and the SNM per code therefore moved to a bench of their own, the floor bench (`python3 -m model.bench --floor`), which writes floor.params. The model bench keeps the read's block runs, the model in Icarus and the transistor read. At tt the two took 104 s and 156 s, against 249 s for the whole bench, with every printed figure the same (`signoff sim signoff/intwordlinesram.toml model` and `floor`, 2026-12-25, several runs at once on an 8-core machine).
 
 ## The model's read at 55% high
 
