@@ -281,4 +281,36 @@ pending list.
        figure, exact on error counts, was held against the old decks at tt and ss
        (doc/notes/benches.md).
      - README CPU table, from the CI run pinned to two cores. That run took 144 minutes, so
-       the 2-core budget is still missed and stays on the pending list as ci_two_cores
+       the 2-core budget was still missed. Case 31 below closes it.
+
+
+Fourth review: the routed controller, the floors and the timed write
+--------------------------------------------------------------------
+
+After the routed controller, the split row, the timed write and the 4.5-sigma floors landed, the
+controller's conversion, the flow's logs and reports, the read and timed-write benches and the
+floor code were read once more, with one timed write and one static timing run of the routed
+block. The case below is the one that this round of work covers so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - CI took 144 minutes pinned to two cores, over the 120-minute limit of a 2-core
+       machine, and every tile still to draw adds to it. Each macro run spent about half its
+       time in the operating point, and the planted fault on the model's word line reran
+       the whole model bench, write-margin samples included, at five corners.
+     - high
+     - The whole-macro decks and the timed write take ``.option klu noopiter`` (KLU, with
+       the operating point sent straight to gmin stepping); the block decks keep the
+       default solver, because noopiter tripled the SNM sweeps. The write-margin samples,
+       the SNM per code and the floor moved from the model bench to a floor bench, so the
+       fault reruns only the read's block runs. Every figure that CI prints stayed within
+       the 2% tolerance of doc/notes/benches.md.
+     - README CPU table, from the CI run of f616318 pinned to two cores: 77.1 minutes

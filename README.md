@@ -32,13 +32,13 @@ read code and a write code.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit c6205cc
-(2026-12-24), pinned to two cores with `taskset -c 0,1`, with a read-only copy of shared/ beside
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit f616318
+(2026-12-25), pinned to two cores with `taskset -c 0,1`, with a read-only copy of shared/ beside
 it, an empty HOME and CI=true. It ran `signoff run` on both configurations:
-signoff/intwordlinesram.toml ended SIGNOFF PASS (31 of 31 rows, 4 of 4 faults) and signoff/wl_core.toml SIGNOFF PASS (3 of 3 rows, DRC, LVS, 1 of 1 fault). The run
-took 144.0 minutes, over the 100 minutes that it was meant to take on two cores (see CPU time
-below). The pending list holds the aging drift of the codes, the three tiles that are not drawn
-yet, and that CI time. The view column says what was simulated:
+signoff/intwordlinesram.toml ended SIGNOFF PASS (32 of 32 rows, 4 of 4 faults) and
+signoff/wl_core.toml SIGNOFF PASS (3 of 3 rows, DRC, LVS, 1 of 1 fault). The run took 77.1
+minutes (see CPU time below). The pending list holds the aging drift of the codes and the three
+tiles that are not drawn yet. The view column says what was simulated:
 
 - extracted core: wl_core (the selector and its drivers) as extracted from its layout by Magic,
   capacitance only, and every other block as a hand-written schematic with estimated wire loads.
@@ -48,7 +48,8 @@ yet, and that CI time. The view column says what was simulated:
 - schematic: the block bench's cells as schematics (snm, write margin, offset).
 - extracted: the wl_core configuration, whose rows hold the drawn core alone.
 - model: the real-number model in Icarus, with parameters from the model bench's block runs on
-  the extracted core and schematics, against the model bench's own transistor read.
+  the extracted core and schematics, against the model bench's own transistor read, and the
+  write-safe floor from the floor bench's write-margin runs on the schematic.
 - RTL, routed: the controller's RTL (and for the reset test its Yosys netlist) in Icarus, and
   the controller routed by the stock OpenROAD flow.
 
@@ -86,7 +87,8 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 | model's VDD_WL at the peak against the transistors (%) | within 10 | 0.55 | 1.22 | 0.42 | 0.63 | 1.23 | model | met (project row) |
 | model's split at sae (mV) | at least 150 | 1030 | 657 | 1406 | 924 | 777 | model | met (project row) |
 | model's word line at 90% ahead of the edge that fires sae (ns) | at least 0 | 1.11 | 0.31 | 1.30 | 0.95 | 0.90 | model | met (project row) |
-| model's write-safe floor: nominal, 3 sigma, 4.5 sigma (code) | | 7, 6, 6 | 7, 6, 5 | 7, 6, 5 | 7, 7, 6 | 5, 4, 3 | model | the flag takes 4.5 sigma |
+| model's write-safe floor: nominal, 3 sigma, 4.5 sigma (code) | | 7, 6, 6 | 7, 6, 5 | 7, 6, 5 | 7, 7, 6 | 5, 4, 3 | schematic, floor bench | the flag takes 4.5 sigma |
+| default write code under the 4.5-sigma floor (codes) | at least 0 | 6 | 5 | 5 | 6 | 3 | schematic, floor bench | met (project row) |
 | controller's logic bench, all five corners' parameters (failed checks of 5 x 903) | 0 | 0 | | | | | RTL | met |
 | controller outputs unknown after reset (bits of 31, RTL and netlist) | 0 | 0 | | | | | RTL, netlist | met |
 | controller routed: DRC violations | 0 | 0 | | | | | routed | met |
@@ -126,7 +128,7 @@ The write-safe floor is the highest write code up to which every code keeps 10% 
 margin at 4.5 sigma of the cell, a Gaussian extrapolation from the mean and sigma of 50 mismatch
 samples, because the array holds 256 cells. It is code 6 at tt and sf, 5 at ss and ff, and 3 at
 fs, one code under the three-sigma floor at four of the five corners (doc/notes/write_margin.md,
-doc/datasheet.md). The model bench takes the same floor from 50 samples of its own and raises
+doc/datasheet.md). The floor bench takes the same floor from 50 samples of its own. The model raises
 write_unsafe above it, and the logic bench checks the flag against each corner's parameter file.
 The timed write writes both values at the floor code at ss and fs, from the controller's own
 edges, on a reduced deck, and every written cell flipped at least 2.09 ns before its word line fell,
@@ -282,44 +284,42 @@ targets:
 
 Elapsed time of each bench in the CI run above, pinned to two cores, with one ngspice thread a
 run and two runs at once, taken from the first and last file that each run wrote. The whole CI
-run took 144.0 minutes: 107.2 for the macro's rows, 32.7 for its planted faults,
-and the rest for the build, the unit tests and wl_core's configuration. That is over the 100
-minutes that CI was to take on two cores and over the 120-minute limit of a CI run on a 2-core
-machine, so the pending list carries it. On this session's 8-core machine the same CI runs with
-eight runs at once.
+run took 77.1 minutes: 64.2 for the macro's rows, 9.0 for its planted faults, and the rest for
+the build, the unit tests and wl_core's configuration. The CI run of c6205cc, with the default
+solver and the model bench in one piece, took 144.0 minutes in the same way (107.2 and 32.7).
 
 | bench | simulated | runs in CI | one tt run | all runs |
 |---|---|---|---|---|
-| march (64 accesses, 1 ns cap, trtol 20) | 1.29 us | 1 | 32.0 min | 32.0 min |
-| pattern (16 accesses, 1 ns cap, trtol 20) | 0.33 us | 5 | 9.2 min | 46.3 min |
-| wake (3 accesses, 100 ns in power-down, 250 ps cap, trtol 20) | 0.19 us | 5 | 3.9 min | 20.0 min |
-| read (one timed read from a preset state, 50 ps cap) | 18 ns | 13 (8 of them mismatch at ss) | 109 s | 26.8 min |
-| retention (4 accesses, 2 us in power-down, 10 ns cap, Gear) | 2.10 us | 2 | 4.3 min | 8.3 min |
-| power (8 accesses, 1 ns cap) | 0.17 us | 1 | 5.3 min | 5.3 min |
-| model (block runs, 50 write-margin samples, eight SNM codes, one 18 ns read, Icarus) | | 5 | 6.9 min | 31.9 min |
-| timed write (two writes on the reduced deck, one mismatch sample) | 40 ns | 8 (4 at ss, 4 at fs) | | 9.1 min |
-| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 39 s | 3.7 min |
-| snm (one mismatch sample) | DC sweeps | 250 | about 1 s | 5.9 min |
-| write margin (one mismatch sample, eight codes) | 8 ramps of 0.2 us | 250 | about 4 s | 15.3 min |
-| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 | about 3 s | 6.9 min |
+| march (64 accesses, 1 ns cap, trtol 20) | 1.29 us | 1 | 14.0 min | 14.0 min |
+| pattern (16 accesses, 1 ns cap, trtol 20) | 0.33 us | 5 | 4.0 min | 20.5 min |
+| wake (3 accesses, 100 ns in power-down, 250 ps cap, trtol 20) | 0.19 us | 5 | 2.0 min | 11.1 min |
+| read (one timed read from a preset state, 50 ps cap) | 18 ns | 13 (8 of them mismatch at ss) | 80 s | 19.1 min |
+| retention (4 accesses, 2 us in power-down, 10 ns cap, Gear) | 2.10 us | 2 | 2.6 min | 4.8 min |
+| power (8 accesses, 1 ns cap) | 0.17 us | 1 | 2.8 min | 2.8 min |
+| model (the read's block runs, one 18 ns read, Icarus) | | 5 | 87 s | 8.1 min |
+| floor (51 write-margin runs, 50 of them mismatch samples, eight SNM codes) | | 5 | 2.6 min | 12.7 min |
+| timed write (two writes on the reduced deck, one mismatch sample) | 40 ns | 8 (4 at ss, 4 at fs) | | 5.4 min |
+| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 43 s | 3.5 min |
+| snm (one mismatch sample) | DC sweeps | 250 | about 1 s | 5.8 min |
+| write margin (one mismatch sample, eight codes) | 8 ramps of 0.2 us | 250 | about 3 s | 12.3 min |
+| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 | about 2.5 s | 6.2 min |
 | logic (logic bench at five corners' parameters and reset test in Icarus) | | 1 | 1 s | 1 s |
-| flow (controller through OpenROAD, timed at four libraries and two duty ends) | | 1 | 115 s | 115 s |
-| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one, write_select_swapped) | | | | 32.7 min of wall time |
-| wl_core: drc, lvs, pex, its selector at every corner and its layout fault | | | | 2.5 min of wall time |
+| flow (controller through OpenROAD, timed at four libraries and two duty ends) | | 1 | 83 s | 83 s |
+| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one, write_select_swapped) | | | | 9.0 min of wall time |
+| wl_core: drc, lvs, pex, its selector at every corner and its layout fault | | | | 2.3 min of wall time |
 
-The macro benches (march, pattern, wake, read, retention, power and the model bench) summed to
-170.6 minutes of run time over their run folders, against about 350 minutes in the 8-core CI run
-of 0cc1c44. The two runs are not one measure, because eight runs at once slow each run. On one
-measure, CPU seconds of each bench at tt on the old netlists with and without the new settings,
-the macro benches come to about 45% of their old cost, weighted by the runs that CI makes
-(doc/notes/benches.md). The routed controller then made each macro run dearer again: the
-pattern took 550 s at tt here, against 331 s with the same settings on the old netlist.
+Two changes took the time down from c6205cc's run, and neither moved a printed figure beyond
+the 2% that doc/notes/benches.md holds the bench settings to. The whole-macro decks and the
+timed write run ngspice's KLU solver with the operating point sent straight to gmin stepping
+(`.option klu noopiter`), which took the pattern to 44%, the wake to 56% and the read to 71% of
+their time in c6205cc's run. The model bench lost its write-margin samples and SNM sweeps to the
+floor bench, so the planted fault on the model's word line reruns only the read's block runs and
+one transistor read at each corner, 8.5 minutes over its five run folders, where the whole model
+bench took 6.9 minutes a corner before. The macro benches (march, pattern, wake, read, retention, power and the model
+bench) now sum to 80.4 minutes over their run folders, against 170.6 in c6205cc's run.
 
-Most of a short macro run is its operating point: the read's 109 s hold about 70 s of it, whose
-device loads cost about 75 times a transient iteration's (doc/notes/benches.md). The model bench
-and its fault (ten runs of about 6 minutes, a third of them the 50 write-margin samples), the
-pattern and the march are the other large items. These are where the 2-core time must come
-from next.
+The march, at 14 minutes in one run, is the longest single bench. Most of a short macro run is
+still set-up and operating point, which doc/notes/benches.md breaks down.
 
 A whole-macro run takes 2.2 to 2.5 GB of memory, with or without mismatch, so eight at once need
 about 20 GB.

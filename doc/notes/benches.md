@@ -78,6 +78,8 @@ The timed write was run at ss and code 5 with two mismatch samples (`--samples 2
 | ff | 134 s | 92 s | 6.0977 ns, 1040.75 mV |
 | fs | 151 s | 67 s | 6.2957 ns, 814.933 mV |
 
+The CI run of f616318, pinned to two cores on 2026-12-25, was the first with the line in every whole-macro deck and the timed write. Every figure that it printed agreed with the CI run of c6205cc, which used the default solver on the same netlists, to the digits that the README gives, so well inside the 2% tolerance: read access 6.36, 6.75, 6.10, 6.33 and 6.30 ns and 6.77 to 6.82 ns over the ss samples, split at sae 868, 637, 1041, 879 and 815 mV and 604 to 638 mV over the samples, wake 18.60, 19.37, 18.43, 18.87 and 18.95 ns, power 360.7 uW (controller 192.5 uW), retention 39.5 nA at tt and 394 nA at ff, the timed write 2.09 to 2.16 ns at ss and 2.18 to 2.24 ns at fs with no wrong cell, the four model errors at every corner, and no wrong bit in the pattern, march and retention write. The block benches, which kept the default solver, also printed the same figures. The run took 77.1 minutes against c6205cc's 144.0.
+
 ## Memory
 
 A whole-macro run takes 2.2 to 2.5 GB, with or without mismatch. Ten at once on this 24 GB machine, beside other work, had the kernel kill three of them (exit code -9). CI on two cores runs two at a time.

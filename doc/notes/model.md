@@ -34,7 +34,7 @@ The model's split at sae stays above 687 mV and its access within 6.8 ns at ever
 
 ## The write-safe flag at 4.5 sigma
 
-The flag was first set on the nominal write margin, which put its floor one code above the mismatch run's (7 against 6 at tt), so a write at code 7 raised no warning. The floor is now taken where the array needs it. With 256 cells, a floor held at 4.5 sigma of the cell leaves about one die in a thousand with a cell beyond it, where 3 sigma leaves about 29%. The model bench runs the write-margin deck (benches/write_margin.sp) 50 times more at its corner, with cell mismatch switched on and seeds 1 to 50 in signoff's corner header, and takes the mean and standard deviation of each code's margin. The floor is the highest code up to which every code keeps mean minus 4.5 sigma at or above the 10% guard. This is a Gaussian extrapolation from 50 samples, not a count of failing cells. A code at which one sample's sweep never flips the cell has no statistic and ends the floor.
+The flag was first set on the nominal write margin, which put its floor one code above the mismatch run's (7 against 6 at tt), so a write at code 7 raised no warning. The floor is now taken where the array needs it. With 256 cells, a floor held at 4.5 sigma of the cell leaves about one die in a thousand with a cell beyond it, where 3 sigma leaves about 29%. The model bench (now the floor bench, below) runs the write-margin deck (benches/write_margin.sp) 50 times more at its corner, with cell mismatch switched on and seeds 1 to 50 in signoff's corner header, and takes the mean and standard deviation of each code's margin. The floor is the highest code up to which every code keeps mean minus 4.5 sigma at or above the 10% guard. This is a Gaussian extrapolation from 50 samples, not a count of failing cells. A code at which one sample's sweep never flips the cell has no statistic and ends the floor.
 
 The seeds are the ones signoff gives the write-margin bench's samples, and the deck is the same, so each sample reproduces that bench's run of the same seed (seeds 1 and 2 at ss agree to 0.001% of VDD). The flag therefore never sits above the floor that the write-margin bench's own statistics give. The sample tables are removed once read, and write_samples.csv in the run folder keeps the margins.
 
