@@ -143,7 +143,6 @@ code-sweep-transistors: controller layout
 	$(SIGNOFF) sim benches/design.toml code_sweep --corner $(CORNER) --out build/code_sweep_$(CORNER)
 
 # datasheet plots and tables from a signoff run's spec folder
-
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib==3.11.2
 	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_SPEC)

@@ -1,5 +1,6 @@
 Timed write at the write code, reduced deck, clock 55% high
-* KLU, and no direct Newton at the operating point, which does not converge at fs
+* KLU, and no direct Newton at the operating point: at ss the same figures in
+* two thirds of the time
 .option klu noopiter
 
 * The controller, the decoder and wl_core of the macro drive one bit of column
