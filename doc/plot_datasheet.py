@@ -30,6 +30,7 @@ FLOOR_FIGURE = "write_floor_4p5sigma"
 BENCHES = ("model", "floor")
 # 256 cells: at 4.5 sigma about one die in a thousand has a cell beyond the figure
 ARRAY_SIGMA = 4.5
+BOUND_TEXT = f"sigma at its {100 * samples.SIGMA_CONFIDENCE:g}% upper bound"
 SNM_FIGURES = ("read_snm_mv", "halfsel_snm_mv")
 
 
@@ -91,7 +92,7 @@ def spec_figures(spec):
 
 
 def sample_lows(spec):
-    """{corner: (samples, [mean - 3 sigma per code])} from the write-margin samples, or None without them."""
+    """{corner: (samples, [mean - 3 bounded sigma per code])} from the write-margin samples, or None without them."""
     folder = pathlib.Path(spec) / "write_margin"
     if not folder.is_dir():
         return None
@@ -120,7 +121,7 @@ def code_table(columns, digits):
 def model_table(figures, lows):
     header = ["corner", "access (ns)", "wake (ns)", "split at sae (mV)", "floor of write_unsafe"]
     if lows is not None:
-        header.append("write-safe floor, mean - 3 sigma")
+        header.append("write-safe floor, mean - 3 bounded sigma")
     rows = []
     for corner in CORNERS:
         values = figures[corner]
@@ -146,18 +147,19 @@ def markdown(figures, lows):
         "Write margin (% of VDD), schematic, no mismatch\n\n" + code_table(column("write_margin"), 1),
     ]
     if lows is None:
-        parts.append("Write margin, mean - 3 sigma: no write-margin samples in this run")
+        parts.append("Write margin, mean - 3 bounded sigma: no write-margin samples in this run")
     else:
         counts = sorted({count for count, _ in lows.values()})
         parts.append(f"Write margin (% of VDD), schematic, mean - 3 sigma of {' or '.join(map(str, counts))}"
-                     " mismatch samples\n\n" + code_table({corner: lows[corner][1] for corner in CORNERS}, 1))
+                     f" mismatch samples, {BOUND_TEXT}\n\n"
+                     + code_table({corner: lows[corner][1] for corner in CORNERS}, 1))
     parts.append(f"Model bench per corner at the corner's supply, write guard {GUARD_PCT:g}% of VDD\n\n"
                  + model_table(figures, lows))
     return "\n\n".join(parts)
 
 
 def array_sigma_tables(spec):
-    """Write margin per code and the SNMs at ARRAY_SIGMA from the samples' own figures, with the floors."""
+    """Write margin per code at ARRAY_SIGMA of the bounded sigma, with the floors, and the SNMs at the sample sigma."""
     spec = pathlib.Path(spec)
     names = [f"margin_code{code}_pct" for code in range(CODES)]
     margins = samples.sample_figures(spec / "write_margin", names)
@@ -166,18 +168,14 @@ def array_sigma_tables(spec):
     if missing:
         raise MeasureError(f"no write-margin or SNM samples at {', '.join(missing)}")
 
-    rows = []
-    for code, name in enumerate(names):
-        rows.append([f"code {code}"] + [f"{samples.low([s[name] for s in margins[c]], ARRAY_SIGMA):.1f}"
-                                        for c in CORNERS])
-    floors = ["write-safe floor"]
-    for corner in CORNERS:
-        means, sigmas = zip(*[samples.spread([sample[name] for sample in margins[corner]]) for name in names])
-        floors.append(floor_text(write_margin.floor_at_sigma(means, sigmas, ARRAY_SIGMA, GUARD_PCT)))
-    rows.append(floors)
+    columns = {corner: [[sample[name] for sample in margins[corner]] for name in names] for corner in CORNERS}
+    lows = {corner: write_margin.sample_lows(columns[corner], ARRAY_SIGMA) for corner in CORNERS}
+    rows = [[f"code {code}"] + [f"{lows[corner][code]:.1f}" for corner in CORNERS] for code in range(CODES)]
+    rows.append(["write-safe floor"] + [floor_text(write_margin.sample_floor(columns[corner], ARRAY_SIGMA, GUARD_PCT))
+                                        for corner in CORNERS])
     counts = sorted({len(margins[corner]) for corner in CORNERS})
     write_part = (f"Write margin (% of VDD), schematic, mean - {ARRAY_SIGMA:g} sigma of "
-                  f"{' or '.join(map(str, counts))} mismatch samples (a Gaussian extrapolation)\n\n"
+                  f"{' or '.join(map(str, counts))} mismatch samples, {BOUND_TEXT} (a Gaussian extrapolation)\n\n"
                   + table(["code"] + list(CORNERS), rows))
 
     snm_rows = []
@@ -233,7 +231,7 @@ def draw(figures, lows, output, source):
     view = "schematic, no mismatch"
     if lows is not None:
         counts = " or ".join(str(count) for count in sorted({count for count, _ in lows.values()}))
-        styles.append(Line2D([], [], color="grey", linestyle=":", label=f"mean - 3σ, {counts} samples"))
+        styles.append(Line2D([], [], color="grey", linestyle=":", label=f"mean - 3σ bound, {counts} samples"))
         view += f"; dotted, {counts} mismatch samples"
     styles.append(Line2D([], [], color="grey", linestyle="--", linewidth=1, label=f"{GUARD_PCT:g}% guard"))
     write_axes.legend(handles=styles, fontsize=7, loc="upper right")

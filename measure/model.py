@@ -2,7 +2,6 @@
 
 import math
 import re
-import statistics
 
 from measure import macro, selector, write_margin
 from measure.waveform import crossings, supply, value_at
@@ -213,33 +212,38 @@ def sample_margins(folders):
     return [write_margins(folder) for folder in folders]
 
 
-def sigma_lows(samples, sigma):
-    """Mean minus sigma times the standard deviation per code, or None for a code where a sample never flips."""
+def sample_columns(samples):
+    """Each code's margins over the samples; a sample without one entry a code fails."""
     if len(samples) < 2:
         raise MeasureError(f"{len(samples)} mismatch sample, at least 2 expected")
+    for index, row in enumerate(samples, start=1):
+        if len(row) != CODES:
+            raise MeasureError(f"mismatch sample {index} has {len(row)} margins, {CODES} expected")
+    return [[row[code] for row in samples] for code in range(CODES)]
+
+
+def sigma_lows(samples, sigma):
+    """Mean minus sigma times the bounded standard deviation per code, or None for a code where a sample never flips."""
     lows = []
-    for code in range(CODES):
-        column = [row[code] for row in samples]
+    for column in sample_columns(samples):
         if any(margin is None for margin in column):
             lows.append(None)
         else:
-            lows.append(statistics.mean(column) - sigma * statistics.stdev(column))
+            lows.append(write_margin.sample_lows([column], sigma)[0])
     return lows
 
 
 def sigma_floor(samples, sigma, guard_pct):
-    """Highest code up to which every code keeps mean - sigma x standard deviation at or above the guard."""
-    means, sigmas = [], []
-    for code in range(CODES):
-        column = [row[code] for row in samples]
+    """Highest code up to which every code keeps mean - sigma x the bounded standard deviation at or above the guard."""
+    columns = []
+    for column in sample_columns(samples):
         # a code where some sample never flips ends the floor
         if any(margin is None for margin in column):
             break
-        means.append(statistics.mean(column))
-        sigmas.append(statistics.stdev(column))
-    if not means:
+        columns.append(column)
+    if not columns:
         return -1
-    return write_margin.floor_at_sigma(means, sigmas, sigma, guard_pct)
+    return write_margin.sample_floor(columns, sigma, guard_pct)
 
 
 def mismatch_header(header, seed):

@@ -4,9 +4,9 @@ import argparse
 import math
 import pathlib
 import re
-import statistics
 import sys
 
+from measure import samples
 from measure.waveform import supply
 from measure.wrdata import MeasureError, read, run_folder
 
@@ -92,8 +92,9 @@ def safe_floor(margins_pct, guard_pct):
 def floor_at_sigma(means, sigmas, sigma=4.5, guard_pct=10.0):
     """Highest code up to which every code keeps mean - sigma x sigmas at or above the guard, or -1 for none.
 
-    means and sigmas are the margins' statistics in % of VDD, indexed by code. Beyond the samples'
-    own spread this is a Gaussian extrapolation.
+    means and sigmas are the margins' statistics in % of VDD, indexed by code. A floor takes each
+    sigma at its upper confidence bound, as sample_floor gives it. Beyond the samples' own spread
+    this is a Gaussian extrapolation.
     """
     means, sigmas = list(means), list(sigmas)
     if not means or len(means) != len(sigmas):
@@ -109,35 +110,69 @@ def floor_at_sigma(means, sigmas, sigma=4.5, guard_pct=10.0):
     return floor
 
 
-def corner_statistics(spec_folder):
-    """{corner: [mean minus three sigma of each code over the samples]}."""
+def code_spreads(columns):
+    """(means, sigmas) per code from each code's samples, with every sigma at its upper confidence bound.
+
+    Every code must have the same number of finite samples, so a lost sample fails instead of
+    leaving its code with a narrower bound.
+    """
+    columns = [list(column) for column in columns]
+    if not columns:
+        raise MeasureError("no codes")
+    counts = [len(column) for column in columns]
+    if len(set(counts)) != 1:
+        raise MeasureError(f"samples per code {counts}, the same count for every code expected")
+    spreads = []
+    for code, column in enumerate(columns):
+        try:
+            spreads.append(samples.bounded_spread(column))
+        except MeasureError as error:
+            raise MeasureError(f"code {code}: {error}") from None
+    means, sigmas = zip(*spreads)
+    return list(means), list(sigmas)
+
+
+def sample_lows(columns, sigma):
+    """mean - sigma x the bounded sigma per code, from each code's samples."""
+    return [mean - sigma * spread for mean, spread in zip(*code_spreads(columns))]
+
+
+def sample_floor(columns, sigma=4.5, guard_pct=10.0):
+    """The floor at sigma of the bounded sigma, from each code's samples in % of VDD."""
+    means, sigmas = code_spreads(columns)
+    return floor_at_sigma(means, sigmas, sigma, guard_pct)
+
+
+def corner_statistics(spec_folder, sigma=3.0):
+    """{corner: (samples, [mean - sigma x the bounded sigma of each code])}."""
     spec_folder = pathlib.Path(spec_folder)
     if not spec_folder.is_dir():
         raise MeasureError(f"{spec_folder} is not a folder")
-    samples = {}
+    found = {}
     for folder in sorted(spec_folder.iterdir()):
         match = SAMPLE_FOLDER.fullmatch(folder.name)
         if match and folder.is_dir():
             _, results = margins(folder)
-            samples.setdefault(match.group(1), []).append([margin for _, margin in results])
-    if not samples:
+            found.setdefault(match.group(1), []).append([margin for _, margin in results])
+    if not found:
         raise MeasureError(f"{spec_folder} holds no sample folders")
 
     lows = {}
-    for corner, rows in samples.items():
+    for corner, rows in found.items():
         if len(rows) < MIN_SAMPLES:
             raise MeasureError(f"{corner}: {len(rows)} sample, at least {MIN_SAMPLES} expected")
-        lows[corner] = [statistics.mean(column) - 3 * statistics.stdev(column) for column in zip(*rows)]
-    return {corner: (len(samples[corner]), values) for corner, values in lows.items()}
+        lows[corner] = (len(rows), sample_lows(zip(*rows), sigma))
+    return lows
 
 
-def print_floors(spec_folder, guard_pct):
-    print(f"mean - 3 sigma of the write margin (% of VDD), guard {guard_pct:g}%")
+def print_floors(spec_folder, guard_pct, sigma):
+    print(f"mean - {sigma:g} sigma of the write margin (% of VDD), sigma at its one-sided"
+          f" {100 * samples.SIGMA_CONFIDENCE:g}% upper bound, guard {guard_pct:g}%")
     print("| corner | samples | " + " | ".join(f"code {code}" for code in range(CODES)) + " | write-safe floor |")
     print("|---" * (CODES + 3) + "|")
-    for corner, (count, values) in corner_statistics(spec_folder).items():
+    for corner, (count, values) in corner_statistics(spec_folder, sigma).items():
         floor = safe_floor(values, guard_pct)
-        print(f"| {corner} | {count} | " + " | ".join(f"{value:.1f}" for value in values)
+        print(f"| {corner} | {count} | " + " | ".join(f"{value:.2f}" for value in values)
               + f" | {floor if floor >= 0 else 'none'} |")
 
 
@@ -145,13 +180,15 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m measure.write_margin")
     parser.add_argument("folder", nargs="?", help="a run folder, or with --floor the bench's folder of samples")
     parser.add_argument("--floor", type=float, metavar="GUARD_PCT",
-                        help="print mean - 3 sigma per corner and code, and the highest code holding this guard")
+                        help="print mean - k sigma per corner and code, and the highest code holding this guard")
+    parser.add_argument("--sigma", type=float, default=3.0, metavar="K",
+                        help="the k of --floor, taken on the upper bound of sigma (default 3)")
     options = parser.parse_args(arguments)
     try:
         if options.floor is not None:
             if not options.folder:
                 raise MeasureError("--floor needs the folder of the bench's samples")
-            print_floors(options.folder, options.floor)
+            print_floors(options.folder, options.floor, options.sigma)
             return 0
         write_code, results = margins(run_folder(options.folder))
     except MeasureError as error:

@@ -8,7 +8,7 @@ import re
 import subprocess
 import sys
 
-from measure import model, snm
+from measure import model, samples, snm
 from measure.wrdata import MeasureError, read
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -29,6 +29,7 @@ CONTROLLER = ROOT / "build" / "controller.spice"
 # The write-safe floor is held at 4.5 sigma of the cell, from 50 fixed-seed
 # mismatch samples of the write-margin deck (seeds 1 to 50, as signoff gives
 # the write-margin bench's samples), and the 3-sigma floor is printed beside it.
+# Both take each code's sigma at its 90% upper confidence bound.
 FLOOR_SIGMA = 4.5
 SAMPLES = 50
 
@@ -258,10 +259,10 @@ def floor():
     run("write_margin", ROOT / "benches" / "write_margin.sp")
     margins = model.write_margins(folder)
     nominal_floor = model.write_floor(margins, model.GUARD_PCT)
-    samples = write_samples(folder)
-    lows = model.sigma_lows(samples, FLOOR_SIGMA)
-    safe_floor = model.sigma_floor(samples, FLOOR_SIGMA, model.GUARD_PCT)
-    three_sigma_floor = model.sigma_floor(samples, 3.0, model.GUARD_PCT)
+    write_rows = write_samples(folder)
+    lows = model.sigma_lows(write_rows, FLOOR_SIGMA)
+    safe_floor = model.sigma_floor(write_rows, FLOOR_SIGMA, model.GUARD_PCT)
+    three_sigma_floor = model.sigma_floor(write_rows, 3.0, model.GUARD_PCT)
     write_params(folder / "floor.params", {"write_floor": safe_floor})
 
     # read SNM with the word line at each code, no mismatch
@@ -283,6 +284,7 @@ def floor():
             print(f"floor bench: code {code}: a mismatch sample's sweep does not flip the cell", file=sys.stderr)
         else:
             print(f"write_margin_code{code}_4p5sigma_pct = {low:.3f}")
+    print(f"sigma_bound_factor = {samples.sigma_bound(len(write_rows)):.4f}")
     print(f"write_floor_nominal = {nominal_floor}")
     print(f"write_floor_3sigma = {three_sigma_floor}")
     print(f"write_floor_4p5sigma = {safe_floor}")

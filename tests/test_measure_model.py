@@ -282,8 +282,11 @@ def test_missing_write_table_fails(tmp_path):
         model.write_margins(tmp_path)
 
 
-# margins per sample and code: code 0 from 30 +- 1 (sigma 1.58), code 1 all 12, code 2 from 11 +- 2
+# margins per sample and code: code 0 from 30 +- 1 (sigma 1), code 1 all 12, code 2 from 11 +- 2
 SAMPLES = [[29.0, 12.0, 9.0, 5.0], [31.0, 12.0, 13.0, 5.0], [30.0, 12.0, 11.0, None]]
+# upper 90% bound on sigma from three samples: chi-square with 2 degrees of freedom has its
+# lower 10% point at -2 ln 0.9
+THREE_SAMPLE_BOUND = math.sqrt(2 / (-2 * math.log(0.9)))
 
 
 def padded(rows):
@@ -292,22 +295,23 @@ def padded(rows):
 
 def test_sigma_lows_known():
     lows = model.sigma_lows(padded(SAMPLES), 4.5)
-    assert lows[0] == pytest.approx(30.0 - 4.5 * 1.0)
+    assert lows[0] == pytest.approx(30.0 - 4.5 * 1.0 * THREE_SAMPLE_BOUND)
     assert lows[1] == pytest.approx(12.0)
-    assert lows[2] == pytest.approx(11.0 - 4.5 * 2.0)
+    assert lows[2] == pytest.approx(11.0 - 4.5 * 2.0 * THREE_SAMPLE_BOUND)
     assert lows[3] is None
 
 
 def test_sigma_floor_known():
-    # code 2 keeps 11 - 3 x 2 = 5 at 3 sigma and 10 at half a sigma, and code 3 is never written
+    # code 2 keeps 11 - 3.08 x 2 x k: under 10 at k = 3 or 0.5, 10.38 at k = 0.1, and code 3 is never written
     assert model.sigma_floor(padded(SAMPLES), 4.5, 10.0) == 1
     assert model.sigma_floor(padded(SAMPLES), 3.0, 10.0) == 1
-    assert model.sigma_floor(padded(SAMPLES), 0.5, 10.0) == 2
+    assert model.sigma_floor(padded(SAMPLES), 0.5, 10.0) == 1
+    assert model.sigma_floor(padded(SAMPLES), 0.1, 10.0) == 2
     assert model.sigma_floor(padded(SAMPLES), 4.5, 13.0) == 0
 
 
 def test_sigma_floor_stops_at_an_unwritten_code():
-    rows = [[30.0, None] + [30.0] * 6, [31.0, 30.0] + [30.0] * 6]
+    rows = [[30.0, None] + [30.0] * 6, [30.2, 30.0] + [30.0] * 6, [29.8, 30.0] + [30.0] * 6]
     assert model.sigma_floor(rows, 4.5, 10.0) == 0
     assert model.sigma_floor(list(reversed(rows)), 4.5, 10.0) == 0
 
@@ -315,6 +319,25 @@ def test_sigma_floor_stops_at_an_unwritten_code():
 def test_sigma_statistics_need_two_samples():
     with pytest.raises(MeasureError):
         model.sigma_lows(padded(SAMPLES[:1]), 4.5)
+
+
+def test_sigma_floor_moves_with_the_bound():
+    # code 2 of 50 samples has mean 14.8 and sample sigma 1: 10.3 at 4.5 sample sigma, 9.6 at the bound
+    from tests.test_measure_write_margin import column
+    columns = [column(25.0), column(20.0), column(14.8)] + [column(20.0)] * 5
+    rows = [list(row) for row in zip(*columns)]
+    assert model.sigma_floor(rows, 4.5, 10.0) == 1
+    assert model.sigma_lows(rows, 4.5)[2] == pytest.approx(14.8 - 4.5 * 1.1536, abs=0.002)
+
+
+@pytest.mark.parametrize("change", [lambda rows: rows[7].pop(), lambda rows: rows[7].__setitem__(3, float("nan"))])
+def test_sigma_floor_fails_on_a_missing_margin(change):
+    rows = [[30.0 - code + 0.1 * (sample % 3) for code in range(model.CODES)] for sample in range(10)]
+    change(rows)
+    with pytest.raises(MeasureError):
+        model.sigma_floor(rows, 4.5, 10.0)
+    with pytest.raises(MeasureError):
+        model.sigma_lows(rows, 4.5)
 
 
 HEADER = """* ss

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from measure import samples
@@ -15,6 +17,61 @@ def test_low_known_answer():
     assert samples.low(values, 3) == pytest.approx(14.0)
     assert samples.low(values, 4.5) == pytest.approx(11.0)
     assert samples.low(list(reversed(values)), 4.5) == pytest.approx(11.0)
+
+
+# lower 10% points of chi-square from printed tables (degrees of freedom: value)
+CHI2_LOWER_10 = {7: 2.833, 19: 11.651, 49: 36.818}
+
+
+@pytest.mark.parametrize("dof, value", sorted(CHI2_LOWER_10.items()))
+def test_chi2_quantile_against_the_table(dof, value):
+    assert samples.chi2_quantile(0.10, dof) == pytest.approx(value, abs=0.001)
+
+
+def test_chi2_quantile_closed_form():
+    # two degrees of freedom: exponential with mean 2
+    for probability in (0.01, 0.1, 0.5, 0.9):
+        assert samples.chi2_quantile(probability, 2) == pytest.approx(-2 * math.log(1 - probability), rel=1e-9)
+
+
+@pytest.mark.parametrize("count", [8, 20, 50])
+def test_sigma_bound_against_the_table(count):
+    assert samples.sigma_bound(count) == pytest.approx(math.sqrt((count - 1) / CHI2_LOWER_10[count - 1]),
+                                                       rel=0.005)
+
+
+def test_sigma_bound_known_values():
+    assert samples.sigma_bound(50) == pytest.approx(1.151, rel=0.005)
+    assert samples.sigma_bound(50) == pytest.approx(1.1536, abs=0.0005)
+    assert samples.sigma_bound(20) == pytest.approx(1.277, abs=0.001)
+    assert samples.sigma_bound(8) == pytest.approx(1.572, abs=0.001)
+    # fewer samples, a wider bound
+    assert samples.sigma_bound(8) > samples.sigma_bound(20) > samples.sigma_bound(50) > 1
+
+
+@pytest.mark.parametrize("count", [1, 0])
+def test_sigma_bound_needs_two_samples(count):
+    with pytest.raises(MeasureError):
+        samples.sigma_bound(count)
+
+
+@pytest.mark.parametrize("probability, dof", [(0.0, 5), (1.0, 5), (0.1, 0)])
+def test_chi2_quantile_outside_its_range_fails(probability, dof):
+    with pytest.raises(MeasureError):
+        samples.chi2_quantile(probability, dof)
+
+
+def test_bounded_low_known_answer():
+    # mean 20, sample standard deviation 2, three samples
+    bound = math.sqrt(2 / (-2 * math.log(0.9)))
+    assert samples.bounded_low([18.0, 20.0, 22.0], 4.5) == pytest.approx(20.0 - 4.5 * 2 * bound)
+    assert samples.bounded_spread([22.0, 18.0, 20.0]) == pytest.approx((20.0, 2 * bound))
+
+
+@pytest.mark.parametrize("values", [[20.0], [], [20.0, float("nan")], [20.0, None, 21.0]])
+def test_bounded_low_needs_two_finite_values(values):
+    with pytest.raises(MeasureError):
+        samples.bounded_low(values, 4.5)
 
 
 @pytest.mark.parametrize("values", [[20.0], [], [20.0, float("nan")]])

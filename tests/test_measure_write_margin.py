@@ -1,3 +1,4 @@
+import math
 import pathlib
 import statistics
 import subprocess
@@ -13,6 +14,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
 TRIPS = [0.72, 0.66, 0.59, 0.53, 0.46, 0.40, 0.33, 0.26]
+# upper 90% bound on sigma of three samples, from the closed form of chi-square at 2 degrees of freedom
+THREE_SAMPLE_BOUND = math.sqrt(2 / (-2 * math.log(0.9)))
 
 
 def sweep(code, trip, write_code=0, table_code=None, flips=True, flips_back=False):
@@ -96,7 +99,7 @@ def test_corner_statistics(tmp_path):
             write_sweeps(tmp_path / f"{corner}_sample_{sample}", [trip + base + shift for trip in TRIPS])
     result = write_margin.corner_statistics(tmp_path)
     assert set(result) == {"tt", "fs"}
-    spread = 3 * statistics.stdev([-1.0, 0.0, 1.0]) / VDD
+    spread = 3 * statistics.stdev([-1.0, 0.0, 1.0]) * THREE_SAMPLE_BOUND / VDD
     for corner, base in (("tt", 0.0), ("fs", -0.1)):
         count, lows = result[corner]
         assert count == 3
@@ -119,8 +122,14 @@ def test_floor_script(tmp_path):
         write_sweeps(tmp_path / f"fs_sample_{sample}", [trip + shift for trip in TRIPS])
     result = run_script("--floor", 20, tmp_path)
     assert result.returncode == 0, result.stderr
-    # code 5 has 0.40 V, 22.2% of VDD less 1.7%, and code 6 misses 20%
+    # 3 sigma at the bound takes 5.1% of VDD, so code 4 keeps 25.6 - 5.1 and code 5 misses 20%
+    assert result.stdout.splitlines()[-1].endswith("| 4 |")
+    result = run_script("--floor", 14, "--sigma", 4.5, tmp_path)
+    assert result.returncode == 0, result.stderr
+    # 4.5 sigma at the bound takes 7.7%: code 5 keeps 14.5 and code 6 10.6
     assert result.stdout.splitlines()[-1].endswith("| 5 |")
+    result = run_script("--floor", 15, "--sigma", 4.5, tmp_path)
+    assert result.stdout.splitlines()[-1].endswith("| 4 |")
 
 
 @pytest.mark.parametrize("folder, message", [("write_margin_garbled", "not a number"),
@@ -174,3 +183,47 @@ def test_floor_at_sigma_weighs_each_code_by_its_own_sigma():
 def test_floor_at_sigma_fails_on_bad_input(means, sigmas, message):
     with pytest.raises(MeasureError, match=message):
         write_margin.floor_at_sigma(means, sigmas)
+
+
+def column(mean, deviation=1.0, count=50):
+    """count samples, half at each side of the mean, with exactly this sample standard deviation."""
+    step = deviation * math.sqrt((count - 1) / count)
+    return [mean + step if index % 2 else mean - step for index in range(count)]
+
+
+@pytest.mark.parametrize("means, point, bounded", [([25, 14.8, 20, 20, 20, 20, 20, 20], 7, 0),
+                                                   ([25, 20, 20, 20, 20, 20, 20, 14.8], 7, 6),
+                                                   ([25, 20, 14.8, 8, 20, 20, 20, 20], 2, 1),
+                                                   ([25, 20, 8, 14.8, 20, 20, 20, 20], 1, 1)])
+def test_bound_moves_the_floor(means, point, bounded):
+    # mean 14.8 and sigma 1: 10.3% at 4.5 sample sigma, 14.8 - 4.5 x 1.1536 = 9.6% at the bound
+    columns = [column(mean) for mean in means]
+    assert write_margin.floor_at_sigma(means, [statistics.stdev(values) for values in columns]) == point
+    assert write_margin.sample_floor(columns) == bounded
+    assert write_margin.sample_lows(columns, 4.5)[means.index(14.8)] == pytest.approx(9.609, abs=0.002)
+
+
+def test_bound_at_three_sigma():
+    # mean 13.2: 10.2 at three sample sigma, 9.74 at the bound
+    assert write_margin.sample_floor([column(20), column(13.2)], sigma=3) == 0
+    assert write_margin.sample_floor([column(20), column(13.6)], sigma=3) == 1
+
+
+@pytest.mark.parametrize("change, message", [(lambda columns: columns[4].pop(), "samples per code"),
+                                             (lambda columns: columns[0].pop(), "samples per code"),
+                                             (lambda columns: columns[3].__setitem__(7, float("nan")),
+                                              "code 3: 50 values"),
+                                             (lambda columns: columns[6].__setitem__(0, None), "code 6: 50 values")])
+def test_sample_floor_fails_on_a_missing_sample(change, message):
+    columns = [column(30.0 - 2 * code) for code in range(8)]
+    assert write_margin.sample_floor(columns) == 7
+    change(columns)
+    with pytest.raises(MeasureError, match=message):
+        write_margin.sample_floor(columns)
+    with pytest.raises(MeasureError, match=message):
+        write_margin.sample_lows(columns, 3)
+
+
+def test_sample_floor_needs_codes():
+    with pytest.raises(MeasureError, match="no codes"):
+        write_margin.sample_floor([])

@@ -80,8 +80,8 @@ def test_sample_lows_land_in_their_cells():
     assert sampled[("code 3", "ff")] == "24.0"
     model = cells(text, "Model bench per corner")
     # tt falls below the 10% guard at code 7, fs at code 3 though it recovers
-    assert model[("tt", "write-safe floor, mean - 3 sigma")] == "6"
-    assert model[("fs", "write-safe floor, mean - 3 sigma")] == "2"
+    assert model[("tt", "write-safe floor, mean - 3 bounded sigma")] == "6"
+    assert model[("fs", "write-safe floor, mean - 3 bounded sigma")] == "2"
 
 
 def test_missing_figure_fails():
@@ -156,16 +156,18 @@ def write_samples(folder, corner, figures):
 
 
 def test_array_sigma_tables_take_the_floor_at_4p5_sigma(tmp_path):
-    # every code has mean 20% - 4 x code and sigma 2, so mean - 4.5 sigma is 11 - 4 x code: floor 0
+    # every code has mean 20% - 4 x code and sigma 0.5, bounded at 3.08 x 0.5 for three samples, so mean - 4.5
+    # bounded sigma is 13.07 - 4 x code: floor 0, where the sample sigma would give 17.75 - 4 x code and floor 1
     for corner in plot_datasheet.CORNERS:
-        margins = [{f"margin_code{code}_pct": 20.0 - 4 * code + offset for code in range(8)} for offset in (-2, 0, 2)]
+        margins = [{f"margin_code{code}_pct": 20.0 - 4 * code + offset for code in range(8)}
+                   for offset in (-0.5, 0, 0.5)]
         write_samples(tmp_path / "write_margin", corner, margins)
         write_samples(tmp_path / "snm", corner, [{"read_snm_mv": 300 + offset, "halfsel_snm_mv": 200 + offset}
                                                  for offset in (-20, 0, 20)])
     text = plot_datasheet.array_sigma_tables(tmp_path)
     assert "| write-safe floor | 0 | 0 | 0 | 0 | 0 |" in text
-    assert "| code 0 | 11.0 | 11.0 | 11.0 | 11.0 | 11.0 |" in text
-    # SNM mean 300, sigma 20
+    assert "| code 0 | 13.1 | 13.1 | 13.1 | 13.1 | 13.1 |" in text
+    # SNM mean 300, sigma 20, at the sample sigma
     assert "| read_snm_mv, mean - 3 sigma | 240 | 240 | 240 | 240 | 240 |" in text
     assert "| read_snm_mv, mean - 4.5 sigma | 210 | 210 | 210 | 210 | 210 |" in text
 

@@ -125,9 +125,10 @@ so no stability or start-up row applies. doc/datasheet.md gives the code table p
 tester's code sweep and the area.
 
 The write-safe floor is the highest write code up to which every code keeps 10% of VDD of write
-margin at 4.5 sigma of the cell, a Gaussian extrapolation from the mean and sigma of 50 mismatch
-samples, because the array holds 256 cells. It is code 6 at tt and sf, 5 at ss and ff, and 3 at
-fs, one code under the three-sigma floor at four of the five corners (doc/notes/write_margin.md,
+margin at 4.5 sigma of the cell, a Gaussian extrapolation from the mean of 50 mismatch samples and
+the one-sided 90% upper confidence bound on their sigma (1.15 times the sample sigma), because the
+array holds 256 cells. It is code 6 at sf, 5 at tt, ss and ff, and 3 at fs, one code under the
+three-sigma floor, taken the same way, at every corner (doc/notes/write_margin.md,
 doc/datasheet.md). The floor bench takes the same floor from 50 samples of its own. The model raises
 write_unsafe above it, and the logic bench checks the flag against each corner's parameter file.
 The timed write writes both values at the floor code at ss and fs, from the controller's own
@@ -164,8 +165,8 @@ later, and the benches issue one every four cycles. Code 0 gives VDD_WL = VDD an
 lowest level. Tying rcode and wcode together gives one level for everything. The write code is bounded on
 both sides. A higher code lowers VDD_WL and weakens the write, so a write code above the
 write-safe floor (the highest code whose write margin keeps 10% of VDD at 4.5 sigma of cell
-mismatch, code 3 at fs) can fail. A lower code raises the word line of the half-selected word of the written row and
-takes read SNM from it. The default write code 0 keeps both margins at every corner.
+mismatch, sigma at its 90% upper confidence bound, code 3 at fs) can fail. A lower code raises
+the word line of the half-selected word of the written row and takes read SNM from it. The default write code 0 keeps both margins at every corner.
 
 ### Power-down
 
@@ -228,9 +229,10 @@ file leaves out the write-safe floor, so the model's write_unsafe stays unknown 
 The floor bench (`model/bench.py --floor`, a second command bench) sweeps the nominal write
 margin and the read SNM over the eight codes, runs the write-margin deck for 50 fixed-seed
 mismatch samples of its own, and writes the floor of mean minus 4.5 sigma, a Gaussian
-extrapolation from those samples, at which the model raises write_unsafe. A project row holds
-the default write code at or under that floor at every corner. The two benches are apart so
-that the planted fault on the model's read rows reruns only the read's block runs.
+extrapolation from those samples with sigma at its 90% upper confidence bound, above which the
+model raises write_unsafe. A project row holds the default write code at or under that floor at
+every corner. The two benches are apart so that the planted fault on the model's read rows
+reruns only the read's block runs.
 `make model-params` joins both benches' files into one parameter file per corner, and
 doc/datasheet.md describes how to use the model with those files in model/params/.
 

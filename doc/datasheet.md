@@ -73,7 +73,7 @@ VDD_WL at the word-line peak (% of VDD), extracted core:
 
 ![VDD_WL per code at the five corners](datasheet_vddwl.png)
 
-The read SNM and the write margin per code are taken on the schematic. The SNM is the butterfly margin of a cell whose word line sits at VDD_WL of the code and whose bitlines are at VDD. The write margin is the bitline voltage, in % of VDD, at which a cell holding 1 flips while its word line is at VDD_WL of the code. A write must keep a margin of 10% of VDD, the guard. Both are nominal (no mismatch) per code. The write margin under cell mismatch (mean minus three and 4.5 sigma of 50 samples) is given as well, from the write-margin bench, which runs every code in each sample. The read SNM under mismatch is held at the read code by its row (the table at the end).
+The read SNM and the write margin per code are taken on the schematic. The SNM is the butterfly margin of a cell whose word line sits at VDD_WL of the code and whose bitlines are at VDD. The write margin is the bitline voltage, in % of VDD, at which a cell holding 1 flips while its word line is at VDD_WL of the code. A write must keep a margin of 10% of VDD, the guard. Both are nominal (no mismatch) per code. The write margin under cell mismatch (mean minus three and 4.5 sigma of 50 samples, with sigma at its upper confidence bound) is given as well, from the write-margin bench, which runs every code in each sample. The read SNM under mismatch is held at the read code by its row (the table at the end).
 
 Read SNM (mV), schematic, no mismatch:
 
@@ -102,37 +102,37 @@ Write margin (% of VDD), schematic, no mismatch:
 | 7 | 13.2 | 12.2 | 11.9 | 16.7 | 6.1 |
 | write-safe floor | 7 | 7 | 7 | 7 | 5 |
 
-Write margin (% of VDD), schematic, mean minus three sigma of 50 mismatch samples:
+Write margin (% of VDD), schematic, mean minus three sigma of 50 mismatch samples, sigma at its 90% upper bound:
 
 | code | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 0 | 33.6 | 33.2 | 31.9 | 36.7 | 27.0 |
-| 1 | 30.3 | 29.4 | 28.5 | 33.0 | 23.2 |
-| 2 | 26.7 | 25.8 | 25.1 | 29.8 | 19.5 |
-| 3 | 23.1 | 22.2 | 21.7 | 26.1 | 15.9 |
-| 4 | 19.5 | 18.6 | 18.2 | 22.7 | 12.2 |
-| 5 | 15.9 | 15.0 | 14.7 | 19.2 | 8.6 |
-| 6 | 12.3 | 11.4 | 11.2 | 15.7 | 4.9 |
-| 7 | 8.8 | 7.7 | 7.7 | 12.1 | 1.3 |
+| 0 | 32.9 | 32.4 | 31.2 | 35.9 | 26.2 |
+| 1 | 29.5 | 28.7 | 27.8 | 32.2 | 22.5 |
+| 2 | 26.0 | 25.0 | 24.4 | 29.0 | 18.8 |
+| 3 | 22.4 | 21.5 | 21.0 | 25.4 | 15.1 |
+| 4 | 18.8 | 17.8 | 17.5 | 22.0 | 11.4 |
+| 5 | 15.2 | 14.3 | 14.1 | 18.4 | 7.8 |
+| 6 | 11.6 | 10.6 | 10.6 | 15.0 | 4.2 |
+| 7 | 8.1 | 7.0 | 7.1 | 11.4 | 0.5 |
 | write-safe floor | 6 | 6 | 6 | 7 | 4 |
 
 ![read SNM and write margin per code](datasheet_margins.png)
 
-The write-safe floor is the highest write code up to which every code keeps the 10% guard. It is stated at 4.5 sigma of the cell, because the array holds 256 cells: at three sigma about 29% of dies would have a cell beyond the figure, at 4.5 sigma about one in a thousand. The 4.5-sigma figures are a Gaussian extrapolation from the mean and sigma of the 50 samples, which reach only about 2.3 sigma on their own. The model's write_unsafe output is raised for a write code above the 4.5-sigma floor of its corner, which the floor bench takes from 50 mismatch samples of its own.
+The write-safe floor is the highest write code up to which every code keeps the 10% guard. It is stated at 4.5 sigma of the cell, because the array holds 256 cells: at three sigma about 29% of dies would have a cell beyond the figure, at 4.5 sigma about one in a thousand. The 4.5-sigma figures are a Gaussian extrapolation from the mean and sigma of the 50 samples, which reach only about 2.3 sigma on their own. The sigma of 50 samples is itself uncertain by about a tenth, so every floor, at three sigma and at 4.5 sigma, takes each code's sigma at its one-sided 90% upper confidence bound, 1.1536 times the sample sigma at 50 samples (sample sigma times the square root of 49 over 36.82, the lower 10% point of chi-square with 49 degrees of freedom). The two write-margin tables under mismatch are taken the same way, so each floor can be read off its table. They were printed by doc/plot_datasheet.py on the working tree of branch h-floor from the write-margin samples of the CI run of commit f616318 (2026-12-25), which has the same seeds and figures as the run above. The write_margin row at the end and the SNM figures are not floors and keep the sample sigma. The model's write_unsafe output is raised for a write code above the 4.5-sigma floor of its corner, which the floor bench takes from 50 mismatch samples of its own.
 
-Write margin (% of VDD), schematic, mean minus 4.5 sigma of the same 50 mismatch samples (a Gaussian extrapolation):
+Write margin (% of VDD), schematic, mean minus 4.5 sigma of the same 50 mismatch samples, sigma at its 90% upper bound (a Gaussian extrapolation):
 
 | code | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 0 | 31.1 | 30.7 | 29.4 | 34.1 | 24.4 |
-| 1 | 27.9 | 27.0 | 26.1 | 30.4 | 20.7 |
-| 2 | 24.4 | 23.3 | 22.7 | 27.3 | 17.0 |
-| 3 | 20.8 | 19.9 | 19.4 | 23.6 | 13.4 |
-| 4 | 17.2 | 16.2 | 16.0 | 20.3 | 9.7 |
-| 5 | 13.6 | 12.6 | 12.5 | 16.8 | 6.1 |
-| 6 | 10.1 | 9.0 | 9.1 | 13.3 | 2.5 |
-| 7 | 6.6 | 5.4 | 5.7 | 9.7 | -1.1 |
-| write-safe floor | 6 | 5 | 5 | 6 | 3 |
+| 0 | 30.0 | 29.6 | 28.2 | 32.9 | 23.3 |
+| 1 | 26.8 | 25.8 | 25.0 | 29.2 | 19.5 |
+| 2 | 23.3 | 22.2 | 21.7 | 26.1 | 15.8 |
+| 3 | 19.7 | 18.8 | 18.4 | 22.5 | 12.3 |
+| 4 | 16.1 | 15.1 | 15.0 | 19.2 | 8.6 |
+| 5 | 12.6 | 11.6 | 11.5 | 15.7 | 5.0 |
+| 6 | 9.0 | 8.0 | 8.1 | 12.2 | 1.4 |
+| 7 | 5.6 | 4.4 | 4.7 | 8.6 | -2.2 |
+| write-safe floor | 5 | 5 | 5 | 6 | 3 |
 
 The read SNM under mismatch, at the read code, and the half-selected SNM at the write code:
 
@@ -152,7 +152,7 @@ The codes are chosen per part, or per lot, by sweeping them on the tester and ke
 2. Write code. With rcode at the value just found, write the checkerboard and its complement at wcode 0, then 1, and so on up to 7, and read back at the chosen rcode each time, at the lowest supply and the coldest temperature the tester reaches. The highest code at which every write passes is the limit. Use one code less even where every code passes, because a part's cell mismatch takes about one code of write margin, as the two write tables show. A lower write code is always safe for the written word but takes read SNM from the other word of the row, which the half-selected SNM row holds down to code 0 at every corner.
 3. Keep the chosen write code at or under the write-safe floor at 4.5 sigma in the table above. The model's write_unsafe output flags any code above it.
 
-`make code-sweep CORNER=ss` runs the same sweep on the model with the parameters of one corner (model/params/CORNER.params) and prints the chosen pair. On the model every read code passes at every corner, because the split at sae stays above 650 mV, so the sweep picks rcode 7. Its write codes keep one code under write_unsafe, which now sits at the 4.5-sigma floor, so it picks wcode 5 at tt and sf, 4 at ss and ff and 2 at fs, with the parameter files of the CI run above.
+`make code-sweep CORNER=ss` runs the same sweep on the model with the parameters of one corner (model/params/CORNER.params) and prints the chosen pair. On the model every read code passes at every corner, because the split at sae stays above 650 mV, so the sweep picks rcode 7. Its write codes keep one code under write_unsafe, which now sits at the 4.5-sigma floor, so it picks wcode 5 at sf, 4 at tt, ss and ff and 2 at fs, with the parameter files in model/params/ (the CI run's model bench of commit f616318 and the floor bench rerun with the bound on the working tree of branch h-floor, 2026-12-25).
 
 `make code-sweep-transistors CORNER=ss` runs the read codes on transistors instead: the model bench's timed read at each code, outside CI. At ss, 1.62 V and -40 C (run outside CI on the netlists of the CI run of commit f9811a5, with the Yosys controller and a 50% clock, 15 CPU minutes; not rerun on the routed controller) every code passed:
 

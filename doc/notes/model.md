@@ -30,7 +30,7 @@ The circuit fault that moves a model figure was first a pass gate typed 4.2 um w
 
 ## The tester's sweep passes every read code
 
-The model's split at sae stays above 687 mV and its access within 6.8 ns at every code and corner, so every read code passes the sweep's rule of 150 mV and 12 ns. The sweep then picks code 7 for reads, because no higher code fails. Writes keep one code under the highest code that the flag allows. That rule was set while the flag took the nominal write margin, and mismatch took about one code of it. With the flag now at 4.5 sigma (below), the code of margin is kept twice, and the sweep picks 5 at tt, 4 at ss and 2 at fs. The rule is left as it is until the datasheet's sweep is redone.
+The model's split at sae stays above 687 mV and its access within 6.8 ns at every code and corner, so every read code passes the sweep's rule of 150 mV and 12 ns. The sweep then picks code 7 for reads, because no higher code fails. Writes keep one code under the highest code that the flag allows. That rule was set while the flag took the nominal write margin, and mismatch took about one code of it. With the flag now at 4.5 sigma (below), the code of margin is kept twice, and the sweep picks 5 at sf, 4 at tt, ss and ff and 2 at fs (`make code-sweep CORNER=C` on the parameter files of the bound, below). The rule is left as it is until the datasheet's sweep is redone.
 
 ## The write-safe flag at 4.5 sigma
 
@@ -47,6 +47,18 @@ Results of `signoff sim signoff/intwordlinesram.toml model --corner tt,ss,ff,sf,
 | ff | 7 | 6 | 5 | 12.54 | 9.11 |
 | sf | 7 | 7 | 6 | 13.30 | 9.73 |
 | fs | 5 | 4 | 3 | 13.41 | 9.73 |
+
+Every floor now takes each code's sigma at its one-sided 90% upper confidence bound, 1.1536 times the sample sigma at 50 samples (Write margin and the write-safe floor, section Sigma at its upper confidence bound). The floor bench rerun that way at each corner (`signoff sim signoff/intwordlinesram.toml floor --corner C --samples 0 -j 1 --out /tmp/runs/floor-floor-C`, working tree of branch h-floor, 2026-12-25, schematic cells) gives:
+
+| corner | nominal floor | 3-sigma floor | 4.5-sigma floor | code at the 4.5-sigma floor, mean - 4.5 sigma (% of VDD) | next code (% of VDD) |
+|---|---|---|---|---|---|
+| tt | 7 | 6 | 5 | 12.60 | 9.04 |
+| ss | 7 | 6 | 5 | 11.57 | 7.97 |
+| ff | 7 | 6 | 5 | 11.54 | 8.13 |
+| sf | 7 | 7 | 6 | 12.20 | 8.63 |
+| fs | 5 | 4 | 3 | 12.27 | 8.59 |
+
+Only the floor at tt moves, from 6 to 5, and the floor bench's samples give the same figures as the write-margin bench's samples of the CI run of commit f616318.
 
 The floor bench's floor.params carries the 4.5-sigma floor as write_floor, and the bench prints every code's mean minus 4.5 sigma (write_margin_codeN_4p5sigma_pct) and the three floors. The logic bench now runs once with each corner's parameter file, so the flag is checked against every corner's floor.
 

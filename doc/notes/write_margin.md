@@ -37,9 +37,9 @@ The values.csv of a run holds only the row's mean minus and plus three sigma, so
 
 ## Floors at 4.5 sigma
 
-With 256 cells a die has a cell beyond three sigma about 29% of the time, so the floors are stated at 4.5 sigma, which leaves about one die in a thousand with a cell beyond. `floor_at_sigma` in measure/write_margin.py takes each code's mean and sigma over the 50 samples and returns the highest code up to which every code keeps mean minus 4.5 sigma at or above the 10% guard. 50 samples reach only about 2.3 sigma, so the figure is a Gaussian extrapolation of their mean and sigma.
+With 256 cells a die has a cell beyond three sigma about 29% of the time, so the floors are stated at 4.5 sigma, which leaves about one die in a thousand with a cell beyond. `floor_at_sigma` in measure/write_margin.py takes each code's mean and sigma over the 50 samples and returns the highest code up to which every code keeps mean minus 4.5 sigma at or above the 10% guard. 50 samples reach only about 2.3 sigma, so the figure is a Gaussian extrapolation of their mean and sigma. Since 2026-12-25 the sigma is taken at its upper confidence bound (next section). The table below is the earlier one, with the sample sigma.
 
-Mean minus 4.5 sigma in % of VDD, on the schematic, from `signoff sim signoff/intwordlinesram.toml write_margin --corner ss,fs --samples 50 -j 2 --out build/h2_wm` and the same with `--corner tt,ff,sf --out build/h2_wm3` (2026-12-24):
+Mean minus 4.5 sigma (sample sigma) in % of VDD, on the schematic, from `signoff sim signoff/intwordlinesram.toml write_margin --corner ss,fs --samples 50 -j 2 --out build/h2_wm` and the same with `--corner tt,ff,sf --out build/h2_wm3` (2026-12-24):
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | floor at 4.5 sigma | floor at 3 sigma |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -50,3 +50,23 @@ Mean minus 4.5 sigma in % of VDD, on the schematic, from `signoff sim signoff/in
 | fs | 24.4 | 20.7 | 17.0 | 13.4 | 9.7 | 6.1 | 2.5 | -1.1 | 3 | 4 |
 
 The floor drops by one code at ss, ff, sf and fs and holds at tt, where code 6 keeps 10.1%, so the lowest floor across the corners is now code 3, at fs. The floors at three sigma are those of the table above. The sigma is 1.4 to 1.7% of VDD at every corner and code, so 1.5 more sigma costs 2.1 to 2.6% of VDD, a little under one code's step of about 3.6%.
+
+## Sigma at its upper confidence bound
+
+The sigma of 50 samples is itself uncertain by about a tenth, so mean minus 4.5 sigma has a standard error of about half a sigma, 0.7% of VDD at tt. Every floor now takes each code's sigma at its one-sided 90% upper confidence bound, the sample sigma times sqrt((n - 1) / chi2), where chi2 is the lower 10% point of the chi-square distribution with n - 1 degrees of freedom. At n = 50 that point is 36.82 and the factor 1.1536, so 4.5 sigma at the bound is 5.19 sample sigma. `sigma_bound` in measure/samples.py finds the point by bisection on the regularized incomplete gamma function, and the floor bench, `sample_floor` in measure/write_margin.py and the datasheet's tables all take it from there. The 3-sigma floors take the bound as well. The write_margin row and the SNM figures are not floors and keep the sample sigma.
+
+Mean minus 4.5 sigma at the bound in % of VDD, on the schematic, from the 50 write-margin samples per corner of the CI run of commit f616318 (pinned to two cores, 2026-12-25), printed by `python3 -m measure.write_margin --floor 10 --sigma 4.5 build/signoff/intwordlinesram/spec/write_margin` on that run's folder on the working tree of branch h-floor. The floor bench's own samples of that run (write_samples.csv, the same seeds) give the same figures to 0.01%.
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | floor at 4.5 sigma | with the sample sigma | floor at 3 sigma |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 29.96 | 26.80 | 23.34 | 19.70 | 16.10 | 12.60 | 9.04 | 5.60 | 5 | 6 | 6 |
+| ss | 29.58 | 25.85 | 22.21 | 18.79 | 15.12 | 11.57 | 7.97 | 4.35 | 5 | 5 | 6 |
+| ff | 28.21 | 24.98 | 21.67 | 18.35 | 14.97 | 11.54 | 8.13 | 4.70 | 5 | 5 | 6 |
+| sf | 32.95 | 29.20 | 26.14 | 22.48 | 19.22 | 15.66 | 12.20 | 8.63 | 6 | 6 | 7 |
+| fs | 23.26 | 19.54 | 15.83 | 12.27 | 8.59 | 4.98 | 1.42 | -2.19 | 3 | 3 | 4 |
+
+The bound costs 1.1 to 1.2% of VDD at 4.5 sigma, a third of a code. Only tt moves. The floor bench was then run at each corner on the working tree of branch h-floor (`signoff sim signoff/intwordlinesram.toml floor --corner C --samples 0 -j 1 --out /tmp/runs/floor-floor-C`, 2026-12-25, 2.3 to 2.8 CPU minutes a corner). Its sample margins (write_samples.csv) matched the CI run's byte for byte at every corner, so it printed the floors of the table, and model/params/ holds them.
+
+## The floor at tt stood on the point estimate
+
+The floor at tt was published as code 6, where mean minus 4.5 sample sigma was 10.07% against the 10% guard. That is a tenth of the figure's own standard error from the guard, so another 50 seeds would have put the floor at 5 about as often as at 6. The cause was taking the sample sigma of 50 samples as the cell's sigma. The fix is the bound above, which puts code 6 at tt at 9.04% and the floor at 5. The floors at ss (5) and fs (3), at which the timed write runs, and the default write code of 0 are unchanged. The model's write_unsafe at tt now flags code 6.
