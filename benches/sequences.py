@@ -53,6 +53,8 @@ SEQUENCES = {
         ("stop", 2000.0, {"window": (1000.0, 2000.0)}), ("wake",),
         ("read", 17), ("read", 3),
     ],
+    # 1 into bit 0 of word 0 (cell r0c0) and 0 into bit 0 of word 1 (r0c1), each over the opposite value
+    "timed_write": [("write", 0, 0x01), ("write", 1, 0x00)],
     "march": ([("write", address, march_data(address)) for address in range(32)]
               + [("read", address) for address in range(32)]),
     # both words of a row before either is read, first and last rows, walking address bits

@@ -11,9 +11,23 @@ Timed write at the write code, reduced deck, clock 55% high
 .include $ROOT/netlist/decoder.spice
 .include $ROOT/build/controller.spice
 .include $ROOT/benches/codes.inc
-.include $ROOT/benches/timed_write_pins.inc
+.include $ROOT/benches/stim/timed_write.inc
 
 vvdd vdd 0 {vdd}
+
+* code pins
+vrcode0 rcode0_src 0 {vdd*rcode0}
+rrcode0 rcode0_src rcode0 200
+vrcode1 rcode1_src 0 {vdd*rcode1}
+rrcode1 rcode1_src rcode1 200
+vrcode2 rcode2_src 0 {vdd*rcode2}
+rrcode2 rcode2_src rcode2 200
+vwcode0 wcode0_src 0 {vdd*wcode0}
+rwcode0 wcode0_src wcode0 200
+vwcode1 wcode1_src 0 {vdd*wcode1}
+rwcode1 wcode1_src wcode1 200
+vwcode2 wcode2_src 0 {vdd*wcode2}
+rwcode2 wcode2_src wcode2 200
 
 * controller
 xcontrol clk rst_n cs we addr4 addr3 addr2 addr1 addr0 din7 din6
@@ -268,7 +282,7 @@ cwl15 wl15 0 6.4f
 .ic v(xr0c14.q)=0 v(xr0c15.qb)=0
 .ic v(xol0.q)=0
 
-.save v(clk) v(vdd) v(addr0) v(din0) v(wl0)
+.save v(clk) v(vdd) v(addr0) v(din0) v(wde) v(wl0)
 .save v(xr0c0.q) v(xr0c0.qb) v(xr0c1.q) v(xr0c1.qb)
 .tran 50p {stop_time} 0 50p
 
@@ -277,7 +291,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata timed_write.dat v(clk) v(vdd) v(addr0) v(din0) v(wl0) v(xr0c0.q) v(xr0c0.qb) v(xr0c1.q) v(xr0c1.qb)
+wrdata timed_write.dat v(clk) v(vdd) v(addr0) v(din0) v(wde) v(wl0) v(xr0c0.q) v(xr0c0.qb) v(xr0c1.q) v(xr0c1.qb)
 .endc
 
 .end

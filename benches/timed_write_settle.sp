@@ -1,14 +1,19 @@
-Write cut short, the time a flipped cell needs before its word line may fall
+Write cut short, how long before the end of its drive a cell must flip
 
 * Two cells of one row, each behind its precharge, the column mux and the
 * write driver, with their word line from the schematic selector and driver
-* held on at the write code. The word line and wde fall at a time that is
-* swept in 20 ps steps across the flip, and each step records whether the
+* held on at the write code. wde falls at a time that is swept in 20 ps steps
+* from just after its rise to past the flip, and the word line follows it by
+* the controller's own delay, as in a write. Each step records whether the
 * cells keep the written value. It has no row and runs outside CI.
 
 .include $ROOT/benches/codes.inc
 
-.param fall_ns=3
+* The row select rises wordline_delay_ns after wde's source falls, so that the
+* word line's fall at half its peak follows wde's at VDD/2 by 0.614 ns, the
+* controller's own 0.615 ns at ss, code 5 in the timed write. fs, code 3 takes
+* 0.39 (0.450 ns against the timed write's 0.448 ns) through --at.
+.param fall_ns=3 wordline_delay_ns=0.555
 vsup vdd 0 {vdd}
 vfall fall_time 0 {fall_ns}
 
@@ -23,9 +28,9 @@ vleg5 leg5 0 {wcode > 5 ? vdd : 0}
 vleg6 leg6 0 {wcode > 6 ? vdd : 0}
 xselector en leg0 leg1 leg2 leg3 leg4 leg5 leg6 0 vdd_wl vdd 0 wl_selector
 
-* Row select, precharge and wde through 200 ohm with 0.1 ns edges. The word
-* line rises at 1 ns and falls with wde at fall_ns.
-vdec dec_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {fall_ns * 1n} 0 {fall_ns * 1n + 0.1n} {vdd})
+* row select, precharge and wde through 200 ohm with 0.1 ns edges
+vdec dec_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {(fall_ns + wordline_delay_ns) * 1n} 0
++ {(fall_ns + wordline_delay_ns) * 1n + 0.1n} {vdd})
 rdec dec_src dec_n 200
 xdriver dec_n wl vdd_wl 0 wl_driver
 vpre pre_src 0 pwl(0 0 0.9n 0 1n {vdd})
@@ -72,22 +77,22 @@ cwblb_zero wblb_zero 0 2f
 
 .ic v(xone.q)=0 v(xzero.qb)=0
 
-.save v(vdd) v(fall_time) v(wl) v(xone.q) v(xone.qb) v(xzero.q) v(xzero.qb)
+.save v(vdd) v(fall_time) v(wde) v(wl) v(xone.q) v(xone.qb) v(xzero.q) v(xzero.qb)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let step = 0
-while step < 40
-  let fall = 1.3 + 0.02 * step
+while step < 50
+  let fall = 1.12 + 0.02 * step
   set fall = "$&fall"
   alterparam fall_ns = $fall
   reset
   tran 5p 8n 0 5p
   let index = step
   set index = "$&index"
-  wrdata settle_{$index}.dat v(vdd) v(fall_time) v(wl) v(xone.q) v(xone.qb) v(xzero.q) v(xzero.qb)
+  wrdata settle_{$index}.dat v(vdd) v(fall_time) v(wde) v(wl) v(xone.q) v(xone.qb) v(xzero.q) v(xzero.qb)
   let step = step + 1
 end
 .endc

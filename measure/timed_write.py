@@ -1,4 +1,4 @@
-"""Time from each written cell's flip to the fall of its word line, from the table that benches/timed_write.sp writes."""
+"""Time from each written cell's flip to the end of its drive, from the table that benches/timed_write.sp writes."""
 
 import argparse
 import pathlib
@@ -10,11 +10,13 @@ from measure.wrdata import MeasureError, read, run_folder
 
 TABLE = "timed_write.dat"
 CELLS = ("xr0c0", "xr0c1")
-COLUMNS = ("time", "v(clk)", "v(vdd)", "v(addr0)", "v(din0)", "v(wl0)") + tuple(
+COLUMNS = ("time", "v(clk)", "v(vdd)", "v(addr0)", "v(din0)", "v(wde)", "v(wl0)") + tuple(
     f"v({cell}.{node})" for cell in CELLS for node in ("q", "qb"))
 
 SETTLE_CELLS = (("xone", 1), ("xzero", 0))
 SETTLE_TABLE = re.compile(r"settle_(\d+)\.dat")
+SETTLE_COLUMNS = ("time", "v(vdd)", "v(fall_time)", "v(wde)", "v(wl)") + tuple(
+    f"v({cell}.{node})" for cell, _ in SETTLE_CELLS for node in ("q", "qb"))
 
 # a word-line pulse is found at a quarter of VDD, under the lowest VDD_WL
 PULSE_SHARE = 0.25
@@ -31,6 +33,23 @@ def pulses(time, wordline, level):
     return list(zip(rises, falls))
 
 
+def drive_end(time, wde, wordline, top, start, stop, write):
+    """(end of the drive in s, the edge that ended it, word-line peak in V) of a write between start and
+    stop: wde's fall at VDD/2 or the word line's fall at half its own peak, whichever comes first."""
+    inside = [index for index, point in enumerate(time) if start <= point <= stop]
+    peak_index = max(inside, key=lambda index: wordline[index])
+    peak = wordline[peak_index]
+    ends = []
+    for edge, values, level, after in (("wde", wde, top / 2, start),
+                                       ("word line", wordline, peak / 2, time[peak_index])):
+        falls = crossings(time, values, level, rising=False, start=after)
+        if not falls or falls[0] > stop:
+            raise MeasureError(f"{write}: {edge} does not fall")
+        ends.append((falls[0], edge))
+    ended, edge = min(ends)
+    return ended, edge, peak
+
+
 def level_at(time, values, when):
     """Sample at the first time point at or after when."""
     for index, point in enumerate(time):
@@ -40,8 +59,8 @@ def level_at(time, values, when):
 
 
 def write_results(table):
-    """[(start of the pulse in s, cell, written bit, flip to word-line fall in s or None if the cell failed,
-    word-line peak in V)]."""
+    """[(start of the pulse in s, cell, written bit, flip to the end of drive in s or None if the cell failed,
+    word-line peak in V, the edge that ended the drive)]."""
     time, wordline = table["time"], table["v(wl0)"]
     top = supply(table)
     found = pulses(time, wordline, PULSE_SHARE * top)
@@ -49,7 +68,7 @@ def write_results(table):
         raise MeasureError("the word line never rises")
 
     results = []
-    for number, (rise, fall) in enumerate(found):
+    for number, (rise, _) in enumerate(found):
         # the cell's state is judged just before the next write, or at the end of the run
         end = found[number + 1][0] if number + 1 < len(found) else time[-1]
         cell = CELLS[1 if level_at(time, table["v(addr0)"], rise) > top / 2 else 0]
@@ -59,23 +78,19 @@ def write_results(table):
         if (level_at(time, split, rise) > 0) == bool(bit):
             raise MeasureError(f"write at {rise * 1e9:.2f} ns: {cell} already holds {bit}")
 
-        # the word line's fall at half its own peak
-        inside = [index for index, point in enumerate(time) if rise <= point <= fall]
-        peak_index = max(inside, key=lambda index: wordline[index])
-        falls = crossings(time, wordline, wordline[peak_index] / 2, rising=False, start=time[peak_index])
-        if not falls:
-            raise MeasureError(f"write at {rise * 1e9:.2f} ns: the word line does not fall")
+        ended, edge, peak = drive_end(time, table["v(wde)"], wordline, top, rise, end,
+                                      f"write at {rise * 1e9:.2f} ns")
 
         window = [index for index, point in enumerate(time) if rise <= point <= end]
         held = (split[window[-1]] > 0) == bool(bit)
         flips = crossings([time[index] for index in window], [split[index] for index in window], 0.0, rising=bool(bit))
-        margin = falls[0] - flips[-1] if held and flips else None
-        results.append((rise, cell, bit, margin, wordline[peak_index]))
+        margin = ended - flips[-1] if held and flips else None
+        results.append((rise, cell, bit, margin, peak, edge))
     return results
 
 
 def figures(table):
-    """The smallest flip to fall in ns, printed only when every cell was written, the failed cells, and
+    """The smallest flip to the end of drive in ns, printed only when every cell was written, the failed cells, and
     the lowest word-line peak in % of VDD.
 
     The peak is there so that a run whose every write fails still prints a figure that mismatch moves.
@@ -91,10 +106,11 @@ def figures(table):
 
 
 def settle_cut(tables):
-    """Flip to word-line fall of the shortest cut after which every longer cut keeps the written bit, per cell.
+    """Flip to the end of drive at the shortest cut after which every longer cut keeps the written bit,
+    per cell.
 
-    tables are the sweep's runs in any order, each with the word line cut at its v(fall_time) in ns.
-    Returns {cell: (cut in ns, flip to fall in s)}.
+    tables are the sweep's runs in any order, each with wde cut at its v(fall_time) in ns and the word
+    line after it. Returns {cell: (cut in ns, flip to the end of drive in s)}.
     """
     if not tables:
         raise MeasureError("no sweep tables")
@@ -103,16 +119,16 @@ def settle_cut(tables):
     for cell, bit in SETTLE_CELLS:
         outcomes = []
         for table in tables:
-            time, wordline = table["time"], table["v(wl)"]
+            time = table["time"]
+            cut = table["v(fall_time)"][0]
             split = [high - low for high, low in zip(table[f"v({cell}.q)"], table[f"v({cell}.qb)"])]
             if (split[0] > 0) == bool(bit):
                 raise MeasureError(f"{cell} already holds {bit} at the start")
-            falls = crossings(time, wordline, max(wordline) / 2, rising=False)
+            ended, _, _ = drive_end(time, table["v(wde)"], table["v(wl)"], supply(table), time[0], time[-1],
+                                    f"cut at {cut:.3f} ns")
             flips = crossings(time, split, 0.0, rising=bool(bit))
             kept = (split[-1] > 0) == bool(bit)
-            if not falls:
-                raise MeasureError(f"the word line cut at {table['v(fall_time)'][0]:.3f} ns does not fall")
-            outcomes.append((table["v(fall_time)"][0], kept and bool(flips), falls[0] - flips[-1] if flips else None))
+            outcomes.append((cut, kept and bool(flips), ended - flips[-1] if flips else None))
         if not outcomes[-1][1]:
             raise MeasureError(f"{cell} is not written even by the longest cut")
         first = len(outcomes)
@@ -131,9 +147,9 @@ def print_settle(spec_folder):
     worst = None
     for folder in folders:
         paths = [path for path in folder.iterdir() if SETTLE_TABLE.fullmatch(path.name)]
-        tables = [read(path, ("time", "v(fall_time)", "v(wl)")) for path in paths]
+        tables = [read(path, SETTLE_COLUMNS) for path in paths]
         for cell, (cut, margin) in settle_cut(tables).items():
-            print(f"{folder.name} {cell}: shortest cut {cut:.2f} ns, flip {margin * 1e9:.3f} ns before the fall")
+            print(f"{folder.name} {cell}: shortest cut {cut:.2f} ns, flip {margin * 1e9:.3f} ns before the end of drive")
             worst = margin if worst is None else max(worst, margin)
     print(f"settle_ns = {worst * 1e9:.4g}")
 
@@ -142,7 +158,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m measure.timed_write")
     parser.add_argument("folder", nargs="?", help="a run folder, or with --settle the sweep's folder of runs")
     parser.add_argument("--settle", action="store_true",
-                        help="print the flip to word-line fall at the shortest cut that writes, per run and cell")
+                        help="print the flip to the end of drive at the shortest cut that writes, per run and cell")
     options = parser.parse_args(arguments)
     try:
         if options.settle:
@@ -159,8 +175,8 @@ def main(arguments):
         print(f"timed_write: the table has no column {error}", file=sys.stderr)
         return 1
 
-    for rise, cell, bit, margin, _ in results:
-        outcome = "not written" if margin is None else f"flips {margin * 1e9:.3f} ns before its word line falls"
+    for rise, cell, bit, margin, _, edge in results:
+        outcome = "not written" if margin is None else f"flips {margin * 1e9:.3f} ns before its drive ends ({edge} falls first)"
         print(f"write of {bit} at {rise * 1e9:.2f} ns into {cell}: {outcome}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

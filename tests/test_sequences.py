@@ -62,3 +62,22 @@ def test_clock_include_gives_one_period_and_duty():
                     ".param clock_period=5n clock_duty=0.55\n.param clock_period=4n clock_duty=0.5\n"):
         with pytest.raises(ValueError, match="no single period"):
             sequences.clock(garbled)
+
+
+def changes(points):
+    """(time, level) of each edge's start."""
+    return [(time, after) for (time, level), (_, after) in zip(points, points[1:]) if level != after]
+
+
+def test_timed_write_writes_each_cell_over_its_opposite_half_a_period_ahead():
+    pins, expect = sequences.build(sequences.SEQUENCES["timed_write"])
+    assert rising(pins["clk"].points)[:6] == [5.0, 10.0, 15.0, 20.0, 25.0, 30.0]
+    # sampled at 5 and 25 ns, every pin set 2.5 ns before
+    assert changes(pins["cs"].points) == [(2.5, 1), (7.5, 0), (22.5, 1), (27.5, 0)]
+    assert changes(pins["we"].points) == [(2.5, 1)]
+    assert changes(pins["din0"].points) == [(2.5, 1), (22.5, 0)]
+    assert changes(pins["addr0"].points) == [(22.5, 1)]
+    assert changes(pins["rst_n"].points) == [(3.0, 1)]
+    for pin in ["pd"] + [f"addr{bit}" for bit in range(1, 5)] + [f"din{bit}" for bit in range(1, 8)]:
+        assert pins[pin].points == [(0.0, 0)], pin
+    assert expect["reads"] == [] and expect["stop_ns"] == 47.75
