@@ -53,8 +53,9 @@ SEQUENCES = {
         ("stop", 2000.0, {"window": (1000.0, 2000.0)}), ("wake",),
         ("read", 17), ("read", 3),
     ],
-    # 1 into bit 0 of word 0 (cell r0c0) and 0 into bit 0 of word 1 (r0c1), each over the opposite value
-    "timed_write": [("write", 0, 0x01), ("write", 1, 0x00)],
+    # 1 into bit 0 of word 0 (cell r0c0) and 0 into bit 0 of word 1 (r0c1), each over the opposite value.
+    # The run ends two cycles after the last write, once its word line is down and precharge is back.
+    "timed_write": [("write", 0, 0x01), ("write", 1, 0x00, {"cycles": 2})],
     "march": ([("write", address, march_data(address)) for address in range(32)]
               + [("read", address) for address in range(32)]),
     # both words of a row before either is read, first and last rows, walking address bits
@@ -125,7 +126,7 @@ def build(operations):
                 expect["window_start_ns"] = edge
             elif window == "end":
                 expect["window_end_ns"] = edge + CYCLES_PER_ACCESS * PERIOD
-            cycles = ENTRY_EDGES if options.get("pd") else CYCLES_PER_ACCESS
+            cycles = options.get("cycles", ENTRY_EDGES if options.get("pd") else CYCLES_PER_ACCESS)
             clock_edges += [edge + PERIOD * cycle for cycle in range(cycles)]
             edge += PERIOD * cycles
 

@@ -9,10 +9,10 @@ Write cut short, how long before the end of its drive a cell must flip
 
 .include $ROOT/benches/codes.inc
 
-* The row select rises wordline_delay_ns after wde's source falls, so that the
-* word line's fall at half its peak follows wde's at VDD/2 by 0.614 ns, the
-* controller's own 0.615 ns at ss, code 5 in the timed write. fs, code 3 takes
-* 0.39 (0.450 ns against the timed write's 0.448 ns) through --at.
+* The row select rises wordline_delay_ns after wde's source falls. 0.555 puts
+* the word line's fall at half its peak 0.61 ns after wde's at VDD/2, as the
+* controller does in the timed write at ss, code 5. fs, code 3 takes 0.39
+* (0.45 ns) through --at.
 .param fall_ns=3 wordline_delay_ns=0.555
 vsup vdd 0 {vdd}
 vfall fall_time 0 {fall_ns}

@@ -71,7 +71,7 @@ def changes(points):
 
 def test_timed_write_writes_each_cell_over_its_opposite_half_a_period_ahead():
     pins, expect = sequences.build(sequences.SEQUENCES["timed_write"])
-    assert rising(pins["clk"].points)[:6] == [5.0, 10.0, 15.0, 20.0, 25.0, 30.0]
+    assert rising(pins["clk"].points) == [5.0, 10.0, 15.0, 20.0, 25.0, 30.0, 35.0]
     # sampled at 5 and 25 ns, every pin set 2.5 ns before
     assert changes(pins["cs"].points) == [(2.5, 1), (7.5, 0), (22.5, 1), (27.5, 0)]
     assert changes(pins["we"].points) == [(2.5, 1)]
@@ -80,4 +80,4 @@ def test_timed_write_writes_each_cell_over_its_opposite_half_a_period_ahead():
     assert changes(pins["rst_n"].points) == [(3.0, 1)]
     for pin in ["pd"] + [f"addr{bit}" for bit in range(1, 5)] + [f"din{bit}" for bit in range(1, 8)]:
         assert pins[pin].points == [(0.0, 0)], pin
-    assert expect["reads"] == [] and expect["stop_ns"] == 47.75
+    assert expect["reads"] == [] and expect["stop_ns"] == 37.75
