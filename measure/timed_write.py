@@ -149,7 +149,8 @@ def print_settle(spec_folder):
         paths = [path for path in folder.iterdir() if SETTLE_TABLE.fullmatch(path.name)]
         tables = [read(path, SETTLE_COLUMNS) for path in paths]
         for cell, (cut, margin) in settle_cut(tables).items():
-            print(f"{folder.name} {cell}: shortest cut {cut:.2f} ns, flip {margin * 1e9:.3f} ns before the end of drive")
+            print(f"{folder.name} {cell}: shortest cut {cut:.2f} ns, "
+                  f"flip {margin * 1e9:.3f} ns before the end of drive")
             worst = margin if worst is None else max(worst, margin)
     print(f"settle_ns = {worst * 1e9:.4g}")
 
@@ -176,7 +177,8 @@ def main(arguments):
         return 1
 
     for rise, cell, bit, margin, _, edge in results:
-        outcome = "not written" if margin is None else f"flips {margin * 1e9:.3f} ns before its drive ends ({edge} falls first)"
+        outcome = ("not written" if margin is None
+                   else f"flips {margin * 1e9:.3f} ns before its drive ends ({edge} falls first)")
         print(f"write of {bit} at {rise * 1e9:.2f} ns into {cell}: {outcome}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

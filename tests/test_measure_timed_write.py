@@ -45,8 +45,10 @@ def table(writes, end_ns=None, disturbs=()):
                 address, data = VDD * column, VDD * bit
             if rise <= now <= fall + width:
                 wordline = ramp(now, rise, 0.5, 0, peak) if now < fall else ramp(now, fall, width, peak, 0)
-            if rise - 0.5 <= now <= enable_fall + 0.4:
-                enable = ramp(now, rise - 0.5, 0.2, 0, VDD) if now < enable_fall else ramp(now, enable_fall, 0.4, VDD, 0)
+            if rise - 0.5 <= now < enable_fall:
+                enable = ramp(now, rise - 0.5, 0.2, 0, VDD)
+            elif enable_fall <= now <= enable_fall + 0.4:
+                enable = ramp(now, enable_fall, 0.4, VDD, 0)
         row = {"time": now * 1e-9, "v(clk)": 0.0, "v(vdd)": VDD, "v(addr0)": address, "v(din0)": data,
                "v(wde)": enable, "v(wl0)": wordline}
         for column, cell in enumerate(timed_write.CELLS):
