@@ -28,7 +28,7 @@ build/controller.json: rtl/controller.sv synth/controller.tcl
 CONTROLLER_FLOW = build/flow/controller
 ROUTED = $(CONTROLLER_FLOW)/results/sky130hd/controller/base
 
-$(ROUTED)/6_final.v: rtl/controller.sv flow/controller.mk flow/controller.sdc flow/keep.tcl flow/run.sh \
+$(ROUTED)/6_final.v: rtl/controller.sv flow/controller.mk flow/controller.sdc flow/keep.tcl flow/no_tree.tcl flow/run.sh \
   flow/layout.tcl flow/timing.tcl flow/figures.py
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	mkdir -p build

@@ -27,15 +27,19 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.5
 
-# Outputs keep the RTL's own drivers (keep.tcl), so only inputs get port buffers.
+# Outputs keep the RTL's own drivers (keep.tcl), and inputs get no port buffers. buffer_ports
+# picks clkdlybuf4s15_1 unless told otherwise, and 23 of those delay cells added about 0.28 ns to
+# cs at ss and 15 nA to the block's leakage. Plain buf_1 cells in their place still drew about
+# 5 nA and their share of the active power, and the pins drive only a few gates each.
 export PRE_FLOORPLAN_TCL = $(ROOT)/flow/keep.tcl
-export BUFFER_PORTS_ARGS = -inputs
+export DONT_BUFFER_PORTS = 1
 
 # clock tree
-# The tree is built under the load gate only. clk itself reaches six flops and the gate, and a
-# tree there put up to 1.7 ns of latency ahead of the outputs at ss when padded to match the
-# gate's own delay, and 0.6 ns without the padding.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -clk_nets load_clock
+# No tree is built. clk reaches six flops and the two gates, and a tree there put up to 1.7 ns of
+# latency ahead of the outputs at ss when padded to match the gates' own delay. A balanced tree
+# under the load gate (three clkbuf_8 and a dummy load for its flops) took 0.83 ns at ss and drew
+# more power than the 19 flops it clocked, so each gate drives its own flops directly.
+export PRE_CTS_TCL = $(ROOT)/flow/no_tree.tcl
 
 # repair
 export HOLD_SLACK_MARGIN = 0.1

@@ -34,6 +34,11 @@ set_input_transition 0.1 [all_inputs]
 set_max_delay [expr {$period / 2}] -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# asleep clears the legs and column selects through their reset. It changes only at an edge where
+# accept is low, and the load gate passes no edge then, so the removal check against that edge
+# cannot occur. Recovery against the next edge is still timed.
+set_false_path -hold -from [get_cells asleep*] -to [get_cells {leg_q* wsel_q*}]
+
 # outputs
 # The controller's events are half a period apart and follow edges of either polarity. Each
 # output must settle before the next clock edge, so that the events of consecutive edges never

@@ -1,0 +1,7 @@
+# The controller's two clock gates drive their flops directly, and clk reaches only the free flops
+# and the gates, so the flow's clock tree step builds nothing. ORFS has no switch to leave the step
+# out, so its tree builder is replaced here, ahead of the call in cts.tcl. Hold repair still runs.
+rename clock_tree_synthesis {}
+proc clock_tree_synthesis {args} {
+  puts "no_tree.tcl: no clock tree built, the RTL's clock gates drive their flops"
+}

@@ -1,21 +1,19 @@
 # Controller
 
-The controller is rtl/controller.sv. `make controller` takes it through the OpenROAD flow (see below) and writes the routed block, with each net's wiring capacitance, as build/controller.spice for the macro netlists. At each rising edge, three flops on the free clock decide whether an access is taken. The flops that hold the address, data, legs and column selects load through a clock gate (a kit dlclkp on clk) at the accepting edge. The two falling-edge flops, and the two rising-edge flops whose outputs must settle within half a period (write_access and half_q), run on clk itself.
+The controller is rtl/controller.sv. `make controller` takes it through the OpenROAD flow (see below) and writes the routed block, with each net's wiring capacitance, as build/controller.spice for the macro netlists. At each rising edge first_cycle, the only flop on the free clock, records whether an access is taken. Everything else loads through one of five kit clock gates (dlclkp), each driving its own flops without a tree. The address, code and column-select flops load at the accepting edge, the data flops at an accepting write, write_access and half_q at the accepting edge through a small gate of their own, the three falling-edge phase flops at the two falling edges of an access, and the power-down flops while pd, asleep or waking is high.
 
 ## Flops
 
 | flop | bits | clock | notes |
 |---|---|---|---|
 | first_cycle | 1 | clk | high from the accepting edge to the next rising edge |
-| asleep | 1 | clk | power-down, drives dec_sleep and clamp |
-| waking | 1 | clk | keeps ready low for one edge after wake |
-| write_access, half_q | 2 | clk | loaded through D at the accepting edge, held otherwise |
-| precharge_off | 1 | clk, falling edge | high from F0 to F1, drives pre_n, wle, wde, sae and ready |
-| select_phase | 1 | clk, falling edge | instantiated copy of precharge_off for wl_en and rsel_n |
-| leg, wsel | 9 | load_clock (dlclkp_2, enable accept) | reset while asleep |
-| row, dq | 12 | load_clock | hold until the next access |
+| asleep, waking | 2 | sleep_clock (dlclkp_1, enable pd, asleep or waking) | asleep drives dec_sleep and clamp, waking keeps ready low for one edge after wake |
+| row, leg, wsel | 13 | load_clock (dlclkp_2, enable accept) | leg and wsel reset while asleep |
+| dq | 8 | data_clock (dlclkp_2, enable accept and we) | hold the last written word |
+| write_access, half_q | 2 | select_clock (dlclkp_1, enable accept) | set wde and rsel_n within half a period |
+| precharge_off, select_phase, read_phase | 3 | phase_clock (dlclkp_1, enable accept or first_cycle), falling edge | high from F0 to F1, read_phase on reads only |
 
-The outputs are single gates on these flops: wl_en is first_cycle or select_phase, each rsel_n is wl_en for the half that is not addressed (so both are low while precharge is on), wle is first_cycle and precharge_off, wde is wle with write_access, sae is precharge_off without first_cycle on a read, and ready is low while any of first_cycle, precharge_off, asleep or waking is high. wl_en and rsel_n are decoded in their driver cells, and ready in a NOR4 of its own. Only one of their inputs changes at any clock edge, so they cannot glitch. At a rising edge precharge_off is never high without first_cycle, which is why acceptance looks at the rising-edge flops only.
+The outputs are single gates on these flops: wl_en is first_cycle or select_phase, each rsel_n is wl_en for the half that is not addressed (so both are low while precharge is on), wle is first_cycle and precharge_off, wde is wle with write_access, sae is read_phase without first_cycle, and ready is low while any of first_cycle, precharge_off, asleep or waking is high. wl_en and rsel_n are decoded in their driver cells, and ready in a NOR4 of its own. Only one of their inputs changes at any clock edge, so they cannot glitch. At a rising edge precharge_off is never high without first_cycle, which is why acceptance looks at the rising-edge flops only.
 
 ## Measured at tt and ss
 
@@ -66,7 +64,18 @@ flow/run.sh takes the RTL through the stock flow for sky130hd on a 60 by 60 um d
 
 The flow itself cannot time two waveforms at once. It sees a 50% clock with 0.25 ns of extra setup uncertainty between opposite edges only (rising to falling and falling to rising), which is exactly what either end of the range takes from a half-period path. timing.tcl then sets CLOCK_HIGH_NS, and the SDC creates the clock with that waveform and drops the extra uncertainty. No path is set false for the duty cycle.
 
-The figures below come from `bash flow/run.sh` on 2026-12-24 at the commit that added this section, from the routed block with its extracted wiring.
+The figures below come from `make controller` on 2026-12-25 (the working tree of the commit that put the controller back on its power line), from the routed block with its extracted wiring.
+
+| library | setup, 45% high | setup, 55% high | hold, either end |
+|---|---|---|---|
+| ss_n40C_1v60 | 0.182 ns | 0.131 ns | 1.210 ns |
+| ss_100C_1v60 | 0.301 ns | 0.319 ns | 1.139 ns |
+| ff_n40C_1v95 | 1.598 ns | 1.569 ns | 0.389 ns |
+| ff_100C_1v95 | 1.573 ns | 1.573 ns | 0.404 ns |
+
+The worst setup paths at 45% high run from asleep and first_cycle to ready and sae, and at 55% high from precharge_off to ready and pre_n. No tree is built (flow/no_tree.tcl), so the latest gated flop sees its clock 0.55 ns after clk at ss_n40C_1v60 and 0.21 ns at ff_n40C_1v95. The block has 77 cells on its 3600 um² die (the CORE cells that flow/layout.tcl counts, without taps and fill), and hold repair added none.
+
+The block of 8b39308, with the flow's tree under the load gate and its delay-cell port buffers, gave:
 
 | library | setup, 45% high | setup, 55% high | hold, either end |
 |---|---|---|---|
@@ -74,8 +83,6 @@ The figures below come from `bash flow/run.sh` on 2026-12-24 at the commit that 
 | ss_100C_1v60 | 0.266 ns | 0.492 ns | 1.002 ns |
 | ff_n40C_1v95 | 1.578 ns | 1.623 ns | 0.342 ns |
 | ff_100C_1v95 | 1.544 ns | 1.631 ns | 0.359 ns |
-
-The worst setup path at 45% high runs from first_cycle to ready, and at 55% high from precharge_off to sae. The clock tree under the load gate has 0.83 ns of insertion delay at both slow libraries and 0.30 to 0.32 ns at the fast ones. It reaches only the leg, wsel, row and dq flops. The block has 105 cells on its 3600 um² die (the CORE cells that flow/layout.tcl counts, without taps and fill).
 
 Before the duty-cycle work, at a 50% clock, the slack was:
 
@@ -90,11 +97,11 @@ Before the duty-cycle work, at a 50% clock, the slack was:
 
 **No room for a periphery budget.** A first SDC gave the outputs 1.0 ns of budget for the periphery and failed setup by about 1.5 ns, because clock-to-output reaches about 2.4 ns at ss_n40C_1v60. Every output is now checked against the next clock edge of either polarity, with no further budget. The periphery's own delays are timed by the transistor benches, which run the controller's netlist.
 
-**A half-period path that cannot happen.** write_access loads at an accepting edge, where precharge_off and sae are low, and sae can first rise at the next rising edge. The half-period check from write_access to sae, which failed by 0.15 ns, was set false in the SDC. Since write_access moved to clk (see the duty cycle below) that path meets its check, and the false path is gone.
+**A half-period path that cannot happen.** write_access loads at an accepting edge, where precharge_off and sae are low, and sae can first rise at the next rising edge. The half-period check from write_access to sae, which failed by 0.15 ns, was set false in the SDC. Since write_access moved to clk (see the duty cycle below) that path met its check and the false path went. Now sae comes from read_phase, which samples write_access at F0, so no such path is left.
 
-**Clock tree on clk left out.** clk drives the free flops and the clock gates directly. A tree on clk, padded to match the gates' delay, put 0.6 to 1.7 ns of latency ahead of every output at ss, so the tree is built under the load gate only.
+**Clock tree on clk left out.** clk drives first_cycle and the clock gates directly. A tree on clk, padded to match the gates' delay, put 0.6 to 1.7 ns of latency ahead of every output at ss, so for a while the tree was built under the load gate only, and now no tree is built at all (see the power line below).
 
-**Reset.** rst_n is released only while the clock is stopped, in every bench, so it is constrained as a 2.5 ns bound rather than against an edge. Hold repair at the fast library put a 1 ns delay cell on access_reset_n, the removal race between asleep and the gated clock that the RTL's comment describes.
+**Reset.** rst_n is released only while the clock is stopped, in every bench, so it is constrained as a 2.5 ns bound rather than against an edge. Hold repair at the fast library put a 1 ns delay cell on access_reset_n, and later one on asleep (hold37), for the removal check from asleep to the leg and wsel resets. That check cannot occur, because asleep changes only at an edge where accept is low, and the load gate passes no edge then. The SDC now declares it false for hold, and recovery against the next edge is still timed.
 
 ## Duty cycle and the routed netlist
 
@@ -109,3 +116,33 @@ Before the duty-cycle work, at a 50% clock, the slack was:
 **The read with the routed controller.** `signoff sim signoff/intwordlinesram.toml model --corner ss --out build/h1_model` on 2026-12-24 (schematic blocks, the drawn core and the routed controller, on transistors) measured clk to wl_en 0.95 ns, clk to wle 0.93 ns and clk to sae 1.04 ns, against 0.85, 0.98 and 1.12 ns in model/params/ss.params from the Yosys netlist. The transistor read's access was 6.75 ns (README 6.83 ns at ss, from the read bench), and its word line reached 90% 4.46 ns after the sampling edge (the model 4.50 ns, README 4.52 ns). The model rows held (access -0.81%, split 3.98%, word line 0.89%, VDD_WL 1.23%). The clock tree's 0.83 ns does not show up in the read, because wle, sae and pre_n come from flops on clk, and the tree reaches only the leg, wsel, row and dq flops, which settle before wle rises. sae comes 0.08 ns earlier than before because precharge_off lost its clock gate, and wl_en 0.10 ns later, now driven by an or2_2 straight from the flops. model/params was not regenerated here.
 
 **Active power rose with the routed controller.** The power bench at tt in the CI run pinned to two cores gave 360.7 uW, 192.5 uW of it in the controller, against 303.4 and 136.2 uW on the Yosys netlist. The limit of 400 uW holds, but the controller is now 42 uW over the 150 uW that the power budget gives it, and the margin of 70 uW is down to 39 uW. Most of the rise follows from the duty-cycle fix. precharge_off, select_phase, write_access and half_q now see every edge of the free clock, about 37 uW at 46 fJ a flop and cycle. The rest is the clock tree, the hold and port buffers and the SPEF wiring capacitance (263 fF), none of which the Yosys netlist carried. A gate on those four flops that opens one cycle before an access would take most of it back, if its own latency can be kept off the half-period paths.
+
+## Back on the power line
+
+The routed block of 8b39308 drew 192.5 uW at tt in the power bench, against the 150 uW line that the power budget gives the controller, and its retention share read 34.1 nA against 20 nA. Three things in the flow and the RTL caused most of it. The flow's port buffering put a delay cell (clkdlybuf4s15_1) on every input, because buffer_ports picks that cell unless told otherwise. The clock tree under the load gate was three clkbuf_8 and a dummy load for 17 flops in a 50 um core, with 0.83 ns of latency at ss. To escape that latency, write_access and half_q had moved to the free clock, and with precharge_off and select_phase four flops saw every edge.
+
+**What changed.** The inputs now get no port buffers (DONT_BUFFER_PORTS in flow/controller.mk). Plain buf_1 cells in their place were tried first and still cost power and leakage for nothing, since each pin drives only a few gates. The flow builds no clock tree. ORFS has no switch to leave its tree step out, so flow/no_tree.tcl replaces the tree builder with a stub before cts.tcl calls it, and hold repair still runs. Each clock gate drives its flops directly. The removal check from asleep to the leg and wsel resets is declared false for hold in the SDC, with its reason, so hold repair no longer puts a delay cell on asleep. In the RTL every flop but first_cycle loads through a gate:
+
+| gate | cell | enable | flops | why |
+|---|---|---|---|---|
+| load_gate | dlclkp_2 | accept | row, leg, wsel | loaded once per access |
+| data_gate | dlclkp_2 | accept and we | dq | the write drivers read dq only while wde is high |
+| select_gate | dlclkp_1 | accept | write_access, half_q | behind a gate with 21 clock pins their clock came 0.58 ns late with a 0.41 ns edge at ss, and wde and rsel_n missed the half period by 0.21 and 0.17 ns |
+| phase_gate | dlclkp_1 | accept or first_cycle | precharge_off, select_phase, read_phase | passes the two falling edges of an access |
+| sleep_gate | dlclkp_1 | pd, asleep or waking | asleep, waking | with all three low both flops would load 0 over 0 |
+
+The phase gate puts about 0.3 ns ahead of the falling-edge flops at ss. sae then came 0.07 ns late at 55% high, so sae now comes from read_phase, a third phase flop that is precharge_off for reads only, through one and2b gate. wle rose 0.19 ns later than before through its and2_1 and buf_2, and the word line's lead over sae at ss fell from 0.31 to 0.13 ns, so wle and wde are now decoded in their driver cells (and2_4, and3_4) like wl_en and rsel_n.
+
+**Attempts at the 150 uW line.** Each row is one flow run and one power and retention run at tt with `signoff sim signoff/intwordlinesram.toml power --corner tt --samples 0 -j 1` (and the same for retention), 2026-12-25, on the working tree. The retention figures of the first two attempts were taken with the averaging window that held the wake's pd edge (see the retention note), so only the last column is a leakage figure.
+
+| attempt | change | controller power | macro power | controller retention |
+|---|---|---|---|---|
+| 8b39308 | delay-cell port buffers, clock tree, four flops on clk | 192.5 uW | 360.7 uW | 34.1 nA, old window |
+| 1 | buf_1 port buffers, no tree, the select and phase gates, read_phase | 169.5 uW | 338.6 uW | 28.7 nA, old window |
+| 2 | no port buffers, the data gate | 166.0 uW | 334.4 uW | 23.0 nA, old window, 1.68 nA with the window fixed |
+| 3 | the sleep gate | 159.2 uW | 328.1 uW | 1.74 nA |
+| final | wle and wde decoded in their drivers | 159.9 uW | 329.3 uW | |
+
+The line is still missed by about 10 uW, so the row controller_power stays in the pending list with its figure. A scratch deck of the controller alone (attempt 2's netlist, the SDC's output loads, the power bench's pins at tt, each group of cells on its own supply, not kept in the project) drew 172 uW: 57 uW in the output drivers, most of it into the periphery's loads, 27 uW in the four gates of that attempt with their clock nets, 26 uW in the row, leg and wsel flops, 17 uW in the logic, 16 uW in the three free flops, 13 uW in the phase flops, 9 uW in the data flops, 4 uW in placement buffers and 4 uW in write_access and half_q. An idle gate costs about 4 uW, because its latch sees every edge, so each further gate buys back only what its flops cost beyond that. The sleep gate took 7 uW. The rest is the load charge and the legs, which turn over at every access when rcode and wcode differ, as the bench's default pair does. The macro's power row keeps 71 uW of its 400 uW, against the 70 uW of margin that the budget planned.
+
+**Timing.** The read at ss (`signoff sim signoff/intwordlinesram.toml model --corner ss --samples 0 -j 1`, 2026-12-25) measured clk to wl_en 0.99 ns, clk to wle 0.99 ns and clk to sae 1.00 ns, against 0.95, 0.92 and 1.04 ns in model/params/ss.params of 8b39308. The word line reached 90% of VDD_WL 0.26 ns before sae (0.31 ns at 8b39308), and the transistor read's access was 6.71 ns (6.75 ns at 8b39308).
