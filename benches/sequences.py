@@ -50,7 +50,7 @@ SEQUENCES = {
     # the last write is sampled together with pd and must still complete
     "retention": [
         ("write", 3, 0xA5), ("write", 17, 0x5A, {"pd": True}),
-        ("stop", 2000.0, {"window": (1000.0, 2000.0)}), ("wake",),
+        ("stop", 2000.0, {"window": (990.0, 1990.0)}), ("wake",),
         ("read", 17), ("read", 3),
     ],
     # 1 into bit 0 of word 0 (cell r0c0) and 0 into bit 0 of word 1 (r0c1), each over the opposite value.
@@ -139,6 +139,9 @@ def build(operations):
             edge = stopped + operation[1]
 
         elif kind == "wake":
+            # A window that runs past pd's fall averages the wake's switching into the leakage.
+            if expect.get("window_end_ns", 0.0) > edge - HALF:
+                raise ValueError("the averaging window ends after pd falls")
             pins["pd"].set(edge - HALF, 0)
             expect["pd_fall_ns"] = edge - HALF
             powered_down = False

@@ -121,7 +121,10 @@ def split_at_sense(table, expect):
 def window(expect):
     if "window_start_ns" not in expect or "window_end_ns" not in expect:
         raise MeasureError("the sequence gives no measurement window")
-    return expect["window_start_ns"] * 1e-9, expect["window_end_ns"] * 1e-9
+    start, end = expect["window_start_ns"], expect["window_end_ns"]
+    if "pd_fall_ns" in expect and start < expect["pd_fall_ns"] < end:
+        raise MeasureError(f"the window {start} to {end} ns holds the wake's pd edge at {expect['pd_fall_ns']} ns")
+    return start * 1e-9, end * 1e-9
 
 
 def supply_power(table, current, expect):
@@ -158,7 +161,10 @@ def figures(bench, table, expect):
         result["p_active_uw"] = core + controller
         result["p_controller_uw"] = controller
     elif bench == "retention":
-        result["i_retention_na"] = supply_current(table, "i(vvdd)", expect)
+        core = supply_current(table, "i(vvdd)", expect)
+        controller = supply_current(table, "i(vvddc)", expect)
+        result["i_retention_na"] = core + controller
+        result["i_controller_na"] = controller
     elif bench == "leakage":
         result.update(leakage(table, expect))
     elif bench not in ("march", "pattern"):

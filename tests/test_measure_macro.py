@@ -130,6 +130,26 @@ def test_power_is_positive_for_a_drawing_supply():
     assert macro.supply_power(table, "i(vvdd)", expect) == pytest.approx(180.0)
 
 
+def test_retention_adds_the_controller_supply_and_prints_its_share():
+    time = [0.0, 10 * NS, 20 * NS]
+    expect = {"window_start_ns": 0.0, "window_end_ns": 20.0,
+              "words": [], "reads": []}
+    table = {"time": time, "v(clk)": [0.0] * 3, "v(vdd)": [1.8] * 3, "i(vvdd)": [-30e-9] * 3,
+             "i(vvddc)": [-12e-9] * 3}
+    result = macro.figures("retention", table, expect)
+    assert result["i_retention_na"] == pytest.approx(42.0)
+    assert result["i_controller_na"] == pytest.approx(12.0)
+    expect["pd_fall_ns"] = 30.0
+    assert macro.figures("retention", table, expect)["i_retention_na"] == pytest.approx(42.0)
+    expect["pd_fall_ns"] = 17.5
+    with pytest.raises(MeasureError, match="pd edge"):
+        macro.figures("retention", table, expect)
+    expect["pd_fall_ns"] = 30.0
+    del table["i(vvddc)"]
+    with pytest.raises((MeasureError, KeyError)):
+        macro.figures("retention", table, expect)
+
+
 def test_reader_rejects_garbled_and_missing_tables():
     with pytest.raises(MeasureError, match="not a number"):
         read(CASES / "macro_garbled.dat")

@@ -28,6 +28,18 @@ def test_power_down_holds_three_rising_edges_after_pd():
         assert len(edges) == 3, bench
 
 
+def test_retention_window_ends_before_the_wake():
+    _, expect = sequences.build(sequences.SEQUENCES["retention"])
+    assert expect["window_end_ns"] - expect["window_start_ns"] == 1000.0
+    assert expect["window_end_ns"] < expect["pd_fall_ns"]
+
+
+def test_window_over_the_wake_fails():
+    sequence = [("write", 3, 0xA5, {"pd": True}), ("stop", 100.0, {"window": (50.0, 100.0)}), ("wake",)]
+    with pytest.raises(ValueError, match="window"):
+        sequences.build(sequence)
+
+
 def test_reads_expect_what_was_written():
     _, expect = sequences.build(sequences.SEQUENCES["march"])
     assert len(expect["reads"]) == 32

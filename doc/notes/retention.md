@@ -21,7 +21,7 @@ These figures come from a scratch DC deck of single devices (gate tied to the so
 
 ## Leakage bench
 
-benches/leakage.sp runs exactly the retention bench's stimulus, which is a write, a second write sampled with pd, 2 us with the clock stopped, wake and two reads. It retypes the core of the top level with one supply source for each part. Instance names and routing loads are those of the top level, so benches/stim/initial.inc reaches the same nodes. The retyped core must be kept in step with the top level by hand. `python3 -m measure.macro leakage` averages each source over the retention window (1042.5 to 2042.5 ns) and prints it in nA, together with the total and the wrong bits of the two reads after wake.
+benches/leakage.sp runs exactly the retention bench's stimulus, which is a write, a second write sampled with pd, 2 us with the clock stopped, wake and two reads. It retypes the core of the top level with one supply source for each part. Instance names and routing loads are those of the top level, so benches/stim/initial.inc reaches the same nodes. The retyped core must be kept in step with the top level by hand. `python3 -m measure.macro leakage` averages each source over the retention window (1027.75 to 2027.75 ns, see the window section below) and prints it in nA, together with the total and the wrong bits of the two reads after wake.
 
 | figure | part | contains |
 |---|---|---|
@@ -94,8 +94,12 @@ The read, wake and power figures also carry the extracted wl_core, so their chan
 
 At ff the controller (159 nA) and the array (74 nA) now take 80% of the retention current, and both are inside their budget at ff (0.2 uA and 0.1 uA). The bit cell, the sense amp (0.7 nA a bit), the selector with its drivers (6.2 nA) and the word-line drivers need no change for retention.
 
-## The routed controller leaks more
+## The routed controller leaked more
 
-With the routed controller in the macro, the retention bench at tt gave 39.5 nA in the CI run pinned to two cores, against 24.0 nA with the Yosys netlist. The leakage breakdown (`signoff sim benches/design.toml leakage --corner tt`, 2026-12-24, extracted core and routed controller) put 34.1 nA in the controller (19.3 nA before), 2.0 nA in the array, 1.3 nA in the column, 1.4 nA in the selector and 0.01 nA in the decoder, 38.8 nA in all. The routed block holds 21 clkdlybuf4s15_1 hold buffers, which the 0.83 ns clock tree at ss makes necessary on the inputs, and 15 buf_4 and buf_8 port buffers, none of which the Yosys netlist had. At ff, 1.98 V and 125 C the macro drew 394 nA, against 288 nA before.
+With the routed controller in the macro, the retention bench at tt gave 39.5 nA in the CI run pinned to two cores, against 24.0 nA with the Yosys netlist. The leakage breakdown (`signoff sim benches/design.toml leakage --corner tt`, 2026-12-24, extracted core and routed controller) put 34.1 nA in the controller (19.3 nA before), 2.0 nA in the array, 1.3 nA in the column, 1.4 nA in the selector and 0.01 nA in the decoder, 38.8 nA in all. At ff, 1.98 V and 125 C the macro drew 394 nA, against 288 nA before. An earlier version of this note blamed the clock tree for the 21 clkdlybuf4s15_1 cells in the block. They were the flow's port buffers, which buffer_ports picks unless it is given a cell, and only one cell (hold37, a dlygate4sd3_1 on asleep) came from hold repair. The controller note (section Back on the power line) describes how the block lost them.
 
-Both figures keep their limits (100 nA at tt, 2 uA at ff for the stretch), but at tt the controller is now over the 30 nA that the budget gives the periphery and the controller together, and the 20 nA margin takes it. We left it so, because the hold buffers follow from the clock tree and the input timing. Gating the controller's idle logic in power-down, or high-Vt hold buffers, would take it back.
+## The window held the wake's pd edge
+
+Most of those controller figures were not leakage. The retention sequence stops the clock, waits, and wakes by dropping pd half a period before the next rising edge. The averaging window ended at that edge, so it held the last 2.5 ns of the run, in which pd falls and the controller's power-down logic switches. That charge, spread over the 1 us window, read as about 20 nA. A scratch deck of the controller alone with each cell on its own supply (not kept in the project) showed it: over the window, four cells that pd drives (the asleep and waking flops and the two gates ahead of their D inputs) drew 21.6 of the controller's 23.0 nA, and over the first 560 ns of the window, before pd falls, each of them drew 10 to 40 pA. The window now ends 7.5 ns before pd falls (benches/sequences.py), the generator refuses a window that runs past the wake's pd edge, and measure.macro refuses a window that holds it. The leakage bench takes the same window, so its controller figures above carry the same error.
+
+With the window fixed, the retention bench at tt (`signoff sim signoff/intwordlinesram.toml retention --corner tt --samples 0 -j 1`, 2026-12-25, the controller of attempt 3 in the controller note) gave 6.40 nA for the macro, of which 1.74 nA in the controller. The retention bench now powers the controller from its own source, like the power bench, and prints its share, and the project row controller_retention holds it to 20 nA.
