@@ -34,7 +34,7 @@ measure/timed_write.py finds each pulse of wl0, reads addr0 and din0 at its rise
 
 ## Floor codes
 
-The timed write runs at the floor code at 4.5 sigma of the write-margin bench, from the table in the write-margin note (section Floors at 4.5 sigma): code 5 at ss and code 3 at fs. `at = {wcode = N}` on each row sets the code, and the deck's own code pair stays the macro's default.
+The timed write runs at the floor code at 4.5 sigma of the write-margin bench, from the table in the write-margin note (section Sigma at its upper confidence bound), with sigma at its one-sided 90% upper confidence bound: code 5 at ss and code 3 at fs, the same as with the sample sigma. `at = {wcode = N}` on each row sets the code, and the deck's own code pair stays the macro's default.
 
 ## Margin and its reason
 
