@@ -18,20 +18,54 @@ def kit_pin_orders(path):
     orders = {}
     empty = set()
     cell = None
-    with open(path) as kit:
-        for line in kit:
-            fields = line.split()
-            if not fields or fields[0].startswith("*"):
-                continue
-            keyword = fields[0].lower()
-            if keyword == ".subckt" and len(fields) >= 2:
-                cell = fields[1]
-                orders[cell] = fields[2:]
-                empty.add(cell)
-            elif keyword == ".ends":
-                cell = None
-            elif cell is not None and not fields[0].startswith("+"):
-                empty.discard(cell)
+    header = False
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise SystemExit(f"cannot read {path}: {error}")
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        place = f"{path} line {number}"
+        keyword = fields[0].lower()
+
+        # continuation lines, which four kit cells use for their last pins
+        if fields[0].startswith("+"):
+            if cell is None:
+                raise SystemExit(f"{place}: continuation line outside a subcircuit")
+            if header:
+                orders[cell] += ([fields[0][1:]] if fields[0] != "+" else []) + fields[1:]
+            continue
+        header = False
+
+        if keyword == ".subckt":
+            if cell is not None:
+                raise SystemExit(f"{place}: subcircuit {cell} has no .ends")
+            if len(fields) < 2:
+                raise SystemExit(f"{place}: .subckt without a name")
+            cell = fields[1]
+            if cell in orders:
+                raise SystemExit(f"{place}: subcircuit {cell} is given twice")
+            orders[cell] = fields[2:]
+            empty.add(cell)
+            header = True
+        elif keyword == ".ends":
+            if cell is None:
+                raise SystemExit(f"{place}: .ends outside a subcircuit")
+            cell = None
+        elif cell is not None:
+            empty.discard(cell)
+    if cell is not None:
+        raise SystemExit(f"{path}: subcircuit {cell} has no .ends")
+    if not orders:
+        raise SystemExit(f"{path} holds no subcircuit")
+
+    # header check
+    for cell, pins in orders.items():
+        if len(set(pins)) != len(pins) or any("=" in pin for pin in pins):
+            raise SystemExit(f"{path}: the header of {cell} repeats a pin or holds a parameter: "
+                             + " ".join(pins))
     return orders, empty
 
 
@@ -198,6 +232,13 @@ def convert(module, orders, top, source, empty=(), port_order=None, wiring=None,
             pins.append(net(bits[0]))
             if directions.get(pin) == "output":
                 driven.add(bits[0])
+
+        # A pin the kit subcircuit lacks would be dropped without a word, so it stops the run.
+        given = (set(info["connections"]) | set(directions)) - set(SUPPLIES)
+        expected = [pin for pin in orders[kind] if pin not in SUPPLIES]
+        if len(given) != len(expected) or not given <= set(expected):
+            raise SystemExit(f"instance {cell} of {kind} has {len(given)} pins ({' '.join(sorted(given))}), "
+                             f"its kit subcircuit {len(expected)} ({' '.join(expected)})")
         lines.append(f"{instance} " + " ".join(pins) + f" {kind}")
 
     undriven = [name for bit, name in driven_ports.items() if bit not in driven]

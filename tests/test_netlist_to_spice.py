@@ -107,6 +107,78 @@ def test_undriven_output_fails():
         convert(modules)
 
 
+SCAN_INPUTS = ["CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"]
+
+
+def with_scan_flop():
+    modules = routed()
+    ports = {pin: {"direction": "input", "bits": [20 + number]} for number, pin in enumerate(SCAN_INPUTS)}
+    ports.update({"Q": {"direction": "output", "bits": [30]}, "Q_N": {"direction": "output", "bits": [31]}})
+    modules["sky130_fd_sc_hd__sdfbbp_1"] = {"ports": ports, "cells": {}, "netnames": {}}
+    connections = {pin: [2] for pin in SCAN_INPUTS}
+    connections.update({"Q": [10], "Q_N": [11]})
+    controller = modules["controller"]
+    controller["cells"]["scan"] = {"type": "sky130_fd_sc_hd__sdfbbp_1", "connections": connections,
+                                   "port_directions": {pin: port["direction"] for pin, port in ports.items()}}
+    controller["netnames"].update({"q": {"bits": [10]}, "q_n": {"bits": [11]}})
+    return modules
+
+
+def test_header_continuation_line():
+    orders, empty = netlist_to_spice.kit_pin_orders(CASES / "kit.spice")
+    assert orders["sky130_fd_sc_hd__sdfbbp_1"] == SCAN_INPUTS + ["VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"]
+    assert orders["sky130_fd_sc_hd__inv_1"] == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert "sky130_fd_sc_hd__sdfbbp_1" not in empty
+    assert "xscan a a a a a a vss vss vdd vdd q q_n sky130_fd_sc_hd__sdfbbp_1" in convert(with_scan_flop()).splitlines()
+
+
+def test_header_continuation_without_space(tmp_path):
+    kit = tmp_path / "kit.spice"
+    kit.write_text((CASES / "kit.spice").read_text().replace("+ Q_N", "+Q_N"))
+    orders, _ = netlist_to_spice.kit_pin_orders(kit)
+    assert orders["sky130_fd_sc_hd__sdfbbp_1"][-2:] == ["Q", "Q_N"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("repeated_pin", "header of sky130_fd_sc_hd__sdfbbp_1 repeats a pin"),
+    ("parameter", "header of sky130_fd_sc_hd__inv_1 repeats a pin or holds a parameter"),
+    ("no_name", "line 3: .subckt without a name"),
+    ("stray_continuation", "line 6: continuation line outside a subcircuit"),
+    ("no_ends", "line 6: subcircuit sky130_fd_sc_hd__inv_1 has no .ends"),
+    ("twice", "line 7: subcircuit sky130_fd_sc_hd__inv_1 is given twice"),
+    ("no_subcircuit", "holds no subcircuit"),
+    ("missing", "cannot read"),
+])
+def test_garbled_kit_fails(case, message):
+    with pytest.raises(SystemExit, match=message):
+        netlist_to_spice.kit_pin_orders(CASES / "kit_garbled" / f"{case}.spice")
+
+
+def test_pin_count_that_differs_from_the_kit_fails():
+    orders, empty = netlist_to_spice.kit_pin_orders(CASES / "kit_dropped_line.spice")
+    modules = with_scan_flop()
+    with pytest.raises(SystemExit, match="instance scan of sky130_fd_sc_hd__sdfbbp_1 has 8 pins .*, "
+                                         "its kit subcircuit 7"):
+        netlist_to_spice.convert(modules["controller"], orders, "controller", "a test case", empty,
+                                 ["a", "y1", "y0"], None, modules)
+
+    # an extra pin on a connected instance
+    modules = routed()
+    modules["controller"]["cells"]["second"]["connections"]["B"] = [2]
+    with pytest.raises(SystemExit, match="instance second of sky130_fd_sc_hd__inv_1 has 3 pins"):
+        convert(modules)
+
+
+def test_kit_pin_that_the_instance_lacks_fails(tmp_path):
+    kit = tmp_path / "kit.spice"
+    kit.write_text((CASES / "kit.spice").read_text().replace("inv_1 A VGND", "inv_1 A B VGND"))
+    orders, empty = netlist_to_spice.kit_pin_orders(kit)
+    modules = routed()
+    with pytest.raises(SystemExit, match=r"input B of first \(sky130_fd_sc_hd__inv_1\) is not connected"):
+        netlist_to_spice.convert(modules["controller"], orders, "controller", "a test case", empty,
+                                 ["a", "y1", "y0"], None, modules)
+
+
 def test_script(tmp_path):
     output = tmp_path / "controller.spice"
     run = subprocess.run([sys.executable, ROOT / "scripts" / "netlist_to_spice.py", CASES / "routed.json",

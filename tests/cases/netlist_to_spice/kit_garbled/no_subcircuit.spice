@@ -1,0 +1,1 @@
+* no subcircuit at all

@@ -106,6 +106,8 @@ Before the duty-cycle work, at a 50% clock, the slack was:
 
 **Port order.** OpenROAD writes the module's ports sorted, scalars first, which is not the RTL's order. The converter takes the order from build/controller.json and stops if the two port lists differ.
 
+**Kit headers on two lines.** The converter took each cell's pin order from its `.subckt` line alone, but four kit cells carry their last pins on a `+` line (lpflow_isobufsrckapwr_16 its X, sdfbbn_1 and sdfbbn_2 their Q and Q_N, sdfbbp_1 its Q_N). An instance of one of them would have lost those pins without a word, leaving an instance line shorter than its subcircuit. The controller uses none of the four, so nothing changed in the netlist. The reader now appends continuation lines to the header and stops on a header that repeats a pin or holds a parameter, a `.subckt` without a name or `.ends`, a cell given twice, and a stray `+` line. The converter also stops on any instance whose pins differ in number from its kit subcircuit's, naming the instance and the cell. After the change, `make controller` (2026-12-25, working tree of branch h-conv) reran the flow and wrote a build/controller.spice that is byte for byte the one it replaced, header line included, from a 6_final.v that was also the same.
+
 **The read with the routed controller.** `signoff sim signoff/intwordlinesram.toml model --corner ss --out build/h1_model` on 2026-12-24 (schematic blocks, the drawn core and the routed controller, on transistors) measured clk to wl_en 0.95 ns, clk to wle 0.93 ns and clk to sae 1.04 ns, against 0.85, 0.98 and 1.12 ns in model/params/ss.params from the Yosys netlist. The transistor read's access was 6.75 ns (README 6.83 ns at ss, from the read bench), and its word line reached 90% 4.46 ns after the sampling edge (the model 4.50 ns, README 4.52 ns). The model rows held (access -0.81%, split 3.98%, word line 0.89%, VDD_WL 1.23%). The clock tree's 0.83 ns does not show up in the read, because wle, sae and pre_n come from flops on clk, and the tree reaches only the leg, wsel, row and dq flops, which settle before wle rises. sae comes 0.08 ns earlier than before because precharge_off lost its clock gate, and wl_en 0.10 ns later, now driven by an or2_2 straight from the flops. model/params was not regenerated here.
 
 **Active power rose with the routed controller.** The power bench at tt in the CI run pinned to two cores gave 360.7 uW, 192.5 uW of it in the controller, against 303.4 and 136.2 uW on the Yosys netlist. The limit of 400 uW holds, but the controller is now 42 uW over the 150 uW that the power budget gives it, and the margin of 70 uW is down to 39 uW. Most of the rise follows from the duty-cycle fix. precharge_off, select_phase, write_access and half_q now see every edge of the free clock, about 37 uW at 46 fJ a flop and cycle. The rest is the clock tree, the hold and port buffers and the SPEF wiring capacitance (263 fF), none of which the Yosys netlist carried. A gate on those four flops that opens one cycle before an access would take most of it back, if its own latency can be kept off the half-period paths.
