@@ -52,6 +52,22 @@ Settings tried and not taken:
 
 With the runs that CI makes (read 13, pattern 5, wake 5, power 1, retention 2), the CPU of those benches at the figures above falls from about 10,000 s to about 5,300 s, 53%. Scaling the pattern and wake by the trtol runs below (0.69 and 0.88) and the read by the earlier first edge (about 0.9) brings it to about 4,400 s, 44%. These are products of ratios measured in pairs, not one run of every bench. The read's mismatch samples cost more than a nominal run in both decks. The README's CPU table gives the time of every bench in the CI run pinned to two cores.
 
+### Time step of the march
+
+The march is the longest run in CI, so we tried two cheap settings on it at tt on 2026-12-25 (working tree of branch h-conv, schematic blocks and the routed controller). Each run was `signoff sim signoff/intwordlinesram.toml march --corner tt --samples 0 -j 1 --out /tmp/runs/conv-march-N` with the deck changed only in the line named, one or two other simulations of ours beside it and other work on the machine. CPU is the user time of the whole command. The march prints only its wrong bits, so we also read every dout bit at its strobe from march.dat. In every run each bit sat at its rail, 0.36 V beyond the 20% or 80% level.
+
+| run | deck | rows in march.dat | wrong bits | CPU (s) |
+|---|---|---|---|---|
+| 0 | as committed (`.tran 1n {stop_time} 0 1n`, trtol 20) | 9650 | 0 | 790 |
+| 1 | 2.5 ns cap | 9586 | 0 | 822 |
+| 2 | trtol 40 | 8594 | 0 | 676 |
+| 3 | as committed, beside run 4 | 9650 | 0 | 914 |
+| 4 | trtol 40, beside run 3 | 8594 | 0 | 853 |
+
+Neither setting saved the 15% that a lever must, so the deck is unchanged. The cap hardly matters because the clock runs for the whole march with an edge every 2.5 ns, and about 60% of the time points fall in the 0.5 ns after an edge (a fifth of the time), where the truncation error sets the step. A trtol of 40 took 11% of the rows off and saved 14% and 7% in the two pairs, which is within the spread of the machine's load (790 and 914 s for the same deck). The time is set by the clock edges of 64 accesses of four cycles each, so a much shorter run would need fewer accesses.
+
+The pattern deck has the same clock and shares the result. Its tt run (`signoff sim signoff/intwordlinesram.toml pattern --corner tt --samples 0 -j 1 --out /tmp/runs/conv-pattern-0`) gave 0 wrong bits, 2439 rows and 235 s. Copies of its run.sp with `rusage all` added, run side by side by `ngspice -b` with that run's own start-up file, gave 2555 transient time points and 244 s as committed against 2202 and 243 s with trtol 40, both with 0 wrong bits and every bit at its rail.
+
 ## Solver
 
 Every whole-macro deck (read, pattern, march, wake, power, retention, leakage) and the timed write carry `.option klu noopiter` after their title: the KLU sparse solver, with the operating point sent straight to gmin stepping. Direct Newton on the macro's operating point converges slowly at tt and not at all at fs, where it first used up its iterations and only then fell back to gmin stepping. The small block decks (snm, write margin, offset, selector and the model bench's block decks) keep ngspice's default solver, because noopiter tripled the SNM sweeps, and a bench that runs .noise must keep KLU off.
