@@ -29,16 +29,16 @@ export PLACE_DENSITY = 0.5
 
 # Outputs keep the RTL's own drivers (keep.tcl), and inputs get no port buffers. buffer_ports
 # picks clkdlybuf4s15_1 unless told otherwise, and 23 of those delay cells added about 0.28 ns to
-# cs at ss and 15 nA to the block's leakage. Plain buf_1 cells in their place still drew about
-# 5 nA and their share of the active power, and the pins drive only a few gates each.
+# cs at ss. Each pin drives only a few gates, so plain buffers in their place would add power and
+# leakage and buy nothing.
 export PRE_FLOORPLAN_TCL = $(ROOT)/flow/keep.tcl
 export DONT_BUFFER_PORTS = 1
 
 # clock tree
-# No tree is built. clk reaches six flops and the two gates, and a tree there put up to 1.7 ns of
-# latency ahead of the outputs at ss when padded to match the gates' own delay. A balanced tree
-# under the load gate (three clkbuf_8 and a dummy load for its flops) took 0.83 ns at ss and drew
-# more power than the 19 flops it clocked, so each gate drives its own flops directly.
+# No tree is built. clk reaches first_cycle and the five clock gates, and a tree there put up to
+# 1.7 ns of latency ahead of the outputs at ss when padded to match the gates' own delay. A
+# balanced tree under the load gate (three clkbuf_8 and a dummy load) took 0.83 ns at ss, so
+# each gate drives its own flops directly.
 export PRE_CTS_TCL = $(ROOT)/flow/no_tree.tcl
 
 # repair

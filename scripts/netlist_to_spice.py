@@ -13,16 +13,20 @@ CONSTANTS = {"0": "vss", "1": "vdd"}
 SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
 
 
+def read_lines(path):
+    try:
+        return open(path).read().splitlines()
+    except OSError as error:
+        raise SystemExit(f"cannot read {path}: {error}")
+
+
 def kit_pin_orders(path):
     """Pin order of every kit cell, and the cells whose subcircuit holds no device (taps, fill)."""
     orders = {}
     empty = set()
     cell = None
     header = False
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise SystemExit(f"cannot read {path}: {error}")
+    lines = read_lines(path)
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
@@ -75,10 +79,7 @@ def read_spef(path):
     name_map = {}
     totals = {}
     section = None
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise SystemExit(f"cannot read {path}: {error}")
+    lines = read_lines(path)
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields:
