@@ -290,7 +290,7 @@ Fourth review: the routed controller, the floors and the timed write
 After the routed controller, the split row, the timed write and the 4.5-sigma floors landed, the
 controller's conversion, the flow's logs and reports, the read and timed-write benches and the
 floor code were read once more, with one timed write and one static timing run of the routed
-block. The case below is the one that this round of work covers so far.
+block. Every case below is covered by the CI run named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -301,6 +301,56 @@ block. The case below is the one that this round of work covers so far.
      - Severity
      - Fix
      - Covered by
+   * - 26
+     - The controller's input ports were buffered by delay cells. The flow's port buffering
+       put 23 clkdlybuf4s15_1 on the inputs, about 0.28 ns on cs at ss, and hold repair put
+       a delay cell on asleep for a removal check from asleep to the gated flops' resets that
+       cannot occur. The notes blamed the clock tree for the delay cells.
+     - medium
+     - The inputs get no port buffers, and the removal check is declared false for hold in
+       the SDC with its reason (asleep changes only at an edge where the load gate passes no
+       edge). The controller and retention notes were corrected.
+     - Flow slack rows and the retention rows, with the controller's share in the project row
+       controller_retention, from the CI run of 279e018 pinned to two cores
+   * - 27
+     - The gated clock's tree was three clkbuf_8 and a dummy load for 17 flops, 0.83 ns at
+       ss, and four flops had moved to the free clock to escape it. The controller drew
+       192.5 uW against its 150 uW line.
+     - medium
+     - No tree is built (flow/no_tree.tcl). Every flop but first_cycle loads through one of
+       five kit clock gates that drive their flops directly, write_access and half_q through
+       one of their own, and sae, wle and wde were made faster where the phase gate's
+       latency took their margin. After three recorded attempts and a timing fix the
+       controller drew 159.9 uW, so the row controller_power is listed as pending with its
+       figure. The measured retention share was mostly the averaging window's fault (it held
+       the wake's pd edge). With the window fixed the controller leaks 1.76 nA at tt.
+     - Project rows controller_power (pending) and controller_retention, flow slack rows at
+       45 and 55% high, from the CI run of 279e018 pinned to two cores
+   * - 28
+     - The 4.5-sigma floor at tt stood within the sampling error of 50 samples.
+     - medium
+     - Every floor takes sigma at its one-sided 90% upper confidence bound (1.1536 times the
+       sample sigma at 50 samples), in the write-margin table, the floor bench and flag, the
+       datasheet and the code sweep. The floor at tt moved from 6 to 5, and the floors at ss
+       and fs, where the timed write runs, did not move.
+     - Row default_write_code and the logic bench's flag check at each corner's floor, from
+       the CI run of 279e018 pinned to two cores
+   * - 29
+     - The timed write's pins were typed by hand and changed at the falling edge, 2.25 ns
+       before the sampling edge at 55% high. Case 18's fix said every bench took one clock
+       include, which the timed write did not.
+     - low
+     - The pins come from the stimulus generator, half a period before the sampling edge.
+     - Timed-write rows, from the CI run of 279e018 pinned to two cores
+   * - 30
+     - The timed write's margin ran to the word line's fall, but wde falls about 0.6 ns
+       earlier at ss, and the settle deck behind the 0.05 ns limit cut both at once.
+     - low
+     - The margin ends at the earlier of wde's fall and the word line's. The settle deck
+       cuts wde first and the word line the controller's delay later. Its sweep found every
+       cell that crossed by the end of drive kept its value, with flips up to 0.27 ns after
+       it, so the limit stays at 0.05 ns.
+     - Timed-write rows, from the CI run of 279e018 pinned to two cores
    * - 31
      - CI took 144 minutes pinned to two cores, over the 120-minute limit of a 2-core
        machine, and every tile still to draw adds to it. Each macro run spent about half its
@@ -313,4 +363,5 @@ block. The case below is the one that this round of work covers so far.
        the SNM per code and the floor moved from the model bench to a floor bench, so the
        fault reruns only the read's block runs. Every figure that CI prints stayed within
        the 2% tolerance of doc/notes/benches.md.
-     - README CPU table, from the CI run of f616318 pinned to two cores: 77.1 minutes
+     - README CPU table, from the CI run of f616318 pinned to two cores: 77.1 minutes, and
+       61.4 minutes in the CI run of 279e018

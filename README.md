@@ -32,13 +32,14 @@ read code and a write code.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit f616318
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 279e018
 (2026-12-25), pinned to two cores with `taskset -c 0,1`, with a read-only copy of shared/ beside
 it, an empty HOME and CI=true. It ran `signoff run` on both configurations:
-signoff/intwordlinesram.toml ended SIGNOFF PASS (32 of 32 rows, 4 of 4 faults) and
-signoff/wl_core.toml SIGNOFF PASS (3 of 3 rows, DRC, LVS, 1 of 1 fault). The run took 77.1
-minutes (see CPU time below). The pending list holds the aging drift of the codes and the three
-tiles that are not drawn yet. The view column says what was simulated:
+signoff/intwordlinesram.toml ended SIGNOFF OPEN (33 of 34 rows, 4 of 4 faults), because the
+controller's share of the power, 159.9 uW against its 150 uW line, is missed and on the pending
+list, and signoff/wl_core.toml ended SIGNOFF PASS (3 of 3 rows, DRC, LVS, 1 of 1 fault). The run
+took 61.4 minutes (see CPU time below). The pending list holds that row, the aging drift of the
+codes and the three tiles that are not drawn yet. The view column says what was simulated:
 
 - extracted core: wl_core (the selector and its drivers) as extracted from its layout by Magic,
   capacitance only, and every other block as a hand-written schematic with estimated wire loads.
@@ -58,11 +59,11 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 
 | row | limit | tt | ss | ff | sf | fs | view | status |
 |---|---|---|---|---|---|---|---|---|
-| read access at 1.62 V (ns) | at most 12 | 6.36 | 6.75 | 6.10 | 6.33 | 6.30 | extracted core | met |
-| read access at ss, 8 mismatch samples (ns) | at most 12 | | 6.77 to 6.82 | | | | extracted core | met |
-| read access, stretch (ns) | at most 8 | 6.36 | 6.75 | 6.10 | 6.33 | 6.30 | extracted core | met (stretch) |
-| smallest bitline split at sae, timed read at 1.62 V (mV) | at least 150 | 868 | 637 | 1041 | 879 | 815 | extracted core | met (project row) |
-| split at sae at ss, 8 mismatch samples (mV) | at least 150 | | 604 to 638 | | | | extracted core | met (project row) |
+| read access at 1.62 V (ns) | at most 12 | 6.35 | 6.71 | 6.11 | 6.34 | 6.28 | extracted core | met |
+| read access at ss, 8 mismatch samples (ns) | at most 12 | | 6.72 to 6.79 | | | | extracted core | met |
+| read access, stretch (ns) | at most 8 | 6.35 | 6.71 | 6.11 | 6.34 | 6.28 | extracted core | met (stretch) |
+| smallest bitline split at sae, timed read at 1.62 V (mV) | at least 150 | 846 | 629 | 1041 | 915 | 827 | extracted core | met (project row) |
+| split at sae at ss, 8 mismatch samples (mV) | at least 150 | | 594 to 626 | | | | extracted core | met (project row) |
 | VDD_WL at code 7, at the word-line peak (% of VDD) | 68 to 82 | 74.74 | 74.20 | 74.98 | 74.66 | 74.72 | extracted core | met |
 | smallest VDD_WL step between codes (mV) | at least 1 | 56.3 | 48.2 | 52.2 | 49.1 | 51.2 | extracted core | met |
 | wl_core alone: VDD_WL at code 7 (% of VDD) | 68 to 82 | 74.74 | 74.20 | 74.98 | 74.66 | 74.72 | extracted | met |
@@ -72,49 +73,54 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 | half-selected SNM at wcode, mean - 3 sigma of 50 (mV) | at least 50 | 259 | 239 | 223 | 166 | 293 | schematic | met (project row) |
 | write margin at wcode, mean - 3 sigma of 50 (% of VDD) | at least 10 | 33.6 | 33.2 | 31.9 | 36.7 | 27.0 | schematic | met (project row) |
 | sense-amp offset, mean -/+ 3 sigma of 30 (mV) | within +-75 | -46, 39 | -39, 33 | -50, 41 | -48, 40 | -39, 33 | schematic | met (project row) |
-| timed write at the 4.5-sigma floor code, cell flip to word-line fall, 4 samples (ns) | at least 0.05 | | 2.09 to 2.16 (code 5) | | | 2.18 to 2.24 (code 3) | extracted core | met (project row) |
+| timed write at the 4.5-sigma floor code, cell flip to the end of drive (wde's fall), 4 samples (ns) | at least 0.05 | | 1.22 to 1.33 (code 5) | | | 1.57 to 1.65 (code 3) | extracted core | met (project row) |
 | timed write, written cells that did not flip, 4 samples | 0 | | 0 | | | 0 | extracted core | met (project row) |
-| wake-up, pd release to valid data (ns) | at most 40 | 18.60 | 19.37 | 18.43 | 18.87 | 18.95 | extracted core | met |
-| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 360.7 | | | | | extracted core | met |
-| retention current, power-down, clock stopped (nA) | at most 100 | 39.5 | | | | | extracted core | met |
-| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 394 | | | extracted core | met (stretch) |
+| wake-up, pd release to valid data (ns) | at most 40 | 18.57 | 19.33 | 18.46 | 19.02 | 18.84 | extracted core | met |
+| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 329.3 | | | | | extracted core | met |
+| controller's share of the active power (uW) | at most 150 | 159.9 | | | | | extracted core | missed, pending (project row) |
+| retention current, power-down, clock stopped (nA) | at most 100 | 6.42 | | | | | extracted core | met |
+| controller's share of the retention current (nA) | at most 20 | 1.76 | | | | | extracted core | met (project row) |
+| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 281 | | | extracted core | met (stretch) |
 | write sampled with pd, both words kept (wrong bits) | 0 | 0 | | 0 | | | extracted core | met (project row) |
 | march over all 32 words (wrong bits) | 0 | 0 | | | | | extracted core | met |
 | pattern over both halves and every address bit (wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
-| model's read access against the transistors (%) | within 15 | -0.29 | -0.81 | -0.24 | -0.49 | -0.72 | model | met |
-| model's split at sae against the transistors (%) | within 10 | 2.20 | 3.03 | 8.45 | 5.20 | -4.68 | model | met (project row) |
-| model's word line at 90% against the transistors (%) | within 10 | 1.77 | 0.65 | 1.61 | 1.29 | 1.76 | model | met (project row) |
-| model's VDD_WL at the peak against the transistors (%) | within 10 | 0.55 | 1.22 | 0.42 | 0.63 | 1.23 | model | met (project row) |
-| model's split at sae (mV) | at least 150 | 1030 | 657 | 1406 | 924 | 777 | model | met (project row) |
-| model's word line at 90% ahead of the edge that fires sae (ns) | at least 0 | 1.11 | 0.31 | 1.30 | 0.95 | 0.90 | model | met (project row) |
-| model's write-safe floor: nominal, 3 sigma, 4.5 sigma (code) | | 7, 6, 6 | 7, 6, 5 | 7, 6, 5 | 7, 7, 6 | 5, 4, 3 | schematic, floor bench | the flag takes 4.5 sigma |
-| default write code under the 4.5-sigma floor (codes) | at least 0 | 6 | 5 | 5 | 6 | 3 | schematic, floor bench | met (project row) |
+| model's read access against the transistors (%) | within 15 | -0.41 | -0.79 | -0.36 | -0.56 | -0.55 | model | met |
+| model's split at sae against the transistors (%) | within 10 | 3.15 | 2.65 | 3.53 | -0.04 | -6.67 | model | met (project row) |
+| model's word line at 90% against the transistors (%) | within 10 | 1.61 | 1.12 | 1.87 | 1.56 | 2.06 | model | met (project row) |
+| model's VDD_WL at the peak against the transistors (%) | within 10 | 0.87 | 1.31 | 0.58 | 1.02 | 1.09 | model | met (project row) |
+| model's split at sae (mV) | at least 150 | 1023 | 645 | 1403 | 915 | 771 | model | met (project row) |
+| model's word line at 90% ahead of the edge that fires sae (ns) | at least 0 | 1.07 | 0.26 | 1.25 | 0.88 | 0.87 | model | met (project row) |
+| model's write-safe floor: nominal, 3 sigma, 4.5 sigma, sigma at its 90% upper bound (code) | | 7, 6, 5 | 7, 6, 5 | 7, 6, 5 | 7, 7, 6 | 5, 4, 3 | schematic, floor bench | the flag takes 4.5 sigma |
+| default write code under the 4.5-sigma floor (codes) | at least 0 | 5 | 5 | 5 | 6 | 3 | schematic, floor bench | met (project row) |
 | controller's logic bench, all five corners' parameters (failed checks of 5 x 903) | 0 | 0 | | | | | RTL | met |
 | controller outputs unknown after reset (bits of 31, RTL and netlist) | 0 | 0 | | | | | RTL, netlist | met |
 | controller routed: DRC violations | 0 | 0 | | | | | routed | met |
-| controller: worst setup and hold slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate (ns) | at least 0 | 0.128, 0.342 | | | | | routed | met |
+| controller: worst setup and hold slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate (ns) | at least 0 | 0.131, 0.389 | | | | | routed | met |
 | planted faults | caught | | | | | | | 5 of 5 caught |
 
 The model and the transistors are compared at each corner's own supply, which is 1.62 V at
 ss, sf and fs. The planted faults, four in the macro's configuration and one in wl_core's,
 were all caught: a sense amplifier with one latch NMOS left at its first size (sense_offset,
-+294 mV at ff), a pass gate typed ten times long (wordline_before_sense, the word line 0.70 ns
++294 mV at ff), a pass gate typed ten times long (wordline_before_sense, the word line 0.75 ns
 after the edge that fires sae at ss), the controller's leg thermometer one step high
 (logic_bench, 540 failed checks over the five corners' parameter files), blb0's write pass
 device put on the other column's select (timed_write_errors_ss, 1 cell in every sample), and a
 resistor unit left out of wl_core's layout (LVS).
 
-The controller is now the routed block at every level: the flow's final netlist with its SPEF
+The controller is the routed block at every level: the flow's final netlist with its SPEF
 capacitance is the controller of every transistor bench, the model bench and the timed write.
-Its clock tree reaches only flops that settle before wle rises, so the read did not move by the
-tree's insertion delay (6.75 ns at ss against 6.83 ns on the Yosys netlist at a 50% clock). It
-costs power and leakage instead: the power bench gave 360.7 uW against 303.4 uW, of which the
-controller 192.5 uW against 136.2 uW, mostly because four flops that the duty-cycle fix moved
-onto the free clock now see every edge (doc/notes/controller.md), and the retention current at tt
-rose from 24.0 to 39.5 nA, 34.1 nA of it in the controller's hold and port buffers
-(doc/notes/retention.md). Both keep their limits. The routed controller takes a 60 by 60 um die
-with 105 cells (1405 um² of cells). It is timed with its clock 45% and 55% high, and its worst
-setup slack, 0.128 ns at 45% high, comes at ss_n40C_1v60, a library 20 mV under the supply range.
+The flow builds no clock tree and gives the inputs no port buffers. Every flop but first_cycle
+loads through one of five kit clock gates that drive their flops directly (doc/notes/controller.md,
+section Back on the power line). Against the block of 8b39308, whose tree and port delay cells
+cost 192.5 uW, the controller draws 159.9 uW at tt, still 10 uW over its 150 uW line after three
+recorded attempts, so that row is pending. The macro draws 329.3 uW against 400. Its retention
+share is 1.76 nA. The 34.1 nA reported before was mostly the averaging window's fault: it held
+the wake's pd edge, and the switching of the controller's power-down logic read as leakage
+(doc/notes/retention.md). At ss the clock reaches wle 0.99 ns and sae 1.00 ns after the clock
+edge, against 0.92 and 1.04 ns at 8b39308, and the read access moved by at most 0.04 ns at any
+corner. The routed controller takes a 60 by 60 um die with 77 cells. It is timed with its clock
+45% and 55% high, and its worst setup slack, 0.131 ns at 55% high, comes at ss_n40C_1v60, a
+library 20 mV under the supply range.
 
 wl_core's area is 2067.4 um² (15.4 by 134.25 um). The read access and VDD_WL rows are met on
 the extracted core, as the specification asks. The half-selected SNM at sf, 166 mV, is the
@@ -132,9 +138,9 @@ three-sigma floor, taken the same way, at every corner (doc/notes/write_margin.m
 doc/datasheet.md). The floor bench takes the same floor from 50 samples of its own. The model raises
 write_unsafe above it, and the logic bench checks the flag against each corner's parameter file.
 The timed write writes both values at the floor code at ss and fs, from the controller's own
-edges, on a reduced deck, and every written cell flipped at least 2.09 ns before its word line fell,
-against the 0.05 ns that a cell needs to settle past its metastable point
-(doc/notes/timed_write.md). The shortest bench of each block was also run at five crossings of
+edges and the stimulus generator's pins, on a reduced deck, and every written cell flipped at
+least 1.22 ns before its drive ended (wde's fall, which comes before the word line's), against
+the 0.05 ns that the settle sweep allows (doc/notes/timed_write.md). The shortest bench of each block was also run at five crossings of
 the specification's ranges before this issue's changes, outside CI, and every row held
 (doc/notes/crossings.md).
 
@@ -286,42 +292,41 @@ targets:
 
 Elapsed time of each bench in the CI run above, pinned to two cores, with one ngspice thread a
 run and two runs at once, taken from the first and last file that each run wrote. The whole CI
-run took 77.1 minutes: 64.2 for the macro's rows, 9.0 for its planted faults, and the rest for
-the build, the unit tests and wl_core's configuration. The CI run of c6205cc, with the default
-solver and the model bench in one piece, took 144.0 minutes in the same way (107.2 and 32.7).
+run took 61.4 minutes: 51.1 for the macro's rows, 7.0 for its planted faults, and the rest for
+the build, the unit tests and wl_core's configuration. The CI run of f616318, on the controller
+of 8b39308, took 77.1 minutes in the same way (64.2 and 9.0).
 
 | bench | simulated | runs in CI | one tt run | all runs |
 |---|---|---|---|---|
-| march (64 accesses, 1 ns cap, trtol 20) | 1.29 us | 1 | 14.0 min | 14.0 min |
-| pattern (16 accesses, 1 ns cap, trtol 20) | 0.33 us | 5 | 4.0 min | 20.5 min |
-| wake (3 accesses, 100 ns in power-down, 250 ps cap, trtol 20) | 0.19 us | 5 | 2.0 min | 11.1 min |
-| read (one timed read from a preset state, 50 ps cap) | 18 ns | 13 (8 of them mismatch at ss) | 80 s | 19.1 min |
-| retention (4 accesses, 2 us in power-down, 10 ns cap, Gear) | 2.10 us | 2 | 2.6 min | 4.8 min |
-| power (8 accesses, 1 ns cap) | 0.17 us | 1 | 2.8 min | 2.8 min |
-| model (the read's block runs, one 18 ns read, Icarus) | | 5 | 87 s | 8.1 min |
-| floor (51 write-margin runs, 50 of them mismatch samples, eight SNM codes) | | 5 | 2.6 min | 12.7 min |
-| timed write (two writes on the reduced deck, one mismatch sample) | 40 ns | 8 (4 at ss, 4 at fs) | | 5.4 min |
-| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 43 s | 3.5 min |
-| snm (one mismatch sample) | DC sweeps | 250 | about 1 s | 5.8 min |
-| write margin (one mismatch sample, eight codes) | 8 ramps of 0.2 us | 250 | about 3 s | 12.3 min |
-| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 | about 2.5 s | 6.2 min |
+| march (64 accesses, 1 ns cap, trtol 20) | 1.29 us | 1 | 10.7 min | 10.7 min |
+| pattern (16 accesses, 1 ns cap, trtol 20) | 0.33 us | 5 | 3.1 min | 15.7 min |
+| wake (3 accesses, 100 ns in power-down, 250 ps cap, trtol 20) | 0.19 us | 5 | 83 s | 7.5 min |
+| read (one timed read from a preset state, 50 ps cap) | 18 ns | 13 (8 of them mismatch at ss) | 61 s | 13.5 min |
+| retention (4 accesses, 2 us in power-down, 10 ns cap, Gear) | 2.10 us | 2 | 1.8 min | 3.6 min |
+| power (8 accesses, 1 ns cap) | 0.17 us | 1 | 2.2 min | 2.2 min |
+| model (the read's block runs, one 18 ns read, Icarus) | | 5 | 73 s | 6.7 min |
+| floor (51 write-margin runs, 50 of them mismatch samples, eight SNM codes) | | 5 | 2.5 min | 11.4 min |
+| timed write (two writes on the reduced deck, one mismatch sample) | 37.75 ns | 8 (4 at ss, 4 at fs) | | 3.9 min |
+| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 38 s | 3.0 min |
+| snm (one mismatch sample) | DC sweeps | 250 | about 1 s | 5.2 min |
+| write margin (one mismatch sample, eight codes) | 8 ramps of 0.2 us | 250 | about 3 s | 10.6 min |
+| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 | about 2 s | 5.2 min |
 | logic (logic bench at five corners' parameters and reset test in Icarus) | | 1 | 1 s | 1 s |
-| flow (controller through OpenROAD, timed at four libraries and two duty ends) | | 1 | 83 s | 83 s |
-| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one, write_select_swapped) | | | | 9.0 min of wall time |
-| wl_core: drc, lvs, pex, its selector at every corner and its layout fault | | | | 2.3 min of wall time |
+| flow (controller through OpenROAD, timed at four libraries and two duty ends) | | 1 | 85 s | 85 s |
+| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one, write_select_swapped) | | | | 7.0 min of wall time |
+| wl_core: drc, lvs, pex, its selector at every corner and its layout fault | | | | 1.8 min of wall time |
 
-Two changes took the time down from c6205cc's run, and neither moved a printed figure beyond
-the 2% that doc/notes/benches.md holds the bench settings to. The whole-macro decks and the
-timed write run ngspice's KLU solver with the operating point sent straight to gmin stepping
-(`.option klu noopiter`), which took the pattern to 44%, the wake to 56% and the read to 71% of
-their time in c6205cc's run. The model bench lost its write-margin samples and SNM sweeps to the
-floor bench, so the planted fault on the model's word line reruns only the read's block runs and
-one transistor read at each corner, 8.5 minutes over its five run folders, where the whole model
-bench took 6.9 minutes a corner before. The macro benches (march, pattern, wake, read, retention, power and the model
-bench) now sum to 80.4 minutes over their run folders, against 170.6 in c6205cc's run.
+The macro benches (march, pattern, wake, read, retention, power and the model bench) sum to 59.9
+minutes over their run folders, against 80.4 in the run of f616318. The circuits and the benches'
+settings did not change between the two runs except for the controller, whose netlist went from
+105 to 77 cells and whose supply draws 17% less in the power bench, and the timed write, which now ends two cycles after
+its last write. The whole-macro decks and the timed write run ngspice's KLU solver with the
+operating point sent straight to gmin stepping (`.option klu noopiter`, doc/notes/benches.md).
 
-The march, at 14 minutes in one run, is the longest single bench. Most of a short macro run is
-still set-up and operating point, which doc/notes/benches.md breaks down.
+The march, at 10.7 minutes in one run, is the longest single bench. A larger time-step cap or a
+looser trtol did not save 15% of its time, so its deck is unchanged (doc/notes/benches.md,
+section Time step of the march). Most of a short macro run is still set-up and operating point,
+which doc/notes/benches.md breaks down.
 
 A whole-macro run takes 2.2 to 2.5 GB of memory, with or without mismatch, so eight at once need
 about 20 GB.

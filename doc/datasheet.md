@@ -2,7 +2,7 @@
 
 intwordlinesram is a 256-bit synchronous SRAM hard macro on SKY130, 32 words of 8 bits, for one supply of 1.62 to 1.98 V and -40 to 125 C. It takes one access every four cycles of a clock of up to 200 MHz and keeps its data in power-down with the clock stopped. Its word lines run from VDD_WL, a node that a resistor-ratioed divider sets to one of eight levels between VDD and about 75% of VDD. The level is chosen per access by a 3-bit read code and a 3-bit write code. A higher code gives a lower word line, which makes a read disturb the cell less (more read SNM) but writes harder (less write margin).
 
-Every figure here names its view: the model (the real-number model's bench), the schematic (block benches on hand-written cells), or the extracted core (the whole macro on transistors with wl_core, the selector and its word-line drivers, extracted from its layout). They come from the CI run of commit c6205cc (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-24) unless the text says otherwise. The controller is the routed block with its wiring capacitance, and every bench runs the clock 55% high.
+Every figure here names its view: the model (the real-number model's bench), the schematic (block benches on hand-written cells), or the extracted core (the whole macro on transistors with wl_core, the selector and its word-line drivers, extracted from its layout). They come from the CI run of commit 279e018 (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-25) unless the text says otherwise. The controller is the routed block with its wiring capacitance, and every bench runs the clock 55% high.
 
 ## Ports
 
@@ -42,11 +42,11 @@ where t_sae is the controller's clock-to-sae delay and t_sense the sense amplifi
 
 | corner | supply | t_sae (ns) | t_sense (ns) | read access at 200 MHz (ns) |
 |---|---|---|---|---|
-| tt | 1.80 V | 0.64 | 0.42 | 6.06 |
-| ss | 1.62 V | 1.04 | 0.66 | 6.70 |
-| ff | 1.98 V | 0.48 | 0.32 | 5.80 |
+| tt | 1.80 V | 0.63 | 0.42 | 6.05 |
+| ss | 1.62 V | 1.00 | 0.66 | 6.66 |
+| ff | 1.98 V | 0.51 | 0.32 | 5.83 |
 | sf | 1.62 V | 0.77 | 0.53 | 6.30 |
-| fs | 1.62 V | 0.75 | 0.50 | 6.25 |
+| fs | 1.62 V | 0.74 | 0.51 | 6.25 |
 
 These are the model's figures at each corner's own supply. The transistor read access at 1.62 V, which the specification's row holds, is in the table at the end. The specification's 12 ns holds for T up to about 10.3 ns at ss, that is for clocks of 100 MHz and faster. At a slower clock the data still arrives t_sae + t_sense after the sense edge, so a slower system can sample dout at the fourth rising edge.
 
@@ -62,16 +62,18 @@ VDD_WL at the word-line peak (% of VDD), extracted core:
 
 | code | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 0 | 97.78 | 96.92 | 97.18 | 97.29 | 97.96 |
-| 1 | 94.63 | 93.89 | 94.51 | 94.23 | 94.77 |
-| 2 | 91.43 | 90.78 | 91.55 | 91.09 | 91.54 |
-| 3 | 88.18 | 87.59 | 88.41 | 87.89 | 88.26 |
-| 4 | 84.88 | 84.33 | 85.14 | 84.64 | 84.93 |
-| 5 | 81.52 | 80.99 | 81.79 | 81.33 | 81.55 |
+| 0 | 97.79 | 96.94 | 97.19 | 97.33 | 97.96 |
+| 1 | 94.64 | 93.91 | 94.52 | 94.26 | 94.78 |
+| 2 | 91.44 | 90.79 | 91.56 | 91.12 | 91.54 |
+| 3 | 88.19 | 87.59 | 88.41 | 87.91 | 88.26 |
+| 4 | 84.88 | 84.33 | 85.14 | 84.65 | 84.93 |
+| 5 | 81.52 | 80.99 | 81.79 | 81.34 | 81.55 |
 | 6 | 78.09 | 77.56 | 78.36 | 77.95 | 78.10 |
 | 7 | 74.58 | 74.02 | 74.85 | 74.49 | 74.57 |
 
 ![VDD_WL per code at the five corners](datasheet_vddwl.png)
+
+The plot was drawn by doc/plot_datasheet.py from the CI run of commit c6205cc. Its VDD_WL figures differ from the table's by at most 0.04% of VDD, so it was not redrawn. The margins plot below was drawn from the CI run of commit f616318, whose SNM and write-margin figures are the table's.
 
 The read SNM and the write margin per code are taken on the schematic. The SNM is the butterfly margin of a cell whose word line sits at VDD_WL of the code and whose bitlines are at VDD. The write margin is the bitline voltage, in % of VDD, at which a cell holding 1 flips while its word line is at VDD_WL of the code. A write must keep a margin of 10% of VDD, the guard. Both are nominal (no mismatch) per code. The write margin under cell mismatch (mean minus three and 4.5 sigma of 50 samples, with sigma at its upper confidence bound) is given as well, from the write-margin bench, which runs every code in each sample. The read SNM under mismatch is held at the read code by its row (the table at the end).
 
@@ -118,7 +120,7 @@ Write margin (% of VDD), schematic, mean minus three sigma of 50 mismatch sample
 
 ![read SNM and write margin per code](datasheet_margins.png)
 
-The write-safe floor is the highest write code up to which every code keeps the 10% guard. It is stated at 4.5 sigma of the cell, because the array holds 256 cells: at three sigma about 29% of dies would have a cell beyond the figure, at 4.5 sigma about one in a thousand. The 4.5-sigma figures are a Gaussian extrapolation from the mean and sigma of the 50 samples, which reach only about 2.3 sigma on their own. The sigma of 50 samples is itself uncertain by about a tenth, so every floor, at three sigma and at 4.5 sigma, takes each code's sigma at its one-sided 90% upper confidence bound, 1.1536 times the sample sigma at 50 samples (sample sigma times the square root of 49 over 36.82, the lower 10% point of chi-square with 49 degrees of freedom). The two write-margin tables under mismatch are taken the same way, so each floor can be read off its table. They were printed by doc/plot_datasheet.py on the working tree of branch h-floor from the write-margin samples of the CI run of commit f616318 (2026-12-25), which has the same seeds and figures as the run above. The write_margin row at the end and the SNM figures are not floors and keep the sample sigma. The model's write_unsafe output is raised for a write code above the 4.5-sigma floor of its corner, which the floor bench takes from 50 mismatch samples of its own.
+The write-safe floor is the highest write code up to which every code keeps the 10% guard. It is stated at 4.5 sigma of the cell, because the array holds 256 cells: at three sigma about 29% of dies would have a cell beyond the figure, at 4.5 sigma about one in a thousand. The 4.5-sigma figures are a Gaussian extrapolation from the mean and sigma of the 50 samples, which reach only about 2.3 sigma on their own. The sigma of 50 samples is itself uncertain by about a tenth, so every floor, at three sigma and at 4.5 sigma, takes each code's sigma at its one-sided 90% upper confidence bound, 1.1536 times the sample sigma at 50 samples (sample sigma times the square root of 49 over 36.82, the lower 10% point of chi-square with 49 degrees of freedom). The two write-margin tables under mismatch are taken the same way, so each floor can be read off its table. They were printed by doc/plot_datasheet.py from the write-margin samples of the CI run above, and the CI run of commit f616318 gave the same figures. The write_margin row at the end and the SNM figures are not floors and keep the sample sigma. The model's write_unsafe output is raised for a write code above the 4.5-sigma floor of its corner, which the floor bench takes from 50 mismatch samples of its own.
 
 Write margin (% of VDD), schematic, mean minus 4.5 sigma of the same 50 mismatch samples, sigma at its 90% upper bound (a Gaussian extrapolation):
 
@@ -152,7 +154,7 @@ The codes are chosen per part, or per lot, by sweeping them on the tester and ke
 2. Write code. With rcode at the value just found, write the checkerboard and its complement at wcode 0, then 1, and so on up to 7, and read back at the chosen rcode each time, at the lowest supply and the coldest temperature the tester reaches. The highest code at which every write passes is the limit. Use one code less even where every code passes, because a part's cell mismatch takes about one code of write margin, as the two write tables show. A lower write code is always safe for the written word but takes read SNM from the other word of the row, which the half-selected SNM row holds down to code 0 at every corner.
 3. Keep the chosen write code at or under the write-safe floor at 4.5 sigma in the table above. The model's write_unsafe output flags any code above it.
 
-`make code-sweep CORNER=ss` runs the same sweep on the model with the parameters of one corner (model/params/CORNER.params) and prints the chosen pair. On the model every read code passes at every corner, because the split at sae stays above 650 mV, so the sweep picks rcode 7. Its write codes keep one code under write_unsafe, which now sits at the 4.5-sigma floor, so it picks wcode 5 at sf, 4 at tt, ss and ff and 2 at fs, with the parameter files in model/params/ (the CI run's model bench of commit f616318 and the floor bench rerun with the bound on the working tree of branch h-floor, 2026-12-25).
+`make code-sweep CORNER=ss` runs the same sweep on the model with the parameters of one corner (model/params/CORNER.params) and prints the chosen pair. On the model every read code passes at every corner, because the split at sae stays above 650 mV, so the sweep picks rcode 7. Its write codes keep one code under write_unsafe, which now sits at the 4.5-sigma floor, so it picks wcode 5 at sf, 4 at tt, ss and ff and 2 at fs, with the parameter files in model/params/ from the CI run above (2026-12-25).
 
 `make code-sweep-transistors CORNER=ss` runs the read codes on transistors instead: the model bench's timed read at each code, outside CI. At ss, 1.62 V and -40 C (run outside CI on the netlists of the CI run of commit f9811a5, with the Yosys controller and a 50% clock, 15 CPU minutes; not rerun on the routed controller) every code passed:
 
@@ -174,7 +176,7 @@ The read access does not move with the code, because the split at sae sits on th
 | block | area | basis |
 |---|---|---|
 | wl_core (selector and 16 word-line drivers) | 2067.4 um² (15.4 by 134.25 um) | drawn, the wl_core.area_um2 figure of signoff |
-| controller | 3600 um² (60 by 60 um die, 105 cells) | routed by the stock OpenROAD flow (`make flow`) |
+| controller | 3600 um² (60 by 60 um die, 77 cells) | routed by the stock OpenROAD flow (`make flow`) |
 | bit cell array | about 3300 um² | estimate: 256 cells at the 3.2 um row pitch that wl_core is drawn to and about 4 um wide |
 | column periphery and decoder | about 1750 um² | estimate: about 500 devices (360 in the column, 137 in the decoder) at 3 to 4 um² each, about twice what an inverter of the kit's hd cells takes per device, because many of ours are wider |
 | whole macro | about 12,900 um² | sum of the above and 20% for routing between the blocks |
@@ -187,38 +189,40 @@ Only wl_core and the controller are laid out. The rest of the macro is drawn in 
 
 | figure | limit | value, worst corner | view |
 |---|---|---|---|
-| read access at 1.62 V, every corner | at most 12 ns | 6.75 ns (ss) | extracted core |
-| read access at ss, 8 mismatch samples | at most 12 ns | 6.82 ns | extracted core |
-| read access, stretch | at most 8 ns | 6.75 ns (ss) | extracted core |
+| read access at 1.62 V, every corner | at most 12 ns | 6.71 ns (ss) | extracted core |
+| read access at ss, 8 mismatch samples | at most 12 ns | 6.79 ns | extracted core |
+| read access, stretch | at most 8 ns | 6.71 ns (ss) | extracted core |
 | read SNM at the read code, mean - 3 sigma of 50 | at least 50 mV | 273 mV (sf) | schematic |
 | VDD_WL at code 7 at the word-line peak, untrimmed | 68 to 82% of VDD | 74.20 to 74.98% | extracted core |
 | VDD_WL monotonic over the eight codes, smallest step | at least 1 mV | 48.2 mV (ss) | extracted core |
-| wake-up, pd release to valid data | at most 40 ns | 19.37 ns (ss) | extracted core |
-| active power, alternating reads and writes at 50 MHz, tt | at most 400 uW | 360.7 uW | extracted core |
-| retention current in power-down, tt | at most 100 nA | 39.5 nA | extracted core |
-| retention current at ff, 1.98 V, 125 C, stretch | at most 2000 nA | 394 nA | extracted core |
+| wake-up, pd release to valid data | at most 40 ns | 19.33 ns (ss) | extracted core |
+| active power, alternating reads and writes at 50 MHz, tt | at most 400 uW | 329.3 uW | extracted core |
+| retention current in power-down, tt | at most 100 nA | 6.42 nA | extracted core |
+| retention current at ff, 1.98 V, 125 C, stretch | at most 2000 nA | 281 nA | extracted core |
 | march over all 32 words, tt | 0 wrong bits | 0 | extracted core |
 | write and read pattern, every corner | 0 wrong bits | 0 | extracted core |
-| model's read access against the transistors | within 15% | -0.81% (ss) | model |
+| model's read access against the transistors | within 15% | -0.79% (ss) | model |
 | controller's self-checking bench, with each corner's parameters | 0 failed checks | 0 of 5 x 903 | RTL |
 | outputs unknown after reset | 0 | 0 of 31 bits, RTL and netlist | RTL, netlist |
 | controller routed, DRC violations | 0 | 0 | routed |
-| worst setup slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate | at least 0 ns | 0.128 ns (ss_n40C_1v60, 45% high) | routed |
-| worst hold slack, same libraries and duty ends | at least 0 ns | 0.342 ns (ff_n40C_1v95) | routed |
-| smallest bitline split at sae in the timed read, every corner | at least 150 mV | 637 mV (ss) | extracted core |
-| the same at ss, 8 mismatch samples | at least 150 mV | 604 mV | extracted core |
+| worst setup slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate | at least 0 ns | 0.131 ns (ss_n40C_1v60, 55% high) | routed |
+| worst hold slack, same libraries and duty ends | at least 0 ns | 0.389 ns (ff_n40C_1v95) | routed |
+| smallest bitline split at sae in the timed read, every corner | at least 150 mV | 629 mV (ss) | extracted core |
+| the same at ss, 8 mismatch samples | at least 150 mV | 594 mV | extracted core |
 | half-selected SNM at the write code, mean - 3 sigma of 50 | at least 50 mV | 166 mV (sf) | schematic |
 | write margin at the write code, mean - 3 sigma of 50 | at least 10% of VDD | 27.0% (fs) | schematic |
 | sense amplifier offset, mean -/+ 3 sigma of 30 | within +-75 mV | -49.7 / +41.5 mV (ff) | schematic |
-| timed write at the floor code, cell flip to word-line fall, 4 samples (ss code 5, fs code 3) | at least 0.05 ns | 2.09 ns (ss) | extracted core |
+| timed write at the floor code, cell flip to the end of drive, 4 samples (ss code 5, fs code 3) | at least 0.05 ns | 1.22 ns (ss) | extracted core |
 | timed write, cells not written | 0 | 0 | extracted core |
-| model's split at sae against the transistors | within 10% | +8.4% (ff) | model |
-| model's word line at 90% against the transistors | within 10% | +1.8% (tt) | model |
-| model's VDD_WL at the peak against the transistors | within 10% | +1.2% (fs) | model |
-| model's split at sae | at least 150 mV | 657 mV (ss) | model |
-| model's word line at 90% ahead of the edge that fires sae | at least 0 ns | 0.31 ns (ss) | model |
+| model's split at sae against the transistors | within 10% | -6.7% (fs) | model |
+| model's word line at 90% against the transistors | within 10% | +2.1% (fs) | model |
+| model's VDD_WL at the peak against the transistors | within 10% | +1.3% (ss) | model |
+| model's split at sae | at least 150 mV | 645 mV (ss) | model |
+| model's word line at 90% ahead of the edge that fires sae | at least 0 ns | 0.26 ns (ss) | model |
+| controller's share of the active power, tt | at most 150 uW (its budget line) | 159.9 uW, missed and pending | extracted core |
+| controller's share of the retention current, tt | at most 20 nA (its budget line) | 1.76 nA | extracted core |
 
-Every value in this table comes from the CI run of commit c6205cc (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-24), in which the macro's configuration passed every row. The first twelve rows are the specification's binding and stretch rows on the circuit, then come its rows on the model and the logic, and the rows from the split at sae down are the project's own. Every bench runs the clock 55% high.
+Every value in this table comes from the CI run of commit 279e018 (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-25), in which the macro's configuration met every row but controller_power, which is on the pending list. The first twelve rows are the specification's binding and stretch rows on the circuit, then come its rows on the model and the logic, and the rows from the split at sae down are the project's own. Every bench runs the clock 55% high.
 
 The kit's sky130_fd_sc_hd libraries stop at 100 C, so the controller's timing at 125 C is not covered by the flow's corners. The transistor benches run the controller's netlist at 125 C at ff and sf.
 

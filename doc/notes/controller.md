@@ -143,8 +143,20 @@ The phase gate puts about 0.3 ns ahead of the falling-edge flops at ss. sae then
 | 1 | buf_1 port buffers, no tree, the select and phase gates, read_phase | 169.5 uW | 338.6 uW | 28.7 nA, old window |
 | 2 | no port buffers, the data gate | 166.0 uW | 334.4 uW | 23.0 nA, old window, 1.68 nA with the window fixed |
 | 3 | the sleep gate | 159.2 uW | 328.1 uW | 1.74 nA |
-| final | wle and wde decoded in their drivers | 159.9 uW | 329.3 uW | |
+| final | wle and wde decoded in their drivers | 159.9 uW | 329.3 uW | 1.76 nA |
 
 The line is still missed by about 10 uW, so the row controller_power stays in the pending list with its figure. A scratch deck of the controller alone (attempt 2's netlist, the SDC's output loads, the power bench's pins at tt, each group of cells on its own supply, not kept in the project) drew 172 uW: 57 uW in the output drivers, most of it into the periphery's loads, 27 uW in the four gates of that attempt with their clock nets, 26 uW in the row, leg and wsel flops, 17 uW in the logic, 16 uW in the three free flops, 13 uW in the phase flops, 9 uW in the data flops, 4 uW in placement buffers and 4 uW in write_access and half_q. An idle gate costs about 4 uW, because its latch sees every edge, so each further gate buys back only what its flops cost beyond that. The sleep gate took 7 uW. The rest is the load charge and the legs, which turn over at every access when rcode and wcode differ, as the bench's default pair does. The macro's power row keeps 71 uW of its 400 uW, against the 70 uW of margin that the budget planned.
 
-**Timing.** The read at ss (`signoff sim signoff/intwordlinesram.toml model --corner ss --samples 0 -j 1`, 2026-12-25) measured clk to wl_en 0.99 ns, clk to wle 0.99 ns and clk to sae 1.00 ns, against 0.95, 0.92 and 1.04 ns in model/params/ss.params of 8b39308. The word line reached 90% of VDD_WL 0.26 ns before sae (0.31 ns at 8b39308), and the transistor read's access was 6.71 ns (6.75 ns at 8b39308).
+The final figures come from the CI run of 279e018 pinned to two cores (2026-12-25), which gave the same 159.9 uW as the single run.
+
+**Timing.** The model bench of that CI run measured these delays from the clock edge on transistors, against the model bench of the CI run of f616318, whose netlists were those of 8b39308:
+
+| corner | clk to wl_en | clk to wle | clk to sae | word line at 90% ahead of sae | transistor read access |
+|---|---|---|---|---|---|
+| tt | 0.58 ns (0.57) | 0.60 ns (0.55) | 0.63 ns (0.64) | 1.07 ns (1.11) | 6.35 ns (6.36) |
+| ss | 0.99 ns (0.95) | 0.99 ns (0.92) | 1.00 ns (1.04) | 0.26 ns (0.31) | 6.71 ns (6.75) |
+| ff | 0.47 ns (0.45) | 0.47 ns (0.43) | 0.51 ns (0.48) | 1.25 ns (1.30) | 6.11 ns (6.10) |
+| sf | 0.67 ns (0.64) | 0.71 ns (0.63) | 0.77 ns (0.77) | 0.88 ns (0.95) | 6.34 ns (6.33) |
+| fs | 0.72 ns (0.69) | 0.72 ns (0.67) | 0.74 ns (0.75) | 0.87 ns (0.90) | 6.28 ns (6.30) |
+
+wle rises behind the phase gate, so it comes 0.04 to 0.08 ns later than before and the word line's lead over sae shrinks by as much. The read access is set by sae, which comes from first_cycle on the free clock, and moved by at most 0.04 ns.

@@ -87,6 +87,8 @@ All four rows were met in these runs, and in every write wde ended the drive. Th
 
 At ss without mismatch the first write's wde rises 1.02 ns after the falling clock edge, its word line crosses 50% of its peak 1.44 ns and 90% 2.19 ns after that edge, and the cell flips at 1.76 ns, between the two. wde falls 1.01 ns after the next rising edge and the word line falls through 50% of its peak 1.62 ns after it. So the cell flips about 0.3 ns after its word line is half up, well before it is fully up, and about 1.5 ns of drive is left after the flip, where the settle sweep shows that none is needed. At fs the same edges come at 0.75, 1.01, 1.79 and 1.23 ns after the falling edge, and 0.75 and 1.20 ns after the rising edge. The worry that the driven window is too short for a reduced code does not hold on this deck, because the write driver has the bitline near ground long before the word line is up. The cells, column and decoder are schematics with estimated wire loads, and only wl_core is extracted.
 
+The controller that was put back on its power line (doc/notes/controller.md) raises wde behind its phase gate, while wde still falls from first_cycle on the free clock. In the CI run of 279e018 pinned to two cores (2026-12-25), with that controller, wde rose 1.19 ns after the falling edge at ss in the first mismatch sample, against 1.02 ns above, and fell 0.60 ns before the word line at ss and 0.45 ns at fs, as in the settle sweep. With 4 samples at each corner that run gave 1.22 to 1.33 ns at ss and code 5 and 1.57 to 1.65 ns at fs and code 3, with no wrong cell, every figure measured to wde's fall.
+
 CI runs 4 samples at each corner. With a sigma of about 0.055 ns in the 8-sample runs of 2026-12-24, the smallest margin sits more than 25 sigma above the 0.05 ns limit, so 4 samples lose little.
 
 The CPU above is that of the whole command, with the two corners running at once and other simulations on the machine. Two samples at ss took 81 s, against 78 s for the deck of 4bb85ed run the same day. The run now ends at 37.75 ns, against 40 ns with the hand-typed pins. With the stimulus generator's usual four cycles after the last access it ran to 47.75 ns and took 94 s, so the timed-write sequence ends two cycles after its last write.
