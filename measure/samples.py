@@ -121,9 +121,3 @@ def low(values, sigma):
     """mean - sigma x standard deviation; beyond the samples' own spread this is a Gaussian extrapolation."""
     mean, deviation = spread(values)
     return mean - sigma * deviation
-
-
-def bounded_low(values, sigma):
-    """mean - sigma x the upper confidence bound on the standard deviation, as every floor takes it."""
-    mean, deviation = bounded_spread(values)
-    return mean - sigma * deviation

@@ -61,17 +61,17 @@ def test_chi2_quantile_outside_its_range_fails(probability, dof):
         samples.chi2_quantile(probability, dof)
 
 
-def test_bounded_low_known_answer():
+def test_bounded_spread_known_answer():
     # mean 20, sample standard deviation 2, three samples
     bound = math.sqrt(2 / (-2 * math.log(0.9)))
-    assert samples.bounded_low([18.0, 20.0, 22.0], 4.5) == pytest.approx(20.0 - 4.5 * 2 * bound)
+    assert samples.bounded_spread([18.0, 20.0, 22.0]) == pytest.approx((20.0, 2 * bound))
     assert samples.bounded_spread([22.0, 18.0, 20.0]) == pytest.approx((20.0, 2 * bound))
 
 
 @pytest.mark.parametrize("values", [[20.0], [], [20.0, float("nan")], [20.0, None, 21.0]])
-def test_bounded_low_needs_two_finite_values(values):
+def test_bounded_spread_needs_two_finite_values(values):
     with pytest.raises(MeasureError):
-        samples.bounded_low(values, 4.5)
+        samples.bounded_spread(values)
 
 
 @pytest.mark.parametrize("values", [[20.0], [], [20.0, float("nan")]])
