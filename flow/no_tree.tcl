@@ -1,4 +1,4 @@
-# The controller's two clock gates drive their flops directly, and clk reaches only the free flops
+# The controller's five clock gates drive their flops directly, and clk reaches only first_cycle
 # and the gates, so the flow's clock tree step builds nothing. ORFS has no switch to leave the step
 # out, so its tree builder is replaced here, ahead of the call in cts.tcl. Hold repair still runs.
 rename clock_tree_synthesis {}

@@ -177,9 +177,9 @@ module controller (
   sky130_fd_sc_hd__buf_4 pre_n_buffer     (.A(precharge_off), .X(pre_n));
 
   // wl_en, rsel_n, wle and wde are decoded in their drivers, without a gate ahead of a buffer, so
-  // that they settle within a 45% high or low phase. wle and wde rise behind the phase gate. The sense lines are precharged only through the read
-  // mux, so both rsel_n stay low whenever precharge is on. During an access only the other half
-  // is cut off.
+  // that they settle within a 45% high or low phase, and wle and wde rise behind the phase gate.
+  // The sense lines are precharged only through the read mux, so both rsel_n stay low whenever
+  // precharge is on. During an access only the other half is cut off.
   sky130_fd_sc_hd__or2_2   wl_en_buffer   (.A(first_cycle), .B(select_phase), .X(wl_en));
   sky130_fd_sc_hd__o21ba_2 rsel_n1_buffer (.A1(first_cycle), .A2(select_phase), .B1_N(half_q),
                                            .X(rsel_n[1]));
