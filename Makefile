@@ -60,18 +60,22 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 .PHONY: layout plot-layout
 
-layout: build/layout/wl_core.gds
+layout: build/layout/wl_core.gds build/layout/bitcell.gds build/layout/array.gds
 
-build/layout/wl_core.gds: layout/wl_core.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/wl_core.tcl < /dev/null > build/layout/wl_core.log 2>&1
-	@test -s $@ || { tail -20 build/layout/wl_core.log; exit 1; }
+	  layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# the array reads the cell's GDS
+build/layout/array.gds: build/layout/bitcell.gds
 
 # PYTHON_EXE is the interpreter with the klayout module
-plot-layout: build/layout/wl_core.gds
+plot-layout: build/layout/wl_core.gds build/layout/bitcell.gds
 	$(PYTHON_EXE) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py bitcell
 
 # the shortest bench of each block at the corners that the specification's
 # ranges allow besides the locked five; outside CI, results in doc/notes/crossings.md

@@ -1,0 +1,72 @@
+intwordlinesram read and half-selected static noise margin of the drawn bit cell
+
+* The snm bench with its own schematic selector and driver, so that the bit cell's
+* configuration judges the extracted cell alone.
+.include $ROOT/cells/wl_selector.spice
+.include $ROOT/cells/wl_driver.spice
+
+.include $ROOT/benches/codes.inc
+
+vsup vdd 0 {vdd}
+
+* Read row: selector held on at the read code, driver input low. The cell's
+* bitlines sit at the precharge level.
+vread_en read_en 0 {vdd}
+vread_leg0 read_leg0 0 {rcode > 0 ? vdd : 0}
+vread_leg1 read_leg1 0 {rcode > 1 ? vdd : 0}
+vread_leg2 read_leg2 0 {rcode > 2 ? vdd : 0}
+vread_leg3 read_leg3 0 {rcode > 3 ? vdd : 0}
+vread_leg4 read_leg4 0 {rcode > 4 ? vdd : 0}
+vread_leg5 read_leg5 0 {rcode > 5 ? vdd : 0}
+vread_leg6 read_leg6 0 {rcode > 6 ? vdd : 0}
+xread_selector read_en read_leg0 read_leg1 read_leg2 read_leg3 read_leg4 read_leg5 read_leg6 0
++ read_vdd_wl vdd 0 wl_selector
+xread_driver 0 read_wl read_vdd_wl 0 wl_driver
+xread vdd vdd read_wl vdd 0 bitcell
+
+* Half-selected word of a written row: the same at the write code
+vhalf_en half_en 0 {vdd}
+vhalf_leg0 half_leg0 0 {wcode > 0 ? vdd : 0}
+vhalf_leg1 half_leg1 0 {wcode > 1 ? vdd : 0}
+vhalf_leg2 half_leg2 0 {wcode > 2 ? vdd : 0}
+vhalf_leg3 half_leg3 0 {wcode > 3 ? vdd : 0}
+vhalf_leg4 half_leg4 0 {wcode > 4 ? vdd : 0}
+vhalf_leg5 half_leg5 0 {wcode > 5 ? vdd : 0}
+vhalf_leg6 half_leg6 0 {wcode > 6 ? vdd : 0}
+xhalf_selector half_en half_leg0 half_leg1 half_leg2 half_leg3 half_leg4 half_leg5 half_leg6 0
++ half_vdd_wl vdd 0 wl_selector
+xhalf_driver 0 half_wl half_vdd_wl 0 wl_driver
+xhalf vdd vdd half_wl vdd 0 bitcell
+
+* Loop breaking. Both cells' internal nodes are forced from one swept source.
+* The first sweep drives q through 10 mohm and leaves qb on 1 Tohm, and the
+* second swaps the two with alter, so both halves of the butterfly come from
+* the same instances and the same mismatch draw.
+vsweep sweep 0 0
+rread_q sweep xread.q 10m
+rread_qb sweep xread.qb 1T
+rhalf_q sweep xhalf.q 10m
+rhalf_qb sweep xhalf.qb 1T
+
+.save v(vdd) v(xread.q) v(xread.qb) v(xhalf.q) v(xhalf.qb)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let top = v(vdd)
+set top = "$&top"
+
+dc vsweep 0 $top 5m
+wrdata snm_q.dat v(vdd) v(xread.q) v(xread.qb) v(xhalf.q) v(xhalf.qb)
+
+alter rread_q 1T
+alter rhalf_q 1T
+alter rread_qb 10m
+alter rhalf_qb 10m
+dc vsweep 0 $top 5m
+wrdata snm_qb.dat v(vdd) v(xread.q) v(xread.qb) v(xhalf.q) v(xhalf.qb)
+.endc
+
+.end
