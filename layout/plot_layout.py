@@ -1,13 +1,15 @@
-"""Draw build/layout/wl_core.gds as a small PNG for the documentation."""
+"""Draw a cell of build/layout as a small PNG for the documentation (wl_core unless named)."""
 
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/wl_core.gds"
-PNG = "doc/wl_core_layout.png"
-PIXELS_PER_UM = 14
+# cell: (pixels per um, turned a quarter, contacts drawn)
+CELLS = {
+    "wl_core": (14, True, False),
+    "bitcell": (90, False, True),
+}
 
 # (layer, datatype, name, colour, filled); later layers are drawn on top
 LAYERS = [
@@ -22,17 +24,31 @@ LAYERS = [
     (70, 20, "met3", 0x5D4037, False),
 ]
 
+CONTACTS = [
+    (66, 44, "licon", 0x000000, True),
+    (67, 44, "mcon", 0x6A1B9A, True),
+    (68, 44, "via1", 0xE65100, True),
+]
 
-def main():
+
+def main(arguments):
+    name = arguments[0] if arguments else "wl_core"
+    if name not in CELLS:
+        sys.exit(f"no plot settings for {name}")
+    pixels_per_um, turned, contacts = CELLS[name]
+    gds = f"build/layout/{name}.gds"
+    png = f"doc/{name}_layout.png"
+
     layout = db.Layout()
-    layout.read(GDS)
-    core = layout.cell("wl_core")
-    if core is None:
-        sys.exit(f"{GDS} has no cell wl_core")
+    layout.read(gds)
+    cell = layout.cell(name)
+    if cell is None:
+        sys.exit(f"{gds} has no cell {name}")
 
-    # Turned a quarter so the long driver column reads across the page.
+    # wl_core is turned a quarter so the long driver column reads across the page.
     page = layout.create_cell("page")
-    page.insert(db.CellInstArray(core.cell_index(), db.Trans(db.Trans.R270, 0, 0)))
+    turn = db.Trans.R270 if turned else db.Trans.R0
+    page.insert(db.CellInstArray(cell.cell_index(), db.Trans(turn, 0, 0)))
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -40,10 +56,10 @@ def main():
     view.set_config("text-visible", "false")
     index = view.show_layout(layout, False)
     view.active_cellview().cell = page
-    for number, datatype, name, colour, filled in LAYERS:
+    for number, datatype, layer, colour, filled in LAYERS + (CONTACTS if contacts else []):
         props = lay.LayerPropertiesNode()
         props.source = f"{number}/{datatype}@{index + 1}"
-        props.name = name
+        props.name = layer
         props.fill_color = colour
         props.frame_color = colour
         props.dither_pattern = 0 if filled else 1
@@ -54,11 +70,11 @@ def main():
     view.zoom_fit()
 
     box = page.dbbox()
-    width = int(box.width() * PIXELS_PER_UM)
-    height = int(box.height() * PIXELS_PER_UM)
-    view.save_image(PNG, width, height)
-    print(f"wrote {PNG}, {width} x {height} pixels")
+    width = int(box.width() * pixels_per_um)
+    height = int(box.height() * pixels_per_um)
+    view.save_image(png, width, height)
+    print(f"wrote {png}, {width} x {height} pixels")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -177,11 +177,12 @@ The read access does not move with the code, because the split at sae sits on th
 |---|---|---|
 | wl_core (selector and 16 word-line drivers) | 2067.4 um² (15.4 by 134.25 um) | drawn, the wl_core.area_um2 figure of signoff |
 | controller | 3600 um² (60 by 60 um die, 77 cells) | routed by the stock OpenROAD flow (`make flow`) |
-| bit cell array | about 3300 um² | estimate: 256 cells at the 3.2 um row pitch that wl_core is drawn to and about 4 um wide |
+| bit cell | 9.49 um² (2.585 by 3.67 um over its shared edge shapes, on a pitch of 2.2 by 3.2 um) | drawn, the bitcell.area_um2 figure of signoff, run of 2026-12-25 on commit 398b07a |
+| bit cell array | 1924 um² (37.1 by 51.9 um, with its word-line and strap columns) | drawn, the array.area_um2 figure of the same run |
 | column periphery and decoder | about 1750 um² | estimate: about 500 devices (360 in the column, 137 in the decoder) at 3 to 4 um² each, about twice what an inverter of the kit's hd cells takes per device, because many of ours are wider |
-| whole macro | about 12,900 um² | sum of the above and 20% for routing between the blocks |
+| whole macro | about 11,200 um² | sum of the above, without the bit cell's own row, and 20% for routing between the blocks |
 
-Only wl_core and the controller are laid out. The rest of the macro is drawn in later work, and its area here is an estimate.
+wl_core, the bit cell with its array and the controller are laid out. The column periphery and the decoder are drawn in later work, and their area here is an estimate.
 
 ![wl_core, turned a quarter, decoder side on top](wl_core_layout.png)
 

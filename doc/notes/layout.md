@@ -1,4 +1,4 @@
-# wl_core layout
+# wl_core, bit cell and array layout
 
 wl_core is the VDD_WL selector and its sixteen word-line drivers, drawn as one cell 15.4 um wide and 134.25 um tall (2067 um²). layout/wl_core.tcl builds it in Magic from the kit's device generators and wires it with rectangles at fixed coordinates, and `make layout` writes build/layout/wl_core.gds. The decoder is meant to sit against the left edge and the array against the right edge. doc/wl_core_layout.png shows the cell turned a quarter, with the decoder side on top and the drivers on the right.
 
@@ -69,3 +69,99 @@ tests/faults/layout_unit_missing.patch draws leg 2 with 11 units instead of 12. 
 **Magic's exit status.** Magic exits with status 0 when the script stops on a Tcl error, which would leave an old GDS in place. The layout target deletes the GDS first and fails when no new one is written.
 
 LVS matched at the first extraction.
+
+## Bit cell and array
+
+The bit cell is the 6T cell of cells/bitcell.spice, painted in Magic by layout/bitcell.tcl on the logic rules, and layout/array.tcl tiles it 16 by 16. Both are built by `make layout`, the array after the cell, because the array script reads build/layout/bitcell.gds. The cell is 2.2 um wide and 3.2 um tall, so two cells give the column periphery 4.4 um. Metal 3 is not used in the cell or the array.
+
+![bit cell](../bitcell_layout.png)
+
+doc/bitcell_layout.png was drawn by `make plot-layout` (`layout/plot_layout.py bitcell`) from the GDS of commit 398b07a on 2026-12-25. It shows the cell upright, vss at the bottom.
+
+### Bit cell floorplan
+
+From the bottom up the cell holds the vss rail, the feet of the two pass-gate legs with the bitline contacts, the word line, the pull-down strip, the gap with the two gate contacts, the pull-up strip and the vdd rail. The rails are met1, 0.28 um tall and centred on the cell's bottom and top edges, so the mirrored rows above and below share them.
+
+The n diffusion is one piece shaped like a gate arch. The pull-down strip (0.42 um tall) runs across the cell with q, vss and qb contacts, and a 0.42 um leg hangs from each end. The word line is one poly line 0.30 um tall that crosses both legs, so the pass gates are 0.42/0.30. Their bitline contacts sit at the legs' feet and go up to the met2 bitlines through li, mcon and via1. The poly is contacted once per cell, at the left edge between neighbouring cells, and an li riser takes it up to a met1 strap at 1.89 to 2.21 um, the height of wl_core's wl pins.
+
+The two inverter gates are vertical poly lines through both strips. Each gate is tied to the far storage node by an li wire across the gap, and each wire has to pass over the other gate. The two gate contacts therefore sit at different heights, the one of PD0 and PU0 (qb) low and the one of PD1 and PU1 (q) high. That stagger sets the gap at 0.935 um: li spacing of 0.17 um between the wires, poly contact to n diffusion 0.19 um and poly contact to p diffusion 0.235 um (licon.9 with the p implant). Below the strip, the gates' end caps must stay 0.21 um from the word line, and at the top they must stay 0.21 um from the end caps of the mirrored row. With those, the column of shapes fills the 3.2 um exactly.
+
+The pull-ups are pfet_01v8_hvt in an n well that runs from 2.2 um to the top edge and joins the well of the mirrored row. The well is tapped at the left edge (n+ tap at 2.6 um, li up to the vdd rail), and the substrate under the vss rail in the middle of the cell (p+ tap on the rail's mcon). Both taps and the word-line contact are centred on the cell's left edge and belong to both neighbours.
+
+signoff's bitcell.area_um2 is the bounding box of every drawn shape, 2.585 by 3.67 um (9.49 um²), because the taps, the well and the implants reach past the pitch into the neighbours. The pitch itself is 2.2 by 3.2 um (7.04 um²).
+
+| pin | layer | position in the cell (um) |
+|---|---|---|
+| bl | met2, 0.26 wide | x = 0.49, whole height |
+| blb | met2, 0.26 wide | x = 1.71, whole height |
+| wl | met1 strap | y = 1.89 to 2.21, whole width |
+| vdd | met1 rail | y = 3.2 (3.06 to 3.34), whole width |
+| vss | met1 rail | y = 0 (-0.14 to 0.14), whole width |
+
+q and qb are labelled on li at their risers, without being ports, so that benches can probe them by name in the extracted cell.
+
+### Array floorplan
+
+Row r has its base at y = 3.2 r. Even rows are upright and odd rows are mirrored about their own middle, so vss rails lie at y = 0, 6.4, ..., 51.2 and vdd rails at 3.2, 9.6, ..., 48.0. The 16 columns abut from x = 1.0, column c at x = 1.0 + 2.2 c holding bl<c> and blb<c>. A 1.0 um word-line column on the left and a 0.9 um strap column on the right make the array 37.1 um wide and 51.2 um from the lowest to the highest rail.
+
+The word-line column brings each row's strap onto a met2 pin at x = 0, 1.89 to 2.21 um above the row's base. An upright row's strap already lies there, and a via1 at x = 0.5 takes it to met2. A mirrored row's strap lies 0.99 to 1.31 um above its base, so its via1 lands on a met2 jog that climbs 0.9 um to the pin. wl_core then abuts the array's left edge with its row 0 base at its own y = 83.05, and its wl pins meet the array's.
+
+Every rail runs on met1 into the strap column. The vss rails land with a via1 on a met2 strap at x = 36.5 and the vdd rails on one at x = 36.9, both from the lowest rail to the highest, so one label each carries the supply.
+
+| pin | layer | position in the array (um) |
+|---|---|---|
+| wl0 to wl15 | met2, 0.32 tall | left edge (x = 0 to 0.3), centred at y = 2.05 + 3.2 r |
+| bl0 to bl15 | met2, 0.26 wide | bottom edge (y = 0), x = 1.49 + 2.2 c |
+| blb0 to blb15 | met2, 0.26 wide | bottom edge (y = 0), x = 2.71 + 2.2 c |
+| vss | met2 strap | x = 36.37 to 36.63, y = -0.16 to 51.36, labelled at the top |
+| vdd | met2 strap | x = 36.77 to 37.03, y = -0.16 to 51.36, labelled at the top |
+
+The bitlines run on through every row, so the column periphery can meet them anywhere along the bottom edge. netlist/array.spice, typed out by netlist/gen_array.py, now holds the 256 cells and no capacitors, because the extracted cell carries its own share of bitline and word line.
+
+### Building and checking
+
+    make layout                                  # bitcell.gds and array.gds under build/layout
+    make plot-layout                             # also doc/bitcell_layout.png
+    signoff extract signoff/bitcell.toml bitcell array
+    signoff run signoff/bitcell.toml             # every check, the SNM row at five corners with 50 samples
+
+signoff/bitcell.toml lists the cell and the array, each with its layout and schematic, so the array's DRC and LVS judge the cells as they abut. Its one row is read SNM at the read code (mean minus three sigma over 50 samples, at least 50 mV) from benches/snm_cell.sp, which is the snm bench with its own include of the schematic selector and driver, so that the row judges the drawn cell alone. The run folder's cells.spice holds the extracted bitcell with its wiring capacitors, and run.sp includes it.
+
+`signoff run signoff/bitcell.toml -j 2` on commit 398b07a, 2026-12-25, ended SIGNOFF PASS in 2 min 36 s (4.5 CPU minutes):
+
+| check | result |
+|---|---|
+| drc | no violation in the kit's KLayout deck or in Magic's drc(full), cell and array |
+| lvs | bitcell: 6 devices and 5 ports match; array: 1536 devices and 50 ports match |
+| area | bitcell.area_um2 = 9.49, array.area_um2 = 1924 |
+| faults | bitcell_bitline_contact_missing caught by lvs:bitcell |
+
+Read SNM at the read code on the extracted cell, in mV, mean minus and plus three sigma over 50 samples:
+
+| | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| mean - 3 sigma | 401.2 | 378.7 | 364.4 | 278.8 | 431.9 |
+| mean + 3 sigma | 552.8 | 514.5 | 525.8 | 433.6 | 576.1 |
+
+These sit within 6 mV of the schematic's figures in the datasheet. Antenna rules are not run and no LEF abstract is written.
+
+Wiring capacitance from build/extracted/array.spice (Magic, capacitance only, without the devices' gate and junction capacitance):
+
+| net | extracted | per cell | earlier estimate per cell |
+|---|---|---|---|
+| word line | 15.4 to 15.5 fF | 0.96 to 0.97 fF | 0.4 fF |
+| bitline | 8.9 to 10.0 fF | 0.56 to 0.62 fF | 0.64 fF |
+
+Nearly half of a word line's figure (7.3 of 15.5 fF on wl7) is to vss, which takes in the substrate under the poly, and to vdd. The cell extracted alone gives 1.01 fF on wl and 0.57 fF on bl.
+
+### Planted fault
+
+tests/faults/bitcell_bitline_contact_missing.patch leaves out the diffusion contact at the foot of the bl leg, while the li, mcon and via1 above it stay drawn. LVS reports bl one source/drain short and an unmatched net at the leg's foot.
+
+### Problems met
+
+**Contact overlaps along one axis (li.5, licon.8a).** Magic wants li and poly to pass a contact by 0.08 um on both sides along one axis. At the gate contacts that put the cross-coupling wires 0.12 um from the q and qb risers, so the risers step out by 0.05 um over the gap.
+
+**Poly contact to p diffusion (licon.9).** The upper gate contact first sat 0.19 um from the pull-up strip, which is enough for n diffusion but not for p, where the p implant adds to it. The vss and vdd rails went from 0.34 to 0.28 um, which moved the lower rows down by 0.03 um and let the strips sit 0.935 um apart.
+
+**Port labels over other labels.** Magic refused `port make` where a pin's box also covered the q or qb label, so the pins are labelled on short pieces at the cell's edge.
