@@ -146,3 +146,31 @@ code-sweep-transistors: controller layout
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib==3.11.2
 	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_SPEC)
+
+# Aging table outside CI: read and half-selected SNM, VDD_WL and the write
+# margin at every corner and code, dVp from 0 to 100 mV, 50 mismatch samples
+# each. Results in build/aging/, the table in doc/notes/aging.md.
+AGING_CORNERS ?= tt ss ff sf fs
+AGING_SHIFTS = 0,0.025,0.05,0.075,0.1
+AGING_JOBS ?= 3
+.PHONY: aging aging-snm aging-write aging-table
+
+aging: aging-snm aging-write aging-table
+
+aging-snm:
+	@for corner in $(AGING_CORNERS); do \
+	  $(SIGNOFF) sim benches/design.toml snm_codes --corner $$corner --samples 0 --at dvp=$(AGING_SHIFTS) \
+	    -j $(AGING_JOBS) --out build/aging/nominal/$$corner || exit 1; \
+	  $(SIGNOFF) sim benches/design.toml snm_codes --corner $$corner --samples 50 --at dvp=$(AGING_SHIFTS) \
+	    -j $(AGING_JOBS) --out build/aging/snm/$$corner || exit 1; \
+	done
+
+aging-write:
+	@for corner in $(AGING_CORNERS); do \
+	  $(SIGNOFF) sim benches/design.toml write_margin --corner $$corner --samples 50 --at dvp=$(AGING_SHIFTS) \
+	    -j $(AGING_JOBS) --out build/aging/write/$$corner || exit 1; \
+	done
+
+aging-table:
+	$(PYTHON) scripts/aging_table.py build/aging > build/aging/table.md
+	@cat build/aging/table.md

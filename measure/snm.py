@@ -1,5 +1,6 @@
-"""Static noise margin of the read and half-selected cells, from the two sweeps that benches/snm.sp writes."""
+"""Static noise margin of the read and half-selected cells, from the sweeps that benches/snm.sp and benches/snm_codes.sp write."""
 
+import argparse
 import sys
 
 from measure.wrdata import MeasureError, read, run_folder
@@ -7,6 +8,7 @@ from measure.wrdata import MeasureError, read, run_folder
 Q_TABLE = "snm_q.dat"
 QB_TABLE = "snm_qb.dat"
 CELLS = {"read_snm_mv": "xread", "halfsel_snm_mv": "xhalf"}
+CODES = 8
 MIN_POINTS = 50
 GRID = 2000
 
@@ -36,8 +38,8 @@ def interpolate(points, where):
     return s0 + (where - c0) * (s1 - s0) / (c1 - c0)
 
 
-def butterfly_snm(q_forced, qb_response, qb_forced, q_response):
-    """Side of the largest square in the smaller lobe, in the units of the inputs.
+def butterfly_lobes(q_forced, qb_response, qb_forced, q_response):
+    """(lobe of the state q = 1, lobe of q = 0), each the side of its largest square, in the units of the inputs.
 
     Both curves are placed in the (q, qb) plane. Along every line of slope 1 the
     two curves are a square's diagonal apart, and x + y differs by twice its side.
@@ -54,7 +56,13 @@ def butterfly_snm(q_forced, qb_response, qb_forced, q_response):
     for step in range(GRID + 1):
         where = start + (end - start) * step / GRID
         gaps.append(interpolate(first, where) - interpolate(second, where))
-    return min(max(gaps), max(-gap for gap in gaps)) / 2
+    # below the diagonal (q above qb) the q-forced curve runs under the other
+    return max(-gap for gap in gaps) / 2, max(gaps) / 2
+
+
+def butterfly_snm(q_forced, qb_response, qb_forced, q_response):
+    """Side of the largest square in the smaller lobe."""
+    return min(butterfly_lobes(q_forced, qb_response, qb_forced, q_response))
 
 
 def check_sweep(table, column, supply):
@@ -63,7 +71,11 @@ def check_sweep(table, column, supply):
         raise MeasureError(f"{column} is swept from {min(values):.3f} to {max(values):.3f} V, not over the supply")
 
 
-def margins(q_table, qb_table):
+def margins(q_table, qb_table, held=False):
+    """{figure: SNM in mV} of both cells, the smaller lobe.
+
+    With held, also the lobe of the value that the cells hold, q = 1, as NAME_held_mv.
+    """
     supply = q_table["v(vdd)"][0]
     if supply <= 0:
         raise MeasureError(f"supply reads {supply:.3f} V")
@@ -72,15 +84,44 @@ def margins(q_table, qb_table):
         q, qb = f"v({cell}.q)", f"v({cell}.qb)"
         check_sweep(q_table, q, supply)
         check_sweep(qb_table, qb, supply)
-        results[name] = 1000.0 * butterfly_snm(q_table[q], q_table[qb], qb_table[qb], qb_table[q])
+        one, zero = butterfly_lobes(q_table[q], q_table[qb], qb_table[qb], qb_table[q])
+        results[name] = 1000.0 * min(one, zero)
+        if held:
+            results[name.replace("_mv", "_held_mv")] = 1000.0 * one
+    return results
+
+
+def code_tables(code):
+    return f"snm_q_code{code}.dat", f"snm_qb_code{code}.dat"
+
+
+def code_margins(folder):
+    """{figure: SNM in mV} at every code, from the tables of benches/snm_codes.sp."""
+    columns = ["v(vdd)", "v(code)"] + [f"v({cell}.{node})" for cell in CELLS.values() for node in ("q", "qb")]
+    results = {}
+    for code in range(CODES):
+        tables = [read(folder / name, columns) for name in code_tables(code)]
+        for name, table in zip(code_tables(code), tables):
+            values = table["v(code)"]
+            if any(abs(value - code) > 0.01 for value in values):
+                raise MeasureError(f"{name} was simulated at code {values[0]:.2f}")
+        for name, value in margins(*tables, held=True).items():
+            results[name.replace("_snm", f"_snm_code{code}")] = value
     return results
 
 
 def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.snm")
+    parser.add_argument("folder", nargs="?", help="the run folder, else signoff's")
+    parser.add_argument("--codes", action="store_true", help="the tables of benches/snm_codes.sp, every code")
+    options = parser.parse_args(arguments)
     columns = ["v(vdd)"] + [f"v({cell}.{node})" for cell in CELLS.values() for node in ("q", "qb")]
     try:
-        folder = run_folder(arguments[0] if arguments else None)
-        results = margins(read(folder / Q_TABLE, columns), read(folder / QB_TABLE, columns))
+        folder = run_folder(options.folder)
+        if options.codes:
+            results = code_margins(folder)
+        else:
+            results = margins(read(folder / Q_TABLE, columns), read(folder / QB_TABLE, columns), held=True)
     except MeasureError as error:
         print(f"snm: {error}", file=sys.stderr)
         return 1

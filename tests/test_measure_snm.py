@@ -105,3 +105,68 @@ def test_script_fails_on_bad_input(folder):
     result = run_script(CASES / folder)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("thresholds, lobes", [((0.6, 0.9), (0.9, 0.6)), ((0.9, 0.6), (0.6, 0.9))])
+def test_lobes_by_held_value(thresholds, lobes):
+    # q = 1 sits below the diagonal: its lobe spans q from the first threshold
+    # to VDD and qb from 0 to the second
+    one, zero = snm.butterfly_lobes(*curves(*thresholds))
+    assert one == pytest.approx(lobes[0], abs=0.005)
+    assert zero == pytest.approx(lobes[1], abs=0.005)
+
+
+def test_script_prints_held_lobe(tmp_path):
+    # the read cell's q = 1 lobe is 0.8 V, its smaller lobe 0.7 V
+    write_tables(tmp_path, (0.7, 0.8), (0.85, 0.5))
+    figures = dict(line.split(" = ") for line in run_script(tmp_path).stdout.splitlines())
+    assert float(figures["read_snm_held_mv"]) == pytest.approx(800, abs=5)
+    assert float(figures["halfsel_snm_held_mv"]) == pytest.approx(500, abs=5)
+
+
+def write_code_tables(folder, thresholds, codes=range(snm.CODES), simulated=None):
+    """Tables of benches/snm_codes.sp, thresholds(code) giving each code's inverter pair for both cells."""
+    forced = sweep()
+    for code in codes:
+        first, second = thresholds(code)
+        for name, forced_node in zip(snm.code_tables(code), ("q", "qb")):
+            columns = {"v-sweep": forced, "v(vdd)": [VDD] * POINTS,
+                       "v(code)": [code if simulated is None else simulated] * POINTS}
+            for cell in ("xread", "xhalf"):
+                if forced_node == "q":
+                    columns[f"v({cell}.q)"] = forced
+                    columns[f"v({cell}.qb)"] = [inverter(q, first) for q in forced]
+                else:
+                    columns[f"v({cell}.q)"] = [inverter(qb, second) for qb in forced]
+                    columns[f"v({cell}.qb)"] = forced
+            write_table(folder / name, columns)
+
+
+def test_code_margins_per_code(tmp_path):
+    # lobes of 0.3 V + 50 mV per code on the q = 0 side, wider on the q = 1 side
+    write_code_tables(tmp_path, lambda code: (0.3 + 0.05 * code, 0.9))
+    results = snm.code_margins(tmp_path)
+    for code in range(snm.CODES):
+        assert results[f"read_snm_code{code}_mv"] == pytest.approx(300 + 50 * code, abs=5)
+        assert results[f"halfsel_snm_code{code}_mv"] == pytest.approx(300 + 50 * code, abs=5)
+        assert results[f"read_snm_code{code}_held_mv"] == pytest.approx(900, abs=5)
+
+
+def test_code_margins_missing_code_fails(tmp_path):
+    write_code_tables(tmp_path, lambda code: (0.6, 0.9), codes=range(snm.CODES - 1))
+    with pytest.raises(MeasureError, match="snm_q_code7"):
+        snm.code_margins(tmp_path)
+
+
+def test_code_margins_wrong_code_fails(tmp_path):
+    write_code_tables(tmp_path, lambda code: (0.6, 0.9), simulated=3)
+    with pytest.raises(MeasureError, match="simulated at code"):
+        snm.code_margins(tmp_path)
+
+
+def test_codes_script_fails_on_garbled_table():
+    result = subprocess.run([sys.executable, "-m", "measure.snm", "--codes", str(CASES / "snm_codes_garbled")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "is not a number" in result.stderr
+    assert " = " not in result.stdout

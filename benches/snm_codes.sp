@@ -1,0 +1,109 @@
+intwordlinesram read and half-selected static noise margin at every code
+
+* Aging shift in volts (doc/notes/aging.md). Both cells have held q = 1.
+.param dvp=0
+.csparam dvp_volts={dvp}
+
+vsup vdd 0 {vdd}
+
+* Both rows at one code, swept over all eight with alterparam. The read
+* row and the half-selected row are then the same circuit with its own
+* cells, so each code gets two cells of every sample.
+.param code=0
+vcode code 0 {code}
+
+* Read row: selector held on, driver input low. The cell's bitlines sit at
+* the precharge level.
+vread_en read_en 0 {vdd}
+vread_leg0 read_leg0 0 {code > 0 ? vdd : 0}
+vread_leg1 read_leg1 0 {code > 1 ? vdd : 0}
+vread_leg2 read_leg2 0 {code > 2 ? vdd : 0}
+vread_leg3 read_leg3 0 {code > 3 ? vdd : 0}
+vread_leg4 read_leg4 0 {code > 4 ? vdd : 0}
+vread_leg5 read_leg5 0 {code > 5 ? vdd : 0}
+vread_leg6 read_leg6 0 {code > 6 ? vdd : 0}
+xread_selector read_en read_leg0 read_leg1 read_leg2 read_leg3 read_leg4 read_leg5 read_leg6 0
++ read_vdd_wl vdd 0 wl_selector
+xread_driver 0 read_wl read_vdd_wl 0 wl_driver
+xread vdd vdd read_wl vdd 0 bitcell
+
+* Half-selected word of a written row
+vhalf_en half_en 0 {vdd}
+vhalf_leg0 half_leg0 0 {code > 0 ? vdd : 0}
+vhalf_leg1 half_leg1 0 {code > 1 ? vdd : 0}
+vhalf_leg2 half_leg2 0 {code > 2 ? vdd : 0}
+vhalf_leg3 half_leg3 0 {code > 3 ? vdd : 0}
+vhalf_leg4 half_leg4 0 {code > 4 ? vdd : 0}
+vhalf_leg5 half_leg5 0 {code > 5 ? vdd : 0}
+vhalf_leg6 half_leg6 0 {code > 6 ? vdd : 0}
+xhalf_selector half_en half_leg0 half_leg1 half_leg2 half_leg3 half_leg4 half_leg5 half_leg6 0
++ half_vdd_wl vdd 0 wl_selector
+xhalf_driver 0 half_wl half_vdd_wl 0 wl_driver
+xhalf vdd vdd half_wl vdd 0 bitcell
+
+* Loop breaking. Both cells' internal nodes are forced from one swept source.
+* The first sweep drives q through 10 mohm and leaves qb on 1 Tohm, and the
+* second swaps the two with alter, so both halves of the butterfly come from
+* the same instances and the same mismatch draw.
+vsweep sweep 0 0
+rread_q sweep xread.q 10m
+rread_qb sweep xread.qb 1T
+rhalf_q sweep xhalf.q 10m
+rhalf_qb sweep xhalf.qb 1T
+
+.save v(vdd) v(code) v(read_vdd_wl) v(half_vdd_wl) v(xread.q) v(xread.qb) v(xhalf.q) v(xhalf.qb)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let shift = dvp_volts
+set shift = "$&shift"
+
+* reset restores every instance value, so the shifts and the sweep
+* resistors are set again at each code
+foreach level 0 1 2 3 4 5 6 7
+  alterparam code = $level
+  reset
+
+  * aging
+  foreach cell xread xhalf
+    let base = @m.{$cell}.xpu0.msky130_fd_pr__pfet_01v8_hvt[delvto]
+    alter @m.{$cell}.xpu0.msky130_fd_pr__pfet_01v8_hvt[delvto] = base - $shift
+    foreach device xpg0 xpg1 xpd0 xpd1
+      let base = @m.{$cell}.{$device}.msky130_fd_pr__nfet_01v8[delvto]
+      alter @m.{$cell}.{$device}.msky130_fd_pr__nfet_01v8[delvto] = base + $shift / 4
+    end
+  end
+  foreach selector xread_selector xhalf_selector
+    let base = @m.{$selector}.xp1.msky130_fd_pr__pfet_01v8[delvto]
+    alter @m.{$selector}.xp1.msky130_fd_pr__pfet_01v8[delvto] = base - $shift
+    let base = @m.{$selector}.xp2.msky130_fd_pr__pfet_01v8_hvt[delvto]
+    alter @m.{$selector}.xp2.msky130_fd_pr__pfet_01v8_hvt[delvto] = base - $shift
+  end
+
+  * settled VDD_WL and the shifted pull-up, read back
+  op
+  let top = v(vdd)
+  set top = "$&top"
+  let vddwl_code{$level}_mv = 1000 * v(read_vdd_wl)
+  let pullup_delvto_code{$level}_mv = 1000 * @m.xread.xpu0.msky130_fd_pr__pfet_01v8_hvt[delvto]
+  print vddwl_code{$level}_mv pullup_delvto_code{$level}_mv
+
+  alter rread_q 10m
+  alter rhalf_q 10m
+  alter rread_qb 1T
+  alter rhalf_qb 1T
+  dc vsweep 0 $top 5m
+  wrdata snm_q_code{$level}.dat v(vdd) v(code) v(xread.q) v(xread.qb) v(xhalf.q) v(xhalf.qb)
+
+  alter rread_q 1T
+  alter rhalf_q 1T
+  alter rread_qb 10m
+  alter rhalf_qb 10m
+  dc vsweep 0 $top 5m
+  wrdata snm_qb_code{$level}.dat v(vdd) v(code) v(xread.q) v(xread.qb) v(xhalf.q) v(xhalf.qb)
+end
+.endc
+
+.end
