@@ -149,7 +149,8 @@ plots:
 
 # Aging table outside CI: read and half-selected SNM, VDD_WL and the write
 # margin at every corner and code, dVp from 0 to 100 mV, 50 mismatch samples
-# each. Results in build/aging/, the table in doc/notes/aging.md.
+# each. Runs in build/aging/, the table in doc/notes/aging_table.md. The SNM
+# part takes about 13 minutes a corner at -j 3.
 AGING_CORNERS ?= tt ss ff sf fs
 AGING_SHIFTS = 0,0.025,0.05,0.075,0.1
 AGING_JOBS ?= 3
@@ -173,4 +174,4 @@ aging-write:
 
 aging-table:
 	$(PYTHON) scripts/aging_table.py build/aging > build/aging/table.md
-	@cat build/aging/table.md
+	cp build/aging/table.md doc/notes/aging_table.md
