@@ -60,7 +60,15 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 .PHONY: layout plot-layout
 
-layout: build/layout/wl_core.gds build/layout/bitcell.gds build/layout/array.gds
+layout: build/layout/wl_core.gds build/layout/bitcell.gds build/layout/array.gds build/cells/bitcell_schematic.spice
+
+# signoff puts the extracted cell in place of every subcircuit called bitcell, so
+# the benches that hold a figure on the schematic cell take this renamed copy
+build/cells/bitcell_schematic.spice: cells/bitcell.spice
+	mkdir -p build/cells
+	{ echo "* generated from cells/bitcell.spice by the Makefile, subcircuit renamed"; \
+	  sed -e 's/^\.subckt bitcell /.subckt bitcell_schematic /' -e 's/^\.ends bitcell$$/.ends bitcell_schematic/' $<; } > $@
+	@grep -q '^\.subckt bitcell_schematic ' $@ && grep -q '^\.ends bitcell_schematic$$' $@ || { echo "bitcell rename failed"; exit 1; }
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout

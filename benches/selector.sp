@@ -4,7 +4,7 @@ intwordlinesram VDD_WL per code, drawn core against its schematic
 * configuration can hold the drawn core alone to its rows.
 .include $ROOT/cells/wl_selector.spice
 .include $ROOT/cells/wl_driver.spice
-.include $ROOT/cells/bitcell.spice
+.include $ROOT/build/cells/bitcell_schematic.spice
 
 vsup vdd 0 {vdd}
 
@@ -73,79 +73,79 @@ xidle13_s vdd idle13_s vdd_wl_s 0 wl_driver
 xidle14_s vdd idle14_s vdd_wl_s 0 wl_driver
 xidle15_s vdd idle15_s vdd_wl_s 0 wl_driver
 
-* word lines of the drawn core, about 45 um across 16 cells at 0.2 fF/um, the
-* selected one with its 16 cells holding alternating data, bitlines at the precharge level
-cwl wl 0 9f
-cidle1 idle1 0 9f
-cidle2 idle2 0 9f
-cidle3 idle3 0 9f
-cidle4 idle4 0 9f
-cidle5 idle5 0 9f
-cidle6 idle6 0 9f
-cidle7 idle7 0 9f
-cidle8 idle8 0 9f
-cidle9 idle9 0 9f
-cidle10 idle10 0 9f
-cidle11 idle11 0 9f
-cidle12 idle12 0 9f
-cidle13 idle13 0 9f
-cidle14 idle14 0 9f
-cidle15 idle15 0 9f
-xcell0 vdd vdd wl vdd 0 bitcell
-xcell1 vdd vdd wl vdd 0 bitcell
-xcell2 vdd vdd wl vdd 0 bitcell
-xcell3 vdd vdd wl vdd 0 bitcell
-xcell4 vdd vdd wl vdd 0 bitcell
-xcell5 vdd vdd wl vdd 0 bitcell
-xcell6 vdd vdd wl vdd 0 bitcell
-xcell7 vdd vdd wl vdd 0 bitcell
-xcell8 vdd vdd wl vdd 0 bitcell
-xcell9 vdd vdd wl vdd 0 bitcell
-xcell10 vdd vdd wl vdd 0 bitcell
-xcell11 vdd vdd wl vdd 0 bitcell
-xcell12 vdd vdd wl vdd 0 bitcell
-xcell13 vdd vdd wl vdd 0 bitcell
-xcell14 vdd vdd wl vdd 0 bitcell
-xcell15 vdd vdd wl vdd 0 bitcell
+* word lines of the drawn core, each with the wiring of a drawn row (15.4 fF in
+* the array's extraction), the selected one with its 16 schematic cells holding
+* alternating data, bitlines at the precharge level
+cwl wl 0 15.4f
+cidle1 idle1 0 15.4f
+cidle2 idle2 0 15.4f
+cidle3 idle3 0 15.4f
+cidle4 idle4 0 15.4f
+cidle5 idle5 0 15.4f
+cidle6 idle6 0 15.4f
+cidle7 idle7 0 15.4f
+cidle8 idle8 0 15.4f
+cidle9 idle9 0 15.4f
+cidle10 idle10 0 15.4f
+cidle11 idle11 0 15.4f
+cidle12 idle12 0 15.4f
+cidle13 idle13 0 15.4f
+cidle14 idle14 0 15.4f
+cidle15 idle15 0 15.4f
+xcell0 vdd vdd wl vdd 0 bitcell_schematic
+xcell1 vdd vdd wl vdd 0 bitcell_schematic
+xcell2 vdd vdd wl vdd 0 bitcell_schematic
+xcell3 vdd vdd wl vdd 0 bitcell_schematic
+xcell4 vdd vdd wl vdd 0 bitcell_schematic
+xcell5 vdd vdd wl vdd 0 bitcell_schematic
+xcell6 vdd vdd wl vdd 0 bitcell_schematic
+xcell7 vdd vdd wl vdd 0 bitcell_schematic
+xcell8 vdd vdd wl vdd 0 bitcell_schematic
+xcell9 vdd vdd wl vdd 0 bitcell_schematic
+xcell10 vdd vdd wl vdd 0 bitcell_schematic
+xcell11 vdd vdd wl vdd 0 bitcell_schematic
+xcell12 vdd vdd wl vdd 0 bitcell_schematic
+xcell13 vdd vdd wl vdd 0 bitcell_schematic
+xcell14 vdd vdd wl vdd 0 bitcell_schematic
+xcell15 vdd vdd wl vdd 0 bitcell_schematic
 .ic v(xcell0.q)=0 v(xcell1.q)={vdd} v(xcell2.q)=0 v(xcell3.q)={vdd}
 .ic v(xcell4.q)=0 v(xcell5.q)={vdd} v(xcell6.q)=0 v(xcell7.q)={vdd}
 .ic v(xcell8.q)=0 v(xcell9.q)={vdd} v(xcell10.q)=0 v(xcell11.q)={vdd}
 .ic v(xcell12.q)=0 v(xcell13.q)={vdd} v(xcell14.q)=0 v(xcell15.q)={vdd}
 
-* word lines of the schematic copy, about 45 um across 16 cells at 0.2 fF/um, the
-* selected one with its 16 cells holding alternating data, bitlines at the precharge level
-cwl_s wl_s 0 9f
-cidle1_s idle1_s 0 9f
-cidle2_s idle2_s 0 9f
-cidle3_s idle3_s 0 9f
-cidle4_s idle4_s 0 9f
-cidle5_s idle5_s 0 9f
-cidle6_s idle6_s 0 9f
-cidle7_s idle7_s 0 9f
-cidle8_s idle8_s 0 9f
-cidle9_s idle9_s 0 9f
-cidle10_s idle10_s 0 9f
-cidle11_s idle11_s 0 9f
-cidle12_s idle12_s 0 9f
-cidle13_s idle13_s 0 9f
-cidle14_s idle14_s 0 9f
-cidle15_s idle15_s 0 9f
-xcell0_s vdd vdd wl_s vdd 0 bitcell
-xcell1_s vdd vdd wl_s vdd 0 bitcell
-xcell2_s vdd vdd wl_s vdd 0 bitcell
-xcell3_s vdd vdd wl_s vdd 0 bitcell
-xcell4_s vdd vdd wl_s vdd 0 bitcell
-xcell5_s vdd vdd wl_s vdd 0 bitcell
-xcell6_s vdd vdd wl_s vdd 0 bitcell
-xcell7_s vdd vdd wl_s vdd 0 bitcell
-xcell8_s vdd vdd wl_s vdd 0 bitcell
-xcell9_s vdd vdd wl_s vdd 0 bitcell
-xcell10_s vdd vdd wl_s vdd 0 bitcell
-xcell11_s vdd vdd wl_s vdd 0 bitcell
-xcell12_s vdd vdd wl_s vdd 0 bitcell
-xcell13_s vdd vdd wl_s vdd 0 bitcell
-xcell14_s vdd vdd wl_s vdd 0 bitcell
-xcell15_s vdd vdd wl_s vdd 0 bitcell
+* word lines of the schematic copy, loaded as those of the drawn core
+cwl_s wl_s 0 15.4f
+cidle1_s idle1_s 0 15.4f
+cidle2_s idle2_s 0 15.4f
+cidle3_s idle3_s 0 15.4f
+cidle4_s idle4_s 0 15.4f
+cidle5_s idle5_s 0 15.4f
+cidle6_s idle6_s 0 15.4f
+cidle7_s idle7_s 0 15.4f
+cidle8_s idle8_s 0 15.4f
+cidle9_s idle9_s 0 15.4f
+cidle10_s idle10_s 0 15.4f
+cidle11_s idle11_s 0 15.4f
+cidle12_s idle12_s 0 15.4f
+cidle13_s idle13_s 0 15.4f
+cidle14_s idle14_s 0 15.4f
+cidle15_s idle15_s 0 15.4f
+xcell0_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell1_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell2_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell3_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell4_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell5_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell6_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell7_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell8_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell9_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell10_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell11_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell12_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell13_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell14_s vdd vdd wl_s vdd 0 bitcell_schematic
+xcell15_s vdd vdd wl_s vdd 0 bitcell_schematic
 .ic v(xcell0_s.q)=0 v(xcell1_s.q)={vdd} v(xcell2_s.q)=0 v(xcell3_s.q)={vdd}
 .ic v(xcell4_s.q)=0 v(xcell5_s.q)={vdd} v(xcell6_s.q)=0 v(xcell7_s.q)={vdd}
 .ic v(xcell8_s.q)=0 v(xcell9_s.q)={vdd} v(xcell10_s.q)=0 v(xcell11_s.q)={vdd}

@@ -2,6 +2,10 @@ intwordlinesram read and half-selected static noise margin
 
 .include $ROOT/benches/codes.inc
 
+* Read SNM is held on the schematic cell. signoff puts the extracted cell in
+* place of every bitcell, so the schematic comes in under a name of its own.
+.include $ROOT/build/cells/bitcell_schematic.spice
+
 * Aging shift in volts (doc/notes/aging.md). Both cells have held q = 1.
 .param dvp=0
 .csparam dvp_volts={dvp}
@@ -21,7 +25,7 @@ vread_leg6 read_leg6 0 {rcode > 6 ? vdd : 0}
 xread_selector read_en read_leg0 read_leg1 read_leg2 read_leg3 read_leg4 read_leg5 read_leg6 0
 + read_vdd_wl vdd 0 wl_selector
 xread_driver 0 read_wl read_vdd_wl 0 wl_driver
-xread vdd vdd read_wl vdd 0 bitcell
+xread vdd vdd read_wl vdd 0 bitcell_schematic
 
 * Half-selected word of a written row: the same at the write code
 vhalf_en half_en 0 {vdd}
@@ -35,7 +39,7 @@ vhalf_leg6 half_leg6 0 {wcode > 6 ? vdd : 0}
 xhalf_selector half_en half_leg0 half_leg1 half_leg2 half_leg3 half_leg4 half_leg5 half_leg6 0
 + half_vdd_wl vdd 0 wl_selector
 xhalf_driver 0 half_wl half_vdd_wl 0 wl_driver
-xhalf vdd vdd half_wl vdd 0 bitcell
+xhalf vdd vdd half_wl vdd 0 bitcell_schematic
 
 * Loop breaking. Both cells' internal nodes are forced from one swept source.
 * The first sweep drives q through 10 mohm and leaves qb on 1 Tohm, and the

@@ -4,6 +4,9 @@ intwordlinesram read and half-selected static noise margin at every code
 .param dvp=0
 .csparam dvp_volts={dvp}
 
+* schematic cell under a name of its own, as in the snm bench
+.include $ROOT/build/cells/bitcell_schematic.spice
+
 vsup vdd 0 {vdd}
 
 * Both rows at one code, swept over all eight with alterparam. The read
@@ -25,7 +28,7 @@ vread_leg6 read_leg6 0 {code > 6 ? vdd : 0}
 xread_selector read_en read_leg0 read_leg1 read_leg2 read_leg3 read_leg4 read_leg5 read_leg6 0
 + read_vdd_wl vdd 0 wl_selector
 xread_driver 0 read_wl read_vdd_wl 0 wl_driver
-xread vdd vdd read_wl vdd 0 bitcell
+xread vdd vdd read_wl vdd 0 bitcell_schematic
 
 * Half-selected word of a written row
 vhalf_en half_en 0 {vdd}
@@ -39,7 +42,7 @@ vhalf_leg6 half_leg6 0 {code > 6 ? vdd : 0}
 xhalf_selector half_en half_leg0 half_leg1 half_leg2 half_leg3 half_leg4 half_leg5 half_leg6 0
 + half_vdd_wl vdd 0 wl_selector
 xhalf_driver 0 half_wl half_vdd_wl 0 wl_driver
-xhalf vdd vdd half_wl vdd 0 bitcell
+xhalf vdd vdd half_wl vdd 0 bitcell_schematic
 
 * Loop breaking. Both cells' internal nodes are forced from one swept source.
 * The first sweep drives q through 10 mohm and leaves qb on 1 Tohm, and the

@@ -162,17 +162,12 @@ xr13c1 bl1 blb1 wl13 vdd 0 bitcell
 xr14c1 bl1 blb1 wl14 vdd 0 bitcell
 xr15c1 bl1 blb1 wl15 vdd 0 bitcell
 
-* bitline wire, 16 cells of 0.64 fF
-cbl0_array bl0 0 10.24f
-cblb0_array blb0 0 10.24f
-cbl1_array bl1 0 10.24f
-cblb1_array blb1 0 10.24f
 
 * Row 0, the written row, carries the other 14 cells of the row as real
-* cells, each on its own precharged bitline pair with the wire of its column,
-* because a half-selected cell loads the word line differently as its
-* bitline droops. The junctions of the 15 idle cells on those bitlines are
-* left out.
+* cells, each on its own precharged bitline pair, because a half-selected
+* cell loads the word line differently as its bitline droops. Each pair
+* carries the drawn wiring of the 15 idle cells (0.57 fF a cell) and the
+* column's 1.2 fF. The junctions of those idle cells are left out.
 xr0c2 bl2 blb2 wl0 vdd 0 bitcell
 xr0c3 bl3 blb3 wl0 vdd 0 bitcell
 xr0c4 bl4 blb4 wl0 vdd 0 bitcell
@@ -201,70 +196,53 @@ xpre12 bl12 blb12 pre_n vdd precharge
 xpre13 bl13 blb13 pre_n vdd precharge
 xpre14 bl14 blb14 pre_n vdd precharge
 xpre15 bl15 blb15 pre_n vdd precharge
-cbl2 bl2 0 11.44f
-cblb2 blb2 0 11.44f
-cbl3 bl3 0 11.44f
-cblb3 blb3 0 11.44f
-cbl4 bl4 0 11.44f
-cblb4 blb4 0 11.44f
-cbl5 bl5 0 11.44f
-cblb5 blb5 0 11.44f
-cbl6 bl6 0 11.44f
-cblb6 blb6 0 11.44f
-cbl7 bl7 0 11.44f
-cblb7 blb7 0 11.44f
-cbl8 bl8 0 11.44f
-cblb8 blb8 0 11.44f
-cbl9 bl9 0 11.44f
-cblb9 blb9 0 11.44f
-cbl10 bl10 0 11.44f
-cblb10 blb10 0 11.44f
-cbl11 bl11 0 11.44f
-cblb11 blb11 0 11.44f
-cbl12 bl12 0 11.44f
-cblb12 blb12 0 11.44f
-cbl13 bl13 0 11.44f
-cblb13 blb13 0 11.44f
-cbl14 bl14 0 11.44f
-cblb14 blb14 0 11.44f
-cbl15 bl15 0 11.44f
-cblb15 blb15 0 11.44f
+cbl2 bl2 0 9.8f
+cblb2 blb2 0 9.8f
+cbl3 bl3 0 9.8f
+cblb3 blb3 0 9.8f
+cbl4 bl4 0 9.8f
+cblb4 blb4 0 9.8f
+cbl5 bl5 0 9.8f
+cblb5 blb5 0 9.8f
+cbl6 bl6 0 9.8f
+cblb6 blb6 0 9.8f
+cbl7 bl7 0 9.8f
+cblb7 blb7 0 9.8f
+cbl8 bl8 0 9.8f
+cblb8 blb8 0 9.8f
+cbl9 bl9 0 9.8f
+cblb9 blb9 0 9.8f
+cbl10 bl10 0 9.8f
+cblb10 blb10 0 9.8f
+cbl11 bl11 0 9.8f
+cblb11 blb11 0 9.8f
+cbl12 bl12 0 9.8f
+cblb12 blb12 0 9.8f
+cbl13 bl13 0 9.8f
+cblb13 blb13 0 9.8f
+cbl14 bl14 0 9.8f
+cblb14 blb14 0 9.8f
+cbl15 bl15 0 9.8f
+cblb15 blb15 0 9.8f
 
 * Rows 1 to 15 never rise, so their other 14 cells are only the gate load of
-* their pass gates, 1.10 fF a cell (charge over a full swing at tt, 1.8 V).
-cwl1_cells wl1 0 15.4f
-cwl2_cells wl2 0 15.4f
-cwl3_cells wl3 0 15.4f
-cwl4_cells wl4 0 15.4f
-cwl5_cells wl5 0 15.4f
-cwl6_cells wl6 0 15.4f
-cwl7_cells wl7 0 15.4f
-cwl8_cells wl8 0 15.4f
-cwl9_cells wl9 0 15.4f
-cwl10_cells wl10 0 15.4f
-cwl11_cells wl11 0 15.4f
-cwl12_cells wl12 0 15.4f
-cwl13_cells wl13 0 15.4f
-cwl14_cells wl14 0 15.4f
-cwl15_cells wl15 0 15.4f
-
-* word-line wire, 16 cells of 0.4 fF
-cwl0 wl0 0 6.4f
-cwl1 wl1 0 6.4f
-cwl2 wl2 0 6.4f
-cwl3 wl3 0 6.4f
-cwl4 wl4 0 6.4f
-cwl5 wl5 0 6.4f
-cwl6 wl6 0 6.4f
-cwl7 wl7 0 6.4f
-cwl8 wl8 0 6.4f
-cwl9 wl9 0 6.4f
-cwl10 wl10 0 6.4f
-cwl11 wl11 0 6.4f
-cwl12 wl12 0 6.4f
-cwl13 wl13 0 6.4f
-cwl14 wl14 0 6.4f
-cwl15 wl15 0 6.4f
+* their pass gates, 1.10 fF a cell (charge over a full swing at tt, 1.8 V),
+* and the word-line wiring of the drawn cell, 1.01 fF a cell in its extraction.
+cwl1_cells wl1 0 29.5f
+cwl2_cells wl2 0 29.5f
+cwl3_cells wl3 0 29.5f
+cwl4_cells wl4 0 29.5f
+cwl5_cells wl5 0 29.5f
+cwl6_cells wl6 0 29.5f
+cwl7_cells wl7 0 29.5f
+cwl8_cells wl8 0 29.5f
+cwl9_cells wl9 0 29.5f
+cwl10_cells wl10 0 29.5f
+cwl11_cells wl11 0 29.5f
+cwl12_cells wl12 0 29.5f
+cwl13_cells wl13 0 29.5f
+cwl14_cells wl14 0 29.5f
+cwl15_cells wl15 0 29.5f
 
 * Preset state. Only the low node is given, because .ic takes no expression
 * of vdd. VDD_WL starts at 0 V as after power-down, so the first write also

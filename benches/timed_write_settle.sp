@@ -55,21 +55,22 @@ xmux_zero bl_zero blb_zero spare_bl_zero spare_blb_zero vdd vdd wsel 0 sbl_zero 
 xwd_zero din_zero wde wbl_zero wblb_zero vdd 0 write_driver
 xzero bl_zero blb_zero wl vdd 0 bitcell
 
-* The other 14 cells of the row are 1.10 fF of pass-gate load each, and the
-* other 15 of each column only the bitline wire.
-cwl wl 0 21.8f
-cbl_one bl_one 0 11.44f
-cblb_one blb_one 0 11.44f
-cspare_bl_one spare_bl_one 0 11.44f
-cspare_blb_one spare_blb_one 0 11.44f
+* The other 14 cells of the row are 1.10 fF of pass-gate load and 1.01 fF of
+* drawn wiring each, and the other 15 of each column only their drawn bitline
+* wiring (0.57 fF a cell) with the column's 1.2 fF.
+cwl wl 0 29.5f
+cbl_one bl_one 0 9.8f
+cblb_one blb_one 0 9.8f
+cspare_bl_one spare_bl_one 0 9.8f
+cspare_blb_one spare_blb_one 0 9.8f
 csbl_one sbl_one 0 2f
 csblb_one sblb_one 0 2f
 cwbl_one wbl_one 0 2f
 cwblb_one wblb_one 0 2f
-cbl_zero bl_zero 0 11.44f
-cblb_zero blb_zero 0 11.44f
-cspare_bl_zero spare_bl_zero 0 11.44f
-cspare_blb_zero spare_blb_zero 0 11.44f
+cbl_zero bl_zero 0 9.8f
+cblb_zero blb_zero 0 9.8f
+cspare_bl_zero spare_bl_zero 0 9.8f
+cspare_blb_zero spare_blb_zero 0 9.8f
 csbl_zero sbl_zero 0 2f
 csblb_zero sblb_zero 0 2f
 cwbl_zero wbl_zero 0 2f
