@@ -206,8 +206,7 @@ Third review: the timing behind the codes and the CI budget
 
 With the specification met, the landed macro and the plan's later sections were read once
 more, by reading and arithmetic. The cases below are the ones that this round of work covers.
-Cases 21, 23 and 25 belong to the drawn array and stay open with the bitcell item on the
-pending list.
+Cases 21, 23 and 25 came with the aging rows and the drawn array, in a later round of work.
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +260,20 @@ pending list.
      - Floors are stated at 4.5 sigma, a Gaussian extrapolation from the mean and sigma of
        50 samples: code 6 at tt and sf, 5 at ss and ff, 3 at fs.
      - write_margin bench (measure.write_margin.floor_at_sigma); datasheet floor table
+   * - 21
+     - The aging bench as planned measured the write direction that aging helps, so the aged
+       floor would have risen with the shift.
+     - high
+     - The write-margin bench takes a threshold shift (dvp) on the cell and the selector and
+       ramps both directions: writing 0 over the stored 1, and writing the 1 back after the
+       cell has flipped, with the pull-up that held 1 aged in both. The aged figure is the
+       worse of the two, and the floor bench takes its aged floor from it, so the floor can
+       only move down. The SNM benches take the same shift. With the pass gates and
+       pull-downs shifted by a quarter of dVp, the aged read SNM rose slightly instead of
+       falling as the plan expected (doc/notes/aging.md).
+     - rows read_snm_aged (sf) and write_margin_aged (fs, floor code) at dVp = 50 mV; the
+       floor bench's aged floor and the logic bench's flag at 0 and 50 mV; `make aging`
+       outside CI
    * - 22
      - The simulated controller was not the routed one, which has hold and placement
        buffers, a clock tree and taps.
@@ -270,6 +283,16 @@ pending list.
        model bench, the timed write and the fault builds. The clock tree now reaches only
        flops that settle before wle rises, so the read did not move by its insertion delay.
      - every macro bench in the CI run; the assembled macro's LVS is later work
+   * - 23
+     - The word-line pins missed the mirrored rows, and a metal 3 strap over wl_core would
+       short VDD_WL.
+     - medium
+     - layout/array.tcl gives the array a 1 um word-line column on its left edge, where a
+       via and a met2 jog of 0.9 um bring each mirrored row's word line to a pin 1.89 to
+       2.21 um above its row's base, the height of wl_core's wl pins. The cell and the array
+       use no metal 3.
+     - DRC and LVS of the array in the bitcell configuration. The abutment with wl_core is
+       by coordinates only until the assembled macro's LVS, which is later work.
    * - 24
      - The macro benches took about 350 minutes of run time in a CI run, and each drawn
        tile will add more.
@@ -282,7 +305,16 @@ pending list.
        (doc/notes/benches.md).
      - README CPU table, from the CI run pinned to two cores. That run took 144 minutes, so
        the 2-core budget was still missed. Case 31 below closes it.
-
+   * - 25
+     - The array's estimated wire loads disagreed with the area estimate, about 6 fF on
+       each word line, on which the word line's 0.48 ns margin at ss rested.
+     - low
+     - The drawn cell's extraction replaces every estimate of the array. The word line's
+       wiring is 15.4 fF a row in the array's extraction (0.96 fF a cell against the
+       estimated 0.4 fF) and a bitline's 8.9 to 10.0 fF a column (0.56 to 0.62 fF a cell
+       against 0.64 fF). The selector bench and the reduced write decks take these figures
+       in place of theirs.
+     - every macro bench on the extracted cells in the CI run; the README's results table
 
 Fourth review: the routed controller, the floors and the timed write
 --------------------------------------------------------------------

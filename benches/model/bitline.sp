@@ -32,7 +32,9 @@ csbl sbl 0 2f
 csblb sblb 0 2f
 cwbl wbl 0 2f
 cwblb wblb 0 2f
-cwl wl 0 9f
+
+* word-line wiring of a drawn row, from the array's extraction
+cwl wl 0 15.4f
 
 * cells, row 10 on wl, the other rows off and holding alternating data
 xr0c0 bl0 blb0 0 vdd 0 bitcell

@@ -40,24 +40,24 @@ rleg6 leg6_src leg6 300
 xcore wl_en leg0 leg1 leg2 leg3 leg4 leg5 leg6 clamp dec_n vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wl idle1 idle2 idle3 idle4 idle5 idle6 idle7 idle8 idle9 idle10 idle11 idle12 idle13 idle14 idle15 vdd_wl vdd 0 wl_core
 
-* word lines of the drawn core, about 45 um across 16 cells at 0.2 fF/um, the
-* selected one with its 16 cells holding alternating data, bitlines at the precharge level
-cwl wl 0 9f
-cidle1 idle1 0 9f
-cidle2 idle2 0 9f
-cidle3 idle3 0 9f
-cidle4 idle4 0 9f
-cidle5 idle5 0 9f
-cidle6 idle6 0 9f
-cidle7 idle7 0 9f
-cidle8 idle8 0 9f
-cidle9 idle9 0 9f
-cidle10 idle10 0 9f
-cidle11 idle11 0 9f
-cidle12 idle12 0 9f
-cidle13 idle13 0 9f
-cidle14 idle14 0 9f
-cidle15 idle15 0 9f
+* The selected word line carries its 16 drawn cells, holding alternating data
+* with the bitlines at the precharge level, and their extracted wiring. Each
+* idle one is only the wiring of a drawn row, 15.4 fF in the array's extraction.
+cidle1 idle1 0 15.4f
+cidle2 idle2 0 15.4f
+cidle3 idle3 0 15.4f
+cidle4 idle4 0 15.4f
+cidle5 idle5 0 15.4f
+cidle6 idle6 0 15.4f
+cidle7 idle7 0 15.4f
+cidle8 idle8 0 15.4f
+cidle9 idle9 0 15.4f
+cidle10 idle10 0 15.4f
+cidle11 idle11 0 15.4f
+cidle12 idle12 0 15.4f
+cidle13 idle13 0 15.4f
+cidle14 idle14 0 15.4f
+cidle15 idle15 0 15.4f
 xcell0 vdd vdd wl vdd 0 bitcell
 xcell1 vdd vdd wl vdd 0 bitcell
 xcell2 vdd vdd wl vdd 0 bitcell

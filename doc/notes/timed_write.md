@@ -12,10 +12,9 @@ benches/timed_write.sp is a reduced deck. It keeps every block that a write pass
 | decoder | netlist/decoder.spice |
 | wl_core | the drawn core, which signoff replaces by its extracted netlist |
 | column periphery | bit 0 only: the precharge of columns 0 and 1, the column mux, the write driver, the sense amplifier and the output latch, with the wire capacitors of netlist/column.spice |
-| columns 0 and 1 | 16 real cells each, with the array's bitline wire (16 times 0.64 fF) and the column's 1.2 fF |
-| row 0, columns 2 to 15 | 14 real cells, each on its own bitline pair with a real precharge and 11.44 fF of wire |
-| rows 1 to 15, columns 2 to 15 | 15.4 fF on each word line, the pass-gate load of 14 cells |
-| word lines | 6.4 fF of wire each, as in netlist/array.spice |
+| columns 0 and 1 | 16 drawn cells each, whose extraction carries the bitline's wiring, and the column's 1.2 fF |
+| row 0, columns 2 to 15 | 14 drawn cells, each on its own bitline pair with a real precharge, 8.6 fF for the wiring of the 15 idle cells (0.57 fF a cell in the drawn cell's extraction) and the column's 1.2 fF |
+| rows 1 to 15, columns 2 to 15 | 29.5 fF on each word line, the pass-gate load of 14 cells (1.10 fF each) and their word-line wiring (1.01 fF each in the drawn cell's extraction) |
 | bits 1 to 7 of the periphery | capacitors on rsel_n0 and rsel_n1 (12.9 fF each), wsel0 and wsel1 (16.3 fF each), wde (22.9 fF), sae (36.4 fF), and 4.1 fF on each of dq1 to dq7 |
 | pins | benches/stim/timed_write.inc from the stimulus generator, 200 ohm source resistance and 0.1 ns edges, clock 55% high at 200 MHz from the clock include, static code pins through 200 ohm, an hd inverter and 5 fF on dout0 and ready |
 
