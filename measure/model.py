@@ -200,6 +200,21 @@ def write_margins(folder):
     return [margin for _, margin in results]
 
 
+def worse_margins(folder, codes, dvp):
+    """The worse of the two write directions per code in % of VDD, or None where either sweep cannot flip the cell.
+
+    The run must have been made at the aging shift dvp in V, which its tables carry.
+    """
+    rows = []
+    for direction in ("over", "back"):
+        _, shift, results = write_margin.sweeps(folder, range(codes), direction, unwritten=True)
+        if abs(shift - dvp) > 1e-6:
+            raise MeasureError(f"{folder}: the {direction} tables were run at dVp {1000 * shift:.1f} mV,"
+                               f" not {1000 * dvp:.1f} mV")
+        rows.append([margin for _, margin in results])
+    return [write_margin.worse(over, back) for over, back in zip(*rows)]
+
+
 def write_floor(margins_pct, guard_pct):
     """Highest code up to which every code holds the guard; a code without a margin holds none."""
     return write_margin.safe_floor([-1e9 if margin is None else margin for margin in margins_pct], guard_pct)
@@ -212,20 +227,20 @@ def sample_margins(folders):
     return [write_margins(folder) for folder in folders]
 
 
-def sample_columns(samples):
+def sample_columns(samples, codes=CODES):
     """Each code's margins over the samples; a sample without one entry a code fails."""
     if len(samples) < 2:
         raise MeasureError(f"{len(samples)} mismatch sample, at least 2 expected")
     for index, row in enumerate(samples, start=1):
-        if len(row) != CODES:
-            raise MeasureError(f"mismatch sample {index} has {len(row)} margins, {CODES} expected")
-    return [[row[code] for row in samples] for code in range(CODES)]
+        if len(row) != codes:
+            raise MeasureError(f"mismatch sample {index} has {len(row)} margins, {codes} expected")
+    return [[row[code] for row in samples] for code in range(codes)]
 
 
-def sigma_lows(samples, sigma):
+def sigma_lows(samples, sigma, codes=CODES):
     """Mean minus sigma times the bounded standard deviation per code, or None for a code where a sample never flips."""
     lows = []
-    for column in sample_columns(samples):
+    for column in sample_columns(samples, codes):
         if any(margin is None for margin in column):
             lows.append(None)
         else:
@@ -233,10 +248,13 @@ def sigma_lows(samples, sigma):
     return lows
 
 
-def sigma_floor(samples, sigma, guard_pct):
-    """Highest code up to which every code keeps mean - sigma x the bounded standard deviation at or above the guard."""
+def sigma_floor(samples, sigma, guard_pct, codes=CODES):
+    """Highest code up to which every code keeps mean - sigma x the bounded standard deviation at or above the guard.
+
+    samples hold margins for codes 0 to codes - 1 only, so the floor is at most codes - 1.
+    """
     columns = []
-    for column in sample_columns(samples):
+    for column in sample_columns(samples, codes):
         # a code where some sample never flips ends the floor
         if any(margin is None for margin in column):
             break

@@ -1,4 +1,4 @@
-"""Write margin per code, as the bitline trip voltage in % of VDD, from the sweeps that benches/write_margin.sp writes."""
+"""Write margin per code and direction, as the bitline trip voltage in % of VDD, from the sweeps of benches/write_margin.sp."""
 
 import argparse
 import math
@@ -11,13 +11,24 @@ from measure.waveform import supply
 from measure.wrdata import MeasureError, read, run_folder
 
 CODES = 8
-COLUMNS = ("v(vdd)", "v(code)", "v(write_code)", "v(vdd_wl)", "v(bl)", "v(xcell.q)", "v(xcell.qb)")
+COLUMNS = ("v(vdd)", "v(code)", "v(write_code)", "v(back)", "v(aging)", "v(vdd_wl)", "v(bl)", "v(blb)",
+           "v(xcell.q)", "v(xcell.qb)")
 SAMPLE_FOLDER = re.compile(r"(\w+)_sample_(\d+)")
+# any sample folder, its corner and its at-values, as signoff names them
+SETTING_FOLDER = re.compile(r"(.+)_sample_(\d+)")
 MIN_SAMPLES = 2
 
+# "over" writes 0 into a cell holding 1 on bl, by ramping bl down. "back"
+# writes the 1 back into a cell that has flipped to 0, by ramping blb down.
+# Per direction: table prefix, v(back), ramped bitline, node holding 1, node holding 0.
+DIRECTIONS = {
+    "over": ("write_margin", 0, "v(bl)", "v(xcell.q)", "v(xcell.qb)"),
+    "back": ("write_back", 1, "v(blb)", "v(xcell.qb)", "v(xcell.q)"),
+}
 
-def table_name(code):
-    return f"write_margin_code{code}.dat"
+
+def table_name(code, direction="over"):
+    return f"{DIRECTIONS[direction][0]}_code{code}.dat"
 
 
 def code_of(table, column, name):
@@ -28,13 +39,15 @@ def code_of(table, column, name):
     return code
 
 
-def trip_volts(table, name):
-    """Bitline voltage at which the cell, holding 1 on bl, flips."""
-    bitline, q, qb = table["v(bl)"], table["v(xcell.q)"], table["v(xcell.qb)"]
+def trip_volts(table, name, direction="over"):
+    """Voltage of the ramped bitline at which the cell flips: bl for "over", blb for "back"."""
+    _, _, ramped, high, low = DIRECTIONS[direction]
+    bitline, q, qb = table[ramped], table[high], table[low]
     if bitline[-1] >= bitline[0]:
-        raise MeasureError(f"{name}: bl is not swept down")
+        raise MeasureError(f"{name}: {ramped[2:-1]} is not swept down")
     if q[0] <= qb[0]:
-        raise MeasureError(f"{name}: the cell does not hold 1 at the start of the sweep")
+        stored = 1 if direction == "over" else 0
+        raise MeasureError(f"{name}: the cell does not hold {stored} on bl at the start of the sweep")
 
     flips = [index for index in range(1, len(q)) if q[index - 1] > qb[index - 1] and q[index] <= qb[index]]
     if not flips:
@@ -51,32 +64,81 @@ def trip_volts(table, name):
     return bitline[last] - (bitline[last - 1] - bitline[last]) / 2
 
 
-def never_flips(table):
-    """The cell holds 1 through the whole sweep."""
-    q, qb = table["v(xcell.q)"], table["v(xcell.qb)"]
-    return all(high > low for high, low in zip(q, qb))
+def never_flips(table, direction="over"):
+    """The cell keeps its stored value through the whole sweep."""
+    _, _, _, high, low = DIRECTIONS[direction]
+    return all(up > down for up, down in zip(table[high], table[low]))
+
+
+def shift_of(table, name):
+    """The aging shift dVp in V that the deck ran with, constant over the table."""
+    values = table["v(aging)"]
+    if any(abs(value - values[0]) > 1e-9 for value in values) or not -1e-9 <= values[0] <= 0.5:
+        raise MeasureError(f"{name}: v(aging) reads {values[0]:.4f} V, not one shift from 0 to 0.5 V")
+    return values[0]
+
+
+def sweep(folder, code, direction="over", unwritten=False):
+    """(write code, dVp in V, VDD_WL in V, margin in % of VDD) of one table; margin None where unwritten allows it."""
+    name = table_name(code, direction)
+    table = read(folder / name, COLUMNS)
+    if code_of(table, "v(code)", name) != code:
+        raise MeasureError(f"{name} was simulated at code {code_of(table, 'v(code)', name)}")
+    flag = DIRECTIONS[direction][1]
+    if any(abs(value - flag) > 0.01 for value in table["v(back)"]):
+        raise MeasureError(f"{name}: v(back) reads {table['v(back)'][0]:.3f}, the {direction} direction needs {flag}")
+    settings = (code_of(table, "v(write_code)", name), shift_of(table, name), table["v(vdd_wl)"][0])
+    if unwritten and never_flips(table, direction):
+        return settings + (None,)
+    return settings + (100.0 * trip_volts(table, name, direction) / supply(table),)
+
+
+def agreed(values, what):
+    values = set(values)
+    if len(values) != 1:
+        raise MeasureError(f"the tables disagree on {what}: {sorted(values)}")
+    return values.pop()
+
+
+def sweeps(folder, codes=range(CODES), direction="over", unwritten=False):
+    """(write code, dVp in V, [(VDD_WL in V, margin in % of VDD) for each code]), every table of one run."""
+    rows = [sweep(folder, code, direction, unwritten) for code in codes]
+    if not rows:
+        raise MeasureError("no codes")
+    write_code = agreed([row[0] for row in rows], "the write code")
+    shift = agreed([round(row[1], 9) for row in rows], "the aging shift")
+    return write_code, shift, [(vddwl, margin) for _, _, vddwl, margin in rows]
 
 
 def margins(folder, unwritten=False):
-    """(write code, [(VDD_WL in V, margin in % of VDD) for codes 0 to 7]).
+    """(write code, [(VDD_WL in V, margin in % of VDD) for codes 0 to 7]), "over" direction.
 
     With unwritten, a code whose sweep never flips the cell gets None as its margin instead of failing.
     """
-    write_codes, results = set(), []
-    for code in range(CODES):
-        name = table_name(code)
-        table = read(folder / name, COLUMNS)
-        if code_of(table, "v(code)", name) != code:
-            raise MeasureError(f"{name} was simulated at code {code_of(table, 'v(code)', name)}")
-        write_codes.add(code_of(table, "v(write_code)", name))
-        if unwritten and never_flips(table):
-            results.append((table["v(vdd_wl)"][0], None))
-            continue
-        top = supply(table)
-        results.append((table["v(vdd_wl)"][0], 100.0 * trip_volts(table, name) / top))
-    if len(write_codes) != 1:
-        raise MeasureError(f"the tables disagree on the write code: {sorted(write_codes)}")
-    return write_codes.pop(), results
+    write_code, _, results = sweeps(folder, unwritten=unwritten)
+    return write_code, results
+
+
+def worse(over, back):
+    """The lower margin of the two directions; a direction whose sweep never flips the cell (None) is lower still."""
+    if over is None or back is None:
+        return None
+    return min(over, back)
+
+
+def write_code_margins(folder):
+    """Margins in % of VDD at the run's write code in both directions and the worse, with the write code and dVp."""
+    write_code, shift, results = sweeps(folder)
+    back_code, back_shift, _, back = sweep(folder, write_code, "back")
+    agreed([write_code, back_code], "the write code")
+    agreed([round(shift, 9), round(back_shift, 9)], "the aging shift")
+    over = results[write_code][1]
+    return {"write_code": write_code, "dvp": shift, "over": over, "back": back, "worse": worse(over, back)}
+
+
+def back_codes(folder):
+    """Codes with a "back" table in the run folder."""
+    return [code for code in range(CODES) if (folder / table_name(code, "back")).exists()]
 
 
 def safe_floor(margins_pct, guard_pct):
@@ -176,30 +238,82 @@ def print_floors(spec_folder, guard_pct, sigma):
               + f" | {floor if floor >= 0 else 'none'} |")
 
 
+def worse_statistics(spec_folder, sigma):
+    """{setting: (samples, mean, sigma, mean - 3 sigma, mean - k bounded sigma)} of the worse margin at the write code.
+
+    A setting is a sample folder's name without _sample_N, the corner and the row's at-values.
+    """
+    spec_folder = pathlib.Path(spec_folder)
+    if not spec_folder.is_dir():
+        raise MeasureError(f"{spec_folder} is not a folder")
+    found = {}
+    for folder in sorted(spec_folder.iterdir()):
+        match = SETTING_FOLDER.fullmatch(folder.name)
+        if match and folder.is_dir():
+            found.setdefault(match.group(1), []).append(write_code_margins(folder)["worse"])
+    if not found:
+        raise MeasureError(f"{spec_folder} holds no sample folders")
+    result = {}
+    for setting, values in found.items():
+        if len(values) < MIN_SAMPLES:
+            raise MeasureError(f"{setting}: {len(values)} sample, at least {MIN_SAMPLES} expected")
+        mean, spread = samples.spread(values)
+        _, bounded = samples.bounded_spread(values)
+        result[setting] = (len(values), mean, spread, mean - 3 * spread, mean - sigma * bounded)
+    return result
+
+
+def print_worse(spec_folder, sigma):
+    print(f"worse direction of the write margin at the write code (% of VDD); mean - 3 sigma as signoff takes it,"
+          f" mean - {sigma:g} sigma with sigma at its one-sided {100 * samples.SIGMA_CONFIDENCE:g}% upper bound")
+    print(f"| setting | samples | mean | sigma | mean - 3 sigma | mean - {sigma:g} bounded sigma |")
+    print("|---|---|---|---|---|---|")
+    for setting, (count, mean, spread, three, low) in worse_statistics(spec_folder, sigma).items():
+        print(f"| {setting} | {count} | {mean:.2f} | {spread:.3f} | {three:.2f} | {low:.2f} |")
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m measure.write_margin")
-    parser.add_argument("folder", nargs="?", help="a run folder, or with --floor the bench's folder of samples")
+    parser.add_argument("folder", nargs="?", help="a run folder, or with --floor or --worse the bench's folder of samples")
     parser.add_argument("--floor", type=float, metavar="GUARD_PCT",
                         help="print mean - k sigma per corner and code, and the highest code holding this guard")
+    parser.add_argument("--worse", action="store_true",
+                        help="print the statistics of the worse direction at the write code per corner and setting")
     parser.add_argument("--sigma", type=float, default=3.0, metavar="K",
-                        help="the k of --floor, taken on the upper bound of sigma (default 3)")
+                        help="the k of --floor and --worse, taken on the upper bound of sigma (default 3)")
     options = parser.parse_args(arguments)
     try:
-        if options.floor is not None:
+        if options.floor is not None or options.worse:
             if not options.folder:
-                raise MeasureError("--floor needs the folder of the bench's samples")
-            print_floors(options.folder, options.floor, options.sigma)
+                raise MeasureError("--floor and --worse need the folder of the bench's samples")
+            if options.floor is not None:
+                print_floors(options.folder, options.floor, options.sigma)
+            else:
+                print_worse(options.folder, options.sigma)
             return 0
-        write_code, results = margins(run_folder(options.folder))
+        folder = run_folder(options.folder)
+        write_code, shift, results = sweeps(folder)
+        written = write_code_margins(folder)
+        backs = {code: sweep(folder, code, "back")[3] for code in back_codes(folder)}
     except MeasureError as error:
         print(f"write_margin: {error}", file=sys.stderr)
         return 1
 
+    print(f"aging shift dVp {1000 * shift:.1f} mV, write code {write_code}")
     for code, (vddwl, margin) in enumerate(results):
-        print(f"code {code}: VDD_WL {vddwl:.4f} V, trip at {margin:.2f}% of VDD")
+        back = f", written back at {backs[code]:.2f}%" if code in backs else ""
+        print(f"code {code}: VDD_WL {vddwl:.4f} V, trip at {margin:.2f}% of VDD{back}")
     for code, (_, margin) in enumerate(results):
         print(f"margin_code{code}_pct = {margin:.3f}")
-    print(f"write_margin_pct = {results[write_code][1]:.3f}")
+    for code, back in backs.items():
+        print(f"back_code{code}_pct = {back:.3f}")
+        print(f"worse_code{code}_pct = {worse(results[code][1], back):.3f}")
+    print(f"dvp_mv = {1000 * shift:.3f}")
+    # The write_margin row takes the "over" direction, a cell holding 1 on bl
+    # written to 0, which is what it has always measured.
+    print(f"write_margin_pct = {written['over']:.3f}")
+    print(f"write_margin_back_pct = {written['back']:.3f}")
+    print(f"write_margin_worse_pct = {written['worse']:.3f}")
     return 0
 
 

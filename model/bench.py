@@ -32,6 +32,9 @@ CONTROLLER = ROOT / "build" / "controller.spice"
 # Both take each code's sigma at its 90% upper confidence bound.
 FLOOR_SIGMA = 4.5
 SAMPLES = 50
+# The aged floor is taken at the design point of dVp = 50 mV, an assumption
+# and not a process figure, on the worse of the two write directions.
+AGED_DVP = 0.05
 
 
 def environment(name):
@@ -41,10 +44,11 @@ def environment(name):
     return value
 
 
-def simulate(folder, name, deck, header, netlist, kit, codes=None):
+def simulate(folder, name, deck, header, netlist, kit, codes=None, settings=None):
     """Runs one deck with the corner's models and cells in the run folder; the deck's title line is kept.
 
-    With codes, the deck's code pair is replaced by that one.
+    With codes, the deck's code pair is replaced by that one. settings are .param values given after
+    the deck's own, which they override, as signoff gives a row's at-values.
     """
     title, body = deck.read_text().split("\n", 1)
     if codes is not None:
@@ -57,6 +61,11 @@ def simulate(folder, name, deck, header, netlist, kit, codes=None):
         (folder / f"{name}_codes.inc").write_text(pair)
         body = body.replace(CODE_PAIR, f".include {name}_codes.inc")
     body = body.replace("$ROOT", str(ROOT))
+    if settings:
+        lines = body.rstrip().split("\n")
+        if lines[-1].strip().lower() != ".end":
+            raise MeasureError(f"{deck.name} does not end with .end")
+        body = "\n".join(lines[:-1] + [f".param {key}={value}" for key, value in settings.items()] + [".end", ""])
     text = "\n".join([title, f".include {header}", f".include {netlist}", f".include {kit}", body])
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -99,23 +108,23 @@ def controller_deck(folder):
     return path, probes
 
 
-def write_samples(folder):
+def write_samples(folder, name="write_samples", settings=None, margins=model.write_margins):
     """Write margins of the mismatch samples, one run folder a seed, with the tables removed once read."""
     header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
     netlist = environment("SIGNOFF_NETLIST")
     kit = pathlib.Path(environment("PDK_ROOT")) / KIT_SPICE
     samples = []
     for seed in range(1, SAMPLES + 1):
-        sample = folder / "write_samples" / f"seed_{seed}"
+        sample = folder / name / f"seed_{seed}"
         sample.mkdir(parents=True, exist_ok=True)
         (sample / "header.spice").write_text(model.mismatch_header(header, seed))
         simulate(sample, "write_margin", ROOT / "benches" / "write_margin.sp", sample / "header.spice",
-                 netlist, kit)
-        samples.append(model.write_margins(sample))
-        for code in range(model.CODES):
-            (sample / f"write_margin_code{code}.dat").unlink()
-    with open(folder / "write_samples.csv", "w") as table:
-        table.write("seed," + ",".join(f"code{code}_pct" for code in range(model.CODES)) + "\n")
+                 netlist, kit, settings=settings)
+        samples.append(margins(sample))
+        for table in sample.glob("write_*_code*.dat"):
+            table.unlink()
+    with open(folder / f"{name}.csv", "w") as table:
+        table.write("seed," + ",".join(f"code{code}_pct" for code in range(len(samples[0]))) + "\n")
         for seed, row in enumerate(samples, start=1):
             table.write(f"{seed}," + ",".join("" if value is None else f"{value:.4f}" for value in row) + "\n")
     return samples
@@ -263,7 +272,19 @@ def floor():
     lows = model.sigma_lows(write_rows, FLOOR_SIGMA)
     safe_floor = model.sigma_floor(write_rows, FLOOR_SIGMA, model.GUARD_PCT)
     three_sigma_floor = model.sigma_floor(write_rows, 3.0, model.GUARD_PCT)
-    write_params(folder / "floor.params", {"write_floor": safe_floor})
+
+    # Aged runs, the same seeds at dVp = 50 mV in both directions. Aging only
+    # lowers the worse direction's margin, so the aged floor cannot lie above
+    # the unaged one, and only codes 0 to the unaged floor are run.
+    aged_key = f"write_floor_dvp{round(1000 * AGED_DVP)}"
+    aged_lows, aged_floor = [], -1
+    if safe_floor >= 0:
+        codes = safe_floor + 1
+        aged_rows = write_samples(folder, "aged_samples", {"dvp": AGED_DVP, "last_code": safe_floor, "back_sweep": 1},
+                                  lambda sample: model.worse_margins(sample, codes, AGED_DVP))
+        aged_lows = model.sigma_lows(aged_rows, FLOOR_SIGMA, codes)
+        aged_floor = model.sigma_floor(aged_rows, FLOOR_SIGMA, model.GUARD_PCT, codes)
+    write_params(folder / "floor.params", {"write_floor": safe_floor, aged_key: aged_floor})
 
     # read SNM with the word line at each code, no mismatch
     snm_mv = []
@@ -288,7 +309,14 @@ def floor():
     print(f"write_floor_nominal = {nominal_floor}")
     print(f"write_floor_3sigma = {three_sigma_floor}")
     print(f"write_floor_4p5sigma = {safe_floor}")
+    for code, low in enumerate(aged_lows):
+        if low is None:
+            print(f"floor bench: code {code}: an aged sample's sweep does not flip the cell", file=sys.stderr)
+        else:
+            print(f"worse_dvp{round(1000 * AGED_DVP)}_code{code}_4p5sigma_pct = {low:.3f}")
+    print(f"{aged_key} = {aged_floor}")
     print(f"default_write_headroom = {safe_floor - default_codes()['wcode']}")
+    print(f"default_write_headroom_dvp{round(1000 * AGED_DVP)} = {aged_floor - default_codes()['wcode']}")
     return 0
 
 

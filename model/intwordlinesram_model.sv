@@ -3,7 +3,8 @@
 // stores the 32 words, drives VDD_WL as a real for the code that the controller's legs select, and puts read data
 // on dout one access time after the sampling edge. The access is built stage by stage from delays that the model
 // bench measures on transistors at one corner and passes in a parameter file (+model_params=FILE). The file may
-// leave out the write-safe floor, and write_unsafe is then unknown.
+// leave out the write-safe floor, and write_unsafe is then unknown. The floor moves with the aging shift given as
+// +dvp_mv=SHIFT (0 when left out), and is unknown beyond the largest shift that the file gives a floor for.
 `timescale 1ns / 1ps
 
 module intwordlinesram_model (
@@ -24,6 +25,7 @@ module intwordlinesram_model (
 
   localparam int CODES = 8;
   localparam int SPLITS = 3;
+  localparam int SHIFTS = 8;
   // Every parameter starts at UNSET, so a repeated name that hides a missing one is found.
   localparam real UNSET = -1.0e30;
   localparam int  UNSET_CODE = -100;
@@ -44,6 +46,13 @@ module intwordlinesram_model (
   real sense_split_v[SPLITS];        // split at sae of the sense delay table, V, rising
   real sense_ns     [SPLITS];        // sae to dout at 50%
   int  write_floor;                  // highest code whose write margin at 4.5 sigma holds the guard, -1 for none
+  int  aged_count;                   // aged floors given, as write_floor_dvpN with the shift N in mV
+  int  aged_mv   [SHIFTS];
+  int  aged_floor[SHIFTS];
+
+  // aging shift of the cell's pull-up that held 1, mV
+  real dvp_mv;
+  int  floor_now = UNSET_CODE;       // write-safe floor at dvp_mv, UNSET_CODE where no floor covers it
 
   // controller
   logic [3:0] row;
@@ -96,15 +105,20 @@ module intwordlinesram_model (
         "split_max_v":   split_max_v = value;
         "write_floor":   write_floor = int'(value);
         default: begin
-          if (!table_entry(name, value)) $fatal(1, "intwordlinesram_model: unknown parameter %0s", name);
+          if (!table_entry(name, value) && !aged_entry(name, value))
+            $fatal(1, "intwordlinesram_model: unknown parameter %0s", name);
         end
       endcase
     end
     $fclose(file);
-    expected = 9 + 3 * CODES + 2 * SPLITS + (write_floor != UNSET_CODE);
+    expected = 9 + 3 * CODES + 2 * SPLITS + (write_floor != UNSET_CODE) + aged_count;
     if (seen != expected)
       $fatal(1, "intwordlinesram_model: %0s holds %0d parameters, %0d expected", path, seen, expected);
     if (!complete()) $fatal(1, "intwordlinesram_model: %0s repeats a parameter and misses another", path);
+    for (int index = 0; index < aged_count; index++)
+      if (write_floor == UNSET_CODE || aged_floor[index] > write_floor)
+        $fatal(1, "intwordlinesram_model: %0s gives the floor at %0d mV without an unaged floor at or above it", path,
+               aged_mv[index]);
   endfunction
 
   // per-code and table entries are written as name_INDEX
@@ -128,6 +142,34 @@ module intwordlinesram_model (
     return 0;
   endfunction
 
+  // aged floors, write_floor_dvpN, each shift once
+  function automatic bit aged_entry(input name_t name, input real value);
+    int    shift;
+    name_t wanted;
+    if ($sscanf(name, "write_floor_dvp%d", shift) != 1) return 0;
+    $sformat(wanted, "write_floor_dvp%0d", shift);
+    if (name != wanted || shift <= 0) return 0;
+    for (int index = 0; index < aged_count; index++)
+      if (aged_mv[index] == shift) $fatal(1, "intwordlinesram_model: %0s given twice", name);
+    if (aged_count == SHIFTS) $fatal(1, "intwordlinesram_model: more than %0d aged floors", SHIFTS);
+    aged_mv[aged_count] = shift;
+    aged_floor[aged_count] = int'(value);
+    aged_count++;
+    return 1;
+  endfunction
+
+  // A shift between two given ones takes the floor of the larger, which is
+  // at or under the true one because the floor only falls with age.
+  function automatic int floor_at(input real shift);
+    int best;
+    if (write_floor == UNSET_CODE) return UNSET_CODE;
+    if (shift == 0.0) return write_floor;
+    best = -1;
+    for (int index = 0; index < aged_count; index++)
+      if (aged_mv[index] >= shift && (best < 0 || aged_mv[index] < aged_mv[best])) best = index;
+    return best < 0 ? UNSET_CODE : aged_floor[best];
+  endfunction
+
   initial begin
     path_t path;
     vdd = UNSET;
@@ -140,6 +182,7 @@ module intwordlinesram_model (
     bitline_vt = UNSET;
     split_max_v = UNSET;
     write_floor = UNSET_CODE;
+    aged_count = 0;
     for (int index = 0; index < CODES; index++) begin
       wl50_ns[index] = UNSET;
       wl90_ns[index] = UNSET;
@@ -151,6 +194,11 @@ module intwordlinesram_model (
     end
     if (!$value$plusargs("model_params=%s", path)) $fatal(1, "intwordlinesram_model: no +model_params=FILE");
     load(path);
+    if (!$value$plusargs("dvp_mv=%f", dvp_mv)) dvp_mv = 0.0;
+    if (dvp_mv < 0.0) $fatal(1, "intwordlinesram_model: negative aging shift +dvp_mv=%0.3f", dvp_mv);
+    floor_now = floor_at(dvp_mv);
+    if (write_floor != UNSET_CODE && floor_now == UNSET_CODE)
+      $display("intwordlinesram_model: no write-safe floor given at dVp %0.1f mV, write_unsafe is unknown", dvp_mv);
   end
 
   function automatic bit complete();
@@ -193,19 +241,19 @@ module intwordlinesram_model (
   real        vddwl_at_peak;
   int         read_count;
 
-  // Without a floor the flag is unknown, never a silent 0.
-  assign write_unsafe = write_floor == UNSET_CODE ? 1'bx : int'(wcode) > write_floor;
+  // Without a floor at the shift the flag is unknown, never a silent 0.
+  assign write_unsafe = floor_now == UNSET_CODE ? 1'bx : int'(wcode) > floor_now;
 
   always @(posedge clk) if (cs && ready) accept_ns = $realtime;
 
   always @(posedge wde) begin
     memory[{row, wsel[1]}] = dq;
-    if (write_floor == UNSET_CODE)
-      $display("%t intwordlinesram_model: write at code %0d, and no write-safe floor was given", $realtime,
-               code_of(leg));
-    else if (code_of(leg) > write_floor)
-      $display("%t intwordlinesram_model: write at code %0d, above the write-safe floor %0d",
-               $realtime, code_of(leg), write_floor);
+    if (floor_now == UNSET_CODE)
+      $display("%t intwordlinesram_model: write at code %0d, and no write-safe floor was given at dVp %0.1f mV",
+               $realtime, code_of(leg), dvp_mv);
+    else if (code_of(leg) > floor_now)
+      $display("%t intwordlinesram_model: write at code %0d, above the write-safe floor %0d at dVp %0.1f mV",
+               $realtime, code_of(leg), floor_now, dvp_mv);
   end
 
   // read access, one line a stage

@@ -282,6 +282,56 @@ def test_missing_write_table_fails(tmp_path):
         model.write_margins(tmp_path)
 
 
+def aged_sweeps(folder, over, back, dvp=0.05, changes=None):
+    """An aged run at codes 0 to len(over) - 1 in both directions, trips in V."""
+    from tests.tables import write_table
+    from tests.test_measure_write_margin import sweep
+    folder.mkdir(parents=True, exist_ok=True)
+    for code, (over_trip, back_trip) in enumerate(zip(over, back)):
+        change = (changes or {}).get(code, {})
+        write_table(folder / f"write_margin_code{code}.dat", sweep(code, over_trip, 3, dvp=dvp, **change))
+        write_table(folder / f"write_back_code{code}.dat", sweep(code, back_trip, 3, direction="back", dvp=dvp))
+
+
+def test_worse_margins_take_the_lower_direction(tmp_path):
+    # "back" lower at code 0, "over" lower at code 1, both equal at code 2
+    aged_sweeps(tmp_path, [0.60, 0.45, 0.40], [0.55, 0.50, 0.40])
+    margins = model.worse_margins(tmp_path, 3, 0.05)
+    assert margins == pytest.approx([100 * 0.55 / VDD, 100 * 0.45 / VDD, 100 * 0.40 / VDD], abs=0.06)
+
+
+def test_worse_margins_at_the_wrong_shift_fail(tmp_path):
+    aged_sweeps(tmp_path, [0.6, 0.5], [0.55, 0.45], dvp=0.0)
+    with pytest.raises(MeasureError, match="at dVp 0.0 mV, not 50.0 mV"):
+        model.worse_margins(tmp_path, 2, 0.05)
+
+
+def test_worse_margins_need_every_code_in_both_directions(tmp_path):
+    aged_sweeps(tmp_path, [0.6, 0.5], [0.55, 0.45])
+    assert len(model.worse_margins(tmp_path, 2, 0.05)) == 2
+    with pytest.raises(MeasureError, match="write_margin_code2.dat"):
+        model.worse_margins(tmp_path, 3, 0.05)
+    (tmp_path / "write_back_code1.dat").unlink()
+    with pytest.raises(MeasureError, match="write_back_code1.dat"):
+        model.worse_margins(tmp_path, 2, 0.05)
+
+
+def test_worse_margin_of_an_unwritten_direction_is_none(tmp_path):
+    aged_sweeps(tmp_path, [0.6, 0.5], [0.55, 0.45], changes={1: {"flips": False}})
+    margins = model.worse_margins(tmp_path, 2, 0.05)
+    assert margins[1] is None
+    assert model.write_floor(margins, 10.0) == 0
+
+
+def test_sigma_floor_over_fewer_codes():
+    # four codes run, as the aged runs do up to an unaged floor of 3, every one holding the guard
+    rows = [[30.0, 25.0, 20.0, 15.0 + 0.1 * sample] for sample in range(5)]
+    assert model.sigma_floor(rows, 4.5, 10.0, codes=4) == 3
+    assert len(model.sigma_lows(rows, 4.5, codes=4)) == 4
+    with pytest.raises(MeasureError, match="4 margins, 8 expected"):
+        model.sigma_floor(rows, 4.5, 10.0)
+
+
 # margins per sample and code: code 0 from 30 +- 1 (sigma 1), code 1 all 12, code 2 from 11 +- 2
 SAMPLES = [[29.0, 12.0, 9.0, 5.0], [31.0, 12.0, 13.0, 5.0], [30.0, 12.0, 11.0, None]]
 # upper 90% bound on sigma from three samples: chi-square with 2 degrees of freedom has its

@@ -18,27 +18,45 @@ TRIPS = [0.72, 0.66, 0.59, 0.53, 0.46, 0.40, 0.33, 0.26]
 THREE_SAMPLE_BOUND = math.sqrt(2 / (-2 * math.log(0.9)))
 
 
-def sweep(code, trip, write_code=0, table_code=None, flips=True, flips_back=False):
-    """A 1 mV sweep from 10 mV over the trip. At the flip the bitline drops by 90 mV, as through 1 kohm."""
+def sweep(code, trip, write_code=0, table_code=None, flips=True, flips_back=False, direction="over", dvp=0.0,
+          back_flag=None):
+    """A 1 mV sweep from 10 mV over the trip. At the flip the bitline drops by 90 mV, as through 1 kohm.
+
+    "over" ramps bl with the cell holding 1 on q, "back" ramps blb with the cell holding 1 on qb.
+    """
     columns = {name: [] for name in ("v-sweep",) + write_margin.COLUMNS}
+    back = direction == "back"
     for step in range(41):
         source = trip + 0.0105 - 0.001 * step
         held = source > trip or not flips
         if flips_back and step > 30:
             held = True
-        bitline = source if held else source - 0.09
-        values = (source, VDD, code if table_code is None else table_code, write_code, 1.8 - 0.06 * code,
-                  bitline, 1.5 if held else 0.05, 0.2 if held else 1.75)
-        for name, value in zip(columns, values):
-            columns[name].append(value)
+        ramped = source if held else source - 0.09
+        high, low = (1.5, 0.2) if held else (0.05, 1.75)
+        values = {"v-sweep": source, "v(vdd)": VDD, "v(code)": code if table_code is None else table_code,
+                  "v(write_code)": write_code, "v(back)": float(back) if back_flag is None else back_flag,
+                  "v(aging)": dvp, "v(vdd_wl)": 1.8 - 0.06 * code,
+                  "v(bl)": VDD if back else ramped, "v(blb)": ramped if back else VDD,
+                  "v(xcell.q)": low if back else high, "v(xcell.qb)": high if back else low}
+        for name in columns:
+            columns[name].append(values[name])
     return columns
 
 
-def write_sweeps(folder, trips=TRIPS, write_code=0, changes=None):
+def write_sweeps(folder, trips=TRIPS, write_code=0, changes=None, back_trips=None, dvp=0.0):
+    """The "over" tables at every code, and the "back" ones at the codes of back_trips ({code: trip}).
+
+    Without back_trips, "back" runs at the write code alone and trips 5 mV lower than "over".
+    """
     folder.mkdir(parents=True, exist_ok=True)
     for code, trip in enumerate(trips):
-        table = sweep(code, trip, write_code, **(changes or {}).get(code, {}))
+        table = sweep(code, trip, write_code, **{"dvp": dvp, **(changes or {}).get(code, {})})
         write_table(folder / write_margin.table_name(code), table)
+    if back_trips is None:
+        back_trips = {write_code: trips[write_code] - 0.005}
+    for code, trip in back_trips.items():
+        write_table(folder / write_margin.table_name(code, "back"),
+                    sweep(code, trip, write_code, direction="back", dvp=dvp))
 
 
 def run_script(*arguments):
@@ -227,3 +245,119 @@ def test_sample_floor_fails_on_a_missing_sample(change, message):
 def test_sample_floor_needs_codes():
     with pytest.raises(MeasureError, match="no codes"):
         write_margin.sample_floor([])
+
+
+# both write directions and the aging shift
+
+def test_back_trip_known_answer():
+    table = sweep(0, 0.4321, direction="back")
+    assert write_margin.trip_volts(table, "test", "back") == pytest.approx(0.4321, abs=0.001)
+
+
+@pytest.mark.parametrize("stored, read_as, message", [("back", "over", "bl is not swept down"),
+                                                      ("over", "back", "blb is not swept down")])
+def test_direction_read_the_wrong_way_fails(stored, read_as, message):
+    with pytest.raises(MeasureError, match=message):
+        write_margin.trip_volts(sweep(0, 0.5, direction=stored), "test", read_as)
+
+
+def test_back_sweep_that_starts_flipped_fails():
+    table = sweep(0, 0.5, direction="back")
+    table["v(xcell.q)"][0], table["v(xcell.qb)"][0] = 1.75, 0.05
+    with pytest.raises(MeasureError, match="does not hold 0 on bl"):
+        write_margin.trip_volts(table, "test", "back")
+
+
+def test_table_of_the_other_direction_fails(tmp_path):
+    write_sweeps(tmp_path, changes={2: {"back_flag": 1.0}})
+    with pytest.raises(MeasureError, match="v\\(back\\) reads 1.000, the over direction needs 0"):
+        write_margin.margins(tmp_path)
+
+
+@pytest.mark.parametrize("over, back, lower", [(20.0, 18.5, 18.5), (18.5, 20.0, 18.5), (20.0, None, None),
+                                               (None, 20.0, None)])
+def test_worse_takes_the_lower(over, back, lower):
+    assert write_margin.worse(over, back) == lower
+
+
+@pytest.mark.parametrize("back_trip, worse_trip", [(0.50, 0.50), (0.56, 0.53)])
+def test_script_prints_both_directions_at_the_write_code(tmp_path, back_trip, worse_trip):
+    trips = list(TRIPS)
+    trips[3] = 0.53
+    write_sweeps(tmp_path, trips, write_code=3, back_trips={3: back_trip}, dvp=0.05)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    # write_margin_pct stays the "over" direction, whichever is lower
+    assert values["write_margin_pct"] == pytest.approx(100 * 0.53 / VDD, abs=0.06)
+    assert values["write_margin_back_pct"] == pytest.approx(100 * back_trip / VDD, abs=0.06)
+    assert values["write_margin_worse_pct"] == pytest.approx(100 * worse_trip / VDD, abs=0.06)
+    assert values["back_code3_pct"] == values["write_margin_back_pct"]
+    assert values["dvp_mv"] == pytest.approx(50.0)
+    assert "back_code2_pct" not in values
+
+
+def test_script_prints_back_at_every_code_run(tmp_path):
+    write_sweeps(tmp_path, back_trips={code: trip - 0.02 * (code % 2) for code, trip in enumerate(TRIPS)})
+    values = figures(run_script(tmp_path))
+    for code, trip in enumerate(TRIPS):
+        assert values[f"back_code{code}_pct"] == pytest.approx(100 * (trip - 0.02 * (code % 2)) / VDD, abs=0.06)
+        assert values[f"worse_code{code}_pct"] == pytest.approx(min(values[f"margin_code{code}_pct"],
+                                                                    values[f"back_code{code}_pct"]))
+
+
+def test_script_fails_without_the_back_table(tmp_path):
+    write_sweeps(tmp_path, write_code=2, back_trips={1: 0.6})
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "write_back_code2.dat" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_tables_at_two_shifts_fail(tmp_path):
+    write_sweeps(tmp_path, changes={6: {"dvp": 0.025}}, dvp=0.05)
+    with pytest.raises(MeasureError, match="disagree on the aging shift"):
+        write_margin.margins(tmp_path)
+
+
+def test_back_table_at_another_shift_fails(tmp_path):
+    write_sweeps(tmp_path, dvp=0.05)
+    write_table(tmp_path / write_margin.table_name(0, "back"), sweep(0, 0.7, direction="back", dvp=0.0))
+    with pytest.raises(MeasureError, match="disagree on the aging shift"):
+        write_margin.write_code_margins(tmp_path)
+
+
+@pytest.mark.parametrize("values, message", [([0.05] * 20 + [0.06] * 21, "not one shift"),
+                                             ([-0.05] * 41, "not one shift")])
+def test_garbled_shift_fails(values, message):
+    table = sweep(0, 0.5)
+    table["v(aging)"] = values
+    with pytest.raises(MeasureError, match=message):
+        write_margin.shift_of(table, "test")
+
+
+def test_worse_statistics(tmp_path):
+    # worse trips of 0.50, 0.52 and 0.54 V: "over" is the lower in one sample, "back" in the others
+    for sample, (over, back) in enumerate(((0.50, 0.55), (0.56, 0.52), (0.60, 0.54)), start=1):
+        trips = list(TRIPS)
+        trips[3] = over
+        write_sweeps(tmp_path / f"fs_dvp_0.05_wcode_3_sample_{sample}", trips, write_code=3, back_trips={3: back},
+                     dvp=0.05)
+    result = write_margin.worse_statistics(tmp_path, 4.5)
+    assert list(result) == ["fs_dvp_0.05_wcode_3"]
+    count, mean, spread, three, low = result["fs_dvp_0.05_wcode_3"]
+    assert count == 3
+    assert mean == pytest.approx(100 * 0.52 / VDD, abs=0.06)
+    assert spread == pytest.approx(100 * 0.02 / VDD, abs=0.01)
+    assert three == pytest.approx(mean - 3 * spread)
+    assert low == pytest.approx(mean - 4.5 * THREE_SAMPLE_BOUND * spread)
+    printed = run_script("--worse", "--sigma", 4.5, tmp_path)
+    assert printed.returncode == 0, printed.stderr
+    assert printed.stdout.splitlines()[-1].startswith("| fs_dvp_0.05_wcode_3 | 3 |")
+
+
+def test_worse_statistics_fail_on_one_sample(tmp_path):
+    write_sweeps(tmp_path / "fs_dvp_0.05_sample_1", dvp=0.05)
+    result = run_script("--worse", tmp_path)
+    assert result.returncode != 0
+    assert "1 sample" in result.stderr

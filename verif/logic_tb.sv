@@ -29,6 +29,8 @@ module logic_tb;
 
   real vddwl_peak [8];
   int  write_floor;
+  int  write_floor_dvp50;
+  real dvp_mv;
 
   task automatic read_parameters;
     text_t path;
@@ -38,7 +40,7 @@ module logic_tb;
     real   value;
     int    file;
     int    count;
-    logic [8:0] seen;
+    logic [9:0] seen;
 
     if (!$value$plusargs("model_params=%s", path)) $fatal(1, "logic_tb: no +model_params=FILE");
     file = $fopen(path, "r");
@@ -53,6 +55,10 @@ module logic_tb;
         write_floor = int'(value);
         seen[8] = 1'b1;
       end
+      if (name == "write_floor_dvp50") begin
+        write_floor_dvp50 = int'(value);
+        seen[9] = 1'b1;
+      end
       for (int code = 0; code < 8; code++) begin
         $sformat(wanted, "vddwl_peak_%0d", code);
         if (name == wanted) begin
@@ -62,7 +68,8 @@ module logic_tb;
       end
     end
     $fclose(file);
-    if (seen != '1) $fatal(1, "logic_tb: %0s lacks write_floor or a vddwl_peak entry", path);
+    if (seen != '1) $fatal(1, "logic_tb: %0s lacks write_floor, write_floor_dvp50 or a vddwl_peak entry", path);
+    if (!$value$plusargs("dvp_mv=%f", dvp_mv)) dvp_mv = 0.0;
   endtask
 
   // checks
@@ -236,13 +243,19 @@ module logic_tb;
     fall();
   endtask
 
+  // The floor at the shift: the unaged one at 0, the 50 mV one up to 50 mV,
+  // and none beyond, where the flag must be unknown.
   task automatic check_write_flag;
     logic [2:0] saved;
+    logic       wanted;
     saved = wcode;
     for (int code = 0; code < 8; code++) begin
       wcode = code;
       #(SETTLE);
-      check($sformatf("write_unsafe at wcode %0d", code), write_unsafe, code > write_floor);
+      if (dvp_mv == 0.0) wanted = code > write_floor;
+      else if (dvp_mv <= 50.0) wanted = code > write_floor_dvp50;
+      else wanted = 1'bx;
+      check($sformatf("write_unsafe at wcode %0d and dVp %0.1f mV", code, dvp_mv), write_unsafe, wanted);
     end
     wcode = saved;
   endtask

@@ -3,7 +3,9 @@
 set -euo pipefail
 
 # The model's bench runs once with each corner's parameters, because the
-# write-safe floor, and so the write_unsafe flag, differs between corners.
+# write-safe floor, and so the write_unsafe flag, differs between corners, and
+# at aging shifts of 0 and 50 mV. The first file also runs at 25 mV, between
+# the given floors, and at 75 mV, beyond them, where the flag is unknown.
 if (( $# > 0 )); then
   params=("$@")
 else
@@ -33,9 +35,7 @@ done
 [[ $netlist -nt rtl/controller.sv ]] || fail "$netlist is not newer than rtl/controller.sv, run make controller"
 
 mkdir -p "$out"
-for name in logic_tb reset_rtl reset_netlist logic_tb_{tt,ss,ff,sf,fs}; do
-  rm -f "$out/$name.vvp" "$out/$name.log" "$out/$name.compile.log"
-done
+rm -f "$out"/logic_tb*.vvp "$out"/logic_tb*.log "$out"/reset_*.vvp "$out"/reset_*.log "$out"/*.compile.log
 
 compile() {
   local name=$1
@@ -48,8 +48,8 @@ compile() {
 
 # runs one testbench and prints its figure, which must appear once in a run that ends at $finish
 simulate() {
-  local name=$1 figure=$2 params=${3:-tt.params} log=$out/${4:-$1}.log
-  if ! (cd "$out" && vvp -n "$name.vvp" "+model_params=$params") > "$log" 2>&1; then
+  local name=$1 figure=$2 params=${3:-tt.params} log=$out/${4:-$1}.log dvp=${5:-0}
+  if ! (cd "$out" && vvp -n "$name.vvp" "+model_params=$params" "+dvp_mv=$dvp") > "$log" 2>&1; then
     cat "$log" >&2
     fail "vvp failed on $name"
   fi
@@ -69,9 +69,13 @@ failures=0
 for file in "${params[@]}"; do
   corner=$(basename "$file" .params)
   cp "$file" "$out/$corner.params"
-  found=$(simulate logic_tb failures "$corner.params" "logic_tb_$corner")
-  echo "logic_tb with $file: $found failed checks" >&2
-  failures=$((failures + found))
+  shifts=(0 50)
+  [[ $file == "${params[0]}" ]] && shifts+=(25 75)
+  for dvp in "${shifts[@]}"; do
+    found=$(simulate logic_tb failures "$corner.params" "logic_tb_${corner}_dvp$dvp" "$dvp")
+    echo "logic_tb with $file at dVp $dvp mV: $found failed checks" >&2
+    failures=$((failures + found))
+  done
 done
 unknown_rtl=$(simulate reset_rtl reset_unknown_outputs "$corner.params")
 unknown_netlist=$(simulate reset_netlist reset_unknown_outputs "$corner.params")
