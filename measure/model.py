@@ -200,8 +200,8 @@ def write_margins(folder):
     return [margin for _, margin in results]
 
 
-def worse_margins(folder, codes, dvp):
-    """The worse of the two write directions per code in % of VDD, or None where either sweep cannot flip the cell.
+def aged_margins(folder, codes, dvp):
+    """(over, back): margins per code in % of VDD in each write direction, None where a sweep cannot flip the cell.
 
     The run must have been made at the aging shift dvp in V, which its tables carry.
     """
@@ -212,7 +212,17 @@ def worse_margins(folder, codes, dvp):
             raise MeasureError(f"{folder}: the {direction} tables were run at dVp {1000 * shift:.1f} mV,"
                                f" not {1000 * dvp:.1f} mV")
         rows.append([margin for _, margin in results])
-    return [write_margin.worse(over, back) for over, back in zip(*rows)]
+    return tuple(rows)
+
+
+def worse_lows(over_samples, back_samples, sigma, codes=CODES):
+    """Per code, the lower of the two directions' mean - sigma x the bounded standard deviation, or None.
+
+    Each direction is taken on its own statistics. The per-sample worse of two spreads has a narrower
+    sigma than either, so a Gaussian tail drawn from it would lie above the worse direction's own tail.
+    """
+    return [write_margin.worse(over, back) for over, back in
+            zip(sigma_lows(over_samples, sigma, codes), sigma_lows(back_samples, sigma, codes))]
 
 
 def write_floor(margins_pct, guard_pct):

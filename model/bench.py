@@ -108,8 +108,11 @@ def controller_deck(folder):
     return path, probes
 
 
-def write_samples(folder, name="write_samples", settings=None, margins=model.write_margins):
-    """Write margins of the mismatch samples, one run folder a seed, with the tables removed once read."""
+def write_samples(folder, name="write_samples", settings=None, margins=model.write_margins, columns=None):
+    """Write margins of the mismatch samples, one run folder a seed, with the tables removed once read.
+
+    columns name the entries of a sample's row in the csv table, codeN_pct by default.
+    """
     header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
     netlist = environment("SIGNOFF_NETLIST")
     kit = pathlib.Path(environment("PDK_ROOT")) / KIT_SPICE
@@ -124,7 +127,8 @@ def write_samples(folder, name="write_samples", settings=None, margins=model.wri
         for table in sample.glob("write_*_code*.dat"):
             table.unlink()
     with open(folder / f"{name}.csv", "w") as table:
-        table.write("seed," + ",".join(f"code{code}_pct" for code in range(len(samples[0]))) + "\n")
+        names = columns or [f"code{code}_pct" for code in range(len(samples[0]))]
+        table.write("seed," + ",".join(names) + "\n")
         for seed, row in enumerate(samples, start=1):
             table.write(f"{seed}," + ",".join("" if value is None else f"{value:.4f}" for value in row) + "\n")
     return samples
@@ -275,15 +279,18 @@ def floor():
 
     # Aged runs, the same seeds at dVp = 50 mV in both directions. Aging only
     # lowers the worse direction's margin, so the aged floor cannot lie above
-    # the unaged one, and only codes 0 to the unaged floor are run.
+    # the unaged one, and only codes 0 to the unaged floor are run. Each code
+    # keeps the lower of the two directions' own mean - 4.5 sigma.
     aged_key = f"write_floor_dvp{round(1000 * AGED_DVP)}"
     aged_lows, aged_floor = [], -1
     if safe_floor >= 0:
         codes = safe_floor + 1
+        names = [f"{direction}_code{code}_pct" for direction in ("over", "back") for code in range(codes)]
         aged_rows = write_samples(folder, "aged_samples", {"dvp": AGED_DVP, "last_code": safe_floor, "back_sweep": 1},
-                                  lambda sample: model.worse_margins(sample, codes, AGED_DVP))
-        aged_lows = model.sigma_lows(aged_rows, FLOOR_SIGMA, codes)
-        aged_floor = model.sigma_floor(aged_rows, FLOOR_SIGMA, model.GUARD_PCT, codes)
+                                  lambda sample: sum(model.aged_margins(sample, codes, AGED_DVP), []), names)
+        aged_lows = model.worse_lows([row[:codes] for row in aged_rows], [row[codes:] for row in aged_rows],
+                                     FLOOR_SIGMA, codes)
+        aged_floor = model.write_floor(aged_lows, model.GUARD_PCT)
     write_params(folder / "floor.params", {"write_floor": safe_floor, aged_key: aged_floor})
 
     # read SNM with the word line at each code, no mismatch
