@@ -239,9 +239,12 @@ def print_floors(spec_folder, guard_pct, sigma):
 
 
 def worse_statistics(spec_folder, sigma):
-    """{setting: (samples, mean, sigma, mean - 3 sigma, mean - k bounded sigma)} of the worse margin at the write code.
+    """Statistics of the write code's margins per setting, in % of VDD.
 
-    A setting is a sample folder's name without _sample_N, the corner and the row's at-values.
+    A setting is a sample folder's name without _sample_N, the corner and the row's at-values. Each
+    gives {"samples", "mean", "sigma", "3sigma"} of the per-sample worse direction, as signoff's
+    statistic takes it, and "over", "back" and "worse" at mean - sigma x the bounded sigma of each
+    direction on its own and the lower of the two.
     """
     spec_folder = pathlib.Path(spec_folder)
     if not spec_folder.is_dir():
@@ -250,26 +253,33 @@ def worse_statistics(spec_folder, sigma):
     for folder in sorted(spec_folder.iterdir()):
         match = SETTING_FOLDER.fullmatch(folder.name)
         if match and folder.is_dir():
-            found.setdefault(match.group(1), []).append(write_code_margins(folder)["worse"])
+            found.setdefault(match.group(1), []).append(write_code_margins(folder))
     if not found:
         raise MeasureError(f"{spec_folder} holds no sample folders")
     result = {}
-    for setting, values in found.items():
-        if len(values) < MIN_SAMPLES:
-            raise MeasureError(f"{setting}: {len(values)} sample, at least {MIN_SAMPLES} expected")
-        mean, spread = samples.spread(values)
-        _, bounded = samples.bounded_spread(values)
-        result[setting] = (len(values), mean, spread, mean - 3 * spread, mean - sigma * bounded)
+    for setting, runs in found.items():
+        if len(runs) < MIN_SAMPLES:
+            raise MeasureError(f"{setting}: {len(runs)} sample, at least {MIN_SAMPLES} expected")
+        mean, spread = samples.spread([run["worse"] for run in runs])
+        lows = {}
+        for direction in ("over", "back"):
+            center, bounded = samples.bounded_spread([run[direction] for run in runs])
+            lows[direction] = center - sigma * bounded
+        result[setting] = {"samples": len(runs), "mean": mean, "sigma": spread, "3sigma": mean - 3 * spread,
+                           "over": lows["over"], "back": lows["back"], "worse": min(lows.values())}
     return result
 
 
 def print_worse(spec_folder, sigma):
-    print(f"worse direction of the write margin at the write code (% of VDD); mean - 3 sigma as signoff takes it,"
-          f" mean - {sigma:g} sigma with sigma at its one-sided {100 * samples.SIGMA_CONFIDENCE:g}% upper bound")
-    print(f"| setting | samples | mean | sigma | mean - 3 sigma | mean - {sigma:g} bounded sigma |")
-    print("|---|---|---|---|---|---|")
-    for setting, (count, mean, spread, three, low) in worse_statistics(spec_folder, sigma).items():
-        print(f"| {setting} | {count} | {mean:.2f} | {spread:.3f} | {three:.2f} | {low:.2f} |")
+    print(f"write margin at the write code (% of VDD): the per-sample worse direction at mean - 3 sigma as signoff"
+          f" takes it, and each direction at mean - {sigma:g} sigma with sigma at its one-sided"
+          f" {100 * samples.SIGMA_CONFIDENCE:g}% upper bound")
+    print(f"| setting | samples | worse: mean | sigma | mean - 3 sigma | over at {sigma:g} sigma |"
+          f" back at {sigma:g} sigma | lower of the two |")
+    print("|---|---|---|---|---|---|---|---|")
+    for setting, values in worse_statistics(spec_folder, sigma).items():
+        print(f"| {setting} | {values['samples']} | {values['mean']:.2f} | {values['sigma']:.3f} |"
+              f" {values['3sigma']:.2f} | {values['over']:.2f} | {values['back']:.2f} | {values['worse']:.2f} |")
 
 
 def main(arguments):

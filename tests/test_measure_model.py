@@ -293,34 +293,47 @@ def aged_sweeps(folder, over, back, dvp=0.05, changes=None):
         write_table(folder / f"write_back_code{code}.dat", sweep(code, back_trip, 3, direction="back", dvp=dvp))
 
 
-def test_worse_margins_take_the_lower_direction(tmp_path):
-    # "back" lower at code 0, "over" lower at code 1, both equal at code 2
-    aged_sweeps(tmp_path, [0.60, 0.45, 0.40], [0.55, 0.50, 0.40])
-    margins = model.worse_margins(tmp_path, 3, 0.05)
-    assert margins == pytest.approx([100 * 0.55 / VDD, 100 * 0.45 / VDD, 100 * 0.40 / VDD], abs=0.06)
+def test_aged_margins_per_direction(tmp_path):
+    aged_sweeps(tmp_path, [0.60, 0.45, 0.40], [0.55, 0.50, 0.41])
+    over, back = model.aged_margins(tmp_path, 3, 0.05)
+    assert over == pytest.approx([100 * 0.60 / VDD, 100 * 0.45 / VDD, 100 * 0.40 / VDD], abs=0.06)
+    assert back == pytest.approx([100 * 0.55 / VDD, 100 * 0.50 / VDD, 100 * 0.41 / VDD], abs=0.06)
 
 
-def test_worse_margins_at_the_wrong_shift_fail(tmp_path):
+def test_aged_margins_at_the_wrong_shift_fail(tmp_path):
     aged_sweeps(tmp_path, [0.6, 0.5], [0.55, 0.45], dvp=0.0)
     with pytest.raises(MeasureError, match="at dVp 0.0 mV, not 50.0 mV"):
-        model.worse_margins(tmp_path, 2, 0.05)
+        model.aged_margins(tmp_path, 2, 0.05)
 
 
-def test_worse_margins_need_every_code_in_both_directions(tmp_path):
+def test_aged_margins_need_every_code_in_both_directions(tmp_path):
     aged_sweeps(tmp_path, [0.6, 0.5], [0.55, 0.45])
-    assert len(model.worse_margins(tmp_path, 2, 0.05)) == 2
+    assert len(model.aged_margins(tmp_path, 2, 0.05)[1]) == 2
     with pytest.raises(MeasureError, match="write_margin_code2.dat"):
-        model.worse_margins(tmp_path, 3, 0.05)
+        model.aged_margins(tmp_path, 3, 0.05)
     (tmp_path / "write_back_code1.dat").unlink()
     with pytest.raises(MeasureError, match="write_back_code1.dat"):
-        model.worse_margins(tmp_path, 2, 0.05)
+        model.aged_margins(tmp_path, 2, 0.05)
 
 
-def test_worse_margin_of_an_unwritten_direction_is_none(tmp_path):
+def test_aged_margin_of_an_unwritten_direction_is_none(tmp_path):
     aged_sweeps(tmp_path, [0.6, 0.5], [0.55, 0.45], changes={1: {"flips": False}})
-    margins = model.worse_margins(tmp_path, 2, 0.05)
-    assert margins[1] is None
-    assert model.write_floor(margins, 10.0) == 0
+    over, back = model.aged_margins(tmp_path, 2, 0.05)
+    assert over[1] is None and back[1] is not None
+    lows = model.worse_lows([over, over, over], [back, back, back], 4.5, codes=2)
+    assert lows[1] is None
+    assert model.write_floor(lows, 10.0) == 0
+
+
+def test_worse_lows_take_each_direction_on_its_own():
+    # "over" 20 +- 1 at code 0 and 20 +- 3 at code 1, "back" the other way round; three samples each
+    over = [[19.0, 17.0], [20.0, 20.0], [21.0, 23.0]]
+    back = [[17.0, 19.0], [20.0, 20.0], [23.0, 21.0]]
+    lows = model.worse_lows(over, back, 1.0, codes=2)
+    assert lows == pytest.approx([20.0 - 3.0 * THREE_SAMPLE_BOUND] * 2)
+    # the per-sample worse (17, 20, 21 at both codes) has a sigma of 2.08, under either direction's 3
+    worse = [[min(a, b) for a, b in zip(o, k)] for o, k in zip(over, back)]
+    assert model.sigma_lows(worse, 1.0, codes=2)[0] > lows[0] + 0.5
 
 
 def test_sigma_floor_over_fewer_codes():

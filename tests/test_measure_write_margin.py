@@ -337,7 +337,8 @@ def test_garbled_shift_fails(values, message):
 
 
 def test_worse_statistics(tmp_path):
-    # worse trips of 0.50, 0.52 and 0.54 V: "over" is the lower in one sample, "back" in the others
+    # "over" trips 0.50, 0.56, 0.60 V and "back" 0.55, 0.52, 0.54 V: the worse is 0.50, 0.52, 0.54,
+    # "over" in one sample and "back" in the others
     for sample, (over, back) in enumerate(((0.50, 0.55), (0.56, 0.52), (0.60, 0.54)), start=1):
         trips = list(TRIPS)
         trips[3] = over
@@ -345,12 +346,16 @@ def test_worse_statistics(tmp_path):
                      dvp=0.05)
     result = write_margin.worse_statistics(tmp_path, 4.5)
     assert list(result) == ["fs_dvp_0.05_wcode_3"]
-    count, mean, spread, three, low = result["fs_dvp_0.05_wcode_3"]
-    assert count == 3
-    assert mean == pytest.approx(100 * 0.52 / VDD, abs=0.06)
-    assert spread == pytest.approx(100 * 0.02 / VDD, abs=0.01)
-    assert three == pytest.approx(mean - 3 * spread)
-    assert low == pytest.approx(mean - 4.5 * THREE_SAMPLE_BOUND * spread)
+    values = result["fs_dvp_0.05_wcode_3"]
+    assert values["samples"] == 3
+    assert values["mean"] == pytest.approx(100 * 0.52 / VDD, abs=0.06)
+    assert values["sigma"] == pytest.approx(100 * 0.02 / VDD, abs=0.01)
+    assert values["3sigma"] == pytest.approx(values["mean"] - 3 * values["sigma"])
+    over_spread = 100 * statistics.stdev([0.50, 0.56, 0.60]) / VDD
+    back_spread = 100 * statistics.stdev([0.55, 0.52, 0.54]) / VDD
+    assert values["over"] == pytest.approx(100 * 0.5533 / VDD - 4.5 * THREE_SAMPLE_BOUND * over_spread, abs=0.06)
+    assert values["back"] == pytest.approx(100 * 0.5367 / VDD - 4.5 * THREE_SAMPLE_BOUND * back_spread, abs=0.06)
+    assert values["worse"] == min(values["over"], values["back"]) == values["over"]
     printed = run_script("--worse", "--sigma", 4.5, tmp_path)
     assert printed.returncode == 0, printed.stderr
     assert printed.stdout.splitlines()[-1].startswith("| fs_dvp_0.05_wcode_3 | 3 |")
