@@ -64,6 +64,8 @@ The floor bench's floor.params carries the 4.5-sigma floor as write_floor, and t
 
 We first tried one deck holding 50 copies of the selector, driver and cell, since each MOSFET instance draws its own mismatch. One code took 130 s at tt, against about 2.8 s for a whole sample of eight codes in its own run. Every copy's flip forces short time steps on the whole matrix. The 50 separate runs take 132 to 155 s a corner in the run above (two runs at once), which added about 140 s to each model bench, and the planted fault pass_gate_long, which reruns its row's bench at every corner, paid it again. The samples, the nominal write margins and the SNM per code therefore moved to a bench of their own, the floor bench (`python3 -m model.bench --floor`), which writes floor.params. The model bench keeps the read's block runs, the model in Icarus and the transistor read. At tt the two took 104 s and 156 s, against 249 s for the whole bench, with every printed figure the same (`signoff sim signoff/intwordlinesram.toml model` and `floor`, 2026-12-25, several runs at once on an 8-core machine).
 
+The model takes the aging shift as a plusarg, `+dvp_mv=SHIFT` in mV (0 when left out), and moves write_unsafe with it. floor.params gives the floor at 0 mV as write_floor and at 50 mV as write_floor_dvp50 (Write margin and the write-safe floor, section Floors at 0 and 50 mV), and more shifts can be added as write_floor_dvpN. A shift between two given ones takes the floor of the larger, which can only be lower. Beyond the largest given shift the flag is unknown. The logic bench checks the flag at 0 and 50 mV with every corner's file, and at 25 and 75 mV with the first.
+
 ## The model's read at 55% high
 
 The macro's clock may run 45 to 55% high, and the end that shortens the low phase is the one the word line must beat, so the model's own read runs at 55% high. benches/model/clock.inc holds the period and duty cycle once. The controller deck takes its clock from it, with its own stimulus of the same read (address 21 sampled at 10 ns), the word-line deck times dec_n and wl_en from it, and model/bench.py passes the duty cycle to the model's Icarus read (+clock_duty). At ss the word line now reaches 90% 4.73 ns after the sampling edge, against 4.52 ns at 50%.

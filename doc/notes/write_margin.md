@@ -70,3 +70,60 @@ The bound costs 1.1 to 1.2% of VDD at 4.5 sigma, a third of a code. Only tt move
 ## The floor at tt stood on the point estimate
 
 The floor at tt was published as code 6, where mean minus 4.5 sample sigma was 10.07% against the 10% guard. That is a tenth of the figure's own standard error from the guard, so another 50 seeds would have put the floor at 5 about as often as at 6. The cause was taking the sample sigma of 50 samples as the cell's sigma. The fix is the bound above, which puts code 6 at tt at 9.04% and the floor at 5. The floors at ss (5) and fs (3), at which the timed write runs, and the default write code of 0 are unchanged. The model's write_unsafe at tt now flags code 6.
+
+## Aged write margin in both directions
+
+The codes are chosen on the tester at time zero, so the write code must still write at end of life. The kit has no aging model, so aging is a threshold shift dVp on a cell that has held 1 on bl through its life: dVp on the pull-up that held 1 (xpu0) and on the selector's P1 and P2, dVp/4 on the pass gates and pull-downs (an assumption, for hot carriers at a low duty), and none on xpu1 and the word-line driver. The deck takes `.param dvp=0` in volts, and signoff's `--at dvp=0.05` or a row's `at` overrides it, since signoff repeats its at-values after the deck's own lines. The deck reads each aged instance's own delvto after every `reset` and alters it by the shift. The instance's value holds the model's terms and the sample's own mismatch draw (xpu0 read 0.1702 V at fs without mismatch and 0.1492 V in sample 1). The shifts are read back after each transient, and a table is written only where every one held, so a lost shift fails the post.
+
+The bench writes in two directions:
+
+| direction | cell before the ramp | ramped bitline | flips when |
+|---|---|---|---|
+| over | holds 1 on bl | bl | q falls under the trip point of the inverter driving qb (xpu1, xpd1) |
+| back | holds 0 on bl, as after a write of 0 | blb | qb falls under the trip point of the inverter driving q (xpu0, xpd0) |
+
+Aging helps "over", because the node being pulled down is held by the weakened xpu0. It hurts "back", because the weakened xpu0 lowers the trip point of its own inverter, so qb must be pulled further down before the cell turns over. Without a shift the two directions are mirror images and agree exactly on a cell without mismatch.
+
+By default the deck runs "over" at every code and "back" at the write code only, which adds one transient of nine to the write_margin row's runs. `last_code` ends the code sweep early and `back_sweep=1` runs "back" at every code swept. The post prints `write_margin_pct`, which stays the "over" direction that the write_margin row has always held, and beside it `write_margin_back_pct` and `write_margin_worse_pct`, the lower of the two.
+
+Without mismatch at fs, at 0 and 50 mV (`signoff sim signoff/intwordlinesram.toml write_margin --corner fs --samples 0 --at back_sweep=1 -j 1 --out /tmp/runs/wmage-dev2`, and the same with `--at dvp=0.05`, working tree of branch h-wmage, 2026-12-25, schematic), in % of VDD:
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| either direction, 0 mV | 32.13 | 28.23 | 24.57 | 20.81 | 17.27 | 13.54 | 9.83 | 6.05 |
+| over, 50 mV | 32.28 | 28.41 | 24.69 | 20.86 | 17.32 | 13.52 | 9.78 | 6.16 |
+| back, 50 mV | 31.57 | 27.76 | 23.83 | 20.12 | 16.37 | 12.66 | 9.03 | 5.27 |
+
+"back" loses 0.56 to 0.95% of VDD at 50 mV, somewhat less than the 1.1% that a trip point falling by a third of the shift would give. "over" moves by at most 0.2%. VDD_WL moves by under 1 mV a code.
+
+## The aged row at fs, and fs at 4.5 sigma
+
+The write_margin_aged row holds the worse direction to the 10% guard at fs, at dVp = 50 mV (a design point, not a process figure) and at the floor code of fs, code 3, at mean minus three sigma of 50 samples. It runs the same deck under its own bench name, so that its samples stay out of the write-margin folder. The datasheet's tables group the sample folders of a bench by corner whatever their at-values (measure/samples.py), so aged samples in that folder would be mixed into fs's unaged ones.
+
+`signoff sim signoff/intwordlinesram.toml write_margin_aged --corner fs --samples 50 --at dvp=0.05 --at wcode=3 -j 1 --out /tmp/runs/wmage-aged-fs` (working tree of branch h-wmage, 2026-12-25, schematic, 132 CPU seconds) gave the following at code 3, in % of VDD. `python3 -m measure.write_margin --worse --sigma 4.5` on its folder prints the same table.
+
+| figure | mean | sigma | mean - 3 sigma | mean - 4.5 sigma, sigma at its 90% upper bound |
+|---|---|---|---|---|
+| over | 20.96 | 1.66 | 15.98 | 12.33 |
+| back | 20.06 | 1.96 | 14.19 | 9.90 |
+| worse of the two, per sample | 19.65 | 1.64 | 14.73 (the row) | 11.13 |
+
+The row is met at 14.73%. "back" was the lower direction in 35 of the 50 samples.
+
+At 4.5 sigma, fs misses the guard at code 3 by 0.1% of VDD. The figure that counts there is "back" on its own (9.90%), not the per-sample worse (11.13%). The lower of two spreads has a narrower sigma than either, so its Gaussian tail lies above the tail of the direction that loses, and a cell fails if either write fails. The floor bench therefore takes each direction on its own statistics, below. The cause of the miss is the aged xpu0's lower trip point, and there is no design change for it. Instead the floor at fs moves down to code 2 at 50 mV, while the row stays at code 3 and three sigma.
+
+## Floors at 0 and 50 mV
+
+The floor bench runs 50 more samples at dVp = 50 mV with the same seeds, in both directions, at codes 0 to the unaged floor only, since aging cannot raise the floor. Each code keeps the lower of the two directions' mean minus 4.5 sigma (sigma at its 90% upper bound), and floor.params carries the floor at 50 mV as write_floor_dvp50 beside write_floor. Runs of `signoff sim signoff/intwordlinesram.toml floor --corner C --samples 0 -j 1 --out /tmp/runs/wmage-floor-C` (working tree of branch h-wmage, 2026-12-25, schematic, two runs at once):
+
+| corner | floor at 0 mV | floor at 50 mV | at the 0 mV floor code, 50 mV, lower direction (% of VDD) | CPU seconds |
+|---|---|---|---|---|
+| tt | 5 | 5 | 10.60 | 330 |
+| ss | 5 | 4 | 9.23 | 302 |
+| ff | 5 | 4 | 9.38 | 377 |
+| sf | 6 | 5 | 9.80 | 358 |
+| fs | 3 | 2 | 9.90 | 253 |
+
+The unaged figures are those of the section above to the last digit. The bench took 2.3 to 2.8 CPU minutes a corner before the aged runs, so they add about 100 s at fs to 200 s at sf, about 14 CPU minutes over the five corners. A first cut of the bench took the floor at 50 mV from the per-sample worse of the two directions, which kept the unaged floor at every corner (code 3 at fs at 11.13%). That is the optimistic tail described above, and it was replaced before the model's parameters were made.
+
+The default write code of 0 keeps at least two codes of headroom at 50 mV at every corner. The timed write still runs at the unaged floor codes (5 at ss, 3 at fs), which are above the floors at 50 mV at both corners.
