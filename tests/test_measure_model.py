@@ -282,6 +282,69 @@ def test_missing_write_table_fails(tmp_path):
         model.write_margins(tmp_path)
 
 
+def aged_sweeps(folder, over, back, dvp=0.05, changes=None):
+    """An aged run at codes 0 to len(over) - 1 in both directions, trips in V."""
+    from tests.tables import write_table
+    from tests.test_measure_write_margin import sweep
+    folder.mkdir(parents=True, exist_ok=True)
+    for code, (over_trip, back_trip) in enumerate(zip(over, back)):
+        change = (changes or {}).get(code, {})
+        write_table(folder / f"write_margin_code{code}.dat", sweep(code, over_trip, 3, dvp=dvp, **change))
+        write_table(folder / f"write_back_code{code}.dat", sweep(code, back_trip, 3, direction="back", dvp=dvp))
+
+
+def test_aged_margins_per_direction(tmp_path):
+    aged_sweeps(tmp_path, [0.60, 0.45, 0.40], [0.55, 0.50, 0.41])
+    over, back = model.aged_margins(tmp_path, 3, 0.05)
+    assert over == pytest.approx([100 * 0.60 / VDD, 100 * 0.45 / VDD, 100 * 0.40 / VDD], abs=0.06)
+    assert back == pytest.approx([100 * 0.55 / VDD, 100 * 0.50 / VDD, 100 * 0.41 / VDD], abs=0.06)
+
+
+def test_aged_margins_at_the_wrong_shift_fail(tmp_path):
+    aged_sweeps(tmp_path, [0.6, 0.5], [0.55, 0.45], dvp=0.0)
+    with pytest.raises(MeasureError, match="at dVp 0.0 mV, not 50.0 mV"):
+        model.aged_margins(tmp_path, 2, 0.05)
+
+
+def test_aged_margins_need_every_code_in_both_directions(tmp_path):
+    aged_sweeps(tmp_path, [0.6, 0.5], [0.55, 0.45])
+    assert len(model.aged_margins(tmp_path, 2, 0.05)[1]) == 2
+    with pytest.raises(MeasureError, match="write_margin_code2.dat"):
+        model.aged_margins(tmp_path, 3, 0.05)
+    (tmp_path / "write_back_code1.dat").unlink()
+    with pytest.raises(MeasureError, match="write_back_code1.dat"):
+        model.aged_margins(tmp_path, 2, 0.05)
+
+
+def test_aged_margin_of_an_unwritten_direction_is_none(tmp_path):
+    aged_sweeps(tmp_path, [0.6, 0.5], [0.55, 0.45], changes={1: {"flips": False}})
+    over, back = model.aged_margins(tmp_path, 2, 0.05)
+    assert over[1] is None and back[1] is not None
+    lows = model.worse_lows([over, over, over], [back, back, back], 4.5, codes=2)
+    assert lows[1] is None
+    assert model.write_floor(lows, 10.0) == 0
+
+
+def test_worse_lows_take_each_direction_on_its_own():
+    # "over" 20 +- 1 at code 0 and 20 +- 3 at code 1, "back" the other way round; three samples each
+    over = [[19.0, 17.0], [20.0, 20.0], [21.0, 23.0]]
+    back = [[17.0, 19.0], [20.0, 20.0], [23.0, 21.0]]
+    lows = model.worse_lows(over, back, 1.0, codes=2)
+    assert lows == pytest.approx([20.0 - 3.0 * THREE_SAMPLE_BOUND] * 2)
+    # the per-sample worse (17, 20, 21 at both codes) has a sigma of 2.08, under either direction's 3
+    worse = [[min(a, b) for a, b in zip(o, k)] for o, k in zip(over, back)]
+    assert model.sigma_lows(worse, 1.0, codes=2)[0] > lows[0] + 0.5
+
+
+def test_sigma_floor_over_fewer_codes():
+    # four codes run, as the aged runs do up to an unaged floor of 3, every one holding the guard
+    rows = [[30.0, 25.0, 20.0, 15.0 + 0.1 * sample] for sample in range(5)]
+    assert model.sigma_floor(rows, 4.5, 10.0, codes=4) == 3
+    assert len(model.sigma_lows(rows, 4.5, codes=4)) == 4
+    with pytest.raises(MeasureError, match="4 margins, 8 expected"):
+        model.sigma_floor(rows, 4.5, 10.0)
+
+
 # margins per sample and code: code 0 from 30 +- 1 (sigma 1), code 1 all 12, code 2 from 11 +- 2
 SAMPLES = [[29.0, 12.0, 9.0, 5.0], [31.0, 12.0, 13.0, 5.0], [30.0, 12.0, 11.0, None]]
 # upper 90% bound on sigma from three samples: chi-square with 2 degrees of freedom has its
