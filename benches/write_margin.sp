@@ -11,6 +11,9 @@ intwordlinesram write margin, bitline trip voltage at every code, both write dir
 
 .include $ROOT/benches/codes.inc
 
+* schematic cell under a name of its own, as in the snm bench
+.include $ROOT/build/cells/bitcell_schematic.spice
+
 * Aging is a threshold shift dvp in V on a cell that has held 1 on bl through
 * its life, applied in .control below. The kit has no aging model.
 .param dvp=0
@@ -56,7 +59,7 @@ rbl bl_src bl 1k
 vblb blb_src 0 pwl(0 {vdd} 1n {vdd} {1n + ramp_ns * 1n} {back ? -0.3 : vdd})
 rblb blb_src blb 1k
 
-xcell bl blb wl vdd 0 bitcell
+xcell bl blb wl vdd 0 bitcell_schematic
 
 * The cell is set at the start of every ramp. A DC sweep left the state to
 * the operating point, which at ff, 1.98 V and -40 C settled on the cell's

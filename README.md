@@ -269,8 +269,8 @@ layout and runs the read bench at tt on the extracted core:
 
     make read
 
-The tests (the measurement code's unit tests, the stimulus check, and `signoff run` on both
-configurations in signoff/, the macro and wl_core, followed by the pending list):
+The tests (the measurement code's unit tests, the stimulus check, and `signoff run` on every
+configuration in signoff/, the macro, the bit cell and wl_core, followed by the pending list):
 
     make test
 
@@ -279,7 +279,8 @@ targets:
 
 | target | does |
 |---|---|
-| `make layout`, `make plot-layout` | build/layout/wl_core.gds, and doc/wl_core_layout.png from it |
+| `make layout`, `make plot-layout` | build/layout/wl_core.gds, bitcell.gds and array.gds, the schematic bit cell renamed for the benches that hold it, and doc/wl_core_layout.png and doc/bitcell_layout.png from them |
+| `make aging` | the aging table outside CI: SNM, half-selected SNM, VDD_WL and the write margin at dVp 0 to 100 mV, every corner and code, into doc/notes/aging_table.md |
 | `make logic` | the controller's logic bench and reset test in Icarus, with the five corners' files in model/params/ |
 | `make flow` | the controller through the stock OpenROAD flow, with its figures |
 | `make code-sweep CORNER=ss` | the tester's code sweep on the model at one corner |
