@@ -178,10 +178,12 @@ aging-snm:
 	    -j $(AGING_JOBS) --out build/aging/snm/$$corner || exit 1; \
 	done
 
+# back_sweep=1 writes the stored value back at every code, not only at the
+# write code, because the table takes the lower of both directions per code.
 aging-write:
 	@for corner in $(AGING_CORNERS); do \
-	  $(SIGNOFF) sim benches/design.toml write_margin --corner $$corner --samples 50 --at dvp=$(AGING_SHIFTS) \
-	    -j $(AGING_JOBS) --out build/aging/write/$$corner || exit 1; \
+	  $(SIGNOFF) sim signoff/intwordlinesram.toml write_margin --corner $$corner --samples 50 \
+	    --at dvp=$(AGING_SHIFTS) --at back_sweep=1 -j $(AGING_JOBS) --out build/aging/write/$$corner || exit 1; \
 	done
 
 aging-table:

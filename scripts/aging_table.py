@@ -14,12 +14,17 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SHIFTS_MV = (0, 25, 50, 75, 100)
 CODES = 8
 SIGMA = 4.5
-RUN_FOLDER = re.compile(r"([a-z_]+?)_dvp_([\d.]+)(?:_sample_(\d+))?")
+# a run folder as signoff names it: corner, at-values by name, sample
+RUN_FOLDER = re.compile(r"([a-z]+)((?:_[a-z][a-z_]*_-?[\d.]+)+?)(?:_sample_(\d+))?")
+SETTING = re.compile(r"_([a-z][a-z_]*?)_(-?[\d.]+)")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SNM_LIMIT_MV = 50.0
 WRITE_GUARD_PCT = 10.0
-# the write-margin post's figure per code, the worse of the two directions
-WRITE_FIGURE = "margin_code{code}_pct"
+# The write-margin post's figures per code, writing over the stored 1 and
+# writing it back. The table keeps the lower of the two directions, each at
+# its own 4.5 sigma, and never the 4.5 sigma of the per-sample worse value,
+# whose narrower spread gives an optimistic tail.
+WRITE_FIGURES = ("margin_code{code}_pct", "back_code{code}_pct")
 
 
 def figures(folder):
@@ -40,21 +45,42 @@ def figures(folder):
     return found
 
 
+def settings(name):
+    """(corner, shift in mV, other at-values, sample number or None) of a run folder's name."""
+    match = RUN_FOLDER.fullmatch(name)
+    if not match:
+        raise MeasureError(f"{name} is not a run folder at a dvp")
+    values = {}
+    for setting, value in SETTING.findall(match.group(2)):
+        try:
+            values[setting] = float(value)
+        except ValueError:
+            raise MeasureError(f"{name}: {setting} = {value} is not a number") from None
+    if "dvp" not in values:
+        raise MeasureError(f"{name} is not a run folder at a dvp")
+    shift = round(1000 * values.pop("dvp"))
+    sample = int(match.group(3)) if match.group(3) else None
+    return match.group(1), shift, tuple(sorted(values.items())), sample
+
+
 def runs(bench_folder):
     """{(corner, shift in mV): [figures of each run]} of one bench's folder, samples and nominal runs apart.
 
-    Returns (nominal, sampled).
+    Returns (nominal, sampled). Every folder in it must be a run at a dvp, and the runs of one corner and
+    shift must agree on their other at-values (back_sweep of the write-margin deck).
     """
     bench_folder = pathlib.Path(bench_folder)
     if not bench_folder.is_dir():
         raise MeasureError(f"{bench_folder} is not a folder")
-    nominal, sampled = {}, {}
+    nominal, sampled, others = {}, {}, {}
     for folder in sorted(bench_folder.iterdir()):
-        match = RUN_FOLDER.fullmatch(folder.name)
-        if not (match and folder.is_dir()):
+        if not folder.is_dir():
             continue
-        key = (match.group(1), round(1000 * float(match.group(2))))
-        target = sampled if match.group(3) else nominal
+        corner, shift, other, sample = settings(folder.name)
+        key = (corner, shift)
+        if others.setdefault(key, other) != other:
+            raise MeasureError(f"{bench_folder}: runs at {corner}, dvp {shift} mV differ in {other} and {others[key]}")
+        target = sampled if sample is not None else nominal
         target.setdefault(key, []).append(figures(folder))
     if not nominal and not sampled:
         raise MeasureError(f"{bench_folder} holds no runs at a dvp")
@@ -86,14 +112,29 @@ def low(values, sigma=SIGMA):
     return mean - sigma * deviation
 
 
-def grid(sampled, name, corner):
-    """{shift: [figure at 4.5 bounded sigma per code]} at one corner, for the shifts that were run."""
+def grid(sampled, names, corner):
+    """{shift: [figure at 4.5 bounded sigma per code]} at one corner, for the shifts that were run.
+
+    names is one figure's name or several, each with {code}. With several, every one is taken at its own
+    4.5 bounded sigma and the lowest is kept.
+    """
+    names = (names,) if isinstance(names, str) else tuple(names)
     found = {}
     for shift in SHIFTS_MV:
         rows = sampled.get((corner, shift))
         if rows:
-            found[shift] = [low(column(rows, name.format(code=code))) for code in range(CODES)]
+            found[shift] = [min(low(column(rows, name.format(code=code))) for name in names) for code in range(CODES)]
     return found
+
+
+def floor(values, limit=WRITE_GUARD_PCT):
+    """Highest code up to which every code keeps the limit, or -1 where code 0 misses it."""
+    highest = -1
+    for code, value in enumerate(values):
+        if value < limit:
+            break
+        highest = code
+    return highest
 
 
 def budget(values, limit):
@@ -151,8 +192,8 @@ def report(root):
 
     sections = [("read SNM (mV), read cell", snm_sampled, "read_snm_code{code}_mv", SNM_LIMIT_MV),
                 ("half-selected SNM (mV), half-selected cell", snm_sampled, "halfsel_snm_code{code}_mv", SNM_LIMIT_MV),
-                ("write margin (% of VDD), worse direction", write_sampled, WRITE_FIGURE, WRITE_GUARD_PCT)]
-    budgets = {}
+                ("write margin (% of VDD), lower direction", write_sampled, WRITE_FIGURES, WRITE_GUARD_PCT)]
+    budgets, grids, floors = {}, {}, {}
     for title, sampled, name, limit in sections:
         if not sampled:
             parts.append(f"{title[0].upper()}{title[1:]}: not run")
@@ -161,6 +202,9 @@ def report(root):
             values = grid(sampled, name, corner)
             if not values:
                 continue
+            grids[(title, corner)] = values
+            if sampled is write_sampled:
+                floors[corner] = {shift: floor(values[shift], limit) for shift in values}
             parts.append(f"{title[0].upper()}{title[1:]} at {corner}, mean - {SIGMA:g} sigma of "
                          f"{' or '.join(map(str, counts(sampled)))} mismatch samples, sigma at its one-sided "
                          f"{100 * samples.SIGMA_CONFIDENCE:g}% upper bound\n\n" + code_table(values, 1))
@@ -180,6 +224,34 @@ def report(root):
             rows.append(row)
         parts.append(f"Aging budget (mV of dVp), {title.split(' (')[0]}: smallest step at which mean - {SIGMA:g} "
                      f"sigma falls under {limit:g}; 0 means it misses at time zero\n\n" + table(header, rows))
+
+    # A write code must keep both the half-selected SNM and the write margin.
+    if write_sampled:
+        rows = []
+        for code in range(CODES):
+            row = [f"{code}"]
+            for corner in CORNERS:
+                half, write = (grids.get((title, corner)) for title, _, _, _ in sections[1:])
+                run = sorted(set(half or ()) & set(write or ()))
+                if not run:
+                    row.append("not run")
+                    continue
+                # the lower of the two figures, each as a fraction of its own limit
+                margin = {shift: min(half[shift][code] / SNM_LIMIT_MV, write[shift][code] / WRITE_GUARD_PCT)
+                          for shift in run}
+                row.append(budget_text(budget(margin, 1.0), run))
+            rows.append(row)
+        parts.append(f"Aging budget of a write code (mV of dVp): smallest step at which the half-selected SNM "
+                     f"falls under {SNM_LIMIT_MV:g} mV or the write margin under {WRITE_GUARD_PCT:g}% of VDD, "
+                     f"both at mean - {SIGMA:g} sigma\n\n" + table(header, rows))
+
+        shifts = sorted({shift for values in floors.values() for shift in values})
+        rows = [[corner] + [(f"{floors[corner][shift]}" if floors[corner][shift] >= 0 else "none")
+                            if shift in floors[corner] else "not run" for shift in shifts]
+                for corner in CORNERS if corner in floors]
+        parts.append(f"Write-safe floor: highest write code at which it and every code below it keep "
+                     f"{WRITE_GUARD_PCT:g}% of VDD at mean - {SIGMA:g} sigma in the lower direction\n\n"
+                     + table(["corner"] + [f"{shift} mV" for shift in shifts], rows))
     title = ("# Aging table\n\nGenerated by scripts/aging_table.py (`make aging-table`) from the run folders of "
              "`make aging` under build/aging. Schematic cells and selector; see aging.md for the runs.")
     return "\n\n".join([title] + parts) + "\n"
