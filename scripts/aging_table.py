@@ -207,7 +207,8 @@ def report(root):
                 floors[corner] = {shift: floor(values[shift], limit) for shift in values}
             parts.append(f"{title[0].upper()}{title[1:]} at {corner}, mean - {SIGMA:g} sigma of "
                          f"{' or '.join(map(str, counts(sampled)))} mismatch samples, sigma at its one-sided "
-                         f"{100 * samples.SIGMA_CONFIDENCE:g}% upper bound\n\n" + code_table(values, 1))
+                         f"{100 * samples.SIGMA_CONFIDENCE:g}% upper bound\n\n"
+                         + code_table(values, 2 if sampled is write_sampled else 1))
             for code in range(CODES):
                 budgets[(title, corner, code)] = (budget({s: values[s][code] for s in values}, limit), sorted(values))
 

@@ -68,10 +68,10 @@ def test_write_margin_takes_the_lower_direction_in_both_orders(tmp_path):
                              lambda code: (35 if code < 4 else 22, 0.5))
     write_samples(tmp_path, "fs", 0, lambda code: 300, lambda code: 300)
     rows = write_section(aging_table.report(tmp_path), "fs")
-    assert rows["0"][0] == f"{30 - bounded(1.0):.1f}"
-    assert rows["3"][4] == f"{30 - bounded(1.0):.1f}"
-    assert rows["4"][0] == f"{22 - bounded(0.5):.1f}"
-    assert rows["7"][4] == f"{22 - bounded(0.5):.1f}"
+    assert rows["0"][0] == f"{30 - bounded(1.0):.2f}"
+    assert rows["3"][4] == f"{30 - bounded(1.0):.2f}"
+    assert rows["4"][0] == f"{22 - bounded(0.5):.2f}"
+    assert rows["7"][4] == f"{22 - bounded(0.5):.2f}"
 
 
 def test_write_margin_takes_the_lower_tail_not_the_lower_mean(tmp_path):
@@ -80,7 +80,7 @@ def test_write_margin_takes_the_lower_tail_not_the_lower_mean(tmp_path):
         write_margin_samples(tmp_path, "sf", shift, lambda code: (25, 0.2), lambda code: (28, 1.0))
     write_samples(tmp_path, "sf", 0, lambda code: 300, lambda code: 300)
     rows = write_section(aging_table.report(tmp_path), "sf")
-    assert rows["2"][2] == f"{28 - bounded(1.0):.1f}"
+    assert rows["2"][2] == f"{28 - bounded(1.0):.2f}"
 
 
 def test_write_margin_is_not_the_spread_of_the_per_sample_worse(tmp_path):
@@ -91,7 +91,7 @@ def test_write_margin_is_not_the_spread_of_the_per_sample_worse(tmp_path):
         write_margin_samples(tmp_path, "tt", shift, lambda code: (20, 2.0), lambda code: (20, 2.0))
     write_samples(tmp_path, "tt", 0, lambda code: 300, lambda code: 300)
     rows = write_section(aging_table.report(tmp_path), "tt")
-    assert rows["0"][0] == f"{20 - bounded(2.0):.1f}"
+    assert rows["0"][0] == f"{20 - bounded(2.0):.2f}"
     assert float(rows["0"][0]) < 18 - 5
 
 
