@@ -77,31 +77,87 @@ The row is met. The run took 55.5 s of CPU (user plus system of the whole comman
 
 ## The aging table
 
-`make aging` runs the table outside CI: the `snm_codes` bench of benches/design.toml (benches/snm_codes.sp) and the write-margin bench, each at dVp = 0, 25, 50, 75 and 100 mV and 50 mismatch samples, at every corner, and a nominal run of `snm_codes` for VDD_WL. `make aging-table` then writes doc/notes/aging_table.md with scripts/aging_table.py. The SNM deck sweeps all eight codes inside one run with alterparam, both selectors at the same code. With the bitlines at the precharge level, the read row and the half-selected row are the same circuit, each with its own cell. So at every code the read column is the read SNM, which the read code must hold, and the half-selected column is the half-selected SNM, which the write code must hold. Every figure is mean minus 4.5 sigma with sigma at its one-sided 90% upper bound, as for the write-safe floor. The budget of a code is the smallest step at which a figure falls under its limit (SNM 50 mV, write margin 10% of VDD).
+`make aging` runs the table outside CI: the `snm_codes` bench of benches/design.toml (benches/snm_codes.sp) and the write_margin bench of the project's configuration with `back_sweep=1`, each at dVp = 0, 25, 50, 75 and 100 mV and 50 mismatch samples, at every corner, and a nominal run of `snm_codes` for VDD_WL. `make aging-table` then writes doc/notes/aging_table.md with scripts/aging_table.py. The SNM deck sweeps all eight codes inside one run with alterparam, both selectors at the same code. With the bitlines at the precharge level, the read row and the half-selected row are the same circuit, each with its own cell. So at every code the read column is the read SNM, which the read code must hold, and the half-selected column is the half-selected SNM, which the write code must hold. Every figure is mean minus 4.5 sigma with sigma at its one-sided 90% upper bound, as for the write-safe floor.
+
+The write-margin deck writes over the stored 1 and writes the 1 back at every code when `back_sweep=1` is set. The write margin of a code is the lower of the two directions, each taken at 4.5 sigma on its own samples, as the floor bench does. The per-sample worse of the two has a narrower spread than either direction, so its 4.5-sigma figure would be optimistic. A run that prints no figure for either direction at a code fails the table.
+
+The budget of a read code is the smallest step at which its read SNM falls under 50 mV. The budget of a write code is the smallest step at which its half-selected SNM falls under 50 mV or its write margin under 10% of VDD. The write-safe floor at a step is the highest write code that keeps 10% of VDD, with every code below it.
 
 The two SNM columns of a code come from different cells of the same samples. Their means agree within 4 mV, but their 50-sample sigmas differ (28 against 19 mV at tt, code 0), so the two columns also show how far a 50-sample sigma moves.
 
-Runs of 2026-12-25 on the working tree of branch h-snmage, `make aging-snm` (tt) and `make aging-snm AGING_CORNERS="sf fs ss ff"` (sf and fs, stopped before ss), -j 3, schematic. Read SNM in mV at the read code 7 and half-selected SNM at the write code 0, mean minus 4.5 bounded sigma:
+## SNM and VDD_WL results
 
-| corner | read SNM, 0 mV | read SNM, 50 mV | half-selected SNM, 0 mV | half-selected SNM, 50 mV |
-|---|---|---|---|---|
-| tt | 334.4 | 339.6 | 216.8 | 221.1 |
-| sf | 211.5 | 214.2 | 119.7 | 124.4 |
-| fs | 370.4 | 371.9 | 252.1 | 252.3 |
+Runs of 2026-12-25 on the working tree of branch h-snmage, schematic: `make aging-snm` (tt) and `make aging-snm AGING_CORNERS="sf fs ss ff"` (sf and fs, stopped before ss), both at -j 3, then `make aging-snm AGING_CORNERS="ss ff" AGING_JOBS=2` (ss and ff). Read SNM in mV at the read code 7 and half-selected SNM at the write code 0, mean minus 4.5 bounded sigma:
 
-At tt, sf and fs every code keeps both SNM limits up to dVp = 100 mV, so the SNM budget of every code there is more than 100 mV. At tt and sf the figures rise by 2 to 10 mV over the sweep, for the reason given above. At fs they stay within 3 mV, and the half-selected SNM at code 0 falls by 2.2 mV at 100 mV. The full tables are in doc/notes/aging_table.md.
+| corner | read SNM, 0 mV | read SNM, 50 mV | read SNM, 100 mV | half-selected SNM, 0 mV | half-selected SNM, 50 mV | half-selected SNM, 100 mV |
+|---|---|---|---|---|---|---|
+| tt | 334.4 | 339.6 | 342.6 | 216.8 | 221.1 | 224.4 |
+| ss | 320.6 | 318.1 | 313.6 | 200.5 | 200.0 | 195.4 |
+| ff | 294.2 | 301.6 | 307.5 | 173.9 | 180.6 | 186.8 |
+| sf | 211.5 | 214.2 | 214.6 | 119.7 | 124.4 | 127.3 |
+| fs | 370.4 | 371.9 | 371.1 | 252.1 | 252.3 | 249.9 |
+
+Every code keeps both SNM limits up to dVp = 100 mV at every corner, so the SNM budget of every code is more than 100 mV. The lowest figure of the whole sweep is a read SNM of 81.9 mV (sf, code 0, where the word line is at VDD). At tt, ff and sf the figures rise by 3 to 17 mV over the sweep, for the reason given above. At fs they stay within 3 mV. At ss they fall by 5 to 7 mV at every code.
 
 VDD_WL barely moves, because the divider's ratio is set by resistor units and P1 and P2 are a small part of the top branch. Drift from dVp = 0 at 50 mV, nominal, selector settled:
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | tt (mV) | 0.0 | -0.1 | -0.2 | -0.3 | -0.4 | -0.5 | -0.6 | -0.7 |
+| ss (mV) | 0.0 | -0.2 | -0.4 | -0.6 | -0.7 | -0.9 | -1.0 | -1.2 |
+| ff (mV) | 0.0 | -0.1 | -0.2 | -0.2 | -0.3 | -0.4 | -0.4 | -0.5 |
 | sf (mV) | 0.0 | -0.1 | -0.2 | -0.3 | -0.4 | -0.5 | -0.6 | -0.7 |
 | fs (mV) | 0.0 | -0.1 | -0.3 | -0.4 | -0.5 | -0.6 | -0.7 | -0.7 |
 
-At 100 mV the drift at code 7 is -1.4 mV at tt and sf and -1.6 mV at fs. Code 0 has no leg on and sits at VDD.
+At 100 mV the drift at code 7 is -1.4 mV at tt and sf, -1.6 mV at fs, -2.6 mV at ss and -1.0 mV at ff. Code 0 has no leg on and sits at VDD.
 
-Each corner's SNM part took about 13 minutes of wall time at -j 3 (its CPU was not recorded). Not run here: the SNM part at ss and ff, and every write-margin column, which waits for the write-margin deck that takes dVp and measures both directions. The table script takes the per-code figure `margin_code{code}_pct` of that deck's post as the worse direction. The floor bench, which also runs benches/snm.sp, was not rerun after the change.
+Each corner's SNM part took about 13 minutes of wall time at -j 3 and about 12 at -j 2 (its CPU was not recorded).
+
+## Write-margin results
+
+The write-margin part was run on 2026-12-25 on the working tree of branch h-agetable, schematic, one corner at a time in the order fs, tt, ss, sf, ff:
+
+    make aging-write AGING_CORNERS=fs AGING_JOBS=4
+
+and the same with tt, ss, sf and ff. Each corner ran 250 decks of 16 transients. CPU time (user plus system of the whole command):
+
+| corner | fs | tt | ss | sf | ff |
+|---|---|---|---|---|---|
+| CPU seconds | 1259 | 1300 | 1264 | 1516 | 1585 |
+| wall time at -j 4 (s) | 333 | 330 | 321 | 384 | 402 |
+
+The table was then written with `make aging-table` on the same tree. Write-safe floor per corner and step:
+
+| corner | 0 mV | 25 mV | 50 mV | 75 mV | 100 mV |
+|---|---|---|---|---|---|
+| tt | 5 | 5 | 5 | 5 | 4 |
+| ss | 4 | 4 | 4 | 4 | 4 |
+| ff | 5 | 4 | 4 | 4 | 4 |
+| sf | 6 | 6 | 5 | 5 | 5 |
+| fs | 3 | 3 | 2 | 2 | 2 |
+
+The budget of a write code is set by the write margin alone, since the half-selected SNM never falls under its limit. A write code at or under the floor at 100 mV keeps its budget beyond 100 mV. The codes that lose the guard inside the sweep are these:
+
+| corner | code | budget (mV) | write margin at 0 mV (% of VDD) | at the budget (% of VDD) |
+|---|---|---|---|---|
+| tt | 5 | 100 | 11.13 | 9.74 |
+| ff | 5 | 25 | 10.09 | 9.73 |
+| sf | 6 | 50 | 10.68 | 9.80 |
+| fs | 3 | 50 | 10.52 | 9.90 |
+
+Every code above a corner's floor at 0 mV misses the guard at time zero, code 5 at ss by 0.02% (9.98%). The default pair (read code 7, write code 0) keeps every limit up to 100 mV at every corner. At 100 mV its write margin is 20.07% of VDD at fs and at least 25.52% elsewhere, its read SNM at least 214.6 mV (sf) and its half-selected SNM at least 127.3 mV (sf).
+
+"back" is the lower direction at every corner, code and step. The lower direction loses 1.0 to 1.7% of VDD at 4.5 sigma between 0 and 100 mV, under half a code's step of about 3.6%. At 50 mV the floors, and the figures at the unaged floor codes, are those of the floor bench in "Write margin and the write-safe floor" (section "Floors at 0 and 50 mV") to the last digit, because both take the same seeds.
+
+At dVp = 0 the two directions are mirror images, and on a cell without mismatch they agree exactly. Under mismatch their means agree within 0.22% of VDD, but the 50-sample sigma of "back" is 11 to 20% larger than that of "over" at every corner and code, so "back" is 1.05 to 1.95% of VDD lower at 4.5 sigma. At ss this takes code 5 from 11.57% to 9.98%, so the table's floor at 0 mV is 4 at ss, one code under the unaged floor of the floor bench and of the model's parameters, which take "over" alone.
+
+The five corners share their seeds, so this is one draw of samples. A second draw at ss, same tree, 259 CPU seconds:
+
+    signoff sim signoff/intwordlinesram.toml write_margin --corner ss --samples 50 --at dvp=0 --at back_sweep=1 --seed 2 -j 2 --out /tmp/runs/agetable-wm-ss-seed2
+
+again gave "back" the larger sigma, by 29 to 34% at every code, but this time a mean 0.72 to 0.76% higher. Code 5 kept 11.07% in the lower direction and the floor at 0 mV was 5. The cell and the deck are symmetric, so both directions should have one distribution at dVp = 0, and we have not found why "back" spreads more in both draws. Until that is known, the floor of 4 at ss at 0 mV rests on one draw, and the floor bench's unaged floors still take "over" alone.
+
+Every corner and step of the table was run.
 
 ## In the field
 
