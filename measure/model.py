@@ -258,22 +258,6 @@ def sigma_lows(samples, sigma, codes=CODES):
     return lows
 
 
-def sigma_floor(samples, sigma, guard_pct, codes=CODES):
-    """Highest code up to which every code keeps mean - sigma x the bounded standard deviation at or above the guard.
-
-    samples hold margins for codes 0 to codes - 1 only, so the floor is at most codes - 1.
-    """
-    columns = []
-    for column in sample_columns(samples, codes):
-        # a code where some sample never flips ends the floor
-        if any(margin is None for margin in column):
-            break
-        columns.append(column)
-    if not columns:
-        return -1
-    return write_margin.sample_floor(columns, sigma, guard_pct)
-
-
 def mismatch_header(header, seed):
     """signoff's corner header with cell mismatch on and the given seed."""
     text, switched = re.subn(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", header, flags=re.MULTILINE)

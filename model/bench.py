@@ -8,7 +8,7 @@ import re
 import subprocess
 import sys
 
-from measure import model, samples, snm
+from measure import model, samples, snm, write_margin
 from measure.wrdata import MeasureError, read
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -180,8 +180,8 @@ def corner():
     netlist = environment("SIGNOFF_NETLIST")
     kit = pathlib.Path(environment("PDK_ROOT")) / KIT_SPICE
 
-    def run(name, deck=None, pair=None):
-        simulate(folder, name, deck or DECKS / f"{name}.sp", header, netlist, kit, pair)
+    def run(name, deck=None, pair=None, settings=None):
+        simulate(folder, name, deck or DECKS / f"{name}.sp", header, netlist, kit, pair, settings)
 
     return folder, run
 
@@ -268,14 +268,22 @@ def floor():
     """The write-safe floor of the model's flag, and the nominal margins and read SNM per code for the datasheet."""
     folder, run = corner()
 
-    # write margin, nominal and under mismatch
-    run("write_margin", ROOT / "benches" / "write_margin.sp")
-    margins = model.write_margins(folder)
+    # Write margin, nominal and under mismatch, in both directions at every
+    # code. A cell must take either value, and the two directions rest on
+    # different devices of the cell, so each code keeps the lower direction,
+    # each on its own statistics.
+    both = {"back_sweep": 1}
+    codes = model.CODES
+    run("write_margin", ROOT / "benches" / "write_margin.sp", settings=both)
+    margins = [write_margin.worse(over, back) for over, back in zip(*model.aged_margins(folder, codes, 0.0))]
     nominal_floor = model.write_floor(margins, model.GUARD_PCT)
-    write_rows = write_samples(folder)
-    lows = model.sigma_lows(write_rows, FLOOR_SIGMA)
-    safe_floor = model.sigma_floor(write_rows, FLOOR_SIGMA, model.GUARD_PCT)
-    three_sigma_floor = model.sigma_floor(write_rows, 3.0, model.GUARD_PCT)
+    names = [f"{direction}_code{code}_pct" for direction in ("over", "back") for code in range(codes)]
+    write_rows = write_samples(folder, settings=both, columns=names,
+                               margins=lambda sample: sum(model.aged_margins(sample, codes, 0.0), []))
+    over_rows, back_rows = [row[:codes] for row in write_rows], [row[codes:] for row in write_rows]
+    lows = model.worse_lows(over_rows, back_rows, FLOOR_SIGMA)
+    safe_floor = model.write_floor(lows, model.GUARD_PCT)
+    three_sigma_floor = model.write_floor(model.worse_lows(over_rows, back_rows, 3.0), model.GUARD_PCT)
 
     # Aged runs, the same seeds at dVp = 50 mV in both directions. Aging only
     # lowers the worse direction's margin, so the aged floor cannot lie above

@@ -336,13 +336,13 @@ def test_worse_lows_take_each_direction_on_its_own():
     assert model.sigma_lows(worse, 1.0, codes=2)[0] > lows[0] + 0.5
 
 
-def test_sigma_floor_over_fewer_codes():
+def test_floor_of_lows_over_fewer_codes():
     # four codes run, as the aged runs do up to an unaged floor of 3, every one holding the guard
     rows = [[30.0, 25.0, 20.0, 15.0 + 0.1 * sample] for sample in range(5)]
-    assert model.sigma_floor(rows, 4.5, 10.0, codes=4) == 3
+    assert model.write_floor(model.sigma_lows(rows, 4.5, codes=4), 10.0) == 3
     assert len(model.sigma_lows(rows, 4.5, codes=4)) == 4
     with pytest.raises(MeasureError, match="4 margins, 8 expected"):
-        model.sigma_floor(rows, 4.5, 10.0)
+        model.write_floor(model.sigma_lows(rows, 4.5), 10.0)
 
 
 # margins per sample and code: code 0 from 30 +- 1 (sigma 1), code 1 all 12, code 2 from 11 +- 2
@@ -364,19 +364,19 @@ def test_sigma_lows_known():
     assert lows[3] is None
 
 
-def test_sigma_floor_known():
+def test_floor_of_lows_known():
     # code 2 keeps 11 - 3.08 x 2 x k: under 10 at k = 3 or 0.5, 10.38 at k = 0.1, and code 3 is never written
-    assert model.sigma_floor(padded(SAMPLES), 4.5, 10.0) == 1
-    assert model.sigma_floor(padded(SAMPLES), 3.0, 10.0) == 1
-    assert model.sigma_floor(padded(SAMPLES), 0.5, 10.0) == 1
-    assert model.sigma_floor(padded(SAMPLES), 0.1, 10.0) == 2
-    assert model.sigma_floor(padded(SAMPLES), 4.5, 13.0) == 0
+    assert model.write_floor(model.sigma_lows(padded(SAMPLES), 4.5), 10.0) == 1
+    assert model.write_floor(model.sigma_lows(padded(SAMPLES), 3.0), 10.0) == 1
+    assert model.write_floor(model.sigma_lows(padded(SAMPLES), 0.5), 10.0) == 1
+    assert model.write_floor(model.sigma_lows(padded(SAMPLES), 0.1), 10.0) == 2
+    assert model.write_floor(model.sigma_lows(padded(SAMPLES), 4.5), 13.0) == 0
 
 
-def test_sigma_floor_stops_at_an_unwritten_code():
+def test_floor_of_lows_stops_at_an_unwritten_code():
     rows = [[30.0, None] + [30.0] * 6, [30.2, 30.0] + [30.0] * 6, [29.8, 30.0] + [30.0] * 6]
-    assert model.sigma_floor(rows, 4.5, 10.0) == 0
-    assert model.sigma_floor(list(reversed(rows)), 4.5, 10.0) == 0
+    assert model.write_floor(model.sigma_lows(rows, 4.5), 10.0) == 0
+    assert model.write_floor(model.sigma_lows(list(reversed(rows)), 4.5), 10.0) == 0
 
 
 def test_sigma_statistics_need_two_samples():
@@ -384,21 +384,21 @@ def test_sigma_statistics_need_two_samples():
         model.sigma_lows(padded(SAMPLES[:1]), 4.5)
 
 
-def test_sigma_floor_moves_with_the_bound():
+def test_floor_of_lows_moves_with_the_bound():
     # code 2 of 50 samples has mean 14.8 and sample sigma 1: 10.3 at 4.5 sample sigma, 9.6 at the bound
     from tests.test_measure_write_margin import column
     columns = [column(25.0), column(20.0), column(14.8)] + [column(20.0)] * 5
     rows = [list(row) for row in zip(*columns)]
-    assert model.sigma_floor(rows, 4.5, 10.0) == 1
+    assert model.write_floor(model.sigma_lows(rows, 4.5), 10.0) == 1
     assert model.sigma_lows(rows, 4.5)[2] == pytest.approx(14.8 - 4.5 * 1.1536, abs=0.002)
 
 
 @pytest.mark.parametrize("change", [lambda rows: rows[7].pop(), lambda rows: rows[7].__setitem__(3, float("nan"))])
-def test_sigma_floor_fails_on_a_missing_margin(change):
+def test_floor_of_lows_fails_on_a_missing_margin(change):
     rows = [[30.0 - code + 0.1 * (sample % 3) for code in range(model.CODES)] for sample in range(10)]
     change(rows)
     with pytest.raises(MeasureError):
-        model.sigma_floor(rows, 4.5, 10.0)
+        model.write_floor(model.sigma_lows(rows, 4.5), 10.0)
     with pytest.raises(MeasureError):
         model.sigma_lows(rows, 4.5)
 

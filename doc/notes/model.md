@@ -77,3 +77,7 @@ Note that the transistor read that the model is compared with still ran at 50% i
 The row wordline_before_sense held the model's word line at 90% to at most 5.0 ns after the sampling edge, which assumes that the edge firing sae reaches the controller's flip-flops at exactly 5.0 ns. A routed controller with a clock tree (about 0.8 ns at ss) moves both clk to wle and clk to sae by the insertion delay, so that figure would fail while the word line still leads sae.
 
 The figure is now wl90_lead_ns, the time from the word line at 90% to the edge that fires sae as it reaches the controller's first flip-flop, with a minimum of 0. The controller deck probes the clock pin (CLK) of every sequential cell of the controller's netlist, found from the kit's pin order, and the earliest rising arrival at the sae edge gives clk_tree_ns. The model adds it to the clock edge. Falling-edge flip-flops are left out, and a gated clock that does not rise at that edge is skipped. Without a tree every clock pin sits on clk, clk_tree_ns is 0, and the figure is exactly 5.0 ns minus the old one, so it fails wherever the old row failed. Taking the earliest clock pin errs on the strict side by the tree's skew. The figures were 1.07 ns at tt, 0.27 ns at ss, 1.27 ns at ff, 0.91 ns at sf and 0.89 ns at fs. The pass_gate_long fault moved the old figure to 5.57 ns at ss at 50%. With the fault applied to a scratch copy of the project, `signoff sim signoff/intwordlinesram.toml model --corner ss --samples 0` gave a word line at 90% 5.74 ns after the sampling edge and wl90_lead_ns = -0.74 ns, so the row still catches it. No write code kept the guard at 4.5 sigma there, and some samples never flipped at codes 6 and 7, which the bench took as under the guard without failing. That run was not a `signoff run` of the fault, which reruns the row at every corner.
+
+## The word line on the drawn cell
+
+Once the bit cell was drawn, the macro's array took the extracted cell, whose netlist carries its own 1.01 fF of word-line wiring. The model's word-line deck still put the old 9 fF wire estimate on the selected word line as well, so the cell's wiring was counted twice there. `signoff sim signoff/intwordlinesram.toml model --corner ss --samples 0 -j 1` (2026-12-25, working tree after the bit cell's layout key) gave wl90_lead_ns = -0.085 ns, under the row's 0, with the model's word line 3.9% late against the transistor read. The selected word line now carries only its 16 drawn cells, and each idle one the 15.4 fF of wiring that the array's extraction gives a row. The same run then gave +0.104 ns and 0.04%. The lead at ss was 0.26 ns with the old 9 fF on schematic cells, so the drawn word line's heavier wiring (16.2 fF on the row) costs about 0.16 ns of it. The selector bench and the model's bitline deck take the same 15.4 fF.

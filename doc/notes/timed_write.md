@@ -33,7 +33,7 @@ measure/timed_write.py finds each pulse of wl0, reads addr0 and din0 at its rise
 
 ## Floor codes
 
-The timed write runs at the floor code at 4.5 sigma of the write-margin bench, from the table in the write-margin note (section Sigma at its upper confidence bound), with sigma at its one-sided 90% upper confidence bound: code 5 at ss and code 3 at fs, the same as with the sample sigma. `at = {wcode = N}` on each row sets the code, and the deck's own code pair stays the macro's default.
+The timed write runs at the floor code at 4.5 sigma of the floor bench, with sigma at its one-sided 90% upper confidence bound, in the worse of the two write directions (write-margin note, section The floor took one direction at time zero): code 4 at ss and code 3 at fs. Until the floor took both directions the ss rows ran at code 5, where the runs below were made. At code 4 without mismatch the margin at ss is 1.19 ns (`signoff sim signoff/intwordlinesram.toml timed_write --corner ss --samples 0 -j 1 --at wcode=4`, 2026-12-25, on the drawn cells). `at = {wcode = N}` on each row sets the code, and the deck's own code pair stays the macro's default.
 
 ## Margin and its reason
 

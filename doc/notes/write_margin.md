@@ -127,3 +127,7 @@ The floor bench runs 50 more samples at dVp = 50 mV with the same seeds, in both
 The unaged figures are those of the section above to the last digit. The bench took 2.3 to 2.8 CPU minutes a corner before the aged runs, so they add about 100 s at fs to 200 s at sf, about 14 CPU minutes over the five corners. A first cut of the bench took the floor at 50 mV from the per-sample worse of the two directions, which kept the unaged floor at every corner (code 3 at fs at 11.13%). That is the optimistic tail described above, and it was replaced before the model's parameters were made.
 
 The default write code of 0 keeps at least two codes of headroom at 50 mV at every corner. The timed write still runs at the unaged floor codes (5 at ss, 3 at fs), which are above the floors at 50 mV at both corners.
+
+## The floor took one direction at time zero
+
+The unaged floor was taken on the "over" direction alone, writing 0 over a stored 1, because the two directions of an unaged cell are the same circuit. They rest on different devices of the cell, though, so under mismatch each direction is its own set of 50 draws. The aging table (doc/notes/aging.md) ran both at every code and found "back" with a 11 to 20% wider sample sigma at every corner at dVp = 0, the means within 0.22% of VDD. At ss, code 5 kept 9.98% of VDD at 4.5 bounded sigma in that direction, under the guard, while the floor bench still gave 5. A cell must take either value, so the floor bench now runs both directions at every code at dVp = 0 too and keeps, per code, the lower of the two directions' own 4.5-sigma figures, as the aged floor already did. `signoff sim signoff/intwordlinesram.toml floor --corner ss --samples 0 -j 1` (2026-12-25) then gave 4 at ss, and the timed write's ss rows moved to code 4. The other corners keep their floors in the aging table at dVp = 0 (5 at tt and ff, 6 at sf, 3 at fs). A second set of 50 seeds at ss gave "back" a wider sigma again but a higher mean, with the floor at 5, so ss sits on the guard and the floor there rests on the samples drawn. The write-margin bench's own row and the datasheet's per-code tables stay on the "over" direction.
