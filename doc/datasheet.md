@@ -175,25 +175,30 @@ The read access does not move with the code, because the split at sae sits on th
 
 The codes are chosen at time zero and must still hold at end of life. The kit has no aging model, so aging is simulated as threshold shifts by stress state: dVp on the cell pull-up of the side that holds 1, none on the other pull-up, dVp/4 on the pass gates and pull-downs (an assumption), dVp on the selector's P1 and P2 and none on the word-line drivers. The design point is dVp = 50 mV, which is an assumption and not a process figure. doc/notes/aging.md says how the shift is applied and checks it on one device.
 
-Aging moves the write margin more than anything else. The aged pull-up lowers the trip point of the inverter that held 1, so writing the stored value back after the cell has held the other one gets harder, while writing over it gets easier. The write-safe floor is taken on the worse of the two directions, each on its own mean and bounded sigma, so it can only move down with age. The floor bench gives, at 4.5 sigma with sigma at its 90% upper bound (schematic, floor bench runs of 2026-12-25 on the aged deck):
+Aging moves the write margin more than anything else. The aged pull-up lowers the trip point of the inverter that held 1, so writing the stored value back after the cell has held the other one gets harder, while writing over it gets easier. The write-safe floor is taken on the worse of the two directions, each on its own mean and bounded sigma, at every shift including none, so it can only move down with age. The aging table gives, at 4.5 sigma with sigma at its 90% upper bound (schematic, `make aging`, 50 samples, 2026-12-25); the floor bench, on the same seeds, gives the same floors at 0 and 50 mV:
 
 | write-safe floor (code) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| at dVp = 0 | 5 | 5 | 5 | 6 | 3 |
+| at dVp = 0 | 5 | 4 | 5 | 6 | 3 |
+| at dVp = 25 mV | 5 | 4 | 4 | 6 | 3 |
 | at dVp = 50 mV | 5 | 4 | 4 | 5 | 2 |
+| at dVp = 75 mV | 5 | 4 | 4 | 5 | 2 |
+| at dVp = 100 mV | 4 | 4 | 4 | 5 | 2 |
 
 The model's write_unsafe output takes the floor at the shift given as `+dvp_mv=` (0 when left out), the floor of the next larger shift in the parameter file between two, and unknown beyond the largest. The default write code 0 stays under every floor.
 
-The read SNM barely moves. The pull-up's shift alone costs about 7 mV at tt, and the dVp/4 on the pass gates gains about as much back, so the aged figure rests on that assumption. VDD_WL moves by less than 1 mV at 50 mV, because the divider's ratio is set by its resistor units. Read SNM at rcode 7, mean minus 4.5 sigma with sigma at its 90% upper bound, from the aging table (schematic, 50 samples, 2026-12-25):
+The read SNM barely moves. The pull-up's shift alone costs about 7 mV at tt, and the dVp/4 on the pass gates gains about as much back, so the aged figure rests on that assumption. It falls a little only at ss. No code loses an SNM limit within 100 mV at any corner, and the default pair (rcode 7, wcode 0) loses no limit within 100 mV. VDD_WL moves by 1.2 mV at most at 50 mV, because the divider's ratio is set by its resistor units. Read SNM at rcode 7, mean minus 4.5 sigma with sigma at its 90% upper bound, from the aging table (schematic, 50 samples, 2026-12-25):
 
 | read SNM (mV) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| at dVp = 0 | 334.4 | | | 211.5 | 370.4 |
-| at dVp = 50 mV | 339.6 | | | 214.2 | 371.9 |
+| at dVp = 0 | 334.4 | 320.6 | 294.2 | 211.5 | 370.4 |
+| at dVp = 50 mV | 339.6 | 318.1 | 301.6 | 214.2 | 371.9 |
 
 | VDD_WL drift at dVp = 50 mV (mV), selector settled, no mismatch | code 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|
 | tt and sf | -0.1 | -0.2 | -0.3 | -0.4 | -0.5 | -0.6 | -0.7 |
+| ss | -0.2 | -0.4 | -0.6 | -0.7 | -0.9 | -1.0 | -1.2 |
+| ff | -0.1 | -0.2 | -0.2 | -0.3 | -0.4 | -0.4 | -0.5 |
 | fs | -0.1 | -0.3 | -0.4 | -0.5 | -0.6 | -0.7 | -0.7 |
 
 Code 0 has no leg on and sits at VDD. The two aged rows of the specification's design point, in the CI run above, mean minus three sigma of 50 samples: the read SNM at rcode 7 at sf and the write margin at the floor code at fs (code 3), the worse direction. At 4.5 sigma the aged read SNM at sf keeps 214 mV, and at fs code 3 writing back keeps only 9.9% of VDD against the 10% guard, which is why the floor at fs falls to code 2 at 50 mV while the row at three sigma holds.
