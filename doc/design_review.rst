@@ -268,7 +268,9 @@ Cases 21, 23 and 25 came with the aging rows and the drawn array, in a later rou
        ramps both directions: writing 0 over the stored 1, and writing the 1 back after the
        cell has flipped, with the pull-up that held 1 aged in both. The aged figure is the
        worse of the two, and the floor bench takes its aged floor from it, so the floor can
-       only move down. The SNM benches take the same shift. With the pass gates and
+       only move down. The unaged floor takes both directions too, because under mismatch
+       they rest on different devices, which moved ss from code 5 to 4. The SNM benches
+       take the same shift. With the pass gates and
        pull-downs shifted by a quarter of dVp, the aged read SNM rose slightly instead of
        falling as the plan expected (doc/notes/aging.md).
      - rows read_snm_aged (sf) and write_margin_aged (fs, floor code) at dVp = 50 mV; the
@@ -312,9 +314,11 @@ Cases 21, 23 and 25 came with the aging rows and the drawn array, in a later rou
      - The drawn cell's extraction replaces every estimate of the array. The word line's
        wiring is 15.4 fF a row in the array's extraction (0.96 fF a cell against the
        estimated 0.4 fF) and a bitline's 8.9 to 10.0 fF a column (0.56 to 0.62 fF a cell
-       against 0.64 fF). The selector bench and the reduced write decks take these figures
-       in place of theirs.
-     - every macro bench on the extracted cells in the CI run; the README's results table
+       against 0.64 fF). The selector bench, the model's word-line deck and the reduced
+       write decks take these figures in place of theirs. The model's word line at 90% now
+       leads the edge that fires sae by 0.10 ns at ss, against 0.26 ns on the estimate.
+     - every macro bench on the extracted cells in the CI run (row wordline_before_sense);
+       the README's results table
 
 Fourth review: the routed controller, the floors and the timed write
 --------------------------------------------------------------------

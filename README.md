@@ -32,25 +32,29 @@ read code and a write code.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 279e018
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit CICOMMIT
 (2026-12-25), pinned to two cores with `taskset -c 0,1`, with a read-only copy of shared/ beside
-it, an empty HOME and CI=true. It ran `signoff run` on both configurations:
-signoff/intwordlinesram.toml ended SIGNOFF OPEN (33 of 34 rows, 4 of 4 faults), because the
-controller's share of the power, 159.9 uW against its 150 uW line, is missed and on the pending
-list, and signoff/wl_core.toml ended SIGNOFF PASS (3 of 3 rows, DRC, LVS, 1 of 1 fault). The run
-took 61.4 minutes (see CPU time below). The pending list holds that row, the aging drift of the
-codes and the three tiles that are not drawn yet. The view column says what was simulated:
+it, an empty HOME and CI=true. It ran `signoff run` on the three configurations:
+signoff/bitcell.toml and signoff/wl_core.toml ended SIGNOFF PASS, and
+signoff/intwordlinesram.toml ended SIGNOFF OPEN, because three items are missed and on the
+pending list: the controller's share of the power (159.97 uW against its 150 uW line), the
+model's split at sae at fs (13.1% under the transistor read against a 10% limit) and the planted
+fault pass_gate_long, which edits the schematic cell that the macro no longer simulates. The run
+took CIMINUTES minutes (see CPU time below). The pending list also holds the two tiles that are not
+drawn yet. The view column says what was simulated:
 
-- extracted core: wl_core (the selector and its drivers) as extracted from its layout by Magic,
-  capacitance only, and every other block as a hand-written schematic with estimated wire loads.
-  The controller is its routed sky130_fd_sc_hd netlist from the OpenROAD flow, with each net's
-  wiring capacitance from the flow's SPEF, on the kit's cell netlists. signoff labels these rows
-  "on the schematic", because the array and periphery are not drawn.
-- schematic: the block bench's cells as schematics (snm, write margin, offset).
-- extracted: the wl_core configuration, whose rows hold the drawn core alone.
+- extracted core and cells: wl_core (the selector and its drivers) and the bit cell as extracted
+  from their layouts by Magic, capacitance only, and every other block as a hand-written
+  schematic with estimated wire loads. The controller is its routed sky130_fd_sc_hd netlist from
+  the OpenROAD flow, with each net's wiring capacitance from the flow's SPEF, on the kit's cell
+  netlists. signoff labels these rows "on the schematic", because the periphery is not drawn.
+- schematic: the block bench's cells as schematics (snm, write margin, offset), the bit cell
+  under its renamed schematic copy.
+- extracted: the wl_core and bitcell configurations, whose rows hold the drawn block alone.
 - model: the real-number model in Icarus, with parameters from the model bench's block runs on
-  the extracted core and schematics, against the model bench's own transistor read, and the
-  write-safe floor from the floor bench's write-margin runs on the schematic.
+  the extracted core, the extracted cells and schematics, against the model bench's own
+  transistor read, and the write-safe floor from the floor bench's write-margin runs on the
+  schematic cell.
 - RTL, routed: the controller's RTL (and for the reset test its Yosys netlist) in Icarus, and
   the controller routed by the stock OpenROAD flow.
 
@@ -59,61 +63,67 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 
 | row | limit | tt | ss | ff | sf | fs | view | status |
 |---|---|---|---|---|---|---|---|---|
-| read access at 1.62 V (ns) | at most 12 | 6.35 | 6.71 | 6.11 | 6.34 | 6.28 | extracted core | met |
-| read access at ss, 8 mismatch samples (ns) | at most 12 | | 6.72 to 6.79 | | | | extracted core | met |
-| read access, stretch (ns) | at most 8 | 6.35 | 6.71 | 6.11 | 6.34 | 6.28 | extracted core | met (stretch) |
-| smallest bitline split at sae, timed read at 1.62 V (mV) | at least 150 | 846 | 629 | 1041 | 915 | 827 | extracted core | met (project row) |
-| split at sae at ss, 8 mismatch samples (mV) | at least 150 | | 594 to 626 | | | | extracted core | met (project row) |
-| VDD_WL at code 7, at the word-line peak (% of VDD) | 68 to 82 | 74.74 | 74.20 | 74.98 | 74.66 | 74.72 | extracted core | met |
-| smallest VDD_WL step between codes (mV) | at least 1 | 56.3 | 48.2 | 52.2 | 49.1 | 51.2 | extracted core | met |
-| wl_core alone: VDD_WL at code 7 (% of VDD) | 68 to 82 | 74.74 | 74.20 | 74.98 | 74.66 | 74.72 | extracted | met |
-| wl_core: settled VDD_WL, extracted against schematic (% of VDD) | at most 0.5 | 0.10 | 0.24 | 0.06 | 0.18 | 0.09 | extracted | met (project row) |
+| read access at 1.62 V (ns) | at most 12 | 6.36 | 6.75 | 6.13 | 6.36 | 6.30 | extracted core and cells | met |
+| read access at ss, 8 mismatch samples (ns) | at most 12 | | 6.73 to 6.80 | | | | extracted core and cells | met |
+| read access, stretch (ns) | at most 8 | 6.36 | 6.75 | 6.13 | 6.36 | 6.30 | extracted core and cells | met (stretch) |
+| smallest bitline split at sae, timed read at 1.62 V (mV) | at least 150 | 714 | 517 | 922 | 790 | 700 | extracted core and cells | met (project row) |
+| split at sae at ss, 8 mismatch samples (mV) | at least 150 | | 495 to 515 | | | | extracted core and cells | met (project row) |
+| VDD_WL at code 7, at the word-line peak (% of VDD) | 68 to 82 | 74.64 | 73.98 | 74.92 | 74.54 | 74.62 | extracted core | met |
+| smallest VDD_WL step between codes (mV) | at least 1 | 55.8 | 47.7 | 52.5 | 48.6 | 50.7 | extracted core | met |
+| wl_core alone: VDD_WL at code 7 (% of VDD) | 68 to 82 | WLC1 | extracted | met |
+| wl_core: settled VDD_WL, extracted against schematic (% of VDD) | at most 0.5 | WLC2 | extracted | met (project row) |
 | wl_core: DRC (KLayout deck and Magic's full rules), LVS | no error, match | | | | | | layout | passed |
-| read SNM at rcode, mean - 3 sigma of 50 (mV) | at least 50 | 396 | 375 | 359 | 273 | 428 | schematic | met |
+| bit cell alone: read SNM at rcode, mean - 3 sigma of 50 (mV) | at least 50 | 414 | 393 | 375 | 290 | 449 | extracted | met |
+| bit cell and 16 x 16 array: DRC (KLayout deck and Magic's full rules), LVS | no error, match | | | | | | layout | passed |
+| read SNM at rcode, mean - 3 sigma of 50 (mV) | at least 50 | 417 | 395 | 379 | 292 | 449 | schematic | met |
 | half-selected SNM at wcode, mean - 3 sigma of 50 (mV) | at least 50 | 259 | 239 | 223 | 166 | 293 | schematic | met (project row) |
+| aged read SNM at rcode, dVp = 50 mV, mean - 3 sigma of 50 (mV) | at least 50 | | | | 295 | | schematic | met (project row) |
 | write margin at wcode, mean - 3 sigma of 50 (% of VDD) | at least 10 | 33.6 | 33.2 | 31.9 | 36.7 | 27.0 | schematic | met (project row) |
+| aged write margin at the floor code, worse direction, dVp = 50 mV, mean - 3 sigma of 50 (% of VDD) | at least 10 | | | | | 14.7 (code 3) | schematic | met (project row) |
 | sense-amp offset, mean -/+ 3 sigma of 30 (mV) | within +-75 | -46, 39 | -39, 33 | -50, 41 | -48, 40 | -39, 33 | schematic | met (project row) |
-| timed write at the 4.5-sigma floor code, cell flip to the end of drive (wde's fall), 4 samples (ns) | at least 0.05 | | 1.22 to 1.33 (code 5) | | | 1.57 to 1.65 (code 3) | extracted core | met (project row) |
-| timed write, written cells that did not flip, 4 samples | 0 | | 0 | | | 0 | extracted core | met (project row) |
-| wake-up, pd release to valid data (ns) | at most 40 | 18.57 | 19.33 | 18.46 | 19.02 | 18.84 | extracted core | met |
-| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 329.3 | | | | | extracted core | met |
-| controller's share of the active power (uW) | at most 150 | 159.9 | | | | | extracted core | missed, pending (project row) |
-| retention current, power-down, clock stopped (nA) | at most 100 | 6.42 | | | | | extracted core | met |
-| controller's share of the retention current (nA) | at most 20 | 1.76 | | | | | extracted core | met (project row) |
-| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 281 | | | extracted core | met (stretch) |
-| write sampled with pd, both words kept (wrong bits) | 0 | 0 | | 0 | | | extracted core | met (project row) |
-| march over all 32 words (wrong bits) | 0 | 0 | | | | | extracted core | met |
-| pattern over both halves and every address bit (wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
-| model's read access against the transistors (%) | within 15 | -0.41 | -0.79 | -0.36 | -0.56 | -0.55 | model | met |
-| model's split at sae against the transistors (%) | within 10 | 3.15 | 2.65 | 3.53 | -0.04 | -6.67 | model | met (project row) |
-| model's word line at 90% against the transistors (%) | within 10 | 1.61 | 1.12 | 1.87 | 1.56 | 2.06 | model | met (project row) |
-| model's VDD_WL at the peak against the transistors (%) | within 10 | 0.87 | 1.31 | 0.58 | 1.02 | 1.09 | model | met (project row) |
-| model's split at sae (mV) | at least 150 | 1023 | 645 | 1403 | 915 | 771 | model | met (project row) |
-| model's word line at 90% ahead of the edge that fires sae (ns) | at least 0 | 1.07 | 0.26 | 1.25 | 0.88 | 0.87 | model | met (project row) |
-| model's write-safe floor: nominal, 3 sigma, 4.5 sigma, sigma at its 90% upper bound (code) | | 7, 6, 5 | 7, 6, 5 | 7, 6, 5 | 7, 7, 6 | 5, 4, 3 | schematic, floor bench | the flag takes 4.5 sigma |
-| default write code under the 4.5-sigma floor (codes) | at least 0 | 5 | 5 | 5 | 6 | 3 | schematic, floor bench | met (project row) |
-| controller's logic bench, all five corners' parameters (failed checks of 5 x 903) | 0 | 0 | | | | | RTL | met |
+| timed write at the 4.5-sigma floor code, cell flip to the end of drive (wde's fall), 4 samples (ns) | at least 0.05 | | TWSS | | | 1.47 to 1.52 (code 3) | extracted core and cells | met (project row) |
+| timed write, written cells that did not flip, 4 samples | 0 | | 0 | | | 0 | extracted core and cells | met (project row) |
+| wake-up, pd release to valid data (ns) | at most 40 | 18.57 | 19.32 | 18.46 | 19.02 | 18.86 | extracted core and cells | met |
+| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 326.2 | | | | | extracted core and cells | met |
+| controller's share of the active power (uW) | at most 150 | 160.0 | | | | | extracted core and cells | missed, pending (project row) |
+| retention current, power-down, clock stopped (nA) | at most 100 | 6.41 | | | | | extracted core and cells | met |
+| controller's share of the retention current (nA) | at most 20 | 1.76 | | | | | extracted core and cells | met (project row) |
+| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 281 | | | extracted core and cells | met (stretch) |
+| write sampled with pd, both words kept (wrong bits) | 0 | 0 | | 0 | | | extracted core and cells | met (project row) |
+| march over all 32 words (wrong bits) | 0 | 0 | | | | | extracted core and cells | met |
+| pattern over both halves and every address bit (wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core and cells | met |
+| model's read access against the transistors (%) | within 15 | -0.63 | -1.26 | -0.51 | -0.84 | -0.83 | model | met |
+| model's split at sae against the transistors (%) | within 10 | -2.83 | -5.08 | -3.69 | -6.93 | -13.14 | model | missed at fs, pending (project row) |
+| model's word line at 90% against the transistors (%) | within 10 | 0.80 | 0.04 | 0.67 | 0.78 | 1.53 | model | met (project row) |
+| model's VDD_WL at the peak against the transistors (%) | within 10 | 1.17 | 1.64 | 0.83 | 1.39 | 1.51 | model | met (project row) |
+| model's split at sae (mV) | at least 150 | 833 | 491 | 1179 | 735 | 608 | model | met (project row) |
+| model's word line at 90% ahead of the edge that fires sae (ns) | at least 0 | 0.97 | 0.10 | 1.17 | 0.78 | 0.76 | model | met (project row) |
+| model's write-safe floor, worse direction: nominal, 3 sigma, 4.5 sigma, sigma at its 90% upper bound (code) | | FLOORS | schematic, floor bench | the flag takes 4.5 sigma |
+| model's write-safe floor at dVp = 50 mV, 4.5 sigma (code) | | AGEDFLOORS | schematic, floor bench | the flag takes it at +dvp_mv=50 |
+| default write code under the 4.5-sigma floor (codes) | at least 0 | HEADROOM | schematic, floor bench | met (project row) |
+| controller's logic bench, all five corners' parameters at dVp 0 and 50 mV (failed checks) | 0 | 0 | | | | | RTL | met |
 | controller outputs unknown after reset (bits of 31, RTL and netlist) | 0 | 0 | | | | | RTL, netlist | met |
 | controller routed: DRC violations | 0 | 0 | | | | | routed | met |
 | controller: worst setup and hold slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate (ns) | at least 0 | 0.131, 0.389 | | | | | routed | met |
-| planted faults | caught | | | | | | | 5 of 5 caught |
+| planted faults | caught | | | | | | | FAULTS |
 
 The model and the transistors are compared at each corner's own supply, which is 1.62 V at
-ss, sf and fs. The planted faults, four in the macro's configuration and one in wl_core's,
-were all caught: a sense amplifier with one latch NMOS left at its first size (sense_offset,
-+294 mV at ff), a pass gate typed ten times long (wordline_before_sense, the word line 0.75 ns
-after the edge that fires sae at ss), the controller's leg thermometer one step high
-(logic_bench, 540 failed checks over the five corners' parameter files), blb0's write pass
-device put on the other column's select (timed_write_errors_ss, 1 cell in every sample), and a
-resistor unit left out of wl_core's layout (LVS).
+ss, sf and fs. Of the planted faults, five in the macro's configuration, one in wl_core's and one
+in the bit cell's, six were caught: a sense amplifier with one latch NMOS left at its first size
+(sense_offset), the controller's leg thermometer one step high (logic_bench), blb0's write pass
+device put on the other column's select (timed_write_errors_ss), a resistor unit left out of
+wl_core's layout (LVS) and a bitline contact left out of the bit cell's layout (LVS). The
+seventh, a pass gate typed ten times long in the schematic cell, is no longer seen by
+wordline_before_sense, because the macro's word lines now load the drawn cell's extraction; it
+is listed on the pending list as a miss until a layout version of it is made.
 
 The controller is the routed block at every level: the flow's final netlist with its SPEF
 capacitance is the controller of every transistor bench, the model bench and the timed write.
 The flow builds no clock tree and gives the inputs no port buffers. Every flop but first_cycle
 loads through one of five kit clock gates that drive their flops directly (doc/notes/controller.md,
 section Back on the power line). Against the block of 8b39308, whose tree and port delay cells
-cost 192.5 uW, the controller draws 159.9 uW at tt, still 10 uW over its 150 uW line after three
-recorded attempts, so that row is pending. The macro draws 329.3 uW against 400. Its retention
+cost 192.5 uW, the controller draws 160.0 uW at tt, still 10 uW over its 150 uW line after three
+recorded attempts, so that row is pending. The macro draws 326.2 uW against 400. Its retention
 share is 1.76 nA. The 34.1 nA reported before was mostly the averaging window's fault: it held
 the wake's pd edge, and the switching of the controller's power-down logic read as leakage
 (doc/notes/retention.md). At ss the clock reaches wle 0.99 ns and sae 1.00 ns after the clock
@@ -122,27 +132,37 @@ corner. The routed controller takes a 60 by 60 um die with 77 cells. It is timed
 45% and 55% high, and its worst setup slack, 0.131 ns at 55% high, comes at ss_n40C_1v60, a
 library 20 mV under the supply range.
 
-wl_core's area is 2067.4 um² (15.4 by 134.25 um). The read access and VDD_WL rows are met on
-the extracted core, as the specification asks. The half-selected SNM at sf, 166 mV, is the
-smallest stability margin. At code 0 the extracted VDD_WL reaches the word-line peak up to 2.1%
-of VDD below the schematic's, because its wiring and well load it more than the schematic's
-estimate (doc/notes/selector.md). The macro has no feedback amplifier and no self-biased block,
-so no stability or start-up row applies. doc/datasheet.md gives the code table per corner, the
-tester's code sweep and the area.
+wl_core's area is 2067.4 um² (15.4 by 134.25 um). The bit cell is drawn at 2.2 by 3.2 um and the
+16 by 16 array, with its word-line column and rail straps, takes 1924 um² (doc/notes/layout.md).
+The read access and VDD_WL rows are met on the extracted core and cells, as the specification
+asks. The drawn cell's wiring is 0.96 fF a cell on the word line against the old estimate of
+0.4 fF and 0.57 fF on each bitline against 0.64 fF, so the word line's lead over the edge that
+fires sae at ss fell from 0.26 to 0.10 ns and the split at sae at ss from 629 to 517 mV. The
+half-selected SNM at sf, 166 mV, is the smallest stability margin. At code 0 the extracted VDD_WL
+reaches the word-line peak up to 2.1% of VDD below the schematic's, because its wiring and well
+load it more than the schematic's estimate (doc/notes/selector.md). The macro has no feedback
+amplifier and no self-biased block, so no stability or start-up row applies. doc/datasheet.md
+gives the code table per corner, the tester's code sweep, aging and the area.
 
 The write-safe floor is the highest write code up to which every code keeps 10% of VDD of write
-margin at 4.5 sigma of the cell, a Gaussian extrapolation from the mean of 50 mismatch samples and
-the one-sided 90% upper confidence bound on their sigma (1.15 times the sample sigma), because the
-array holds 256 cells. It is code 6 at sf, 5 at tt, ss and ff, and 3 at fs, one code under the
-three-sigma floor, taken the same way, at every corner (doc/notes/write_margin.md,
-doc/datasheet.md). The floor bench takes the same floor from 50 samples of its own. The model raises
-write_unsafe above it, and the logic bench checks the flag against each corner's parameter file.
-The timed write writes both values at the floor code at ss and fs, from the controller's own
-edges and the stimulus generator's pins, on a reduced deck, and every written cell flipped at
-least 1.22 ns before its drive ended (wde's fall, which comes before the word line's), against
-the 0.05 ns that the settle sweep allows (doc/notes/timed_write.md). The shortest bench of each block was also run at five crossings of
-the specification's ranges before this issue's changes, outside CI, and every row held
-(doc/notes/crossings.md).
+margin at 4.5 sigma of the cell, in both write directions, a Gaussian extrapolation from the mean
+of 50 mismatch samples and the one-sided 90% upper confidence bound on their sigma (1.15 times
+the sample sigma), because the array holds 256 cells. The floor bench takes it from 50 samples of
+its own, each direction on its own statistics: code 6 at sf, 5 at tt and ff, 4 at ss and 3 at fs.
+The model raises write_unsafe above it, and the logic bench checks the flag against each corner's
+parameter file. The timed write writes both values at the floor code at ss and fs, from the
+controller's own edges and the stimulus generator's pins, on a reduced deck, and every written
+cell flipped at least TWMIN ns before its drive ended (wde's fall, which comes before the word
+line's), against the 0.05 ns that the settle sweep allows (doc/notes/timed_write.md).
+
+Aging is a threshold shift by stress state, dVp on the pull-up that holds 1 and on the selector's
+PMOS, dVp/4 on the cell's NMOS, because the kit has no aging model. At the design point of 50 mV,
+an assumption and not a process figure, the write-safe floor falls one code at ff, sf and fs
+(to 4, 5 and 2) and holds at tt and ss, the read SNM hardly moves and VDD_WL drifts by 1.2 mV at most (doc/notes/aging.md, the datasheet's Aging
+section). `make aging` runs the whole table outside CI.
+
+The shortest bench of each block was run at five crossings of the specification's ranges
+before the bit cell was drawn, outside CI, and every row held (doc/notes/crossings.md).
 
 The corners are tt (1.80 V, 25 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 125 C, low R
 and C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C). Read access is judged at 1.62 V at every

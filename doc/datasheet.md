@@ -120,7 +120,7 @@ Write margin (% of VDD), schematic, mean minus three sigma of 50 mismatch sample
 
 ![read SNM and write margin per code](datasheet_margins.png)
 
-The write-safe floor is the highest write code up to which every code keeps the 10% guard. It is stated at 4.5 sigma of the cell, because the array holds 256 cells: at three sigma about 29% of dies would have a cell beyond the figure, at 4.5 sigma about one in a thousand. The 4.5-sigma figures are a Gaussian extrapolation from the mean and sigma of the 50 samples, which reach only about 2.3 sigma on their own. The sigma of 50 samples is itself uncertain by about a tenth, so every floor, at three sigma and at 4.5 sigma, takes each code's sigma at its one-sided 90% upper confidence bound, 1.1536 times the sample sigma at 50 samples (sample sigma times the square root of 49 over 36.82, the lower 10% point of chi-square with 49 degrees of freedom). The two write-margin tables under mismatch are taken the same way, so each floor can be read off its table. They were printed by doc/plot_datasheet.py from the write-margin samples of the CI run above, and the CI run of commit f616318 gave the same figures. The write_margin row at the end and the SNM figures are not floors and keep the sample sigma. The model's write_unsafe output is raised for a write code above the 4.5-sigma floor of its corner, which the floor bench takes from 50 mismatch samples of its own.
+The write-safe floor is the highest write code up to which every code keeps the 10% guard. It is stated at 4.5 sigma of the cell, because the array holds 256 cells: at three sigma about 29% of dies would have a cell beyond the figure, at 4.5 sigma about one in a thousand. The 4.5-sigma figures are a Gaussian extrapolation from the mean and sigma of the 50 samples, which reach only about 2.3 sigma on their own. The sigma of 50 samples is itself uncertain by about a tenth, so every floor, at three sigma and at 4.5 sigma, takes each code's sigma at its one-sided 90% upper confidence bound, 1.1536 times the sample sigma at 50 samples (sample sigma times the square root of 49 over 36.82, the lower 10% point of chi-square with 49 degrees of freedom). The two write-margin tables under mismatch are taken the same way, so each floor can be read off its table. They were printed by doc/plot_datasheet.py from the write-margin samples of the CI run above, and the CI run of commit f616318 gave the same figures. The write_margin row at the end and the SNM figures are not floors and keep the sample sigma. These tables are the write-margin bench's direction alone, writing 0 over a stored 1. The model's write_unsafe output is raised for a write code above the 4.5-sigma floor of its corner, which the floor bench takes from 50 mismatch samples of its own in both directions, each direction on its own statistics. Writing the stored value back spreads a little more under mismatch, so the floor bench's floor is 4 at ss, one code under this table's, and the same as the table's at the other corners (doc/notes/write_margin.md, section The floor took one direction at time zero).
 
 Write margin (% of VDD), schematic, mean minus 4.5 sigma of the same 50 mismatch samples, sigma at its 90% upper bound (a Gaussian extrapolation):
 
