@@ -32,7 +32,7 @@ read code and a write code.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit CICOMMIT
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit bca5167
 (2026-12-25), pinned to two cores with `taskset -c 0,1`, with a read-only copy of shared/ beside
 it, an empty HOME and CI=true. It ran `signoff run` on the three configurations:
 signoff/bitcell.toml and signoff/wl_core.toml ended SIGNOFF PASS, and
@@ -98,9 +98,9 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 | model's VDD_WL at the peak against the transistors (%) | within 10 | 1.17 | 1.64 | 0.83 | 1.39 | 1.51 | model | met (project row) |
 | model's split at sae (mV) | at least 150 | 833 | 491 | 1179 | 735 | 608 | model | met (project row) |
 | model's word line at 90% ahead of the edge that fires sae (ns) | at least 0 | 0.97 | 0.10 | 1.17 | 0.78 | 0.76 | model | met (project row) |
-| model's write-safe floor, worse direction: nominal, 3 sigma, 4.5 sigma, sigma at its 90% upper bound (code) | | FLOORS | schematic, floor bench | the flag takes 4.5 sigma |
-| model's write-safe floor at dVp = 50 mV, 4.5 sigma (code) | | AGEDFLOORS | schematic, floor bench | the flag takes it at +dvp_mv=50 |
-| default write code under the 4.5-sigma floor (codes) | at least 0 | HEADROOM | schematic, floor bench | met (project row) |
+| model's write-safe floor, worse direction: nominal, 3 sigma, 4.5 sigma, sigma at its 90% upper bound (code) | | 7, 6, 5 | 7, 5, 4 | 7, 5, 5 | 7, 7, 6 | 5, 4, 3 | schematic, floor bench | the flag takes 4.5 sigma |
+| model's write-safe floor at dVp = 50 mV, 4.5 sigma (code) | | 5 | 4 | 4 | 5 | 2 | schematic, floor bench | the flag takes it at +dvp_mv=50 |
+| default write code under the 4.5-sigma floor (codes) | at least 0 | 5 | 4 | 5 | 6 | 3 | schematic, floor bench | met (project row) |
 | controller's logic bench, all five corners' parameters at dVp 0 and 50 mV (failed checks) | 0 | 0 | | | | | RTL | met |
 | controller outputs unknown after reset (bits of 31, RTL and netlist) | 0 | 0 | | | | | RTL, netlist | met |
 | controller routed: DRC violations | 0 | 0 | | | | | routed | met |

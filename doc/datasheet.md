@@ -154,7 +154,7 @@ The codes are chosen per part, or per lot, by sweeping them on the tester and ke
 2. Write code. With rcode at the value just found, write the checkerboard and its complement at wcode 0, then 1, and so on up to 7, and read back at the chosen rcode each time, at the lowest supply and the coldest temperature the tester reaches. The highest code at which every write passes is the limit. Use one code less even where every code passes, because a part's cell mismatch takes about one code of write margin, as the two write tables show. A lower write code is always safe for the written word but takes read SNM from the other word of the row, which the half-selected SNM row holds down to code 0 at every corner.
 3. Keep the chosen write code at or under the write-safe floor at 4.5 sigma in the table above. The model's write_unsafe output flags any code above it.
 
-`make code-sweep CORNER=ss` runs the same sweep on the model with the parameters of one corner (model/params/CORNER.params) and prints the chosen pair. On the model every read code passes at every corner, because the split at sae stays above 650 mV, so the sweep picks rcode 7. Its write codes keep one code under write_unsafe, which now sits at the 4.5-sigma floor, so it picks wcode 5 at sf, 4 at tt, ss and ff and 2 at fs, with the parameter files in model/params/ from the CI run above (2026-12-25).
+`make code-sweep CORNER=ss` runs the same sweep on the model with the parameters of one corner (model/params/CORNER.params) and prints the chosen pair. On the model every read code passes at every corner, because the split at sae stays above 650 mV, so the sweep picks rcode 7. Its write codes keep one code under write_unsafe, which now sits at the 4.5-sigma floor, so it picks wcode 5 at sf, 4 at tt and ff, 3 at ss and 2 at fs, with the parameter files in model/params/ from the CI run of bca5167 (2026-12-25, `make code-sweep CORNER=C` at each corner).
 
 `make code-sweep-transistors CORNER=ss` runs the read codes on transistors instead: the model bench's timed read at each code, outside CI. At ss, 1.62 V and -40 C (run outside CI on the netlists of the CI run of commit f9811a5, with the Yosys controller and a 50% clock, 15 CPU minutes; not rerun on the routed controller) every code passed:
 
