@@ -40,8 +40,8 @@ signoff/intwordlinesram.toml ended SIGNOFF OPEN, because three items are missed 
 pending list: the controller's share of the power (159.97 uW against its 150 uW line), the
 model's split at sae at fs (13.1% under the transistor read against a 10% limit) and the planted
 fault pass_gate_long, which edits the schematic cell that the macro no longer simulates. The run
-took CIMINUTES minutes (see CPU time below). The pending list also holds the two tiles that are not
-drawn yet. The view column says what was simulated:
+took 103.1 minutes (see CPU time below). The pending list also holds the two tiles that are not
+drawn yet and the 2-core budget, which the run missed. The view column says what was simulated:
 
 - extracted core and cells: wl_core (the selector and its drivers) and the bit cell as extracted
   from their layouts by Magic, capacitance only, and every other block as a hand-written
@@ -70,8 +70,8 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 | split at sae at ss, 8 mismatch samples (mV) | at least 150 | | 495 to 515 | | | | extracted core and cells | met (project row) |
 | VDD_WL at code 7, at the word-line peak (% of VDD) | 68 to 82 | 74.64 | 73.98 | 74.92 | 74.54 | 74.62 | extracted core | met |
 | smallest VDD_WL step between codes (mV) | at least 1 | 55.8 | 47.7 | 52.5 | 48.6 | 50.7 | extracted core | met |
-| wl_core alone: VDD_WL at code 7 (% of VDD) | 68 to 82 | WLC1 | extracted | met |
-| wl_core: settled VDD_WL, extracted against schematic (% of VDD) | at most 0.5 | WLC2 | extracted | met (project row) |
+| wl_core alone: VDD_WL at code 7 (% of VDD) | 68 to 82 | 74.64 | 73.98 | 74.92 | 74.54 | 74.62 | extracted | met |
+| wl_core: settled VDD_WL, extracted against schematic (% of VDD) | at most 0.5 | 0.12 | 0.27 | 0.06 | 0.20 | 0.11 | extracted | met (project row) |
 | wl_core: DRC (KLayout deck and Magic's full rules), LVS | no error, match | | | | | | layout | passed |
 | bit cell alone: read SNM at rcode, mean - 3 sigma of 50 (mV) | at least 50 | 414 | 393 | 375 | 290 | 449 | extracted | met |
 | bit cell and 16 x 16 array: DRC (KLayout deck and Magic's full rules), LVS | no error, match | | | | | | layout | passed |
@@ -81,7 +81,7 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 | write margin at wcode, mean - 3 sigma of 50 (% of VDD) | at least 10 | 33.6 | 33.2 | 31.9 | 36.7 | 27.0 | schematic | met (project row) |
 | aged write margin at the floor code, worse direction, dVp = 50 mV, mean - 3 sigma of 50 (% of VDD) | at least 10 | | | | | 14.7 (code 3) | schematic | met (project row) |
 | sense-amp offset, mean -/+ 3 sigma of 30 (mV) | within +-75 | -46, 39 | -39, 33 | -50, 41 | -48, 40 | -39, 33 | schematic | met (project row) |
-| timed write at the 4.5-sigma floor code, cell flip to the end of drive (wde's fall), 4 samples (ns) | at least 0.05 | | TWSS | | | 1.47 to 1.52 (code 3) | extracted core and cells | met (project row) |
+| timed write at the 4.5-sigma floor code, cell flip to the end of drive (wde's fall), 4 samples (ns) | at least 0.05 | | 1.20 to 1.25 (code 4) | | | 1.47 to 1.52 (code 3) | extracted core and cells | met (project row) |
 | timed write, written cells that did not flip, 4 samples | 0 | | 0 | | | 0 | extracted core and cells | met (project row) |
 | wake-up, pd release to valid data (ns) | at most 40 | 18.57 | 19.32 | 18.46 | 19.02 | 18.86 | extracted core and cells | met |
 | active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 326.2 | | | | | extracted core and cells | met |
@@ -105,15 +105,15 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 | controller outputs unknown after reset (bits of 31, RTL and netlist) | 0 | 0 | | | | | RTL, netlist | met |
 | controller routed: DRC violations | 0 | 0 | | | | | routed | met |
 | controller: worst setup and hold slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate (ns) | at least 0 | 0.131, 0.389 | | | | | routed | met |
-| planted faults | caught | | | | | | | FAULTS |
+| planted faults | caught | | | | | | | 5 of 6 caught; pass_gate_long missed, pending |
 
 The model and the transistors are compared at each corner's own supply, which is 1.62 V at
-ss, sf and fs. Of the planted faults, five in the macro's configuration, one in wl_core's and one
-in the bit cell's, six were caught: a sense amplifier with one latch NMOS left at its first size
+ss, sf and fs. Of the six planted faults, four in the macro's configuration, one in wl_core's and one
+in the bit cell's, five were caught: a sense amplifier with one latch NMOS left at its first size
 (sense_offset), the controller's leg thermometer one step high (logic_bench), blb0's write pass
 device put on the other column's select (timed_write_errors_ss), a resistor unit left out of
 wl_core's layout (LVS) and a bitline contact left out of the bit cell's layout (LVS). The
-seventh, a pass gate typed ten times long in the schematic cell, is no longer seen by
+sixth, a pass gate typed ten times long in the schematic cell, is no longer seen by
 wordline_before_sense, because the macro's word lines now load the drawn cell's extraction; it
 is listed on the pending list as a miss until a layout version of it is made.
 
@@ -152,7 +152,7 @@ its own, each direction on its own statistics: code 6 at sf, 5 at tt and ff, 4 a
 The model raises write_unsafe above it, and the logic bench checks the flag against each corner's
 parameter file. The timed write writes both values at the floor code at ss and fs, from the
 controller's own edges and the stimulus generator's pins, on a reduced deck, and every written
-cell flipped at least TWMIN ns before its drive ended (wde's fall, which comes before the word
+cell flipped at least 1.20 ns before its drive ended (wde's fall, which comes before the word
 line's), against the 0.05 ns that the settle sweep allows (doc/notes/timed_write.md).
 
 Aging is a threshold shift by stress state, dVp on the pull-up that holds 1 and on the selector's
@@ -313,41 +313,44 @@ targets:
 
 Elapsed time of each bench in the CI run above, pinned to two cores, with one ngspice thread a
 run and two runs at once, taken from the first and last file that each run wrote. The whole CI
-run took 61.4 minutes: 51.1 for the macro's rows, 7.0 for its planted faults, and the rest for
-the build, the unit tests and wl_core's configuration. The CI run of f616318, on the controller
-of 8b39308, took 77.1 minutes in the same way (64.2 and 9.0).
+run took 103.1 minutes, over the 100 minutes that the plan aims for on two cores, so the 2-core
+budget is on the pending list again. Until about 11:20 of that run, the leftovers of two earlier
+CI runs that had been stopped kept simulating on two other cores, so the figures up to the floor
+bench are somewhat high: the march took 14.3 minutes against 13.5 in the earlier run of 3e27ae0
+and 10.7 in the run of 279e018, on schematic cells.
 
 | bench | simulated | runs in CI | one tt run | all runs |
 |---|---|---|---|---|
-| march (64 accesses, 1 ns cap, trtol 20) | 1.29 us | 1 | 10.7 min | 10.7 min |
-| pattern (16 accesses, 1 ns cap, trtol 20) | 0.33 us | 5 | 3.1 min | 15.7 min |
-| wake (3 accesses, 100 ns in power-down, 250 ps cap, trtol 20) | 0.19 us | 5 | 83 s | 7.5 min |
-| read (one timed read from a preset state, 50 ps cap) | 18 ns | 13 (8 of them mismatch at ss) | 61 s | 13.5 min |
-| retention (4 accesses, 2 us in power-down, 10 ns cap, Gear) | 2.10 us | 2 | 1.8 min | 3.6 min |
-| power (8 accesses, 1 ns cap) | 0.17 us | 1 | 2.2 min | 2.2 min |
-| model (the read's block runs, one 18 ns read, Icarus) | | 5 | 73 s | 6.7 min |
-| floor (51 write-margin runs, 50 of them mismatch samples, eight SNM codes) | | 5 | 2.5 min | 11.4 min |
-| timed write (two writes on the reduced deck, one mismatch sample) | 37.75 ns | 8 (4 at ss, 4 at fs) | | 3.9 min |
-| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 38 s | 3.0 min |
-| snm (one mismatch sample) | DC sweeps | 250 | about 1 s | 5.2 min |
-| write margin (one mismatch sample, eight codes) | 8 ramps of 0.2 us | 250 | about 3 s | 10.6 min |
-| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 | about 2 s | 5.2 min |
-| logic (logic bench at five corners' parameters and reset test in Icarus) | | 1 | 1 s | 1 s |
-| flow (controller through OpenROAD, timed at four libraries and two duty ends) | | 1 | 85 s | 85 s |
-| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one, write_select_swapped) | | | | 7.0 min of wall time |
-| wl_core: drc, lvs, pex, its selector at every corner and its layout fault | | | | 1.8 min of wall time |
+| march (64 accesses, 1 ns cap, trtol 20) | 1.29 us | 1 | 14.3 min | 14.3 min |
+| pattern (16 accesses, 1 ns cap, trtol 20) | 0.33 us | 5 | 3.9 min | 21.2 min |
+| wake (3 accesses, 100 ns in power-down, 250 ps cap, trtol 20) | 0.19 us | 5 | 1.8 min | 10.8 min |
+| read (one timed read from a preset state, 50 ps cap) | 18 ns | 13 |  | 17.5 min |
+| retention (4 accesses, 2 us in power-down, 10 ns cap, Gear) | 2.10 us | 2 | 2.7 min | 5.5 min |
+| power (8 accesses, 1 ns cap) | 0.17 us | 1 | 3.3 min | 3.3 min |
+| model (the read's block runs, one 18 ns read, Icarus) |  | 5 | 1.9 min | 9.3 min |
+| floor (51 write-margin runs in both directions, 50 of them mismatch samples, their aged runs at 50 mV up to the floor, eight SNM codes) |  | 5 | 8.7 min | 43.8 min |
+| timed write (two writes on the reduced deck, one mismatch sample) | 37.75 ns | 8 |  | 5.4 min |
+| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 42 s | 3.6 min |
+| snm (one mismatch sample) | DC sweeps | 250 |  | 5.9 min |
+| snm_aged (one mismatch sample at sf, dVp = 50 mV) | DC sweeps | 50 |  | 84 s |
+| write margin (one mismatch sample, eight codes and the write code written back) | 9 ramps of 0.2 us | 250 |  | 15.4 min |
+| write_margin_aged (one mismatch sample at fs, dVp = 50 mV, both directions) | ramps of 0.2 us | 50 |  | 2.8 min |
+| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 |  | 6.8 min |
+| logic (logic bench at five corners' parameters, at dVp 0 and 50 mV, and reset test in Icarus) |  | 1 | 1 s | 1 s |
+| flow (controller through OpenROAD, timed at four libraries and two duty ends) |  | 1 | 90 s | 90 s |
+| bit cell: snm on the extracted cell (one mismatch sample) | DC sweeps | 250 | | 6.9 min |
+| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one, write_select_swapped) | | | | 10.5 min of wall time |
+| wl_core: drc, lvs, pex, its selector at every corner and its layout fault | | | | 2.5 min of wall time |
+| bitcell: drc, lvs and pex of the cell and the array, its row at every corner and its layout fault | | | | 3.5 min of wall time |
 
-The macro benches (march, pattern, wake, read, retention, power and the model bench) sum to 59.9
-minutes over their run folders, against 80.4 in the run of f616318. The circuits and the benches'
-settings did not change between the two runs except for the controller, whose netlist went from
-105 to 77 cells and whose supply draws 17% less in the power bench, and the timed write, which now ends two cycles after
-its last write. The whole-macro decks and the timed write run ngspice's KLU solver with the
-operating point sent straight to gmin stepping (`.option klu noopiter`, doc/notes/benches.md).
-
-The march, at 10.7 minutes in one run, is the longest single bench. A larger time-step cap or a
-looser trtol did not save 15% of its time, so its deck is unchanged (doc/notes/benches.md,
-section Time step of the march). Most of a short macro run is still set-up and operating point,
-which doc/notes/benches.md breaks down.
+The macro benches (march, pattern, wake, read, retention, power and the model bench) sum to 82.0
+minutes over their run folders, against 59.9 in the run of 279e018. The drawn cells cost about a
+quarter more in every whole-macro run, because each of the 256 extracted cells brings 21 wiring
+capacitors. The floor bench is now the largest item, 43.8 minutes: it writes both directions at
+every code in each of its 50 samples and then the aged samples at 50 mV up to the floor, about
+three times its runs before. The whole-macro decks and the timed write run ngspice's KLU solver
+with the operating point sent straight to gmin stepping (`.option klu noopiter`,
+doc/notes/benches.md).
 
 A whole-macro run takes 2.2 to 2.5 GB of memory, with or without mismatch, so eight at once need
 about 20 GB.
@@ -364,7 +367,7 @@ about 20 GB.
 | flow/ | the OpenROAD flow's configuration, constraints, scripts and the reader of its reports |
 | benches/ | ngspice decks, the default code pair, the stimulus generator with its output in stim/, the model bench's block decks in model/, and design.toml for runs outside CI |
 | measure/ | the figures computed from the decks' tables, with tests in tests/ |
-| layout/ | wl_core.tcl, the Magic script that draws wl_core, and the script that plots it |
+| layout/ | the Magic scripts that draw wl_core, the bit cell and the array, and the script that plots them |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| signoff/ | the locked limits, the three configurations and the pending list |
 | doc/ | the datasheet with its plots and their script, design review table, notes on design failures, the layout plot |

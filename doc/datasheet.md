@@ -2,7 +2,7 @@
 
 intwordlinesram is a 256-bit synchronous SRAM hard macro on SKY130, 32 words of 8 bits, for one supply of 1.62 to 1.98 V and -40 to 125 C. It takes one access every four cycles of a clock of up to 200 MHz and keeps its data in power-down with the clock stopped. Its word lines run from VDD_WL, a node that a resistor-ratioed divider sets to one of eight levels between VDD and about 75% of VDD. The level is chosen per access by a 3-bit read code and a 3-bit write code. A higher code gives a lower word line, which makes a read disturb the cell less (more read SNM) but writes harder (less write margin).
 
-Every figure here names its view: the model (the real-number model's bench), the schematic (block benches on hand-written cells), or the extracted core (the whole macro on transistors with wl_core, the selector and its word-line drivers, extracted from its layout). They come from the CI run of commit 279e018 (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-25) unless the text says otherwise. The controller is the routed block with its wiring capacitance, and every bench runs the clock 55% high.
+Every figure here names its view: the model (the real-number model's bench), the schematic (block benches on hand-written cells), or the extracted core (the whole macro on transistors with wl_core, the selector and its word-line drivers, extracted from its layout). The extracted core and cells view also takes the bit cell extracted from its layout in every cell of the array. They come from the CI run of commit bca5167 (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-25) unless the text says otherwise. The controller is the routed block with its wiring capacitance, and every bench runs the clock 55% high.
 
 ## Ports
 
@@ -58,22 +58,22 @@ pd is taken at the first rising edge at which no access is in progress or being 
 
 VDD_WL is set by the divider's legs: code n turns on n of seven legs, and each leg lowers VDD_WL by about 3.4% of VDD. The levels below are at the word-line peak of a read from an idle VDD_WL, on the extracted core (model bench's word-line run).
 
-VDD_WL at the word-line peak (% of VDD), extracted core:
+VDD_WL at the word-line peak (% of VDD), extracted core and cells:
 
 | code | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 0 | 97.79 | 96.94 | 97.19 | 97.33 | 97.96 |
-| 1 | 94.64 | 93.91 | 94.52 | 94.26 | 94.78 |
-| 2 | 91.44 | 90.79 | 91.56 | 91.12 | 91.54 |
-| 3 | 88.19 | 87.59 | 88.41 | 87.91 | 88.26 |
-| 4 | 84.88 | 84.33 | 85.14 | 84.65 | 84.93 |
-| 5 | 81.52 | 80.99 | 81.79 | 81.34 | 81.55 |
-| 6 | 78.09 | 77.56 | 78.36 | 77.95 | 78.10 |
-| 7 | 74.58 | 74.02 | 74.85 | 74.49 | 74.57 |
+| 0 | 97.45 | 96.52 | 97.00 | 96.95 | 97.63 |
+| 1 | 94.34 | 93.52 | 94.32 | 93.92 | 94.48 |
+| 2 | 91.17 | 90.43 | 91.36 | 90.80 | 91.28 |
+| 3 | 87.94 | 87.26 | 88.23 | 87.63 | 88.02 |
+| 4 | 84.67 | 84.02 | 84.98 | 84.40 | 84.72 |
+| 5 | 81.33 | 80.70 | 81.65 | 81.12 | 81.36 |
+| 6 | 77.93 | 77.28 | 78.24 | 77.76 | 77.93 |
+| 7 | 74.44 | 73.72 | 74.75 | 74.33 | 74.42 |
 
 ![VDD_WL per code at the five corners](datasheet_vddwl.png)
 
-The plot was drawn by doc/plot_datasheet.py from the CI run of commit c6205cc. Its VDD_WL figures differ from the table's by at most 0.04% of VDD, so it was not redrawn. The margins plot below was drawn from the CI run of commit f616318, whose SNM and write-margin figures are the table's.
+The plot was drawn by doc/plot_datasheet.py from the CI run of commit c6205cc. Its VDD_WL figures lie up to 0.42% of VDD above the table's, which loads the word lines with the drawn cells, and it was not redrawn. The margins plot below was drawn from the CI run of commit f616318, whose SNM and write-margin figures are the table's.
 
 The read SNM and the write margin per code are taken on the schematic. The SNM is the butterfly margin of a cell whose word line sits at VDD_WL of the code and whose bitlines are at VDD. The write margin is the bitline voltage, in % of VDD, at which a cell holding 1 flips while its word line is at VDD_WL of the code. A write must keep a margin of 10% of VDD, the guard. Both are nominal (no mismatch) per code. The write margin under cell mismatch (mean minus three and 4.5 sigma of 50 samples, with sigma at its upper confidence bound) is given as well, from the write-margin bench, which runs every code in each sample. The read SNM under mismatch is held at the read code by its row (the table at the end).
 
@@ -99,7 +99,7 @@ Write margin (% of VDD), schematic, no mismatch:
 | 2 | 31.2 | 30.6 | 29.7 | 34.9 | 24.6 |
 | 3 | 27.8 | 27.0 | 26.2 | 30.7 | 20.8 |
 | 4 | 23.9 | 23.4 | 22.6 | 27.7 | 17.3 |
-| 5 | 20.5 | 19.7 | 19.1 | 24.2 | 13.5 |
+| 5 | 20.5 | 19.7 | 19.0 | 24.2 | 13.5 |
 | 6 | 16.7 | 15.9 | 15.5 | 20.3 | 9.8 |
 | 7 | 13.2 | 12.2 | 11.9 | 16.7 | 6.1 |
 | write-safe floor | 7 | 7 | 7 | 7 | 5 |
@@ -113,7 +113,7 @@ Write margin (% of VDD), schematic, mean minus three sigma of 50 mismatch sample
 | 2 | 26.0 | 25.0 | 24.4 | 29.0 | 18.8 |
 | 3 | 22.4 | 21.5 | 21.0 | 25.4 | 15.1 |
 | 4 | 18.8 | 17.8 | 17.5 | 22.0 | 11.4 |
-| 5 | 15.2 | 14.3 | 14.1 | 18.4 | 7.8 |
+| 5 | 15.2 | 14.3 | 14.0 | 18.4 | 7.8 |
 | 6 | 11.6 | 10.6 | 10.6 | 15.0 | 4.2 |
 | 7 | 8.1 | 7.0 | 7.1 | 11.4 | 0.5 |
 | write-safe floor | 6 | 6 | 6 | 7 | 4 |
@@ -127,7 +127,7 @@ Write margin (% of VDD), schematic, mean minus 4.5 sigma of the same 50 mismatch
 | code | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | 0 | 30.0 | 29.6 | 28.2 | 32.9 | 23.3 |
-| 1 | 26.8 | 25.8 | 25.0 | 29.2 | 19.5 |
+| 1 | 26.8 | 25.8 | 24.9 | 29.2 | 19.5 |
 | 2 | 23.3 | 22.2 | 21.7 | 26.1 | 15.8 |
 | 3 | 19.7 | 18.8 | 18.4 | 22.5 | 12.3 |
 | 4 | 16.1 | 15.1 | 15.0 | 19.2 | 8.6 |
@@ -140,8 +140,8 @@ The read SNM under mismatch, at the read code, and the half-selected SNM at the 
 
 | SNM (mV), schematic, 50 mismatch samples | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| read SNM at rcode, mean - 3 sigma | 396 | 375 | 359 | 273 | 428 |
-| read SNM at rcode, mean - 4.5 sigma | 354 | 338 | 315 | 231 | 388 |
+| read SNM at rcode, mean - 3 sigma | 417 | 395 | 379 | 292 | 450 |
+| read SNM at rcode, mean - 4.5 sigma | 386 | 368 | 345 | 260 | 421 |
 | half-selected SNM at wcode, mean - 3 sigma | 259 | 239 | 223 | 166 | 293 |
 | half-selected SNM at wcode, mean - 4.5 sigma | 230 | 213 | 189 | 134 | 265 |
 
@@ -201,7 +201,7 @@ The read SNM barely moves. The pull-up's shift alone costs about 7 mV at tt, and
 | ff | -0.1 | -0.2 | -0.2 | -0.3 | -0.4 | -0.4 | -0.5 |
 | fs | -0.1 | -0.3 | -0.4 | -0.5 | -0.6 | -0.7 | -0.7 |
 
-Code 0 has no leg on and sits at VDD. The two aged rows of the specification's design point, in the CI run above, mean minus three sigma of 50 samples: the read SNM at rcode 7 at sf and the write margin at the floor code at fs (code 3), the worse direction. At 4.5 sigma the aged read SNM at sf keeps 214 mV, and at fs code 3 writing back keeps only 9.9% of VDD against the 10% guard, which is why the floor at fs falls to code 2 at 50 mV while the row at three sigma holds.
+Code 0 has no leg on and sits at VDD. In the CI run of bca5167 the two aged rows of the specification's design point gave 295 mV for the read SNM at rcode 7 at sf and 14.7% of VDD for the write margin at the floor code at fs (code 3), in the worse direction of each sample, both mean minus three sigma of 50 samples. At 4.5 sigma the aged read SNM at sf keeps 214 mV, and at fs code 3 writing back keeps only 9.9% of VDD against the 10% guard, which is why the floor at fs falls to code 2 at 50 mV while the row at three sigma holds.
 
 In the field, the tester's code sweep of the previous section is rerun and the codes it gives are taken, as the reference paper (Word-Line Power Supply Selector for Stability Improvement of Embedded SRAMs in High Reliability Applications) proposes for operation and aging. A user who has an aging figure for the process can read the end-of-life codes from the budget per code in doc/notes/aging_table.md, which `make aging` writes.
 
@@ -224,40 +224,43 @@ wl_core, the bit cell with its array and the controller are laid out. The column
 
 | figure | limit | value, worst corner | view |
 |---|---|---|---|
-| read access at 1.62 V, every corner | at most 12 ns | 6.71 ns (ss) | extracted core |
-| read access at ss, 8 mismatch samples | at most 12 ns | 6.79 ns | extracted core |
-| read access, stretch | at most 8 ns | 6.71 ns (ss) | extracted core |
-| read SNM at the read code, mean - 3 sigma of 50 | at least 50 mV | 273 mV (sf) | schematic |
-| VDD_WL at code 7 at the word-line peak, untrimmed | 68 to 82% of VDD | 74.20 to 74.98% | extracted core |
-| VDD_WL monotonic over the eight codes, smallest step | at least 1 mV | 48.2 mV (ss) | extracted core |
-| wake-up, pd release to valid data | at most 40 ns | 19.33 ns (ss) | extracted core |
-| active power, alternating reads and writes at 50 MHz, tt | at most 400 uW | 329.3 uW | extracted core |
-| retention current in power-down, tt | at most 100 nA | 6.42 nA | extracted core |
-| retention current at ff, 1.98 V, 125 C, stretch | at most 2000 nA | 281 nA | extracted core |
-| march over all 32 words, tt | 0 wrong bits | 0 | extracted core |
-| write and read pattern, every corner | 0 wrong bits | 0 | extracted core |
-| model's read access against the transistors | within 15% | -0.79% (ss) | model |
-| controller's self-checking bench, with each corner's parameters | 0 failed checks | 0 of 5 x 903 | RTL |
+| read access at 1.62 V, every corner | at most 12 ns | 6.75 ns (ss) | extracted core and cells |
+| read access at ss, 8 mismatch samples | at most 12 ns | 6.80 ns | extracted core and cells |
+| read access, stretch | at most 8 ns | 6.75 ns (ss) | extracted core and cells |
+| read SNM at the read code, mean - 3 sigma of 50 | at least 50 mV | 292 mV (sf) | schematic |
+| VDD_WL at code 7 at the word-line peak, untrimmed | 68 to 82% of VDD | 73.98 to 74.92% | extracted core and cells |
+| VDD_WL monotonic over the eight codes, smallest step | at least 1 mV | 47.7 mV (ss) | extracted core and cells |
+| wake-up, pd release to valid data | at most 40 ns | 19.32 ns (ss) | extracted core and cells |
+| active power, alternating reads and writes at 50 MHz, tt | at most 400 uW | 326.2 uW | extracted core and cells |
+| retention current in power-down, tt | at most 100 nA | 6.41 nA | extracted core and cells |
+| retention current at ff, 1.98 V, 125 C, stretch | at most 2000 nA | 281 nA | extracted core and cells |
+| march over all 32 words, tt | 0 wrong bits | 0 | extracted core and cells |
+| write and read pattern, every corner | 0 wrong bits | 0 | extracted core and cells |
+| model's read access against the transistors | within 15% | -1.26% (ss) | model |
+| controller's self-checking bench, with each corner's parameters at dVp 0 and 50 mV | 0 failed checks | 0 | RTL |
 | outputs unknown after reset | 0 | 0 of 31 bits, RTL and netlist | RTL, netlist |
 | controller routed, DRC violations | 0 | 0 | routed |
 | worst setup slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate | at least 0 ns | 0.131 ns (ss_n40C_1v60, 55% high) | routed |
 | worst hold slack, same libraries and duty ends | at least 0 ns | 0.389 ns (ff_n40C_1v95) | routed |
-| smallest bitline split at sae in the timed read, every corner | at least 150 mV | 629 mV (ss) | extracted core |
-| the same at ss, 8 mismatch samples | at least 150 mV | 594 mV | extracted core |
+| smallest bitline split at sae in the timed read, every corner | at least 150 mV | 517 mV (ss) | extracted core and cells |
+| the same at ss, 8 mismatch samples | at least 150 mV | 495 mV | extracted core and cells |
 | half-selected SNM at the write code, mean - 3 sigma of 50 | at least 50 mV | 166 mV (sf) | schematic |
 | write margin at the write code, mean - 3 sigma of 50 | at least 10% of VDD | 27.0% (fs) | schematic |
 | sense amplifier offset, mean -/+ 3 sigma of 30 | within +-75 mV | -49.7 / +41.5 mV (ff) | schematic |
-| timed write at the floor code, cell flip to the end of drive, 4 samples (ss code 5, fs code 3) | at least 0.05 ns | 1.22 ns (ss) | extracted core |
-| timed write, cells not written | 0 | 0 | extracted core |
-| model's split at sae against the transistors | within 10% | -6.7% (fs) | model |
-| model's word line at 90% against the transistors | within 10% | +2.1% (fs) | model |
-| model's VDD_WL at the peak against the transistors | within 10% | +1.3% (ss) | model |
-| model's split at sae | at least 150 mV | 645 mV (ss) | model |
-| model's word line at 90% ahead of the edge that fires sae | at least 0 ns | 0.26 ns (ss) | model |
-| controller's share of the active power, tt | at most 150 uW (its budget line) | 159.9 uW, missed and pending | extracted core |
-| controller's share of the retention current, tt | at most 20 nA (its budget line) | 1.76 nA | extracted core |
+| timed write at the floor code, cell flip to the end of drive, 4 samples (ss code 4, fs code 3) | at least 0.05 ns | 1.20 ns (ss) | extracted core and cells |
+| timed write, cells not written | 0 | 0 | extracted core and cells |
+| model's split at sae against the transistors | within 10% | -13.1% (fs), missed and pending | model |
+| model's word line at 90% against the transistors | within 10% | +1.5% (fs) | model |
+| model's VDD_WL at the peak against the transistors | within 10% | +1.6% (ss) | model |
+| model's split at sae | at least 150 mV | 491 mV (ss) | model |
+| model's word line at 90% ahead of the edge that fires sae | at least 0 ns | 0.10 ns (ss) | model |
+| controller's share of the active power, tt | at most 150 uW (its budget line) | 160.0 uW, missed and pending | extracted core and cells |
+| controller's share of the retention current, tt | at most 20 nA (its budget line) | 1.76 nA | extracted core and cells |
+| aged read SNM at the read code, sf, dVp = 50 mV, mean - 3 sigma of 50 | at least 50 mV | 295 mV | schematic |
+| aged write margin at the floor code, fs (code 3), dVp = 50 mV, worse direction, mean - 3 sigma of 50 | at least 10% of VDD | 14.7% | schematic |
+| bit cell alone: read SNM at the read code, mean - 3 sigma of 50 | at least 50 mV | 290 mV (sf) | extracted |
 
-Every value in this table comes from the CI run of commit 279e018 (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-25), in which the macro's configuration met every row but controller_power, which is on the pending list. The first twelve rows are the specification's binding and stretch rows on the circuit, then come its rows on the model and the logic, and the rows from the split at sae down are the project's own. Every bench runs the clock 55% high.
+Every value in this table comes from the CI run of commit bca5167 (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-25), in which the macro's configuration met every row but controller_power and model_split at fs, which are on the pending list. The first twelve rows are the specification's binding and stretch rows on the circuit, then come its rows on the model and the logic, and the rows from the split at sae down are the project's own. Every bench runs the clock 55% high.
 
 The kit's sky130_fd_sc_hd libraries stop at 100 C, so the controller's timing at 125 C is not covered by the flow's corners. The transistor benches run the controller's netlist at 125 C at ff and sf.
 
