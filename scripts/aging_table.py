@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import samples  # noqa: E402
+from measure import samples, write_margin  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -127,16 +127,6 @@ def grid(sampled, names, corner):
     return found
 
 
-def floor(values, limit=WRITE_GUARD_PCT):
-    """Highest code up to which every code keeps the limit, or -1 where code 0 misses it."""
-    highest = -1
-    for code, value in enumerate(values):
-        if value < limit:
-            break
-        highest = code
-    return highest
-
-
 def budget(values, limit):
     """Smallest shift in mV at which the figure falls under its limit, None if it never does, or 0 at time zero."""
     for shift in sorted(values):
@@ -204,7 +194,7 @@ def report(root):
                 continue
             grids[(title, corner)] = values
             if sampled is write_sampled:
-                floors[corner] = {shift: floor(values[shift], limit) for shift in values}
+                floors[corner] = {shift: write_margin.safe_floor(values[shift], limit) for shift in values}
             parts.append(f"{title[0].upper()}{title[1:]} at {corner}, mean - {SIGMA:g} sigma of "
                          f"{' or '.join(map(str, counts(sampled)))} mismatch samples, sigma at its one-sided "
                          f"{100 * samples.SIGMA_CONFIDENCE:g}% upper bound\n\n"
