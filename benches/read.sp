@@ -20,14 +20,14 @@ xdut clk rst_n cs we addr4 addr3 addr2 addr1 addr0 din7 din6 din5 din4 din3 din2
 + vdd 0 intwordlinesram
 
 .save v(xdut.xcore.sae) v(xdut.xcore.wl10) v(xdut.xcore.dec_n10) v(xdut.xcore.vdd_wl)
-.save v(xdut.xcore.xcolumn.sbl0) v(xdut.xcore.xcolumn.sblb0)
-.save v(xdut.xcore.xcolumn.sbl1) v(xdut.xcore.xcolumn.sblb1)
-.save v(xdut.xcore.xcolumn.sbl2) v(xdut.xcore.xcolumn.sblb2)
-.save v(xdut.xcore.xcolumn.sbl3) v(xdut.xcore.xcolumn.sblb3)
-.save v(xdut.xcore.xcolumn.sbl4) v(xdut.xcore.xcolumn.sblb4)
-.save v(xdut.xcore.xcolumn.sbl5) v(xdut.xcore.xcolumn.sblb5)
-.save v(xdut.xcore.xcolumn.sbl6) v(xdut.xcore.xcolumn.sblb6)
-.save v(xdut.xcore.xcolumn.sbl7) v(xdut.xcore.xcolumn.sblb7)
+.save v(xdut.xcore.xcolumn.xslice0.sbl) v(xdut.xcore.xcolumn.xslice0.sblb)
+.save v(xdut.xcore.xcolumn.xslice1.sbl) v(xdut.xcore.xcolumn.xslice1.sblb)
+.save v(xdut.xcore.xcolumn.xslice2.sbl) v(xdut.xcore.xcolumn.xslice2.sblb)
+.save v(xdut.xcore.xcolumn.xslice3.sbl) v(xdut.xcore.xcolumn.xslice3.sblb)
+.save v(xdut.xcore.xcolumn.xslice4.sbl) v(xdut.xcore.xcolumn.xslice4.sblb)
+.save v(xdut.xcore.xcolumn.xslice5.sbl) v(xdut.xcore.xcolumn.xslice5.sblb)
+.save v(xdut.xcore.xcolumn.xslice6.sbl) v(xdut.xcore.xcolumn.xslice6.sblb)
+.save v(xdut.xcore.xcolumn.xslice7.sbl) v(xdut.xcore.xcolumn.xslice7.sblb)
 .tran 50p 18n 0 50p
 
 .control
@@ -37,22 +37,22 @@ let sae = v(xdut.xcore.sae)
 let wl = v(xdut.xcore.wl10)
 let dec_n = v(xdut.xcore.dec_n10)
 let vdd_wl = v(xdut.xcore.vdd_wl)
-let sbl0 = v(xdut.xcore.xcolumn.sbl0)
-let sblb0 = v(xdut.xcore.xcolumn.sblb0)
-let sbl1 = v(xdut.xcore.xcolumn.sbl1)
-let sblb1 = v(xdut.xcore.xcolumn.sblb1)
-let sbl2 = v(xdut.xcore.xcolumn.sbl2)
-let sblb2 = v(xdut.xcore.xcolumn.sblb2)
-let sbl3 = v(xdut.xcore.xcolumn.sbl3)
-let sblb3 = v(xdut.xcore.xcolumn.sblb3)
-let sbl4 = v(xdut.xcore.xcolumn.sbl4)
-let sblb4 = v(xdut.xcore.xcolumn.sblb4)
-let sbl5 = v(xdut.xcore.xcolumn.sbl5)
-let sblb5 = v(xdut.xcore.xcolumn.sblb5)
-let sbl6 = v(xdut.xcore.xcolumn.sbl6)
-let sblb6 = v(xdut.xcore.xcolumn.sblb6)
-let sbl7 = v(xdut.xcore.xcolumn.sbl7)
-let sblb7 = v(xdut.xcore.xcolumn.sblb7)
+let sbl0 = v(xdut.xcore.xcolumn.xslice0.sbl)
+let sblb0 = v(xdut.xcore.xcolumn.xslice0.sblb)
+let sbl1 = v(xdut.xcore.xcolumn.xslice1.sbl)
+let sblb1 = v(xdut.xcore.xcolumn.xslice1.sblb)
+let sbl2 = v(xdut.xcore.xcolumn.xslice2.sbl)
+let sblb2 = v(xdut.xcore.xcolumn.xslice2.sblb)
+let sbl3 = v(xdut.xcore.xcolumn.xslice3.sbl)
+let sblb3 = v(xdut.xcore.xcolumn.xslice3.sblb)
+let sbl4 = v(xdut.xcore.xcolumn.xslice4.sbl)
+let sblb4 = v(xdut.xcore.xcolumn.xslice4.sblb)
+let sbl5 = v(xdut.xcore.xcolumn.xslice5.sbl)
+let sblb5 = v(xdut.xcore.xcolumn.xslice5.sblb)
+let sbl6 = v(xdut.xcore.xcolumn.xslice6.sbl)
+let sblb6 = v(xdut.xcore.xcolumn.xslice6.sblb)
+let sbl7 = v(xdut.xcore.xcolumn.xslice7.sbl)
+let sblb7 = v(xdut.xcore.xcolumn.xslice7.sblb)
 set wr_singlescale
 set wr_vecnames
 wrdata read.dat v(clk) v(vdd) v(pd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) sae wl dec_n vdd_wl sbl0 sblb0 sbl1 sblb1 sbl2 sblb2 sbl3 sblb3 sbl4 sblb4 sbl5 sblb5 sbl6 sblb6 sbl7 sblb7

@@ -191,7 +191,7 @@ def initial_lines(latched=0):
             lines.append(f".ic v(xdut.xcore.xarray.xr{row}c{column}.{low})=0")
     for bit in range(8):
         low = "qb" if (latched >> bit) & 1 else "q"
-        lines.append(f".ic v(xdut.xcore.xcolumn.xol{bit}.{low})=0")
+        lines.append(f".ic v(xdut.xcore.xcolumn.xslice{bit}.xol.{low})=0")
     return lines
 
 

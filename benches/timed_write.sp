@@ -8,7 +8,6 @@ Timed write at the write code, reduced deck, clock 55% high
 * at the start, and two writes turn each of them over, so both
 * directions are written, one in each column of the pair.
 
-.include $ROOT/netlist/decoder.spice
 .include $ROOT/build/controller.spice
 .include $ROOT/benches/codes.inc
 .include $ROOT/benches/stim/timed_write.inc

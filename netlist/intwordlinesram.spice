@@ -4,7 +4,6 @@
 
 .include $ROOT/netlist/array.spice
 .include $ROOT/netlist/column.spice
-.include $ROOT/netlist/decoder.spice
 .include $ROOT/build/controller.spice
 
 .subckt intwordlinesram_core clk rst_n cs we addr4 addr3 addr2 addr1 addr0 din7

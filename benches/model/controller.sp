@@ -1,7 +1,6 @@
 Controller delays of a read, loaded by the decoder, the drawn core and the sense amplifiers
 
 .include $ROOT/build/controller.spice
-.include $ROOT/netlist/decoder.spice
 .include $ROOT/benches/codes.inc
 .include $ROOT/benches/clock.inc
 

@@ -9,16 +9,6 @@ xheader dec_sleep vdd vdd_dec decoder_header
 xpredecode_a row0 row1 wle pa0 pa1 pa2 pa3 vdd_dec vss predecoder
 xpredecode_b row2 row3 vdd_dec pb0 pb1 pb2 pb3 vdd_dec vss predecoder
 
-* predecoded lines run past the 16 rows, about 40 um at 0.2 fF/um
-cpa0 pa0 vss 8f
-cpa1 pa1 vss 8f
-cpa2 pa2 vss 8f
-cpa3 pa3 vss 8f
-cpb0 pb0 vss 8f
-cpb1 pb1 vss 8f
-cpb2 pb2 vss 8f
-cpb3 pb3 vss 8f
-
 * row gates, row r takes pa[r%4] and pb[r/4]
 xgate0 pa0 pb0 dec_n0 vdd_dec vss row_gate
 xgate1 pa1 pb0 dec_n1 vdd_dec vss row_gate
