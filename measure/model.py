@@ -133,7 +133,7 @@ def sense_slope(table):
     time = table["time"]
     level = table["v(wl)"][-1]
     start = first(crossings(time, table["v(wl)"], level / 2, True), "the word line's 50% point")
-    split = [low - high for high, low in zip(table["v(sbl)"], table["v(sblb)"])]
+    split = [low - high for high, low in zip(table["sbl"], table["sblb"])]
     offset = value_at(time, split, start)
     target = SLOPE_SHARE * supply(table)
     reached = first(crossings(time, [value - offset for value in split], target, True, start),

@@ -125,7 +125,7 @@ def test_clock_pins_without_the_subcircuit_fail():
 
 def bitline_table(path, level, slope, settled, offset=0.0, rising=True):
     """Word line to level at 3 ns; split = settled (1 - exp(-slope t / settled)) after its 50% point."""
-    columns = {name: [] for name in ("time", "v(vdd)", "v(wl)", "v(sbl)", "v(sblb)")}
+    columns = {name: [] for name in ("time", "v(vdd)", "v(wl)", "sbl", "sblb")}
     start = 3.1
     for step in range(int(8 / STEP) + 1):
         when = step * STEP
@@ -136,8 +136,8 @@ def bitline_table(path, level, slope, settled, offset=0.0, rising=True):
         columns["v(vdd)"].append(VDD)
         columns["v(wl)"].append(level * ramp(when, 3.0, 0.2))
         low, high = VDD + offset - split, VDD + offset
-        columns["v(sbl)"].append(low if rising else high)
-        columns["v(sblb)"].append(high if rising else low)
+        columns["sbl"].append(low if rising else high)
+        columns["sblb"].append(high if rising else low)
     write_table(path, columns)
     return read(path)
 

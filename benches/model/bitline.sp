@@ -1,10 +1,9 @@
 Sense-line split slope per volt of word-line overdrive, one bit slice
 
-* One data bit of the column: both bitline pairs with their 16 cells, the
-* precharge, the 2:1 mux with half 1 selected as for address 21, the write
-* driver off and the sense amplifier waiting. Row 10 is read, and its cell in
-* column 1 holds 0, so sbl falls. The word line rises at 3 ns with a 200 ps
-* edge to a share of VDD, which alterparam sweeps over the codes' range.
+* One data bit of the column: both bitline pairs with their 16 cells and one
+* column slice, its mux on half 1 as for address 21. Row 10 is read, and its
+* cell in column 1 holds 0, so sbl falls. The word line rises at 3 ns with a
+* 200 ps edge to a share of VDD, which alterparam sweeps over the codes' range.
 .param share=1.0
 
 vvdd vdd 0 {vdd}
@@ -17,21 +16,8 @@ rrsel1 rsel_n1_src rsel_n1 200
 vwl wl_src 0 pwl(0 0 3n 0 3.2n {share*vdd})
 rwl wl_src wl 100
 
-xpre0 bl0 blb0 pre_n vdd precharge
-xpre1 bl1 blb1 pre_n vdd precharge
-xmux bl0 blb0 bl1 blb1 rsel_n0 rsel_n1 0 0 sbl sblb wbl wblb 0 vdd column_mux
-xwd 0 0 wbl wblb vdd 0 write_driver
-xsa sbl sblb 0 s_n r_n vdd 0 sense_amp
-
-* wire, as in the column periphery
-cbl0 bl0 0 1.2f
-cblb0 blb0 0 1.2f
-cbl1 bl1 0 1.2f
-cblb1 blb1 0 1.2f
-csbl sbl 0 2f
-csblb sblb 0 2f
-cwbl wbl 0 2f
-cwblb wblb 0 2f
+* the column slice, write driver off and sense amplifier waiting
+xslice bl0 blb0 bl1 blb1 pre_n rsel_n0 rsel_n1 0 0 0 0 0 dout vdd 0 column_slice
 
 * word-line wiring of a drawn row, from the array's extraction
 cwl wl 0 15.4f
@@ -79,7 +65,7 @@ xr15c1 bl1 blb1 0 vdd 0 bitcell
 .ic v(xr8c1.qb)=0 v(xr9c1.q)=0 v(xr10c1.q)=0 v(xr11c1.q)=0
 .ic v(xr12c1.qb)=0 v(xr13c1.q)=0 v(xr14c1.qb)=0 v(xr15c1.q)=0
 
-.save v(vdd) v(wl) v(sbl) v(sblb)
+.save v(vdd) v(wl) v(xslice.sbl) v(xslice.sblb)
 
 .control
 set num_threads=1
@@ -89,7 +75,9 @@ foreach level 0.7 1.0
   alterparam share = $level
   reset
   tran 10p 8n 0 10p
-  wrdata bitline_{$level}.dat v(vdd) v(wl) v(sbl) v(sblb)
+  let sbl = v(xslice.sbl)
+  let sblb = v(xslice.sblb)
+  wrdata bitline_{$level}.dat v(vdd) v(wl) sbl sblb
 end
 .endc
 

@@ -1,4 +1,4 @@
-Controller delays of a read, loaded by the decoder, the drawn core and the sense amplifiers
+Controller delays of a read, loaded by the decoder, the drawn core and the column slices
 
 .include $ROOT/build/controller.spice
 .include $ROOT/benches/codes.inc
@@ -61,15 +61,15 @@ xdecoder row0 row1 row2 row3 wle dec_sleep dec_n0 dec_n1 dec_n2 dec_n3 dec_n4 de
 xwl_core wl_en leg0 leg1 leg2 leg3 leg4 leg5 leg6 clamp dec_n0 dec_n1 dec_n2 dec_n3 dec_n4 dec_n5 dec_n6 dec_n7 dec_n8 dec_n9 dec_n10 dec_n11 dec_n12 dec_n13 dec_n14 dec_n15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_wl vdd 0 wl_core
 
-* sense amplifiers on sae, inputs at the precharge level
-xsa0 vdd vdd sae s_n0 r_n0 vdd 0 sense_amp
-xsa1 vdd vdd sae s_n1 r_n1 vdd 0 sense_amp
-xsa2 vdd vdd sae s_n2 r_n2 vdd 0 sense_amp
-xsa3 vdd vdd sae s_n3 r_n3 vdd 0 sense_amp
-xsa4 vdd vdd sae s_n4 r_n4 vdd 0 sense_amp
-xsa5 vdd vdd sae s_n5 r_n5 vdd 0 sense_amp
-xsa6 vdd vdd sae s_n6 r_n6 vdd 0 sense_amp
-xsa7 vdd vdd sae s_n7 r_n7 vdd 0 sense_amp
+* the eight column slices, bitlines at the precharge level
+xslice0 vdd vdd vdd vdd pre_n rsel_n0 rsel_n1 wsel0 wsel1 wde dq0 sae dout0 vdd 0 column_slice
+xslice1 vdd vdd vdd vdd pre_n rsel_n0 rsel_n1 wsel0 wsel1 wde dq1 sae dout1 vdd 0 column_slice
+xslice2 vdd vdd vdd vdd pre_n rsel_n0 rsel_n1 wsel0 wsel1 wde dq2 sae dout2 vdd 0 column_slice
+xslice3 vdd vdd vdd vdd pre_n rsel_n0 rsel_n1 wsel0 wsel1 wde dq3 sae dout3 vdd 0 column_slice
+xslice4 vdd vdd vdd vdd pre_n rsel_n0 rsel_n1 wsel0 wsel1 wde dq4 sae dout4 vdd 0 column_slice
+xslice5 vdd vdd vdd vdd pre_n rsel_n0 rsel_n1 wsel0 wsel1 wde dq5 sae dout5 vdd 0 column_slice
+xslice6 vdd vdd vdd vdd pre_n rsel_n0 rsel_n1 wsel0 wsel1 wde dq6 sae dout6 vdd 0 column_slice
+xslice7 vdd vdd vdd vdd pre_n rsel_n0 rsel_n1 wsel0 wsel1 wde dq7 sae dout7 vdd 0 column_slice
 
 * routing, as in the macro's top level
 cpre_n pre_n 0 9f
