@@ -91,7 +91,7 @@ proc segment {t y0 y1 net} {
 set x_vss 4.75
 set x0 5.45
 set x_vdd_dec [expr {$x0 + 5.0}]
-set x_vdd_dec_rows 8.7
+set x_vdd_dec_rows 9.8
 rect metal2 [expr {$x_vss - 0.2}] 0 [expr {$x_vss + 0.2}] [expr {$y_top - 0.2}]
 
 # ---------------------------------------------------------------- predecoder stages
@@ -105,9 +105,10 @@ proc level {base k} {
     global levels
     return [expr {$base + [lindex $levels $k]}]
 }
+# the inverter's pfet stands 0.3 um further out, clear of the nfet's diffusion
 proc column {c} {
     global x0
-    return [expr {$x0 + $c}]
+    return [expr {$x0 + $c + ($c == 4 ? 0.3 : 0.0)}]
 }
 
 proc rails {base top_rail x_end_vss x_end_nwell} {
@@ -251,8 +252,8 @@ proc stage {label base en a1 a0 out} {
     hbar metal1 [track $out] $x_pd $y
     hbar metal1 [expr {[column 4] + 0.22}] [expr {$x_vdd_dec}] $y_inv 0.15
 
-    rails $base 6.05 [expr {[column 3] + 0.4}] [expr {[column 4] + 0.7}]
-    rect nwell [expr {[column 4] - 0.69}] [expr {$y_inv - 1.68}] [expr {[column 4] + 0.9}] [expr {$base + 6.45}]
+    rails $base 6.05 [expr {[column 3] + 0.4}] [expr {[column 4] + 0.45}]
+    rect nwell [expr {[column 4] - 0.56}] [expr {$y_inv - 1.68}] [expr {[column 4] + 0.65}] [expr {$base + 6.45}]
 }
 
 # ---------------------------------------------------------------- header
@@ -366,14 +367,13 @@ vbar metal1 $x_vdd_dec_rows [expr {$y_join - 0.2}] [expr {$y_top - 0.2}] 0.2
 
 # ---------------------------------------------------------------- row gates
 
-# NAND2: nb and na share the mid strip, pa and pb share the dec_n strip. The nfets are
-# contacted on one end each, b at the bottom and a at the top; the pfets sit 0.455 um
-# higher so that pa's contact lines up with na's.
+# NAND2, each device contacted on one end, b at the bottom and a at the top. The pfets
+# sit 0.455 um higher so that pa's contact lines up with na's.
 set x_nb 5.65
-set x_na [expr {$x_nb + 0.44}]
-set x_pa 7.4
-set x_pb [expr {$x_pa + 0.44}]
-set x_jog 9.15
+set x_na [expr {$x_nb + 1.0}]
+set x_pa 7.95
+set x_pb [expr {$x_pa + 1.0}]
+set x_jog 10.25
 set raise 0.455
 
 rect psubdiff [expr {$x_vss - 0.205}] [expr {$y_rows + 0.2}] [expr {$x_vss + 0.205}] [expr {$y_top - 0.2}]
@@ -406,6 +406,9 @@ for {set row 0} {$row < $rows} {incr row} {
     hbar metal1 [track $t] $x_pb $y_bottom_contact 0.115
     vbar metal1 $x_pb $y_bottom_contact [expr {$y_p - [gate_reach pfet 1]}] 0.115
 
+    # mid between the nfets
+    hbar metal1 [expr {$x_nb + 0.22}] [expr {$x_na - 0.22}] $y 0.15
+
     # vss to the tap and the strap
     hbar metal1 [expr {$x_vss - 0.16}] [expr {$x_nb - 0.22}] $y 0.15
     mcon $x_vss $y
@@ -423,6 +426,7 @@ for {set row 0} {$row < $rows} {incr row} {
     set y_out [expr {$y + 0.76}]
     via1 [expr {$x_na + 0.22}] $y_out
     via1 [expr {$x_pa + 0.22}] $y_out
+    via1 [expr {$x_pb - 0.22}] $y_out
     hbar metal2 [expr {$x_na + 0.22}] [expr {$x_jog + 0.15}] $y_out 0.16
     rect metal2 [expr {$x_jog - 0.15}] [expr {$y_out - 0.16}] [expr {$x_jog + 0.15}] [expr {$y + 1.48}]
     rect metal2 [expr {$x_jog - 0.15}] [expr {$y + 1.11}] $width [expr {$y + 1.48}]
