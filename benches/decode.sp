@@ -3,6 +3,8 @@ intwordlinesram row decoder, every row address once with its word-line driver lo
 * Slot k runs from 10k ns and addresses row k (measure/decode.py holds the same
 * order). The row bits change at the slot's start, wle rises 2.5 ns into it and
 * falls at 5 ns. Every source drives its pin through 200 ohm.
+.include $ROOT/cells/wl_driver.spice
+
 vsup vdd 0 {vdd}
 vwl vdd_wl 0 {0.75 * vdd}
 
