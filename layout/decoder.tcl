@@ -136,8 +136,7 @@ proc rails {base top_rail x_end_vss x_end_nwell} {
     rect nwell [expr {$x0 - 0.65}] [expr {$base + 4.45}] [expr {$x_end_nwell + 0.2}] [expr {$y + 0.4}]
 }
 
-# li from an nfet's top gate contact to the pfet's bottom one, and the metal1 stub
-# of an input arriving on level k
+# li from an nfet's top gate contact up to the pfet's bottom one
 proc riser {c base top} {
     global n_pad
     set x [column $c]
@@ -145,6 +144,7 @@ proc riser {c base top} {
     widen $x [expr {$base + $n_pad}]
 }
 
+# input from track t onto the riser of column c, on level k
 proc tap {t c base k} {
     set x [column $c]
     set y [level $base $k]
@@ -202,7 +202,8 @@ proc stage {label base en a1 a0 out} {
 
     # inputs
     if {$en eq "tied"} {
-        # vdd_dec on metal2 from the strap, under no other metal2
+        # predecoder B's enable: vdd_dec on metal2 from the strap, on the one level
+        # that no other metal2 of the stage crosses
         set y [level $base 0]
         mcon [column 0] $y
         hbar metal1 [column 0] [expr {[column 0] + 0.3}] $y
@@ -290,9 +291,9 @@ rect nwell [expr {$x_header - 1.4}] [expr {$y_header - 2.0}] [expr {$x_vdd + 0.4
 
 # ---------------------------------------------------------------- predecoders
 
-# Tracks: predecoder A (row0, row1, wle) sits below B (row2, row3), and each stage's
-# output takes over the track of an input that no stage above needs, so the rows
-# see pb0 pb1 - pa0 pa1 - pb3 pa3 pa2 pb2 on tracks 0 to 9.
+# Predecoder A (row0, row1, wle) sits below B (row2, row3). Each stage's output takes
+# over the track of an input that no stage above needs, so the rows find pb0, pb1,
+# pa0, pa1, pb3, pa3, pa2 and pb2 on tracks 0, 1, 3, 4, 6, 7, 8 and 9.
 set y_a 5.2
 set inverter_height 7.4
 set stage_height 6.9
