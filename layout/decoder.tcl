@@ -24,10 +24,11 @@ proc place {name device x y args} {
         dict set made $key [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
     }
     # With a gate contact on one end only, the generator centres the whole device and
-    # not its channel (pad 0.165 against poly end 0.13), so shift it back to (x, y).
+    # not its channel, which moves the channel 0.155 um (nfet) or 0.18 um (pfet) towards
+    # the missing contact, so shift it back to (x, y).
     set contacts [dict merge {topc 1 botc 1} [dict filter $args key topc botc]]
-    set reach [expr {([string match pfet* $device] ? 0.32 : 0.275) + 0.165 - 0.13}]
-    set y [expr {$y + ([dict get $contacts topc] - [dict get $contacts botc]) * $reach / 2.0}]
+    set offset [expr {[string match pfet* $device] ? 0.18 : 0.155}]
+    set y [expr {$y + ([dict get $contacts topc] - [dict get $contacts botc]) * $offset}]
     getcell [dict get $made $key] 0 child 0 0 parent [grid $x] [grid $y]
     identify $name
 }
