@@ -54,11 +54,11 @@ proc widen {x y} {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
 }
 
-proc hbar {layer x0 x1 y {half 0.13}} {
+proc horizontal {layer x0 x1 y {half 0.13}} {
     rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
 }
 
-proc vbar {layer x y0 y1 {half 0.13}} {
+proc vertical {layer x y0 y1 {half 0.13}} {
     rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
 }
 
@@ -116,7 +116,7 @@ proc rails {base top_rail x_end_vss x_end_nwell} {
     global x_vss x0 x_vdd_dec
     # vss rail over its p+ tap
     set y [expr {$base + 0.15}]
-    hbar metal1 [expr {$x_vss - 0.2}] $x_end_vss $y 0.15
+    horizontal metal1 [expr {$x_vss - 0.2}] $x_end_vss $y 0.15
     rect psubdiff [expr {$x0 - 0.5}] [expr {$y - 0.205}] $x_end_vss [expr {$y + 0.205}]
     rect psubdiffcont [expr {$x0 - 0.38}] [expr {$y - 0.085}] [expr {$x_end_vss - 0.12}] [expr {$y + 0.085}]
     rect locali [expr {$x0 - 0.46}] [expr {$y - 0.085}] [expr {$x_end_vss - 0.04}] [expr {$y + 0.085}]
@@ -127,7 +127,7 @@ proc rails {base top_rail x_end_vss x_end_nwell} {
 
     # vdd_dec rail over its n+ tap, joined to the strap
     set y [expr {$base + $top_rail}]
-    hbar metal1 [expr {$x0 - 0.5}] [expr {$x_vdd_dec + 0.2}] $y 0.15
+    horizontal metal1 [expr {$x0 - 0.5}] [expr {$x_vdd_dec + 0.2}] $y 0.15
     rect nsubdiff [expr {$x0 - 0.45}] [expr {$y - 0.205}] $x_end_nwell [expr {$y + 0.205}]
     rect nsubdiffcont [expr {$x0 - 0.33}] [expr {$y - 0.085}] [expr {$x_end_nwell - 0.12}] [expr {$y + 0.085}]
     rect locali [expr {$x0 - 0.41}] [expr {$y - 0.085}] [expr {$x_end_nwell - 0.04}] [expr {$y + 0.085}]
@@ -150,7 +150,7 @@ proc tap {t c base k} {
     set x [column $c]
     set y [level $base $k]
     via1 [track $t] $y
-    hbar metal1 [track $t] [expr {$x + 0.145}] $y
+    horizontal metal1 [track $t] [expr {$x + 0.145}] $y
     mcon $x $y
 }
 
@@ -168,16 +168,16 @@ proc inverters {label base in0 out0 in1 out1} {
         tap $in $c $base $k
 
         # supplies on the left strips, output on the right ones
-        vbar metal1 [expr {$x - 0.22}] [expr {$base + 0.15}] $y_n 0.115
-        vbar metal1 [expr {$x - 0.22}] $y_p [expr {$base + 6.55}] 0.115
+        vertical metal1 [expr {$x - 0.22}] [expr {$base + 0.15}] $y_n 0.115
+        vertical metal1 [expr {$x - 0.22}] $y_p [expr {$base + 6.55}] 0.115
         set x_out [expr {$x + 0.22}]
         via1 $x_out $y_n
         via1 $x_out $y_p
-        vbar metal2 $x_out $y_n $y_p
+        vertical metal2 $x_out $y_n $y_p
         set y_out [level $base [expr {$k + 1}]]
         via1 $x_out $y_out
         via1 [track $out] $y_out
-        hbar metal1 [track $out] $x_out $y_out
+        horizontal metal1 [track $out] $x_out $y_out
     }
     rails $base 6.55 [expr {[column 2] + 0.6}] [expr {[column 2] + 0.6}]
 }
@@ -189,11 +189,11 @@ proc stage {label base en a1 a0 out} {
     global n_pad p_pad x_vdd_dec
     set y_n [expr {$base + $n_pad - [gate_reach nfet 1.5]}]
     set y_p [expr {$base + $p_pad + [gate_reach pfet 0.5]}]
-    set y_inv [expr {$y_p - [gate_reach pfet 3]}]
+    set y_inverter [expr {$y_p - [gate_reach pfet 3]}]
 
     foreach c {0 1 2 3} { place ${label}_n$c nfet_01v8 [column $c] $y_n w 1.5 l 0.15 nf 1 guard 0 botc 0 }
     foreach c {0 1 2} { place ${label}_p$c pfet_01v8 [column $c] $y_p w 0.5 l 0.15 nf 1 guard 0 topc 0 }
-    place ${label}_p4 pfet_01v8 [column 4] $y_inv w 3 l 0.15 nf 1 guard 0 botc 0
+    place ${label}_p4 pfet_01v8 [column 4] $y_inverter w 3 l 0.15 nf 1 guard 0 botc 0
 
     foreach c {0 1 2} {
         riser $c $base [expr {$base + $p_pad}]
@@ -207,9 +207,9 @@ proc stage {label base en a1 a0 out} {
         # that no other metal2 of the stage crosses
         set y [level $base 0]
         mcon [column 0] $y
-        hbar metal1 [column 0] [expr {[column 0] + 0.3}] $y
+        horizontal metal1 [column 0] [expr {[column 0] + 0.3}] $y
         via1 [expr {[column 0] + 0.3}] $y
-        hbar metal2 [expr {[column 0] + 0.3}] $x_vdd_dec $y
+        horizontal metal2 [expr {[column 0] + 0.3}] $x_vdd_dec $y
         via1 $x_vdd_dec $y
     } else {
         tap $en 0 $base 0
@@ -219,43 +219,43 @@ proc stage {label base en a1 a0 out} {
 
     # series stack: s1 and s2 bridges, vss from the last nfet and the inverter's nfet
     foreach c {0 1} {
-        hbar metal1 [expr {[column $c] + 0.22}] [expr {[column $c] + 0.78}] $y_n 0.15
+        horizontal metal1 [expr {[column $c] + 0.22}] [expr {[column $c] + 0.78}] $y_n 0.15
     }
     foreach x [list [expr {[column 2] + 0.22}] [expr {[column 3] - 0.22}]] {
-        vbar metal1 $x [expr {$base + 0.15}] $y_n 0.115
+        vertical metal1 $x [expr {$base + 0.15}] $y_n 0.115
     }
 
     # nand output on metal2: the first nfet's drain up to the pfets' drains, over to the
     # inverter's gates on columns 3 and 4
     set x [expr {[column 0] - 0.22}]
     via1 $x $y_n
-    vbar metal2 $x $y_n $y_p
+    vertical metal2 $x $y_n $y_p
     foreach c {0 1 2} { via1 [expr {[column $c] - 0.22}] $y_p }
-    hbar metal2 $x [expr {[column 4] + 0.13}] $y_p
+    horizontal metal2 $x [expr {[column 4] + 0.13}] $y_p
     set x_drop [expr {[column 2] + 0.6}]
     set y [level $base 2]
-    vbar metal2 $x_drop $y $y_p
+    vertical metal2 $x_drop $y $y_p
     via1 $x_drop $y
-    hbar metal1 $x_drop [column 3] $y
+    horizontal metal1 $x_drop [column 3] $y
     mcon [column 3] $y
     via1 [column 4] $y_p
 
     # pfet sources up to the rail
     foreach c {0 1 2} {
-        vbar metal1 [expr {[column $c] + 0.22}] $y_p [expr {$base + 6.05}] 0.115
+        vertical metal1 [expr {[column $c] + 0.22}] $y_p [expr {$base + 6.05}] 0.115
     }
 
     # inverter: drains bridged under the nfet's gate contact, output on level 3,
     # pfet source to the vdd_dec strap
-    set x_pd [expr {[column 4] - 0.22}]
-    rect metal1 [expr {[column 3] + 0.105}] [expr {$y_inv - 1.5}] [expr {$x_pd + 0.115}] [expr {$y_inv - 1.27}]
+    set x_drain [expr {[column 4] - 0.22}]
+    rect metal1 [expr {[column 3] + 0.105}] [expr {$y_inverter - 1.5}] [expr {$x_drain + 0.115}] [expr {$y_inverter - 1.27}]
     set y [level $base 3]
     via1 [track $out] $y
-    hbar metal1 [track $out] $x_pd $y
-    hbar metal1 [expr {[column 4] + 0.22}] [expr {$x_vdd_dec}] $y_inv 0.15
+    horizontal metal1 [track $out] $x_drain $y
+    horizontal metal1 [expr {[column 4] + 0.22}] [expr {$x_vdd_dec}] $y_inverter 0.15
 
     rails $base 6.05 [expr {[column 3] + 0.4}] [expr {[column 4] + 0.45}]
-    rect nwell [expr {[column 4] - 0.56}] [expr {$y_inv - 1.68}] [expr {[column 4] + 0.65}] [expr {$base + 6.45}]
+    rect nwell [expr {[column 4] - 0.56}] [expr {$y_inverter - 1.68}] [expr {[column 4] + 0.65}] [expr {$base + 6.45}]
 }
 
 # ---------------------------------------------------------------- header
@@ -271,21 +271,21 @@ rect metal1 [expr {$x_link - 0.115}] [expr {$y_header + $reach - 0.115}] [expr {
 rect metal1 [expr {$x_link - 0.115}] [expr {$y_header - $reach - 0.115}] [expr {[finger $x_header 4 2] + 0.145}] [expr {$y_header - $reach + 0.115}]
 rect metal1 [expr {$x_link - 0.115}] [expr {$y_header - $reach - 0.115}] [expr {$x_link + 0.115}] [expr {$y_header + $reach + 0.115}]
 via1 $x_link $y_header
-vbar metal2 $x_link 0 $y_header
+vertical metal2 $x_link 0 $y_header
 
 set x_vdd [expr {$x_header + 1.6}]
 for {set j 0} {$j <= 4} {incr j} {
     via1 [strip $x_header 4 $j] [expr {$y_header + ($j % 2 ? 1.0 : -1.0)}]
 }
-hbar metal2 [expr {[strip $x_header 4 1] - 0.13}] [expr {$x_vdd_dec + 0.13}] [expr {$y_header + 1.0}]
-hbar metal2 [expr {[strip $x_header 4 0] - 0.13}] [expr {$x_vdd + 0.13}] [expr {$y_header - 1.0}]
+horizontal metal2 [expr {[strip $x_header 4 1] - 0.13}] [expr {$x_vdd_dec + 0.13}] [expr {$y_header + 1.0}]
+horizontal metal2 [expr {[strip $x_header 4 0] - 0.13}] [expr {$x_vdd + 0.13}] [expr {$y_header - 1.0}]
 via1 $x_vdd_dec [expr {$y_header + 1.0}]
-vbar metal2 $x_vdd 0 [expr {$y_header - 1.0}]
+vertical metal2 $x_vdd 0 [expr {$y_header - 1.0}]
 
 # well tap on the vdd bar
 rect nsubdiff [expr {$x_vdd - 0.205}] [expr {$y_header - 1.5}] [expr {$x_vdd + 0.205}] [expr {$y_header + 0.5}]
 rect nsubdiffcont [expr {$x_vdd - 0.085}] [expr {$y_header - 1.38}] [expr {$x_vdd + 0.085}] [expr {$y_header + 0.38}]
-vbar locali $x_vdd [expr {$y_header - 1.46}] [expr {$y_header + 0.46}] 0.085
+vertical locali $x_vdd [expr {$y_header - 1.46}] [expr {$y_header + 0.46}] 0.085
 mcon $x_vdd [expr {$y_header - 1.0}]
 via1 $x_vdd [expr {$y_header - 1.0}]
 rect nwell [expr {$x_header - 1.4}] [expr {$y_header - 2.0}] [expr {$x_vdd + 0.4}] [expr {$y_header + 2.0}]
@@ -352,7 +352,7 @@ foreach k {0 1 2 3} t {0 1 9 6} {
 foreach item $segments {
     lassign $item t y0 y1 net
     set x [track $t]
-    vbar metal2 $x [expr {max($y0 - 0.16, 0)}] [expr {$y1 + 0.16}]
+    vertical metal2 $x [expr {max($y0 - 0.16, 0)}] [expr {$y1 + 0.16}]
     if {[string match p* $net]} {
         probe $net metal2 $x [expr {$y1 - 0.5}]
     } elseif {$y0 == 0} {
@@ -363,9 +363,9 @@ foreach item $segments {
 # vdd_dec strap from the header's drain bar to the top of predecoder B, then over to
 # the rows' strap
 set y_join [expr {$y_b_top + 1.0}]
-vbar metal1 $x_vdd_dec [expr {$y_header + 0.8}] [expr {$y_join + 0.2}] 0.2
-hbar metal1 [expr {$x_vdd_dec_rows - 0.2}] [expr {$x_vdd_dec + 0.2}] $y_join 0.2
-vbar metal1 $x_vdd_dec_rows [expr {$y_join - 0.2}] [expr {$y_top - 0.2}] 0.2
+vertical metal1 $x_vdd_dec [expr {$y_header + 0.8}] [expr {$y_join + 0.2}] 0.2
+horizontal metal1 [expr {$x_vdd_dec_rows - 0.2}] [expr {$x_vdd_dec + 0.2}] $y_join 0.2
+vertical metal1 $x_vdd_dec_rows [expr {$y_join - 0.2}] [expr {$y_top - 0.2}] 0.2
 
 # ---------------------------------------------------------------- row gates
 
@@ -380,10 +380,10 @@ set raise 0.455
 
 rect psubdiff [expr {$x_vss - 0.205}] [expr {$y_rows + 0.2}] [expr {$x_vss + 0.205}] [expr {$y_top - 0.2}]
 rect psubdiffcont [expr {$x_vss - 0.085}] [expr {$y_rows + 0.3}] [expr {$x_vss + 0.085}] [expr {$y_top - 0.3}]
-vbar locali $x_vss [expr {$y_rows + 0.22}] [expr {$y_top - 0.22}] 0.085
+vertical locali $x_vss [expr {$y_rows + 0.22}] [expr {$y_top - 0.22}] 0.085
 rect nsubdiff [expr {$x_vdd_dec_rows - 0.205}] [expr {$y_rows + 0.2}] [expr {$x_vdd_dec_rows + 0.205}] [expr {$y_top - 0.2}]
 rect nsubdiffcont [expr {$x_vdd_dec_rows - 0.085}] [expr {$y_rows + 0.3}] [expr {$x_vdd_dec_rows + 0.085}] [expr {$y_top - 0.3}]
-vbar locali $x_vdd_dec_rows [expr {$y_rows + 0.22}] [expr {$y_top - 0.22}] 0.085
+vertical locali $x_vdd_dec_rows [expr {$y_rows + 0.22}] [expr {$y_top - 0.22}] 0.085
 rect nwell [expr {$x_pa - 0.55}] $y_rows [expr {$x_vdd_dec_rows + 0.4}] $y_top
 
 set pa_tracks {3 4 8 7}
@@ -401,35 +401,35 @@ for {set row 0} {$row < $rows} {incr row} {
     set y_top_contact [expr {$y + [gate_reach nfet 2]}]
     set t [lindex $pa_tracks [expr {$row % 4}]]
     via1 [track $t] $y_top_contact
-    hbar metal1 [track $t] [expr {$x_pa + 0.145}] $y_top_contact 0.115
+    horizontal metal1 [track $t] [expr {$x_pa + 0.145}] $y_top_contact 0.115
     set y_bottom_contact [expr {$y - [gate_reach nfet 2]}]
     set t [lindex $pb_tracks [expr {$row / 4}]]
     via1 [track $t] $y_bottom_contact
-    hbar metal1 [track $t] $x_pb $y_bottom_contact 0.115
-    vbar metal1 $x_pb $y_bottom_contact [expr {$y_p - [gate_reach pfet 1]}] 0.115
+    horizontal metal1 [track $t] $x_pb $y_bottom_contact 0.115
+    vertical metal1 $x_pb $y_bottom_contact [expr {$y_p - [gate_reach pfet 1]}] 0.115
 
     # mid between the nfets
-    hbar metal1 [expr {$x_nb + 0.22}] [expr {$x_na - 0.22}] $y 0.15
+    horizontal metal1 [expr {$x_nb + 0.22}] [expr {$x_na - 0.22}] $y 0.15
 
     # vss to the tap and the strap
-    hbar metal1 [expr {$x_vss - 0.16}] [expr {$x_nb - 0.22}] $y 0.15
+    horizontal metal1 [expr {$x_vss - 0.16}] [expr {$x_nb - 0.22}] $y 0.15
     mcon $x_vss $y
     via1 $x_vss $y
 
     # vdd_dec: pb's source straight to the strap, pa's over metal2
-    hbar metal1 [expr {$x_pb + 0.22}] $x_vdd_dec_rows $y_p 0.15
+    horizontal metal1 [expr {$x_pb + 0.22}] $x_vdd_dec_rows $y_p 0.15
     mcon $x_vdd_dec_rows $y_p
     set y_supply [expr {$y + 0.16}]
     via1 [expr {$x_pa - 0.22}] $y_supply
     via1 $x_vdd_dec_rows $y_supply
-    hbar metal2 [expr {$x_pa - 0.22}] $x_vdd_dec_rows $y_supply 0.16
+    horizontal metal2 [expr {$x_pa - 0.22}] $x_vdd_dec_rows $y_supply 0.16
 
     # dec_n from na's drain and the shared pfet drain, up to the pin height at the right
     set y_out [expr {$y + 0.76}]
     via1 [expr {$x_na + 0.22}] $y_out
     via1 [expr {$x_pa + 0.22}] $y_out
     via1 [expr {$x_pb - 0.22}] $y_out
-    hbar metal2 [expr {$x_na + 0.22}] [expr {$x_jog + 0.15}] $y_out 0.16
+    horizontal metal2 [expr {$x_na + 0.22}] [expr {$x_jog + 0.15}] $y_out 0.16
     rect metal2 [expr {$x_jog - 0.15}] [expr {$y_out - 0.16}] [expr {$x_jog + 0.15}] [expr {$y + 1.48}]
     rect metal2 [expr {$x_jog - 0.15}] [expr {$y + 1.11}] $width [expr {$y + 1.48}]
     pin dec_n$row metal2 [expr {$width - 0.3}] [expr {$y + 1.11}] $width [expr {$y + 1.48}]
