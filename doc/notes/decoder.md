@@ -51,7 +51,7 @@ The dec_n stubs are exactly wl_core's dec_n pins. The inner nets pa0 to pa3 and 
 
 ## Results
 
-`signoff run signoff/decoder.toml -j 2` on commit 80563b9, 2026-12-25, on the extracted layout:
+`signoff run signoff/decoder.toml -j 2` on commit c32bb24, 2026-12-25, on the extracted layout:
 
 | check | result |
 |---|---|
@@ -62,7 +62,7 @@ The dec_n stubs are exactly wl_core's dec_n pins. The inner nets pa0 to pa3 and 
 | decoder_function | decode.errors = 0 at tt, ss, ff, sf and fs |
 | faults | decoder_row_contact_missing caught by lvs:decoder |
 
-The run took 16 s of wall time and 28 s of CPU. Its verdict is SIGNOFF FAIL, because the lock check finds signoff/macro.limits.toml in the shared lock and not on this branch. Every check of the decoder itself passed. Antenna rules are not run, no LEF abstract is written, and the tile has not yet been placed against wl_core in one layout.
+The run took 14 s of wall time and 24 s of CPU. Its verdict is SIGNOFF FAIL, because the lock check finds signoff/macro.limits.toml in the shared lock and not on this branch. Every check of the decoder itself passed. Antenna rules are not run, no LEF abstract is written, and the tile has not yet been placed against wl_core in one layout.
 
 The worst delay from wle's rising 50% crossing to the addressed dec_n's falling 50% crossing (decode.delay_ns, over all sixteen slots) is given below, from the same run.
 
