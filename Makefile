@@ -60,7 +60,8 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 .PHONY: layout plot-layout
 
-layout: build/layout/wl_core.gds build/layout/bitcell.gds build/layout/array.gds build/cells/bitcell_schematic.spice
+layout: build/layout/wl_core.gds build/layout/bitcell.gds build/layout/array.gds build/layout/decoder.gds \
+  build/cells/bitcell_schematic.spice
 
 # signoff puts the extracted cell in place of every subcircuit called bitcell, so
 # the benches that hold a figure on the schematic cell take this renamed copy
