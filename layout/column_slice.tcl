@@ -275,7 +275,7 @@ via1 $x_wbl 9.095
 m1 0.33 8.965 1.095 9.225
 stack $x_wblb 11.005
 line vss 10.055 0.115
-foreach x {1.0 1.6 2.3} { mcon $x 10.055 }
+foreach x {1.0 1.5 2.3} { mcon $x 10.055 }
 vm2 $x_wbl 7.165 9.255
 vm2 $x_wblb 7.165 11.165
 
@@ -321,9 +321,8 @@ vm2 2.7 8.13 19.255
 vm2 3.835 11.055 11.345
 m2 3.705 11.055 4.28 11.375
 vm2 4.15 11.085 33.0
-vm2 1.6 10.055 12.245
-vm2 0.49 11.51 25.0
-via1 1.6 10.055
+vm2 1.5 10.055 12.245
+via1 1.5 10.055
 
 # ---------------------------------------------------------------- sense amplifier
 # From the top: tail, the input quad in two rows (D A B D over D B A D, so both devices
@@ -332,7 +331,8 @@ via1 1.6 10.055
 
 set dshift 0.25
 line sae 11.42 0.13
-via1 0.49 11.42
+via1 1.95 11.42
+vm2 1.95 11.26 24.78
 
 # tail, vss on top from the driver's rail through metal2
 rect ndiff 1.2 11.85 3.2 12.62
@@ -342,7 +342,7 @@ hgate nfet 12.235 0.15 1.2 3.2 0.465 0.13
 pcont 0.85 12.235 v
 vli 0.85 11.335 12.4
 mcon 0.85 11.42
-stack 1.6 11.995
+stack 1.5 11.995
 stack 3.7 11.995
 vm2 3.7 11.835 25.71
 rect psubdiff 3.47 11.85 4.2 12.32
@@ -456,8 +456,7 @@ foreach {x0 x1} {0.395 1.645 2.755 4.005} {
 rect poly 0.705 24.52 3.695 24.72
 pcont 1.85 24.62 v
 mcon 1.85 24.62
-via1 0.49 24.62
-m1 0.33 24.49 1.995 24.75
+via1 1.95 24.62
 
 # vdd rail with its well tap, and the strap up to the metal3 rail
 rail 25.1 0.13
