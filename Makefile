@@ -61,7 +61,7 @@ PYTHON_EXE ?= python3
 .PHONY: layout plot-layout
 
 layout: build/layout/wl_core.gds build/layout/bitcell.gds build/layout/array.gds build/layout/decoder.gds \
-  build/cells/bitcell_schematic.spice
+  build/layout/column_slice.gds build/layout/column.gds build/cells/bitcell_schematic.spice
 
 # signoff puts the extracted cell in place of every subcircuit called bitcell, so
 # the benches that hold a figure on the schematic cell take this renamed copy
@@ -78,13 +78,16 @@ build/layout/%.gds: layout/%.tcl
 	  layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# the array reads the cell's GDS
+# the array reads the cell's GDS, the column row the slice's
 build/layout/array.gds: build/layout/bitcell.gds
+build/layout/column.gds: build/layout/column_slice.gds
 
 # PYTHON_EXE is the interpreter with the klayout module
-plot-layout: build/layout/wl_core.gds build/layout/bitcell.gds
+plot-layout: build/layout/wl_core.gds build/layout/bitcell.gds build/layout/decoder.gds build/layout/column_slice.gds
 	$(PYTHON_EXE) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py bitcell
+	$(PYTHON_EXE) layout/plot_layout.py decoder
+	$(PYTHON_EXE) layout/plot_layout.py column_slice
 
 # the shortest bench of each block at the corners that the specification's
 # ranges allow besides the locked five; outside CI, results in doc/notes/crossings.md

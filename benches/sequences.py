@@ -189,9 +189,12 @@ def initial_lines(latched=0):
             column = 2 * bit + half
             low = "qb" if (initial_data(address) >> bit) & 1 else "q"
             lines.append(f".ic v(xdut.xcore.xarray.xr{row}c{column}.{low})=0")
+    # The macro simulates each slice's flat extraction, where the output latch's
+    # nodes are xol_q and xol_qb, and signoff does not rename a probe that
+    # reaches the slice through the top-level netlists.
     for bit in range(8):
         low = "qb" if (latched >> bit) & 1 else "q"
-        lines.append(f".ic v(xdut.xcore.xcolumn.xslice{bit}.xol.{low})=0")
+        lines.append(f".ic v(xdut.xcore.xcolumn.xslice{bit}.xol_{low})=0")
     return lines
 
 

@@ -9,6 +9,8 @@ import klayout.lay as lay
 CELLS = {
     "wl_core": (14, True, False),
     "bitcell": (90, False, True),
+    "decoder": (14, True, False),
+    "column_slice": (40, True, True),
 }
 
 # (layer, datatype, name, colour, filled); later layers are drawn on top
@@ -45,7 +47,7 @@ def main(arguments):
     if cell is None:
         sys.exit(f"{gds} has no cell {name}")
 
-    # wl_core is turned a quarter so the long driver column reads across the page.
+    # The tall tiles are turned a quarter so that they read across the page.
     page = layout.create_cell("page")
     turn = db.Trans.R270 if turned else db.Trans.R0
     page.insert(db.CellInstArray(cell.cell_index(), db.Trans(turn, 0, 0)))

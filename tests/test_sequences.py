@@ -65,7 +65,7 @@ def test_timed_read_starts_from_the_preset_state():
     # every output latch starts on the complement, so each dout bit must turn over
     for bit in range(8):
         low = "q" if (access["data"] >> bit) & 1 else "qb"
-        assert f".ic v(xdut.xcore.xcolumn.xslice{bit}.xol.{low})=0" in latched
+        assert f".ic v(xdut.xcore.xcolumn.xslice{bit}.xol_{low})=0" in latched
 
 
 def test_clock_include_gives_one_period_and_duty():
