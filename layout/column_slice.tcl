@@ -316,6 +316,8 @@ stack 3.835 11.215
 # sense and data tracks on metal2; sblb moves over to the bl1 column under the write mux
 vm2 $x_sbl 4.365 18.835
 vm2 $x_sblb 4.365 8.27
+tag sbl metal2 $x_sbl 10.6
+tag sblb metal2 2.7 10.6
 m2 2.57 8.13 3.43 8.27
 vm2 2.7 8.13 19.255
 vm2 3.835 11.055 11.345
@@ -597,6 +599,8 @@ vm2 2.0 4.855 6.3
 mcon 0.405 5.475
 mcon 2.52 5.475
 m1 2.375 5.36 4.3 5.59
+tag xol_q locali 1.9 2.2
+tag xol_qb locali 1.9 3.8
 pin dout metal2 1.87 6.0 2.13 6.3
 pin dq metal2 4.02 6.0 4.28 6.3
 
