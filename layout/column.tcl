@@ -19,7 +19,7 @@ proc pin {name layer x0 y0 x1 y1} {
 # Slice geometry from layout/column_slice.tcl, y from the bottom edge. Each line is
 # labelled on the first slice, where it meets the row's left edge.
 set slice_width 4.4
-set height 33.0
+set height 33.2
 set slices 8
 set bitlines {bl 0.49 blb 1.71}
 set lines {vdd 0.65 0.2 pre_n 2.55 0.115 rsel_n0 3.6 0.1 rsel_n1 5.0 0.1 wsel0 6.45 0.1

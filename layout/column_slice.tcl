@@ -322,7 +322,7 @@ m2 2.57 8.13 3.43 8.27
 vm2 2.7 8.13 19.255
 vm2 3.835 11.055 11.345
 m2 3.705 11.055 4.28 11.375
-vm2 4.15 11.085 33.0
+vm2 4.15 11.085 33.2
 vm2 1.5 10.055 12.245
 via1 1.5 10.055
 
@@ -595,16 +595,18 @@ mcon 1.2 5.015
 mcon 2.5 5.015
 m1 1.055 4.9 2.645 5.13
 via1 2.0 5.015
-vm2 2.0 4.855 6.3
+vm2 2.0 4.855 6.5
 mcon 0.405 5.475
 mcon 2.52 5.475
 m1 2.375 5.36 4.3 5.59
 tag xol_q locali 1.9 2.2
 tag xol_qb locali 1.9 3.8
-pin dout metal2 1.87 6.0 2.13 6.3
-pin dq metal2 4.02 6.0 4.28 6.3
+pin dout metal2 1.87 6.2 2.13 6.5
+pin dq metal2 4.02 6.2 4.28 6.5
 
 # ---------------------------------------------------------------- paint
+# The implants of the bottom tap reach 0.125 um past it, so dq and dout run on
+# 0.2 um to the bottom edge and the tile ends below the implants.
 set bottom 0
 foreach shape $shapes { set bottom [expr {max($bottom, [lindex $shape 4])}] }
 foreach shape $shapes {
