@@ -255,7 +255,7 @@ foreach {name x} [list bl0 $x_bl0 blb0 $x_blb0 bl1 $x_bl1 blb1 $x_blb1] {
 
 # ---------------------------------------------------------------- write driver
 # One stack, wbl over wblb with vss shared in the middle. The enable gates at both
-# ends are joined by a poly bar on the right.
+# ends are joined by a poly bar on the left.
 
 line wde 8.65 0.115
 rect ndiff 0.8 8.95 2.8 11.16
