@@ -76,7 +76,9 @@ cleg6 leg6 0 4.5f
 cwl_en wl_en 0 4.5f
 cclamp clamp 0 4.5f
 
-* bit 0 of the column periphery
+* Bit 0 of the column periphery stays on the schematic leaf cells with the
+* column's old wire estimates until the write_select_swapped fault is drawn in
+* both views, because that fault patches the schematic mux.
 xpre0 bl0 blb0 pre_n vdd precharge
 xpre1 bl1 blb1 pre_n vdd precharge
 xmux0 bl0 blb0 bl1 blb1 rsel_n0 rsel_n1 wsel0 wsel1 sbl0 sblb0 wbl0 wblb0 0 vdd column_mux

@@ -10,6 +10,10 @@ Every bench runs its clock 55% high, the end of the datasheet's 45 to 55% range 
 
 Without initial conditions the operating point leaves every bit cell and output latch that is not yet written at its metastable point. A read or write resolves the cells it touches, but the 250 or so untouched cells would sit there through a retention window and draw crowbar current. benches/stim/initial.inc now gives every bit cell and output latch a power-up value. It sets only the low node of each latch, because ngspice's .ic takes no expression of vdd, and the operating point pulls the other node to the rail.
 
+## Output latches lost their initial state in the drawn slices
+
+Once the column slice was drawn, the first read at ss voided its run with "IC on non-existent node - xdut.xcore.xcolumn.xslice0.xol.qb, ignored" for all eight latches. signoff simulates each slice as its flat extraction, in which the latch's nodes are named xol_q and xol_qb. It renames a probe written with the schematic's path only where the deck instantiates the drawn cell itself (it did so for a probe into the decoder in a small test deck), not one that reaches the slice through the macro's own netlists (the top level and netlist/column.spice). benches/sequences.py now writes the flat names, so the .ic lines name xslice0.xol_qb and so on. The sense lines sbl and sblb are nets of the slice itself and keep their names. A run with `--schematic` names the schematic's nodes, so it should void on the same warning rather than start the latches unset (not run here).
+
 ## Runs killed for memory
 
 A whole-macro run with mismatch takes about 2.3 GB, because every MOSFET gets its own model card. Nine such runs at once beside other simulations exhausted the 24 GB of the machine, and the kernel killed one sample. Nothing in the design was at fault. We run the mismatch samples of the read bench with nothing else heavy beside them.

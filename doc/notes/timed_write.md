@@ -9,9 +9,9 @@ benches/timed_write.sp is a reduced deck. It keeps every block that a write pass
 | part | in the deck |
 |---|---|
 | controller | build/controller.spice, the subcircuit that the macro uses, with the macro's routing capacitors on its outputs |
-| decoder | netlist/decoder.spice |
+| decoder | the drawn decoder, which signoff replaces by its extracted netlist |
 | wl_core | the drawn core, which signoff replaces by its extracted netlist |
-| column periphery | bit 0 only: the precharge of columns 0 and 1, the column mux, the write driver, the sense amplifier and the output latch, with the wire capacitors of netlist/column.spice |
+| column periphery | bit 0 only, as the schematic leaf cells: the precharge of columns 0 and 1, the column mux, the write driver, the sense amplifier and the output latch, with the wire estimates that the column carried before its slice was drawn |
 | columns 0 and 1 | 16 drawn cells each, whose extraction carries the bitline's wiring, and the column's 1.2 fF |
 | row 0, columns 2 to 15 | 14 drawn cells, each on its own bitline pair with a real precharge, 8.6 fF for the wiring of the 15 idle cells (0.57 fF a cell in the drawn cell's extraction) and the column's 1.2 fF |
 | rows 1 to 15, columns 2 to 15 | 29.5 fF on each word line, the pass-gate load of 14 cells (1.10 fF each) and their word-line wiring (1.01 fF each in the drawn cell's extraction) |
@@ -28,6 +28,8 @@ The pins come from the sequence timed_write in benches/sequences.py, like those 
 | 25 ns | 1 | 0 | r0c1 | 1 |
 
 So both directions are written, one in each column of the pair. Cells and the output latch start from .ic, and VDD_WL starts at 0 V as after power-down, so the first write also charges VDD_WL within its own enable time. That first write is the slower one by about 0.1 ns (1.499 against 1.598 ns at ss without mismatch). An earlier version wrote four times, turning each cell over and back, with a 20 ps cap on the time step, and took 3.7 minutes at ss. Its first write set the figure there too, and writing twice with a 50 ps cap moved the figure by 7 ps (both measured to the word line's fall, with the pins of that time).
+
+The column bit is still the schematic leaf cells with estimated wiring, not the drawn column slice that the macro simulates. The planted fault write_select_swapped swaps a gate in the schematic mux and is caught by this bench's timed_write_errors_ss row, so the bench moves to the drawn slice together with a version of that fault drawn in both the slice's layout and its schematic. The drawn row of eight slices (doc/notes/column_slice.md) carries 9.6 to 13.8 fF of wiring on each control line against the 8 fF estimated here, 31.6 fF on sae, and 1.9 to 2.9 fF on each bitline stub against 1.2 fF.
 
 measure/timed_write.py finds each pulse of wl0, reads addr0 and din0 at its rise to know which cell is written with which bit, and takes the flip as the last crossing of that cell's q and qb in the direction of the written bit, between the pulse's rise and the next pulse. The drive ends at the earlier of two edges: wde's fall through VDD/2, when the write driver lets go of the bitlines, and the word line's fall through half of its own peak, when the cell lets go of them. The word line is taken at half its peak, not at half of VDD, because it peaks at VDD_WL, about 84% of VDD at ss and code 5 and 92% at fs and code 3. In the controller wde falls first, and the script prints for each write which edge ended its drive. It prints `margin_ns`, the smallest time from a flip to the end of its drive, `errors`, the written cells that did not flip or did not keep the value until the next write, and `wordline_peak_pct`, the lowest word-line peak in % of VDD. A write into a cell that already holds the bit fails the measurement, since it would time nothing, and so do a table without v(wde) and a wde or word line that does not fall before the next write. With any error the margin is not printed, so the margin rows fail too. The word-line peak is printed because signoff judges a count that is the same in every mismatch sample only when an analog figure beside it shows that mismatch acts (see Problems met).
 
