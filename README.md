@@ -19,15 +19,16 @@ read code and a write code.
  clk rst_n cs we addr din rcode wcode pd                                  ready
   |                                                                          ^
   v                                                                          |
- controller (SystemVerilog, sky130_fd_sc_hd) --------------------------------+
+ controller (SystemVerilog, sky130_fd_sc_hd, routed) ------------------------+
   | row, wle, dec_sleep    | leg[6:0], wl_en, clamp     | pre_n, rsel_n, wsel, wde, dq, sae
   v                        v                            v
- predecoders and        wl_core (drawn)             precharge and equalise, 16 columns
- row gates on a         VDD_WL selector: P2, P1,    bit cell array, 16 x 16
- gated header           2 units over seven legs     2:1 mux, 8 write drivers
-  | dec_n[15:0] -------> of 8 to 14 units, N1,      8 StrongARM sense amps, 8 output latches
-                        clamp; 16 word-line             |
-                        drivers on VDD_WL ---> wl[15:0] v dout[7:0]
+ decoder (drawn)        wl_core (drawn)             bit cell array, 16 x 16 (drawn)
+ predecoders and        VDD_WL selector: P2, P1,    ------------------------------------
+ row gates on a         2 units over seven legs     8 column slices (drawn): precharge and
+ gated header           of 8 to 14 units, N1,       equalise, 2:1 mux, write driver,
+  | dec_n[15:0] -------> clamp; 16 word-line         StrongARM sense amp, output latch
+                        drivers on VDD_WL ---> wl[15:0]  |
+                                                         v dout[7:0]
 ```
 
 ## Results
@@ -231,6 +232,31 @@ schematic in LVS. Every macro bench simulates its extracted netlist (capacitance
 snm and write-margin benches keep the schematic selector and driver, because read SNM is held on
 the schematic. doc/notes/layout.md describes the floorplan and the pins.
 
+## Column periphery and decoder
+
+Each bit of the column periphery is one column slice, 4.4 um wide (two cell widths) and 33.2 um
+tall, drawn by layout/column_slice.tcl: the precharge of its two columns, the 2:1 mux, the write
+driver, the StrongARM sense amplifier and the output latch. The bitlines come in on metal 2 at
+the array's column positions, and the control lines and supplies run across the slice on metal 1
+from edge to edge, so eight slices abut into the row that layout/column.tcl draws. The sense
+amplifier's input pair is a cross-coupled quad of 2 um fingers with a dummy at each end of both
+rows (doc/notes/column_slice.md).
+
+The decoder is one tile 11.65 um wide and as tall as wl_core, drawn by layout/decoder.tcl: the
+header and both predecoders at the bottom and the sixteen row gates at the array's 3.2 um row
+pitch, with each dec_n on metal 2 at wl_core's pin of its row. It draws only up to metal 2, so
+the macro's straps can cross it on metal 3 and 4 (doc/notes/decoder.md).
+
+![column slice, turned a quarter, bitlines entering on the right](doc/column_slice_layout.png)
+
+![decoder, turned a quarter, inputs and predecoders on the left, dec_n stubs along the bottom](doc/decoder_layout.png)
+
+Both tiles pass the kit's KLayout deck and Magic's full rules with no error and match their
+schematics in LVS, in configurations of their own (signoff/column_slice.toml with the row of
+eight slices, signoff/decoder.toml). Their rows hold the slice's function on two columns of drawn
+cells, the drawn sense amplifier's own offset, and the decode of every row address at every
+corner. Every macro bench simulates both extractions. The plots are drawn by `make plot-layout`.
+
 ## Model and controller verification
 
 model/intwordlinesram_model.sv is a real-number SystemVerilog model with the macro's ports, VDD_WL
@@ -299,7 +325,7 @@ targets:
 
 | target | does |
 |---|---|
-| `make layout`, `make plot-layout` | build/layout/wl_core.gds, bitcell.gds and array.gds, the schematic bit cell renamed for the benches that hold it, and doc/wl_core_layout.png and doc/bitcell_layout.png from them |
+| `make layout`, `make plot-layout` | build/layout/wl_core.gds, bitcell.gds, array.gds, decoder.gds, column_slice.gds and column.gds, the schematic bit cell renamed for the benches that hold it, and the PNG plots of wl_core, the bit cell, the decoder and the column slice in doc/ |
 | `make aging` | the aging table outside CI: SNM, half-selected SNM, VDD_WL and the write margin at dVp 0 to 100 mV, every corner and code, into doc/notes/aging_table.md |
 | `make logic` | the controller's logic bench and reset test in Icarus, with the five corners' files in model/params/ |
 | `make flow` | the controller through the stock OpenROAD flow, with its figures |
@@ -359,15 +385,15 @@ about 20 GB.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf subcircuits, one hand-written cell a file, except wl_selector, which gen_wl_selector.py types out unit by unit; wl_core gathers the selector and its drivers |
-| netlist/ | array (typed out by gen_array.py), column periphery, decoder and the top level |
+| cells/ | leaf subcircuits, one hand-written cell a file, except wl_selector, which gen_wl_selector.py types out unit by unit; wl_core gathers the selector and its drivers, column_slice one bit of the column periphery and decoder the header, predecoders and row gates |
+| netlist/ | array (typed out by gen_array.py), column periphery (eight column slices) and the top level |
 | rtl/, synth/, scripts/ | controller RTL, its Yosys script and the netlist-to-SPICE converter |
 | model/ | the real-number model, its bench, the Icarus testbenches of the model bench and the code sweep, and the parameter files per corner (generated) |
 | verif/ | the controller's logic bench and reset test, and the script that runs both |
 | flow/ | the OpenROAD flow's configuration, constraints, scripts and the reader of its reports |
 | benches/ | ngspice decks, the default code pair, the stimulus generator with its output in stim/, the model bench's block decks in model/, and design.toml for runs outside CI |
 | measure/ | the figures computed from the decks' tables, with tests in tests/ |
-| layout/ | the Magic scripts that draw wl_core, the bit cell and the array, and the script that plots them |
+| layout/ | the Magic scripts that draw wl_core, the bit cell, the array, the column slice, the row of eight slices and the decoder, and the script that plots them |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
-| signoff/ | the locked limits, the three configurations and the pending list |
-| doc/ | the datasheet with its plots and their script, design review table, notes on design failures, the layout plot |
+| signoff/ | the locked limits, the five configurations (the macro, the bit cell, wl_core, the column slice and the decoder) and the pending list |
+| doc/ | the datasheet with its plots and their script, design review table, notes on design failures, the layout plots |
