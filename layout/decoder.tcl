@@ -74,7 +74,7 @@ proc probe {name layer x y} {
 }
 
 # floor plan
-set width 11.65
+set width 12.2
 set pitch 3.2
 set rows 16
 set y_rows 83.05
@@ -91,7 +91,7 @@ proc segment {t y0 y1 net} {
 # vss strap on metal2 beside the tracks, vdd_dec straps on metal1 on the right
 set x_vss 4.75
 set x0 5.45
-set x_vdd_dec [expr {$x0 + 5.0}]
+set x_vdd_dec [expr {$x0 + 5.55}]
 set x_vdd_dec_rows 9.8
 rect metal2 [expr {$x_vss - 0.2}] 0 [expr {$x_vss + 0.2}] [expr {$y_top - 0.2}]
 
@@ -106,10 +106,11 @@ proc level {base k} {
     global levels
     return [expr {$base + [lindex $levels $k]}]
 }
-# the inverter's pfet stands 0.3 um further out, clear of the nfet's diffusion
+# the inverter's pfet is centred 0.56 um further out, so that its well clears the
+# nfet's diffusion
 proc column {c} {
     global x0
-    return [expr {$x0 + $c + ($c == 4 ? 0.3 : 0.0)}]
+    return [expr {$x0 + $c + ($c == 4 ? 0.56 : 0.0)}]
 }
 
 proc rails {base top_rail x_end_vss x_end_nwell} {
@@ -183,7 +184,7 @@ proc inverters {label base in0 out0 in1 out1} {
 }
 
 # One output of a predecoder: NAND3 on columns 0 to 2 and the inverter on column 3
-# (nfet) and column 4 (pfet). en comes in on level 0, or from vdd_dec for tied,
+# (nfet) and column 4 (pfet, two fingers). en comes in on level 0, or from vdd_dec for tied,
 # a1 on level 1, a0 on level 2, and the output leaves on level 3.
 proc stage {label base en a1 a0 out} {
     global n_pad p_pad x_vdd_dec
@@ -193,7 +194,7 @@ proc stage {label base en a1 a0 out} {
 
     foreach c {0 1 2 3} { place ${label}_n$c nfet_01v8 [column $c] $y_n w 1.5 l 0.15 nf 1 guard 0 botc 0 }
     foreach c {0 1 2} { place ${label}_p$c pfet_01v8 [column $c] $y_p w 0.5 l 0.15 nf 1 guard 0 topc 0 }
-    place ${label}_p4 pfet_01v8 [column 4] $y_inverter w 3 l 0.15 nf 1 guard 0 botc 0
+    place ${label}_p4 pfet_01v8 [column 4] $y_inverter w 3 l 0.15 nf 2 guard 0
 
     foreach c {0 1 2} {
         riser $c $base [expr {$base + $p_pad}]
@@ -226,36 +227,51 @@ proc stage {label base en a1 a0 out} {
     }
 
     # nand output on metal2: the first nfet's drain up to the pfets' drains, over to the
-    # inverter's gates on columns 3 and 4
+    # inverter's gates on column 3 and on the right finger of column 4
+    set x_gate [expr {[column 4] + 0.24}]
     set x [expr {[column 0] - 0.22}]
     via1 $x $y_n
     vertical metal2 $x $y_n $y_p
     foreach c {0 1 2} { via1 [expr {[column $c] - 0.22}] $y_p }
-    horizontal metal2 $x [expr {[column 4] + 0.13}] $y_p
+    horizontal metal2 $x [expr {$x_gate + 0.13}] $y_p
     set x_drop [expr {[column 2] + 0.6}]
     set y [level $base 2]
     vertical metal2 $x_drop $y $y_p
     via1 $x_drop $y
     horizontal metal1 $x_drop [column 3] $y
     mcon [column 3] $y
-    via1 [column 4] $y_p
+    via1 $x_gate $y_p
 
     # pfet sources up to the rail
     foreach c {0 1 2} {
         vertical metal1 [expr {[column $c] + 0.22}] $y_p [expr {$base + 6.05}] 0.115
     }
 
-    # inverter: drains bridged under the nfet's gate contact, output on level 3,
-    # pfet source to the vdd_dec strap
-    set x_drain [expr {[column 4] - 0.22}]
+    # The generator puts the left finger's gate contact at the bottom and the right one's
+    # at the top (no room for a row of contacts at l = 0.15). A poly bar under the
+    # diffusion joins the two gates, and the unused bottom contact is widened.
+    set x_left [expr {[column 4] - 0.24}]
+    set y_bar [expr {$y_inverter - [gate_reach pfet 3]}]
+    rect poly [expr {$x_left - 0.165}] [expr {$y_bar - 0.085}] [expr {$x_gate + 0.075}] [expr {$y_inverter - 1.6}]
+    widen $x_left $y_bar
+
+    # inverter: outer strips are the output, the middle strip is vdd_dec. The nfet's drain
+    # is bridged to the left strip under its gate contact, the output leaves on level 3
+    # and metal2 joins the right strip there.
+    set x_drain [expr {[column 4] - 0.48}]
     rect metal1 [expr {[column 3] + 0.105}] [expr {$y_inverter - 1.5}] [expr {$x_drain + 0.115}] [expr {$y_inverter - 1.27}]
     set y [level $base 3]
     via1 [track $out] $y
     horizontal metal1 [track $out] $x_drain $y
-    horizontal metal1 [expr {[column 4] + 0.22}] [expr {$x_vdd_dec}] $y_inverter 0.15
+    via1 $x_drain $y
+    via1 [expr {[column 4] + 0.48}] $y
+    horizontal metal2 $x_drain [expr {[column 4] + 0.48}] $y
+    via1 [column 4] $y_inverter
+    via1 $x_vdd_dec $y_inverter
+    horizontal metal2 [column 4] $x_vdd_dec $y_inverter
 
     rails $base 6.05 [expr {[column 3] + 0.4}] [expr {[column 4] + 0.45}]
-    rect nwell [expr {[column 4] - 0.56}] [expr {$y_inverter - 1.68}] [expr {[column 4] + 0.65}] [expr {$base + 6.45}]
+    rect nwell [expr {[column 4] - 0.805}] [expr {$y_inverter - 1.68}] [expr {[column 4] + 0.805}] [expr {$base + 6.45}]
 }
 
 # ---------------------------------------------------------------- header
