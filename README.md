@@ -242,7 +242,7 @@ from edge to edge, so eight slices abut into the row that layout/column.tcl draw
 amplifier's input pair is a cross-coupled quad of 2 um fingers with a dummy at each end of both
 rows (doc/notes/column_slice.md).
 
-The decoder is one tile 11.65 um wide and as tall as wl_core, drawn by layout/decoder.tcl: the
+The decoder is one tile 12.2 um wide and as tall as wl_core, drawn by layout/decoder.tcl: the
 header and both predecoders at the bottom and the sixteen row gates at the array's 3.2 um row
 pitch, with each dec_n on metal 2 at wl_core's pin of its row. It draws only up to metal 2, so
 the macro's straps can cross it on metal 3 and 4 (doc/notes/decoder.md).

@@ -215,11 +215,11 @@ In the field, the tester's code sweep of the previous section is rerun and the c
 | bit cell array | 1924 um² (37.1 by 51.9 um, with its word-line and strap columns) | drawn, the array.area_um2 figure of the same run |
 | column slice (one bit of periphery) | 146.08 um² (4.4 by 33.2 um) | drawn, the column_slice.area_um2 figure of signoff |
 | column periphery, eight slices abutted | 1168.6 um² (35.2 by 33.2 um) | drawn, the column.area_um2 figure of signoff |
-| decoder (header, predecoders, 16 row gates) | 1531.8 um² (11.41 by 134.25 um) | drawn, the decoder.area_um2 figure of signoff |
-| drawn blocks and the controller | 10,292 um² | sum of the array, wl_core, the column periphery, the decoder and the controller's die |
-| whole macro | about 8,610 um² (64.15 by 134.25 um) | estimate from the tiles' sizes on the planned floorplan, if the controller's die is made to fit under the column periphery |
+| decoder (header, predecoders, 16 row gates) | 1605.6 um² (11.96 by 134.25 um) | drawn, the decoder.area_um2 figure of signoff |
+| drawn blocks and the controller | 10,366 um² | sum of the array, wl_core, the column periphery, the decoder and the controller's die |
+| whole macro | about 8,690 um² (64.7 by 134.25 um) | estimate from the tiles' sizes on the planned floorplan, if the controller's die is made to fit under the column periphery |
 
-The tile figures come from `signoff run signoff/column_slice.toml` and `signoff run signoff/decoder.toml` on the drawn layouts (2026-12-25), and wl_core's, the bit cell's and the array's from their own configurations. Every analog block is drawn. The tiles are not yet assembled into one layout, so the macro's area is still an estimate. On the planned floorplan the decoder (11.65 um with its clear strip at the wl_core edge), wl_core (15.4 um) and the array (37.1 um) sit side by side and wl_core's 134.25 um sets the height. The column periphery goes under the array, beside wl_core's divider, and leaves about 37 by 50 um under it for the controller. The routed controller takes a 60 by 60 um die today, and its 77 cells need about 35 by 35 um, so the flow's die has to shrink to fit there. The estimate is under the goal of 9,000 um² (35 um² a bit). With the controller beside the macro instead, it would grow by about its own die.
+The tile figures come from `signoff run signoff/column_slice.toml` and `signoff run signoff/decoder.toml` on the drawn layouts (2026-12-25), and wl_core's, the bit cell's and the array's from their own configurations. Every analog block is drawn. The tiles are not yet assembled into one layout, so the macro's area is still an estimate. On the planned floorplan the decoder (12.2 um with its clear strip at the wl_core edge), wl_core (15.4 um) and the array (37.1 um) sit side by side and wl_core's 134.25 um sets the height. The column periphery goes under the array, beside wl_core's divider, and leaves about 37 by 50 um under it for the controller. The routed controller takes a 60 by 60 um die today, and its 77 cells need about 35 by 35 um, so the flow's die has to shrink to fit there. The estimate is under the goal of 9,000 um² (35 um² a bit). With the controller beside the macro instead, it would grow by about its own die.
 
 ![wl_core, turned a quarter, decoder side on top](wl_core_layout.png)
 
