@@ -401,3 +401,65 @@ block. Every case below is covered by the CI run named in its last column.
        the 2% tolerance of doc/notes/benches.md.
      - README CPU table, from the CI run of f616318 pinned to two cores: 77.1 minutes, and
        61.4 minutes in the CI run of 279e018
+
+Cases met while drawing the column slice and the decoder
+--------------------------------------------------------
+
+The plan's fifth review round (cases 32 to 38) concerns the faults on drawn blocks, the
+assembled macro and the fast read, and is taken up with that work. The cases below came up
+while the column slice and the decoder were drawn and their extractions were put into the
+macro. Each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The predecoded lines were estimated at 8 fF. Drawn, pa0 to pa3 run from predecoder A
+       at the foot of the decoder up to the row gates beside wl_core's drivers and carry 26
+       to 34 fF of wiring. At ss the model's block run took 0.41 ns from wle to dec_n
+       against 0.25 ns on the estimated decoder, wle itself came 0.05 ns later, and the
+       model's word line reached 90% 0.09 ns after the edge that fires sae, where it had
+       been 0.10 ns ahead.
+     - high
+     - The predecoder's output pull-ups went from 3 to 6 um (two fingers of 3 um), which
+       took the decode bench at ss from 0.362 to 0.289 ns and the lead to -0.025 ns. Larger
+       row gates or NAND3 stacks moved the word line by under 0.01 ns in a what-if on the
+       extraction, because its last 10% waits on VDD_WL's recovery, so the row
+       wordline_before_sense is listed as missed at ss until the word-line supply is
+       changed.
+     - decoder_function and decode.delay_ns in the decoder's configuration; the model
+       bench's wordline_before_sense row (pending at ss), CI run of 51e99d3
+   * - 40
+     - sae's metal 2 run down the sense amplifier lay beside sbl alone and coupled 0.65 fF
+       into it, which gave the drawn slice -44 mV of offset without mismatch. The
+       sense_offset row holds only the schematic sense amplifier, whose window already
+       reaches 49.7 mV at ff, so this offset was seen by no row.
+     - medium
+     - sae runs between the two sense lines. The drawn slice's own offset is 3.2, 7.6,
+       -3.3, 0.6 and 5.3 mV at tt, ss, ff, sf and fs, and a project row holds it within
+       25 mV, the room that the schematic's window leaves under 75 mV.
+     - Row slice_offset in the column slice's configuration, CI run of 51e99d3
+   * - 41
+     - The drawn slice is slower from sae to dout and splits less. In the timed read at ss,
+       sae to the last dout bit went from 0.73 to 1.02 ns and the smallest split at sae from
+       526 to 456 mV, so read access at ss went from 6.73 to 7.08 ns. The model's sense
+       block run keeps the schematic sense amplifier and does not see it.
+     - low
+     - None needed for the rows: read access keeps 4.9 ns to its limit and 0.9 ns to the
+       stretch at ss, and the split keeps three times the 150 mV window. The model's read
+       access error at ss grew from -1.3% to about -5%, inside its 15%.
+     - Read access and split rows and model_agreement, CI run of 51e99d3
+   * - 42
+     - The timed write's reduced deck keeps bit 0 of the column as schematic leaf cells with
+       the column's old wire estimates, so its rows do not see the drawn slice. The planted
+       fault write_select_swapped patches the schematic mux and is caught by that deck.
+     - low
+     - Not fixed yet. The deck moves to the drawn slice together with a version of the
+       fault drawn in both the slice's layout and its schematic.
+     - Timed-write rows, on the schematic column bit, CI run of 51e99d3
