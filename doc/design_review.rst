@@ -434,7 +434,7 @@ macro. Each names the run that covers it.
        wordline_before_sense is listed as missed at ss until the word-line supply is
        changed.
      - decoder_function and decode.delay_ns in the decoder's configuration; the model
-       bench's wordline_before_sense row (pending at ss), CI run of 51e99d3
+       bench's wordline_before_sense row (pending at ss), CI run of d8650b9
    * - 40
      - sae's metal 2 run down the sense amplifier lay beside sbl alone and coupled 0.65 fF
        into it, which gave the drawn slice -44 mV of offset without mismatch. The
@@ -444,7 +444,7 @@ macro. Each names the run that covers it.
      - sae runs between the two sense lines. The drawn slice's own offset is 3.2, 7.6,
        -3.3, 0.6 and 5.3 mV at tt, ss, ff, sf and fs, and a project row holds it within
        25 mV, the room that the schematic's window leaves under 75 mV.
-     - Row slice_offset in the column slice's configuration, CI run of 51e99d3
+     - Row slice_offset in the column slice's configuration, CI run of d8650b9
    * - 41
      - The drawn slice is slower from sae to dout and splits less. In the timed read at ss,
        sae to the last dout bit went from 0.73 to 1.02 ns and the smallest split at sae from
@@ -454,7 +454,7 @@ macro. Each names the run that covers it.
      - None needed for the rows: read access keeps 4.9 ns to its limit and 0.9 ns to the
        stretch at ss, and the split keeps three times the 150 mV window. The model's read
        access error at ss grew from -1.3% to about -5%, inside its 15%.
-     - Read access and split rows and model_agreement, CI run of 51e99d3
+     - Read access and split rows and model_agreement, CI run of d8650b9
    * - 42
      - The timed write's reduced deck keeps bit 0 of the column as schematic leaf cells with
        the column's old wire estimates, so its rows do not see the drawn slice. The planted
@@ -462,4 +462,4 @@ macro. Each names the run that covers it.
      - low
      - Not fixed yet. The deck moves to the drawn slice together with a version of the
        fault drawn in both the slice's layout and its schematic.
-     - Timed-write rows, on the schematic column bit, CI run of 51e99d3
+     - Timed-write rows, on the schematic column bit, CI run of d8650b9

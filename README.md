@@ -33,29 +33,34 @@ read code and a write code.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit bca5167
-(2026-12-25), pinned to two cores with `taskset -c 0,1`, with a read-only copy of shared/ beside
-it, an empty HOME and CI=true. It ran `signoff run` on the three configurations:
-signoff/bitcell.toml and signoff/wl_core.toml ended SIGNOFF PASS, and
-signoff/intwordlinesram.toml ended SIGNOFF OPEN, because three items are missed and on the
-pending list: the controller's share of the power (159.97 uW against its 150 uW line), the
-model's split at sae at fs (13.1% under the transistor read against a 10% limit) and the planted
-fault pass_gate_long, which edits the schematic cell that the macro no longer simulates. The run
-took 103.1 minutes (see CPU time below). The pending list also holds the two tiles that are not
-drawn yet and the 2-core budget, which the run missed. The view column says what was simulated:
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit d8650b9
+(2026-12-25) on this project's eight-core machine, not pinned, with a read-only copy of shared/
+beside it, an empty HOME and CI=true. It ran `signoff run` on the five configurations:
+signoff/bitcell.toml, signoff/column_slice.toml, signoff/decoder.toml and signoff/wl_core.toml
+ended SIGNOFF PASS, and signoff/intwordlinesram.toml ended SIGNOFF OPEN, because three items are
+missed and on the pending list: the controller's share of the power (170.0 uW against its
+150 uW line), the model's word line at 90% ahead of the edge that fires sae at ss (0.025 ns
+after it, since the decoder is drawn) and the planted fault pass_gate_long, which edits the
+schematic cell that the macro no longer simulates. The pending list also holds the assembled
+macro's configuration, which is not built yet, and the 2-core budget, which was not measured
+again in this session (see CPU time below). The view column says what was simulated:
 
-- extracted core and cells: wl_core (the selector and its drivers) and the bit cell as extracted
-  from their layouts by Magic, capacitance only, and every other block as a hand-written
-  schematic with estimated wire loads. The controller is its routed sky130_fd_sc_hd netlist from
-  the OpenROAD flow, with each net's wiring capacitance from the flow's SPEF, on the kit's cell
-  netlists. signoff labels these rows "on the schematic", because the periphery is not drawn.
+- extracted tiles: every analog block as extracted from its layout by Magic, capacitance only:
+  wl_core (the selector and its drivers), the bit cells, the eight column slices and the decoder.
+  The wiring between the tiles is still the estimated capacitors of netlist/intwordlinesram.spice,
+  because the tiles are not assembled into one layout yet. The controller is its routed
+  sky130_fd_sc_hd netlist from the OpenROAD flow, with each net's wiring capacitance from the
+  flow's SPEF, on the kit's cell netlists. signoff labels these rows "on the schematic", because
+  the controller's kit cells and the leaf cells inside the tiles are listed without layouts of
+  their own. The timed write's reduced deck keeps bit 0 of the column as schematic leaf cells
+  with estimated wiring (doc/notes/timed_write.md).
 - schematic: the block bench's cells as schematics (snm, write margin, offset), the bit cell
   under its renamed schematic copy.
-- extracted: the wl_core and bitcell configurations, whose rows hold the drawn block alone.
+- extracted: the wl_core, bitcell, column_slice and decoder configurations, whose rows hold the
+  drawn block alone.
 - model: the real-number model in Icarus, with parameters from the model bench's block runs on
-  the extracted core, the extracted cells and schematics, against the model bench's own
-  transistor read, and the write-safe floor from the floor bench's write-margin runs on the
-  schematic cell.
+  the extracted tiles and schematics, against the model bench's own transistor read, and the
+  write-safe floor from the floor bench's write-margin runs on the schematic cell.
 - RTL, routed: the controller's RTL (and for the reset test its Yosys netlist) in Icarus, and
   the controller routed by the stock OpenROAD flow.
 
@@ -64,11 +69,11 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 
 | row | limit | tt | ss | ff | sf | fs | view | status |
 |---|---|---|---|---|---|---|---|---|
-| read access at 1.62 V (ns) | at most 12 | 6.36 | 6.75 | 6.13 | 6.36 | 6.30 | extracted core and cells | met |
-| read access at ss, 8 mismatch samples (ns) | at most 12 | | 6.73 to 6.80 | | | | extracted core and cells | met |
-| read access, stretch (ns) | at most 8 | 6.36 | 6.75 | 6.13 | 6.36 | 6.30 | extracted core and cells | met (stretch) |
-| smallest bitline split at sae, timed read at 1.62 V (mV) | at least 150 | 714 | 517 | 922 | 790 | 700 | extracted core and cells | met (project row) |
-| split at sae at ss, 8 mismatch samples (mV) | at least 150 | | 495 to 515 | | | | extracted core and cells | met (project row) |
+| read access at 1.62 V (ns) | at most 12 | 6.61 | 7.08 | 6.34 | 6.60 | 6.55 | extracted tiles | met |
+| read access at ss, 8 mismatch samples (ns) | at most 12 | | 7.09 to 7.15 | | | | extracted tiles | met |
+| read access, stretch (ns) | at most 8 | 6.61 | 7.08 | 6.34 | 6.60 | 6.55 | extracted tiles | met (stretch) |
+| smallest bitline split at sae, timed read at 1.62 V (mV) | at least 150 | 634 | 461 | 825 | 690 | 608 | extracted tiles | met (project row) |
+| split at sae at ss, 8 mismatch samples (mV) | at least 150 | | 439 to 467 | | | | extracted tiles | met (project row) |
 | VDD_WL at code 7, at the word-line peak (% of VDD) | 68 to 82 | 74.64 | 73.98 | 74.92 | 74.54 | 74.62 | extracted core | met |
 | smallest VDD_WL step between codes (mV) | at least 1 | 55.8 | 47.7 | 52.5 | 48.6 | 50.7 | extracted core | met |
 | wl_core alone: VDD_WL at code 7 (% of VDD) | 68 to 82 | 74.64 | 73.98 | 74.92 | 74.54 | 74.62 | extracted | met |
@@ -76,29 +81,35 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 | wl_core: DRC (KLayout deck and Magic's full rules), LVS | no error, match | | | | | | layout | passed |
 | bit cell alone: read SNM at rcode, mean - 3 sigma of 50 (mV) | at least 50 | 414 | 393 | 375 | 290 | 449 | extracted | met |
 | bit cell and 16 x 16 array: DRC (KLayout deck and Magic's full rules), LVS | no error, match | | | | | | layout | passed |
+| column slice alone: wrong bits writing and reading both values in both columns | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| column slice alone: sense offset of the drawn slice, no mismatch (mV) | within +-25 | 3.2 | 7.6 | -3.3 | 0.6 | 5.3 | extracted | met (project row) |
+| column slice and the row of eight: DRC (KLayout deck and Magic's full rules), LVS | no error, match | | | | | | layout | passed |
+| decoder alone: rows wrong inside or outside the wle window, all 16 addresses | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| decoder alone: worst wle to dec_n (ns) | | 0.198 | 0.289 | 0.169 | 0.247 | 0.245 | extracted | printed |
+| decoder: DRC (KLayout deck and Magic's full rules), LVS | no error, match | | | | | | layout | passed |
 | read SNM at rcode, mean - 3 sigma of 50 (mV) | at least 50 | 417 | 395 | 379 | 292 | 449 | schematic | met |
 | half-selected SNM at wcode, mean - 3 sigma of 50 (mV) | at least 50 | 259 | 239 | 223 | 166 | 293 | schematic | met (project row) |
 | aged read SNM at rcode, dVp = 50 mV, mean - 3 sigma of 50 (mV) | at least 50 | | | | 295 | | schematic | met (project row) |
 | write margin at wcode, mean - 3 sigma of 50 (% of VDD) | at least 10 | 33.6 | 33.2 | 31.9 | 36.7 | 27.0 | schematic | met (project row) |
 | aged write margin at the floor code, worse direction, dVp = 50 mV, mean - 3 sigma of 50 (% of VDD) | at least 10 | | | | | 14.7 (code 3) | schematic | met (project row) |
 | sense-amp offset, mean -/+ 3 sigma of 30 (mV) | within +-75 | -46, 39 | -39, 33 | -50, 41 | -48, 40 | -39, 33 | schematic | met (project row) |
-| timed write at the 4.5-sigma floor code, cell flip to the end of drive (wde's fall), 4 samples (ns) | at least 0.05 | | 1.20 to 1.25 (code 4) | | | 1.47 to 1.52 (code 3) | extracted core and cells | met (project row) |
-| timed write, written cells that did not flip, 4 samples | 0 | | 0 | | | 0 | extracted core and cells | met (project row) |
-| wake-up, pd release to valid data (ns) | at most 40 | 18.57 | 19.32 | 18.46 | 19.02 | 18.86 | extracted core and cells | met |
-| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 326.2 | | | | | extracted core and cells | met |
-| controller's share of the active power (uW) | at most 150 | 160.0 | | | | | extracted core and cells | missed, pending (project row) |
-| retention current, power-down, clock stopped (nA) | at most 100 | 6.41 | | | | | extracted core and cells | met |
-| controller's share of the retention current (nA) | at most 20 | 1.76 | | | | | extracted core and cells | met (project row) |
-| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 281 | | | extracted core and cells | met (stretch) |
-| write sampled with pd, both words kept (wrong bits) | 0 | 0 | | 0 | | | extracted core and cells | met (project row) |
-| march over all 32 words (wrong bits) | 0 | 0 | | | | | extracted core and cells | met |
-| pattern over both halves and every address bit (wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core and cells | met |
-| model's read access against the transistors (%) | within 15 | -0.63 | -1.26 | -0.51 | -0.84 | -0.83 | model | met |
-| model's split at sae against the transistors (%) | within 10 | -2.83 | -5.08 | -3.69 | -6.93 | -13.14 | model | missed at fs, pending (project row) |
-| model's word line at 90% against the transistors (%) | within 10 | 0.80 | 0.04 | 0.67 | 0.78 | 1.53 | model | met (project row) |
-| model's VDD_WL at the peak against the transistors (%) | within 10 | 1.17 | 1.64 | 0.83 | 1.39 | 1.51 | model | met (project row) |
-| model's split at sae (mV) | at least 150 | 833 | 491 | 1179 | 735 | 608 | model | met (project row) |
-| model's word line at 90% ahead of the edge that fires sae (ns) | at least 0 | 0.97 | 0.10 | 1.17 | 0.78 | 0.76 | model | met (project row) |
+| timed write at the 4.5-sigma floor code, cell flip to the end of drive (wde's fall), 4 samples (ns) | at least 0.05 | | 1.01 to 1.10 (code 4) | | | 1.29 to 1.39 (code 3) | extracted tiles, schematic column bit | met (project row) |
+| timed write, written cells that did not flip, 4 samples | 0 | | 0 | | | 0 | extracted tiles, schematic column bit | met (project row) |
+| wake-up, pd release to valid data (ns) | at most 40 | 18.83 | 19.56 | 18.59 | 19.28 | 19.10 | extracted tiles | met |
+| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 358.5 | | | | | extracted tiles | met |
+| controller's share of the active power (uW) | at most 150 | 170.0 | | | | | extracted tiles | missed, pending (project row) |
+| retention current, power-down, clock stopped (nA) | at most 100 | 6.63 | | | | | extracted tiles | met |
+| controller's share of the retention current (nA) | at most 20 | 1.79 | | | | | extracted tiles | met (project row) |
+| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 284 | | | extracted tiles | met (stretch) |
+| write sampled with pd, both words kept (wrong bits) | 0 | 0 | | 0 | | | extracted tiles | met (project row) |
+| march over all 32 words (wrong bits) | 0 | 0 | | | | | extracted tiles | met |
+| pattern over both halves and every address bit (wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tiles | met |
+| model's read access against the transistors (%) | within 15 | -3.26 | -5.14 | -2.51 | -3.93 | -4.01 | model | met |
+| model's split at sae against the transistors (%) | within 10 | 0.60 | -5.60 | -0.61 | -4.27 | -9.95 | model | met (project row) |
+| model's word line at 90% against the transistors (%) | within 10 | 0.96 | 0.11 | 1.01 | 0.82 | 1.01 | model | met (project row) |
+| model's VDD_WL at the peak against the transistors (%) | within 10 | 1.16 | 1.37 | 0.98 | 1.46 | 1.32 | model | met (project row) |
+| model's split at sae (mV) | at least 150 | 760 | 435 | 1085 | 661 | 547 | model | met (project row) |
+| model's word line at 90% ahead of the edge that fires sae (ns) | at least 0 | 0.89 | -0.02 | 1.10 | 0.68 | 0.67 | model | missed at ss, pending (project row) |
 | model's write-safe floor, worse direction: nominal, 3 sigma, 4.5 sigma, sigma at its 90% upper bound (code) | | 7, 6, 5 | 7, 5, 4 | 7, 5, 5 | 7, 7, 6 | 5, 4, 3 | schematic, floor bench | the flag takes 4.5 sigma |
 | model's write-safe floor at dVp = 50 mV, 4.5 sigma (code) | | 5 | 4 | 4 | 5 | 2 | schematic, floor bench | the flag takes it at +dvp_mv=50 |
 | default write code under the 4.5-sigma floor (codes) | at least 0 | 5 | 4 | 5 | 6 | 3 | schematic, floor bench | met (project row) |
@@ -106,44 +117,56 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 | controller outputs unknown after reset (bits of 31, RTL and netlist) | 0 | 0 | | | | | RTL, netlist | met |
 | controller routed: DRC violations | 0 | 0 | | | | | routed | met |
 | controller: worst setup and hold slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate (ns) | at least 0 | 0.131, 0.389 | | | | | routed | met |
-| planted faults | caught | | | | | | | 5 of 6 caught; pass_gate_long missed, pending |
+| planted faults | caught | | | | | | | 7 of 8 caught; pass_gate_long missed, pending |
 
 The model and the transistors are compared at each corner's own supply, which is 1.62 V at
-ss, sf and fs. Of the six planted faults, four in the macro's configuration, one in wl_core's and one
-in the bit cell's, five were caught: a sense amplifier with one latch NMOS left at its first size
+ss, sf and fs. Of the eight planted faults, four in the macro's configuration and one in each
+tile's, seven were caught: a sense amplifier with one latch NMOS left at its first size
 (sense_offset), the controller's leg thermometer one step high (logic_bench), blb0's write pass
 device put on the other column's select (timed_write_errors_ss), a resistor unit left out of
-wl_core's layout (LVS) and a bitline contact left out of the bit cell's layout (LVS). The
-sixth, a pass gate typed ten times long in the schematic cell, is no longer seen by
-wordline_before_sense, because the macro's word lines now load the drawn cell's extraction; it
-is listed on the pending list as a miss until a layout version of it is made.
+wl_core's layout (LVS), a bitline contact left out of the bit cell's layout (LVS), the sense
+amplifier's inputs drawn crossed in the column slice (LVS) and a row gate's input via left out of
+the decoder (LVS). The eighth, a pass gate typed ten times long in the schematic cell, is not
+seen by wordline_before_sense, because the macro's word lines load the drawn cell's extraction,
+and since the decoder is drawn that row misses at ss without the fault too; it is listed on the
+pending list as a miss until a version of it is drawn in both views.
+
+Drawing the column slices and the decoder moved the macro's figures as follows, against the CI run
+of bca5167 on the estimated tiles. Read access at ss went from 6.75 to 7.08 ns and the split at
+sae from 517 to 461 mV. The drawn sense amplifier and output latch take 1.02 ns from sae to the
+last dout bit at ss where their schematics took 0.73 ns, and the drawn sense lines split less
+(the read bench at ss through `signoff sim`, with the decoder drawn, before and after the slice
+got its layout key). The drawn predecoded lines carry 27 to 35 fF of wiring against the 8 fF estimated, so the
+decoder's predecoder pull-ups were widened from 3 to 6 um (doc/notes/decoder.md). The word line
+still reaches 90% about 0.12 ns later at ss than on the estimated decoder, so the model's lead
+over the edge that fires sae went from 0.10 to -0.025 ns, and the row is pending (design review
+case 39). The controller's share of the power rose from 160.0 to 170.0 uW and the macro's from
+326.2 to 358.5 uW, because the control lines now carry the slices' and the decoder's drawn
+wiring (sae alone 31.6 fF over the eight slices against the 8 fF estimated). The model's split at
+sae now follows the transistor read within 10% at every corner, with its bitline block run on the
+drawn slice too, at fs with 0.05% to spare (-9.95%).
 
 The controller is the routed block at every level: the flow's final netlist with its SPEF
 capacitance is the controller of every transistor bench, the model bench and the timed write.
 The flow builds no clock tree and gives the inputs no port buffers. Every flop but first_cycle
 loads through one of five kit clock gates that drive their flops directly (doc/notes/controller.md,
-section Back on the power line). Against the block of 8b39308, whose tree and port delay cells
-cost 192.5 uW, the controller draws 160.0 uW at tt, still 10 uW over its 150 uW line after three
-recorded attempts, so that row is pending. The macro draws 326.2 uW against 400. Its retention
-share is 1.76 nA. The 34.1 nA reported before was mostly the averaging window's fault: it held
-the wake's pd edge, and the switching of the controller's power-down logic read as leakage
-(doc/notes/retention.md). At ss the clock reaches wle 0.99 ns and sae 1.00 ns after the clock
-edge, against 0.92 and 1.04 ns at 8b39308, and the read access moved by at most 0.04 ns at any
-corner. The routed controller takes a 60 by 60 um die with 77 cells. It is timed with its clock
-45% and 55% high, and its worst setup slack, 0.131 ns at 55% high, comes at ss_n40C_1v60, a
-library 20 mV under the supply range.
+section Back on the power line). Its share of the power is pending after three recorded
+attempts on the earlier loads. Its retention share is 1.79 nA. At ss the clock reaches wle
+1.04 ns and sae 1.05 ns after the clock edge in the model bench's block run, 0.05 ns later than
+on the estimated tiles. The routed controller takes a 60 by 60 um die with 77 cells. It is timed
+with its clock 45% and 55% high, and its worst setup slack, 0.131 ns at 55% high, comes at
+ss_n40C_1v60, a library 20 mV under the supply range.
 
 wl_core's area is 2067.4 um² (15.4 by 134.25 um). The bit cell is drawn at 2.2 by 3.2 um and the
 16 by 16 array, with its word-line column and rail straps, takes 1924 um² (doc/notes/layout.md).
-The read access and VDD_WL rows are met on the extracted core and cells, as the specification
-asks. The drawn cell's wiring is 0.96 fF a cell on the word line against the old estimate of
-0.4 fF and 0.57 fF on each bitline against 0.64 fF, so the word line's lead over the edge that
-fires sae at ss fell from 0.26 to 0.10 ns and the split at sae at ss from 629 to 517 mV. The
-half-selected SNM at sf, 166 mV, is the smallest stability margin. At code 0 the extracted VDD_WL
-reaches the word-line peak up to 2.1% of VDD below the schematic's, because its wiring and well
-load it more than the schematic's estimate (doc/notes/selector.md). The macro has no feedback
-amplifier and no self-biased block, so no stability or start-up row applies. doc/datasheet.md
-gives the code table per corner, the tester's code sweep, aging and the area.
+The column slice is 4.4 by 33.2 um (146.1 um²) and the row of eight 1168.6 um², the decoder
+12.2 by 134.25 um (1605.6 um²). The read access and VDD_WL rows are met on the extracted tiles,
+as the specification asks. The half-selected SNM at sf, 166 mV, is the smallest stability margin.
+At code 0 the extracted VDD_WL reaches the word-line peak up to 2.1% of VDD below the
+schematic's, because its wiring and well load it more than the schematic's estimate
+(doc/notes/selector.md). The macro has no feedback amplifier and no self-biased block, so no
+stability or start-up row applies. doc/datasheet.md gives the code table per corner, the
+tester's code sweep, aging and the area.
 
 The write-safe floor is the highest write code up to which every code keeps 10% of VDD of write
 margin at 4.5 sigma of the cell, in both write directions, a Gaussian extrapolation from the mean
@@ -153,7 +176,7 @@ its own, each direction on its own statistics: code 6 at sf, 5 at tt and ff, 4 a
 The model raises write_unsafe above it, and the logic bench checks the flag against each corner's
 parameter file. The timed write writes both values at the floor code at ss and fs, from the
 controller's own edges and the stimulus generator's pins, on a reduced deck, and every written
-cell flipped at least 1.20 ns before its drive ended (wde's fall, which comes before the word
+cell flipped at least 1.01 ns before its drive ended (wde's fall, which comes before the word
 line's), against the 0.05 ns that the settle sweep allows (doc/notes/timed_write.md).
 
 Aging is a threshold shift by stress state, dVp on the pull-up that holds 1 and on the selector's
@@ -163,7 +186,8 @@ an assumption and not a process figure, the write-safe floor falls one code at f
 section). `make aging` runs the whole table outside CI.
 
 The shortest bench of each block was run at five crossings of the specification's ranges
-before the bit cell was drawn, outside CI, and every row held (doc/notes/crossings.md).
+before the bit cell was drawn, outside CI, and every row held (doc/notes/crossings.md). The
+drawn tiles have not been run at the crossings yet.
 
 The corners are tt (1.80 V, 25 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 125 C, low R
 and C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C). Read access is judged at 1.62 V at every
@@ -310,13 +334,14 @@ pytest (installed by the commands below), and `signoff`, the project's sign-off 
 against the specification's limits and ends with one verdict line. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The main job, a read at typical on the default code pair, builds the controller and wl_core's
-layout and runs the read bench at tt on the extracted core:
+The main job, a read at typical on the default code pair, builds the controller and the tiles'
+layouts and runs the read bench at tt on the extracted tiles:
 
     make read
 
 The tests (the measurement code's unit tests, the stimulus check, and `signoff run` on every
-configuration in signoff/, the macro, the bit cell and wl_core, followed by the pending list):
+configuration in signoff/, the macro, the bit cell, wl_core, the column slice and the decoder,
+followed by the pending list):
 
     make test
 
@@ -337,49 +362,52 @@ targets:
 
 ## CPU time
 
-Elapsed time of each bench in the CI run above, pinned to two cores, with one ngspice thread a
-run and two runs at once, taken from the first and last file that each run wrote. The whole CI
-run took 103.1 minutes, over the 100 minutes that the plan aims for on two cores, so the 2-core
-budget is on the pending list again. Until about 11:20 of that run, the leftovers of two earlier
-CI runs that had been stopped kept simulating on two other cores, so the figures up to the floor
-bench are somewhat high: the march took 14.3 minutes against 13.5 in the earlier run of 3e27ae0
-and 10.7 in the run of 279e018, on schematic cells.
+Elapsed time of each bench in the CI run above, on eight cores with one ngspice thread a run and
+up to eight runs at once, taken from the first and last file that each run wrote. The whole CI
+run took 1582 s (26.4 minutes). It was not repeated pinned to two cores in this session, so the
+2-core budget stays on the pending list with the 103.1 minutes of the last 2-core run (bca5167,
+before the column slices and the decoder were drawn). The macro benches (march, pattern, wake,
+read, retention, power and the model bench) sum to 80.3 minutes over their run folders here,
+and to 82.0 minutes in that 2-core run. The two new tiles' configurations add about half a
+minute of wall time.
 
 | bench | simulated | runs in CI | one tt run | all runs |
 |---|---|---|---|---|
-| march (64 accesses, 1 ns cap, trtol 20) | 1.29 us | 1 | 14.3 min | 14.3 min |
-| pattern (16 accesses, 1 ns cap, trtol 20) | 0.33 us | 5 | 3.9 min | 21.2 min |
-| wake (3 accesses, 100 ns in power-down, 250 ps cap, trtol 20) | 0.19 us | 5 | 1.8 min | 10.8 min |
-| read (one timed read from a preset state, 50 ps cap) | 18 ns | 13 |  | 17.5 min |
-| retention (4 accesses, 2 us in power-down, 10 ns cap, Gear) | 2.10 us | 2 | 2.7 min | 5.5 min |
-| power (8 accesses, 1 ns cap) | 0.17 us | 1 | 3.3 min | 3.3 min |
-| model (the read's block runs, one 18 ns read, Icarus) |  | 5 | 1.9 min | 9.3 min |
-| floor (51 write-margin runs in both directions, 50 of them mismatch samples, their aged runs at 50 mV up to the floor, eight SNM codes) |  | 5 | 8.7 min | 43.8 min |
-| timed write (two writes on the reduced deck, one mismatch sample) | 37.75 ns | 8 |  | 5.4 min |
-| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 42 s | 3.6 min |
-| snm (one mismatch sample) | DC sweeps | 250 |  | 5.9 min |
-| snm_aged (one mismatch sample at sf, dVp = 50 mV) | DC sweeps | 50 |  | 84 s |
-| write margin (one mismatch sample, eight codes and the write code written back) | 9 ramps of 0.2 us | 250 |  | 15.4 min |
-| write_margin_aged (one mismatch sample at fs, dVp = 50 mV, both directions) | ramps of 0.2 us | 50 |  | 2.8 min |
-| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 |  | 6.8 min |
+| march (64 accesses, 1 ns cap, trtol 20) | 1.29 us | 1 | 14.5 min | 14.5 min |
+| pattern (16 accesses, 1 ns cap, trtol 20) | 0.33 us | 5 | 4.1 min | 21.8 min |
+| wake (3 accesses, 100 ns in power-down, 250 ps cap, trtol 20) | 0.19 us | 5 | 2.2 min | 11.0 min |
+| read (one timed read from a preset state, 50 ps cap) | 18 ns | 13 | 72 s | 15.3 min |
+| retention (4 accesses, 2 us in power-down, 10 ns cap, Gear) | 2.10 us | 2 | 2.6 min | 5.1 min |
+| power (8 accesses, 1 ns cap) | 0.17 us | 1 | 2.8 min | 2.8 min |
+| model (the read's block runs, one 18 ns read, Icarus) |  | 5 | 1.7 min | 9.9 min |
+| floor (51 write-margin runs in both directions, 50 of them mismatch samples, their aged runs at 50 mV up to the floor, eight SNM codes) |  | 5 | 6.2 min | 29.7 min |
+| timed write (two writes on the reduced deck, one mismatch sample) | 37.75 ns | 8 |  | 4.4 min |
+| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 33 s | 2.5 min |
+| snm (one mismatch sample) | DC sweeps | 250 |  | 3.8 min |
+| snm_aged (one mismatch sample at sf, dVp = 50 mV) | DC sweeps | 50 |  | 50 s |
+| write margin (one mismatch sample, eight codes and the write code written back) | 9 ramps of 0.2 us | 250 |  | 10.1 min |
+| write_margin_aged (one mismatch sample at fs, dVp = 50 mV, both directions) | ramps of 0.2 us | 50 |  | 2.0 min |
+| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 |  | 4.8 min |
 | logic (logic bench at five corners' parameters, at dVp 0 and 50 mV, and reset test in Icarus) |  | 1 | 1 s | 1 s |
-| flow (controller through OpenROAD, timed at four libraries and two duty ends) |  | 1 | 90 s | 90 s |
-| bit cell: snm on the extracted cell (one mismatch sample) | DC sweeps | 250 | | 6.9 min |
-| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one, write_select_swapped) | | | | 10.5 min of wall time |
-| wl_core: drc, lvs, pex, its selector at every corner and its layout fault | | | | 2.5 min of wall time |
-| bitcell: drc, lvs and pex of the cell and the array, its row at every corner and its layout fault | | | | 3.5 min of wall time |
+| flow (controller through OpenROAD, timed at four libraries and two duty ends) |  | 1 | 76 s | 76 s |
+| bit cell: snm on the extracted cell (one mismatch sample) | DC sweeps | 250 | | 4.7 min |
+| column slice: slice (four writes and four reads on two columns of drawn cells) | 160 ns | 5 | 7 s | 28 s |
+| column slice: slice_offset (the drawn sense amplifier's offset search through the mux) | search steps | 5 | 4 s | 17 s |
+| decoder: decode (all 16 row addresses) | 160 ns | 5 | 5 s | 23 s |
+| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one, write_select_swapped) | | | | 4.6 min of wall time |
+| wl_core: drc, lvs, pex, its selector at every corner and its layout fault | | | | 45 s of wall time |
+| bitcell: drc, lvs and pex of the cell and the array, its row at every corner and its layout fault | | | | 55 s of wall time |
+| column_slice: drc, lvs and pex of the slice, the row of eight and the bit cell, its two rows at every corner and its layout fault | | | | 20 s of wall time |
+| decoder: drc, lvs, pex, its row at every corner and its layout fault | | | | 15 s of wall time |
 
-The macro benches (march, pattern, wake, read, retention, power and the model bench) sum to 82.0
-minutes over their run folders, against 59.9 in the run of 279e018. The drawn cells cost about a
-quarter more in every whole-macro run, because each of the 256 extracted cells brings 21 wiring
-capacitors. The floor bench is now the largest item, 43.8 minutes: it writes both directions at
-every code in each of its 50 samples and then the aged samples at 50 mV up to the floor, about
-three times its runs before. The whole-macro decks and the timed write run ngspice's KLU solver
-with the operating point sent straight to gmin stepping (`.option klu noopiter`,
-doc/notes/benches.md).
+The times of this run are not comparable one for one with the 2-core run's: here up to eight
+runs share the memory bus, there two did. The whole-macro decks and the timed write run
+ngspice's KLU solver with the operating point sent straight to gmin stepping
+(`.option klu noopiter`, doc/notes/benches.md).
 
-A whole-macro run takes 2.2 to 2.5 GB of memory, with or without mismatch, so eight at once need
-about 20 GB.
+A timed read at ss held 3.1 to 3.2 GB of resident memory (ngspice's maximum resident set under
+/usr/bin/time), with the schematic tiles as with the drawn ones, so eight whole-macro runs at
+once come near the machine's 24 GB.
 
 ## Layout of the repository
 

@@ -81,3 +81,9 @@ The figure is now wl90_lead_ns, the time from the word line at 90% to the edge t
 ## The word line on the drawn cell
 
 Once the bit cell was drawn, the macro's array took the extracted cell, whose netlist carries its own 1.01 fF of word-line wiring. The model's word-line deck still put the old 9 fF wire estimate on the selected word line as well, so the cell's wiring was counted twice there. `signoff sim signoff/intwordlinesram.toml model --corner ss --samples 0 -j 1` (2026-12-25, working tree after the bit cell's layout key) gave wl90_lead_ns = -0.085 ns, under the row's 0, with the model's word line 3.9% late against the transistor read. The selected word line now carries only its 16 drawn cells, and each idle one the 15.4 fF of wiring that the array's extraction gives a row. The same run then gave +0.104 ns and 0.04%. The lead at ss was 0.26 ns with the old 9 fF on schematic cells, so the drawn word line's heavier wiring (16.2 fF on the row) costs about 0.16 ns of it. The selector bench and the model's bitline deck take the same 15.4 fF.
+
+## Block runs on the drawn column slice and decoder
+
+The bitline block run (benches/model/bitline.sp) now holds one column slice on its two columns of cells instead of the loose precharge, mux, write driver and sense amplifier with the column's old wire estimates, and the controller block run loads the controller with the eight slices instead of eight bare sense amplifiers, so pre_n, rsel_n, wsel, wde, dq and sae carry the slices' gates. The macro's configuration gives both runs the slice's extraction, and the decoder's too. In the CI run of d8650b9 the model's split at sae follows the transistor read within 10% at every corner (0.60, -5.60, -0.61, -4.27 and -9.95% at tt, ss, ff, sf and fs), so model_split is met, at fs with 0.05% to spare. Its last recorded figure at fs was -13.1% (CI run of 3e27ae0), and no fit of split_max or the slope was changed to get there. The sense run (benches/model/sense.sp) keeps the schematic sense amplifier, so the model's read access is 2.5 to 5.1% short of the transistors', which take 0.3 ns longer from sae to dout at ss on the drawn slice than on its schematic (the read bench at ss through `signoff sim`, before and after the slice got its layout key).
+
+The drawn decoder moved the model's word line at 90% past the edge that fires sae at ss (wl90_lead_ns = -0.025 ns in the same run), and that row is on the pending list (design review case 39).
