@@ -13,8 +13,12 @@ CONFIGS = $(wildcard signoff/*.toml)
 all: controller
 
 # The macro's controller is the routed block. build/controller.json is the plain Yosys netlist,
-# which the logic bench's reset test and the fault builds use.
+# which the logic bench's reset test and the fault builds use. Every kit cell of the routed block
+# and the benches must be simulated from the kit's layout, which the macro's configuration lists.
+BENCH_DECKS = $(wildcard benches/*.sp benches/*.inc benches/model/*.sp)
+
 controller: build/controller.spice build/controller.json
+	$(PYTHON) scripts/kit_views.py signoff/intwordlinesram.toml build/controller.spice $(BENCH_DECKS)
 
 # abc writes its scratch files under TMPDIR
 build/controller.json: rtl/controller.sv synth/controller.tcl

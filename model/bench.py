@@ -44,8 +44,10 @@ def environment(name):
     return value
 
 
-def simulate(folder, name, deck, header, netlist, kit, codes=None, settings=None):
+def simulate(folder, name, deck, header, netlist, codes=None, settings=None):
     """Runs one deck with the corner's models and cells in the run folder; the deck's title line is kept.
+
+    The kit's standard cells come with the other cells, as signoff extracts them from the kit's layouts.
 
     With codes, the deck's code pair is replaced by that one. settings are .param values given after
     the deck's own, which they override, as signoff gives a row's at-values.
@@ -66,7 +68,7 @@ def simulate(folder, name, deck, header, netlist, kit, codes=None, settings=None
         if lines[-1].strip().lower() != ".end":
             raise MeasureError(f"{deck.name} does not end with .end")
         body = "\n".join(lines[:-1] + [f".param {key}={value}" for key, value in settings.items()] + [".end", ""])
-    text = "\n".join([title, f".include {header}", f".include {netlist}", f".include {kit}", body])
+    text = "\n".join([title, f".include {header}", f".include {netlist}", body])
     path = folder / f"{name}.sp"
     path.write_text(text)
     with open(folder / f"{name}.log", "w") as log:
@@ -115,14 +117,13 @@ def write_samples(folder, name="write_samples", settings=None, margins=model.wri
     """
     header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
     netlist = environment("SIGNOFF_NETLIST")
-    kit = pathlib.Path(environment("PDK_ROOT")) / KIT_SPICE
     samples = []
     for seed in range(1, SAMPLES + 1):
         sample = folder / name / f"seed_{seed}"
         sample.mkdir(parents=True, exist_ok=True)
         (sample / "header.spice").write_text(model.mismatch_header(header, seed))
         simulate(sample, "write_margin", ROOT / "benches" / "write_margin.sp", sample / "header.spice",
-                 netlist, kit, settings=settings)
+                 netlist, settings=settings)
         samples.append(margins(sample))
         for table in sample.glob("write_*_code*.dat"):
             table.unlink()
@@ -178,10 +179,9 @@ def corner():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    kit = pathlib.Path(environment("PDK_ROOT")) / KIT_SPICE
 
     def run(name, deck=None, pair=None, settings=None):
-        simulate(folder, name, deck or DECKS / f"{name}.sp", header, netlist, kit, pair, settings)
+        simulate(folder, name, deck or DECKS / f"{name}.sp", header, netlist, pair, settings)
 
     return folder, run
 
