@@ -8,7 +8,9 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(ROOT)/rtl/controller.sv
 export SDC_FILE = $(ROOT)/flow/controller.sdc
-export ABC_CLOCK_PERIOD_IN_PS = 5000
+# abc maps for the shorter half period, because every output is checked against the next clock
+# edge of either polarity (controller.sdc)
+export ABC_CLOCK_PERIOD_IN_PS = 2250
 
 # corners
 # The platform carries the typical Liberty only, so the flow repairs at two of the kit's own.
@@ -35,10 +37,10 @@ export PRE_FLOORPLAN_TCL = $(ROOT)/flow/keep.tcl
 export DONT_BUFFER_PORTS = 1
 
 # clock tree
-# No tree is built. clk reaches first_cycle and the five clock gates, and a tree there put up to
-# 1.7 ns of latency ahead of the outputs at ss when padded to match the gates' own delay. A
-# balanced tree under the load gate (three clkbuf_8 and a dummy load) took 0.83 ns at ss, so
-# each gate drives its own flops directly.
+# No tree is built. clk reaches first_cycle, the precharge_off latch, the load gate and the sleep
+# gate, and a tree there put up to 1.7 ns of latency ahead of the outputs at ss when padded to
+# match the gates' own delay. A balanced tree under the load gate (three clkbuf_8 and a dummy
+# load) took 0.83 ns at ss, so each gate drives its own flops directly.
 export PRE_CTS_TCL = $(ROOT)/flow/no_tree.tcl
 
 # repair

@@ -34,10 +34,15 @@ set_input_transition 0.1 [all_inputs]
 set_max_delay [expr {$period / 2}] -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# asleep clears the legs and column selects through their reset. It changes only at an edge where
-# accept is low, and the load gate passes no edge then, so the removal check against that edge
-# cannot occur. Recovery against the next edge is still timed.
-set_false_path -hold -from [get_cells asleep*] -to [get_cells {leg_q* wsel_q*}]
+# asleep clears the code, write_access and half_q through their reset. It changes only at an edge
+# where accept is low, and the load gate passes no edge then, so the removal check against that
+# edge cannot occur. Recovery against the next edge is still timed.
+set_false_path -hold -from [get_cells asleep*] -to [get_cells {code_q* write_access* half_q*}]
+
+# write_access changes only at an accepting edge, where precharge_off is low, and sae can first
+# rise at the next rising edge, where first_cycle falls. Its half-period check against the falling
+# edge between them cannot happen, and the check against that rising edge is still made.
+set_false_path -setup -from [get_cells write_access*] -through [get_pins sae_buffer/A] -fall_to [get_clocks clk]
 
 # outputs
 # The controller's events are half a period apart and follow edges of either polarity. Each

@@ -2,5 +2,5 @@
 set_dont_touch [get_cells *_buffer]
 
 # gated clocks
-# Each of the five clock gates drives its flops without a tree or buffers (see controller.mk).
-set_dont_touch [get_nets {load_clock data_clock select_clock phase_clock sleep_clock}]
+# Each of the three clock gates drives its flops without a tree or buffers (see controller.mk).
+set_dont_touch [get_nets {load_clock data_clock sleep_clock}]

@@ -1,9 +1,9 @@
 // Access sequencer, leg decoder and power-down control of the SRAM macro.
 // An access is taken at a rising edge while cs and ready are high, and its events then fall on the
-// next three clock edges, so ready is back one half cycle before the fourth edge. Only first_cycle
-// runs on the free clock. The access flops load through clock gates that open at the accepting edge,
-// the falling-edge phase flops through a gate that opens for the accepting cycle and the one after
-// it, and the power-down flops through a gate that opens while pd or either of them is high.
+// next three clock edges, so ready is back one half cycle before the fourth edge. first_cycle and
+// the precharge_off latch run on the free clock. The access flops load through clock gates that
+// open at the accepting edge, and the power-down flops through a gate that opens while pd or
+// either of them is high.
 module controller (
   input  logic       clk,
   input  logic       rst_n,
@@ -40,7 +40,7 @@ module controller (
   logic accept;
 
   // At a rising edge precharge_off is high only together with first_cycle, so acceptance is decided
-  // from rising-edge flops alone. This keeps the falling-edge flop out of the clock gate enables,
+  // from rising-edge flops alone. This keeps the precharge_off latch out of the clock gate enables,
   // which otherwise had half a cycle to settle.
   assign idle   = ~(first_cycle | asleep | waking);
   assign accept = cs & idle;
@@ -67,37 +67,50 @@ module controller (
   end
 
   // access flops, loaded at the accepting edge
+  // The legs are decoded from the binary code of the access, so that a change between the read and
+  // the write code turns over three flops and not seven. The data flops load on writes only, because
+  // the write drivers read dq only while wde is high. Their gate sits behind the load gate, so that
+  // it sees the clock only at an accepting edge.
   logic       load_clock;
+  logic       data_clock;
   logic       access_reset_n;
   logic [3:0] row_q;
   logic [7:0] dq_q;
-  logic [6:0] leg_q;
-  logic [1:0] wsel_q;
-  logic [2:0] code;
+  logic [2:0] code_q;
+  logic       half_q;
 
-  assign code = we ? wcode : rcode;
+  sky130_fd_sc_hd__dlclkp_4 load_gate (.CLK(clk), .GATE(accept), .GCLK(load_clock));
+  sky130_fd_sc_hd__dlclkp_1 data_gate (.CLK(load_clock), .GATE(we), .GCLK(data_clock));
 
-  // Each gate drives its flops without a tree. The data flops load on writes only, because the
-  // write drivers read dq only while wde is high.
-  logic data_clock;
-
-  sky130_fd_sc_hd__dlclkp_2 load_gate (.CLK(clk), .GATE(accept), .GCLK(load_clock));
-  sky130_fd_sc_hd__dlclkp_2 data_gate (.CLK(clk), .GATE(accept & we), .GCLK(data_clock));
-
-  // The legs and column selects are cleared through their reset while asleep. Clearing them through
-  // D at the entry edge raced the gated clock, which arrives 0.2 to 0.5 ns after clk, against asleep
-  // and first_cycle changing at the same edge. With the reset, every D here comes from input pins.
+  // The code, the access kind and the half select are cleared through their reset while asleep,
+  // which clears the legs and the column selects. Clearing them through D at the entry edge raced
+  // the gated clock, which arrives 0.2 to 0.5 ns after clk, against asleep and first_cycle
+  // changing at the same edge. With the reset, every D here comes from input pins.
   assign access_reset_n = rst_n & ~asleep;
 
   always_ff @(posedge load_clock or negedge access_reset_n) begin
     if (!access_reset_n) begin
-      leg_q  <= '0;
-      wsel_q <= 2'b00;
+      write_access <= 1'b0;
+      half_q       <= 1'b0;
     end else begin
-      leg_q  <= 7'((8'd1 << code) - 8'd1);  // thermometer, leg[i] = code > i
-      wsel_q <= we ? (addr[0] ? 2'b10 : 2'b01) : 2'b00;
+      write_access <= we;
+      half_q       <= addr[0];
     end
   end
+
+  // The code flops are instantiated for their inverted outputs, which the OR-type legs decode from
+  // with NAND gates. An OR gate's falling edge took up to 1.4 ns at ss_n40C_1v60.
+  logic [2:0] code;
+  logic [2:0] code_n;
+
+  assign code = we ? wcode : rcode;
+
+  sky130_fd_sc_hd__dfrbp_1 code_flop0 (.CLK(load_clock), .D(code[0]), .RESET_B(access_reset_n),
+                                       .Q(code_q[0]), .Q_N(code_n[0]));
+  sky130_fd_sc_hd__dfrbp_1 code_flop1 (.CLK(load_clock), .D(code[1]), .RESET_B(access_reset_n),
+                                       .Q(code_q[1]), .Q_N(code_n[1]));
+  sky130_fd_sc_hd__dfrbp_1 code_flop2 (.CLK(load_clock), .D(code[2]), .RESET_B(access_reset_n),
+                                       .Q(code_q[2]), .Q_N(code_n[2]));
 
   always_ff @(posedge load_clock or negedge rst_n) begin
     if (!rst_n) row_q <= '0;
@@ -109,56 +122,19 @@ module controller (
     else        dq_q <= din;
   end
 
-  // write_access and half_q set wde and rsel_n within half a period of the accepting edge, so they
-  // load through a small gate of their own. Behind a gate with 21 clock pins their clock came
-  // 0.58 ns late with a 0.41 ns edge at ss. Neither needs clearing in power-down, because wl_en and
-  // precharge_off are low there.
-  logic select_clock;
-  logic half_q;
-
-  sky130_fd_sc_hd__dlclkp_1 select_gate (.CLK(clk), .GATE(accept), .GCLK(select_clock));
-
-  always_ff @(posedge select_clock or negedge rst_n) begin
-    if (!rst_n) begin
-      write_access <= 1'b0;
-      half_q       <= 1'b0;
-    end else begin
-      write_access <= we;
-      half_q       <= addr[0];
-    end
-  end
-
-  // falling-edge phase flops
-  // precharge_off samples first_cycle at the two falling edges of an access, so it is high from F0
-  // to F1. Their gate opens for the accepting cycle and the next, and passes those two falling edges
-  // only. select_phase is an instantiated copy that carries the loads of wl_en and rsel_n. The kit's
-  // only falling-edge flop with reset is dfrtn_1, which was too slow with all eight loads, and
-  // synthesis would merge a copy written as RTL. read_phase is precharge_off for reads only, so
-  // that sae comes from a lightly loaded flop and a two-input gate.
-  logic phase_clock;
-  logic select_phase;
-  logic read_phase;
-
-  sky130_fd_sc_hd__dlclkp_1 phase_gate (.CLK(clk), .GATE(accept | first_cycle), .GCLK(phase_clock));
-
-  always_ff @(negedge phase_clock or negedge rst_n) begin
-    if (!rst_n) begin
-      precharge_off <= 1'b0;
-      read_phase    <= 1'b0;
-    end else begin
-      precharge_off <= first_cycle;
-      read_phase    <= first_cycle & ~write_access;
-    end
-  end
-
-  sky130_fd_sc_hd__dfrtn_1 select_phase_flop (.CLK_N(phase_clock), .D(first_cycle), .RESET_B(rst_n),
-                                              .Q(select_phase));
+  // precharge_off
+  // A latch open while the clock is low holds first_cycle from the falling edge after the accepting
+  // edge to the next falling edge, as a falling-edge flop would. It needs no clock gate, so it costs
+  // less than a gated flop and its clock comes without a gate's delay. first_cycle changes only a
+  // clock-to-output delay after the rising edge that closes the latch.
+  sky130_fd_sc_hd__dlrtn_2 precharge_latch (.GATE_N(clk), .D(first_cycle), .RESET_B(rst_n),
+                                            .Q(precharge_off));
 
   // output decode
   logic ready_d;
   logic sae_d;
 
-  assign sae_d = read_phase & ~first_cycle;
+  assign sae_d = precharge_off & ~first_cycle & ~write_access;
 
   // ready has a gate of its own, because synthesis shared it with the OR of wl_en.
   sky130_fd_sc_hd__nor4_1 ready_gate (.A(first_cycle), .B(precharge_off), .C(asleep), .D(waking),
@@ -166,7 +142,6 @@ module controller (
 
   assign row = row_q;
   assign dq  = dq_q;
-  assign leg = leg_q;
 
   // output drivers
   // sae gets the largest buffer because its edge starts sensing. pre_n has the larger load (48
@@ -176,21 +151,31 @@ module controller (
   sky130_fd_sc_hd__buf_4 dec_sleep_buffer (.A(asleep),        .X(dec_sleep));
   sky130_fd_sc_hd__buf_4 pre_n_buffer     (.A(precharge_off), .X(pre_n));
 
-  // wl_en, rsel_n, wle and wde are decoded in their drivers, without a gate ahead of a buffer, so
-  // that they settle within a 45% high or low phase, and wle and wde rise behind the phase gate.
-  // The sense lines are precharged only through the read mux, so both rsel_n stay low whenever
-  // precharge is on. During an access only the other half is cut off.
-  sky130_fd_sc_hd__or2_2   wl_en_buffer   (.A(first_cycle), .B(select_phase), .X(wl_en));
-  sky130_fd_sc_hd__o21ba_2 rsel_n1_buffer (.A1(first_cycle), .A2(select_phase), .B1_N(half_q),
+  // wl_en, rsel_n, wle, wde and wsel are decoded in their drivers, without a gate ahead of a
+  // buffer, so that they settle within a 45% high or low phase. The sense lines are precharged
+  // only through the read mux, so both rsel_n stay low whenever precharge is on. During an access
+  // only the other half is cut off.
+  sky130_fd_sc_hd__or2_2   wl_en_buffer   (.A(first_cycle), .B(precharge_off), .X(wl_en));
+  sky130_fd_sc_hd__o21ba_2 rsel_n1_buffer (.A1(first_cycle), .A2(precharge_off), .B1_N(half_q),
                                            .X(rsel_n[1]));
-  sky130_fd_sc_hd__o21a_2  rsel_n0_buffer (.A1(first_cycle), .A2(select_phase), .B1(half_q),
+  sky130_fd_sc_hd__o21a_2  rsel_n0_buffer (.A1(first_cycle), .A2(precharge_off), .B1(half_q),
                                            .X(rsel_n[0]));
   sky130_fd_sc_hd__and2_4  wle_buffer     (.A(first_cycle), .B(precharge_off), .X(wle));
   sky130_fd_sc_hd__and3_4  wde_buffer     (.A(first_cycle), .B(precharge_off), .C(write_access),
                                            .X(wde));
 
-  sky130_fd_sc_hd__buf_4 wsel1_buffer     (.A(wsel_q[1]),     .X(wsel[1]));
-  sky130_fd_sc_hd__buf_4 wsel0_buffer     (.A(wsel_q[0]),     .X(wsel[0]));
-  sky130_fd_sc_hd__buf_8 sae_buffer       (.A(sae_d),         .X(sae));
+  sky130_fd_sc_hd__and2_4  wsel1_buffer   (.A(write_access), .B(half_q), .X(wsel[1]));
+  sky130_fd_sc_hd__and2b_4 wsel0_buffer   (.A_N(half_q), .B(write_access), .X(wsel[0]));
+  sky130_fd_sc_hd__buf_8   sae_buffer     (.A(sae_d),       .X(sae));
+
+  // thermometer, leg[i] = code > i
+  // Each leg is decoded in its own driver, so that the legs settle within a 45% high phase.
+  sky130_fd_sc_hd__nand3_2 leg0_buffer    (.A(code_n[0]), .B(code_n[1]), .C(code_n[2]), .Y(leg[0]));
+  sky130_fd_sc_hd__nand2_2 leg1_buffer    (.A(code_n[1]), .B(code_n[2]), .Y(leg[1]));
+  sky130_fd_sc_hd__a21o_2  leg2_buffer    (.A1(code_q[0]), .A2(code_q[1]), .B1(code_q[2]), .X(leg[2]));
+  sky130_fd_sc_hd__buf_2   leg3_buffer    (.A(code_q[2]), .X(leg[3]));
+  sky130_fd_sc_hd__o21a_2  leg4_buffer    (.A1(code_q[0]), .A2(code_q[1]), .B1(code_q[2]), .X(leg[4]));
+  sky130_fd_sc_hd__and2_2  leg5_buffer    (.A(code_q[1]), .B(code_q[2]), .X(leg[5]));
+  sky130_fd_sc_hd__and3_2  leg6_buffer    (.A(code_q[0]), .B(code_q[1]), .C(code_q[2]), .X(leg[6]));
 
 endmodule
