@@ -45,17 +45,10 @@ def test_unlisted_cell_fails(tmp_path):
     assert "sky130_fd_sc_hd__nand3_1 has a [[cell]] entry but no instance" in result.stderr
 
 
-def test_cell_on_the_kit_netlist_fails(tmp_path):
+@pytest.mark.parametrize("view", ['parasitics = "rc"\nschematic = ""', 'parasitics = "c"'])
+def test_cell_off_its_layout_fails(tmp_path, view):
     config = edited(tmp_path, 'name = "sky130_fd_sc_hd__inv_1"\nparasitics = "c"\nschematic = ""',
-                    'name = "sky130_fd_sc_hd__inv_1"\nparasitics = "rc"\nschematic = ""')
-    result = run(config)
-    assert result.returncode != 0
-    assert "sky130_fd_sc_hd__inv_1 is not simulated from its layout" in result.stderr
-
-
-def test_cell_left_on_a_schematic_fails(tmp_path):
-    config = edited(tmp_path, 'name = "sky130_fd_sc_hd__inv_1"\nparasitics = "c"\nschematic = ""',
-                    'name = "sky130_fd_sc_hd__inv_1"\nparasitics = "c"')
+                    'name = "sky130_fd_sc_hd__inv_1"\n' + view)
     result = run(config)
     assert result.returncode != 0
     assert "sky130_fd_sc_hd__inv_1 is not simulated from its layout" in result.stderr
