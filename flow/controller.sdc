@@ -36,8 +36,10 @@ set_false_path -hold -from [get_ports rst_n]
 
 # asleep clears the code, write_access and half_q through their reset. It changes only at an edge
 # where accept is low, and the load gate passes no edge then, so the removal check against that
-# edge cannot occur. Recovery against the next edge is still timed.
-set_false_path -hold -from [get_cells asleep*] -to [get_cells {code_q* write_access* half_q*}]
+# edge cannot occur. The check is declared false for write_access and half_q, so that hold repair
+# puts no delay cell on asleep for them, and is kept for the code flops, which meet it. Recovery
+# against the next edge is still timed.
+set_false_path -hold -from [get_cells asleep*] -to [get_cells {write_access* half_q*}]
 
 # write_access changes only at an accepting edge, where precharge_off is low, and sae can first
 # rise at the next rising edge, where first_cycle falls. Its half-period check against the falling
