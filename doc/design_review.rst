@@ -463,3 +463,10 @@ macro. Each names the run that covers it.
      - Not fixed yet. The deck moves to the drawn slice together with a version of the
        fault drawn in both the slice's layout and its schematic.
      - Timed-write rows, on the schematic column bit, CI run of d8650b9
+   * - 43
+     - Kit cells lacked junctions and inner wiring. On their layouts the macro drew 447 uW
+       at tt.
+     - high
+     - Benches take kit cells from their layouts. A precharge latch and binary leg code give
+       388.5 uW.
+     - active_power, CI run of c6e1b8d

@@ -33,27 +33,28 @@ read code and a write code.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit d8650b9
-(2026-12-25) on this project's eight-core machine, not pinned, with a read-only copy of shared/
-beside it, an empty HOME and CI=true. It ran `signoff run` on the five configurations:
-signoff/bitcell.toml, signoff/column_slice.toml, signoff/decoder.toml and signoff/wl_core.toml
-ended SIGNOFF PASS, and signoff/intwordlinesram.toml ended SIGNOFF OPEN, because three items are
-missed and on the pending list: the controller's share of the power (170.0 uW against its
-150 uW line), the model's word line at 90% ahead of the edge that fires sae at ss (0.025 ns
-after it, since the decoder is drawn) and the planted fault pass_gate_long, which edits the
-schematic cell that the macro no longer simulates. The pending list also holds the assembled
-macro's configuration, which is not built yet, and the 2-core budget, which was not measured
-again in this session (see CPU time below). The view column says what was simulated:
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit c6e1b8d
+(2026-12-26) on this project's machine pinned to two cores (`taskset -c 0,1`), with a read-only
+copy of shared/ beside it, an empty HOME and CI=true. It ran `signoff run` on the five
+configurations: signoff/bitcell.toml, signoff/column_slice.toml, signoff/decoder.toml and
+signoff/wl_core.toml ended SIGNOFF PASS, and signoff/intwordlinesram.toml ended SIGNOFF OPEN,
+because three items are missed and on the pending list: the controller's share of the power
+(200.8 uW against its 150 uW line), the model's word line at 90% ahead of the edge that fires
+sae at ss (0.29 ns after it) and the planted fault pass_gate_long, which edits the schematic
+cell that the macro no longer simulates. The pending list also holds the assembled macro's
+configuration, which is not built yet, and the 2-core budget, which this run missed (see CPU
+time below). The view column says what was simulated:
 
 - extracted tiles: every analog block as extracted from its layout by Magic, capacitance only:
   wl_core (the selector and its drivers), the bit cells, the eight column slices and the decoder.
   The wiring between the tiles is still the estimated capacitors of netlist/intwordlinesram.spice,
   because the tiles are not assembled into one layout yet. The controller is its routed
   sky130_fd_sc_hd netlist from the OpenROAD flow, with each net's wiring capacitance from the
-  flow's SPEF, on the kit's cell netlists. signoff labels these rows "on the schematic", because
-  the controller's kit cells and the leaf cells inside the tiles are listed without layouts of
-  their own. The timed write's reduced deck keeps bit 0 of the column as schematic leaf cells
-  with estimated wiring (doc/notes/timed_write.md).
+  flow's SPEF, and each of its kit cells, like the inverters that load the macro's outputs, is
+  extracted from the kit's own layout by Magic, capacitance only. The timed write's reduced deck
+  keeps bit 0 of the column as schematic leaf cells with estimated wiring
+  (doc/notes/timed_write.md), and the model bench's sense block run keeps the schematic sense
+  amplifier, so signoff labels the rows of those two benches "on the schematic".
 - schematic: the block bench's cells as schematics (snm, write margin, offset), the bit cell
   under its renamed schematic copy.
 - extracted: the wl_core, bitcell, column_slice and decoder configurations, whose rows hold the
@@ -69,11 +70,11 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 
 | row | limit | tt | ss | ff | sf | fs | view | status |
 |---|---|---|---|---|---|---|---|---|
-| read access at 1.62 V (ns) | at most 12 | 6.61 | 7.08 | 6.34 | 6.60 | 6.55 | extracted tiles | met |
-| read access at ss, 8 mismatch samples (ns) | at most 12 | | 7.09 to 7.15 | | | | extracted tiles | met |
-| read access, stretch (ns) | at most 8 | 6.61 | 7.08 | 6.34 | 6.60 | 6.55 | extracted tiles | met (stretch) |
-| smallest bitline split at sae, timed read at 1.62 V (mV) | at least 150 | 634 | 461 | 825 | 690 | 608 | extracted tiles | met (project row) |
-| split at sae at ss, 8 mismatch samples (mV) | at least 150 | | 439 to 467 | | | | extracted tiles | met (project row) |
+| read access at 1.62 V (ns) | at most 12 | 7.00 | 7.70 | 6.60 | 6.96 | 6.94 | extracted tiles | met |
+| read access at ss, 8 mismatch samples (ns) | at most 12 | | 7.67 to 7.76 | | | | extracted tiles | met |
+| read access, stretch (ns) | at most 8 | 7.00 | 7.70 | 6.60 | 6.96 | 6.94 | extracted tiles | met (stretch) |
+| smallest bitline split at sae, timed read at 1.62 V (mV) | at least 150 | 633 | 473 | 844 | 697 | 628 | extracted tiles | met (project row) |
+| split at sae at ss, 8 mismatch samples (mV) | at least 150 | | 452 to 474 | | | | extracted tiles | met (project row) |
 | VDD_WL at code 7, at the word-line peak (% of VDD) | 68 to 82 | 74.64 | 73.98 | 74.92 | 74.54 | 74.62 | extracted core | met |
 | smallest VDD_WL step between codes (mV) | at least 1 | 55.8 | 47.7 | 52.5 | 48.6 | 50.7 | extracted core | met |
 | wl_core alone: VDD_WL at code 7 (% of VDD) | 68 to 82 | 74.64 | 73.98 | 74.92 | 74.54 | 74.62 | extracted | met |
@@ -93,36 +94,36 @@ The default code pair is rcode 7 and wcode 0. Every bench runs the clock 55% hig
 | write margin at wcode, mean - 3 sigma of 50 (% of VDD) | at least 10 | 33.6 | 33.2 | 31.9 | 36.7 | 27.0 | schematic | met (project row) |
 | aged write margin at the floor code, worse direction, dVp = 50 mV, mean - 3 sigma of 50 (% of VDD) | at least 10 | | | | | 14.7 (code 3) | schematic | met (project row) |
 | sense-amp offset, mean -/+ 3 sigma of 30 (mV) | within +-75 | -46, 39 | -39, 33 | -50, 41 | -48, 40 | -39, 33 | schematic | met (project row) |
-| timed write at the 4.5-sigma floor code, cell flip to the end of drive (wde's fall), 4 samples (ns) | at least 0.05 | | 1.01 to 1.10 (code 4) | | | 1.29 to 1.39 (code 3) | extracted tiles, schematic column bit | met (project row) |
+| timed write at the 4.5-sigma floor code, cell flip to the end of drive (wde's fall), 4 samples (ns) | at least 0.05 | | 1.13 to 1.44 (code 4) | | | 1.37 to 1.61 (code 3) | extracted tiles, schematic column bit | met (project row) |
 | timed write, written cells that did not flip, 4 samples | 0 | | 0 | | | 0 | extracted tiles, schematic column bit | met (project row) |
-| wake-up, pd release to valid data (ns) | at most 40 | 18.83 | 19.56 | 18.59 | 19.28 | 19.10 | extracted tiles | met |
-| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 358.5 | | | | | extracted tiles | met |
-| controller's share of the active power (uW) | at most 150 | 170.0 | | | | | extracted tiles | missed, pending (project row) |
-| retention current, power-down, clock stopped (nA) | at most 100 | 6.63 | | | | | extracted tiles | met |
-| controller's share of the retention current (nA) | at most 20 | 1.79 | | | | | extracted tiles | met (project row) |
-| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 284 | | | extracted tiles | met (stretch) |
+| wake-up, pd release to valid data (ns) | at most 40 | 19.20 | 20.37 | 18.77 | 19.50 | 19.43 | extracted tiles | met |
+| active power, 50 MHz of accesses at 200 MHz (uW) | at most 400 | 388.5 | | | | | extracted tiles | met |
+| controller's share of the active power (uW) | at most 150 | 200.8 | | | | | extracted tiles | missed, pending (project row) |
+| retention current, power-down, clock stopped (nA) | at most 100 | 6.37 | | | | | extracted tiles | met |
+| controller's share of the retention current (nA) | at most 20 | 1.53 | | | | | extracted tiles | met (project row) |
+| retention current at ff, 1.98 V, 125 C, stretch (nA) | at most 2000 | | | 277 | | | extracted tiles | met (stretch) |
 | write sampled with pd, both words kept (wrong bits) | 0 | 0 | | 0 | | | extracted tiles | met (project row) |
 | march over all 32 words (wrong bits) | 0 | 0 | | | | | extracted tiles | met |
 | pattern over both halves and every address bit (wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted tiles | met |
-| model's read access against the transistors (%) | within 15 | -3.26 | -5.14 | -2.51 | -3.93 | -4.01 | model | met |
-| model's split at sae against the transistors (%) | within 10 | 0.60 | -5.60 | -0.61 | -4.27 | -9.95 | model | met (project row) |
-| model's word line at 90% against the transistors (%) | within 10 | 0.96 | 0.11 | 1.01 | 0.82 | 1.01 | model | met (project row) |
-| model's VDD_WL at the peak against the transistors (%) | within 10 | 1.16 | 1.37 | 0.98 | 1.46 | 1.32 | model | met (project row) |
-| model's split at sae (mV) | at least 150 | 760 | 435 | 1085 | 661 | 547 | model | met (project row) |
-| model's word line at 90% ahead of the edge that fires sae (ns) | at least 0 | 0.89 | -0.02 | 1.10 | 0.68 | 0.67 | model | missed at ss, pending (project row) |
+| model's read access against the transistors (%) | within 15 | -3.14 | -4.91 | -2.43 | -3.75 | -3.93 | model | met |
+| model's split at sae against the transistors (%) | within 10 | -0.39 | 0.22 | 2.15 | -1.87 | -7.53 | model | met (project row) |
+| model's word line at 90% against the transistors (%) | within 10 | 0.50 | -0.35 | 0.31 | 0.61 | 0.38 | model | met (project row) |
+| model's VDD_WL at the peak against the transistors (%) | within 10 | 0.75 | 0.91 | 0.79 | 1.22 | 0.97 | model | met (project row) |
+| model's split at sae (mV) | at least 150 | 783 | 474 | 1106 | 683 | 581 | model | met (project row) |
+| model's word line at 90% ahead of the edge that fires sae (ns) | at least 0 | 0.75 | -0.29 | 1.04 | 0.47 | 0.53 | model | missed at ss, pending (project row) |
 | model's write-safe floor, worse direction: nominal, 3 sigma, 4.5 sigma, sigma at its 90% upper bound (code) | | 7, 6, 5 | 7, 5, 4 | 7, 5, 5 | 7, 7, 6 | 5, 4, 3 | schematic, floor bench | the flag takes 4.5 sigma |
 | model's write-safe floor at dVp = 50 mV, 4.5 sigma (code) | | 5 | 4 | 4 | 5 | 2 | schematic, floor bench | the flag takes it at +dvp_mv=50 |
 | default write code under the 4.5-sigma floor (codes) | at least 0 | 5 | 4 | 5 | 6 | 3 | schematic, floor bench | met (project row) |
 | controller's logic bench, all five corners' parameters at dVp 0 and 50 mV (failed checks) | 0 | 0 | | | | | RTL | met |
 | controller outputs unknown after reset (bits of 31, RTL and netlist) | 0 | 0 | | | | | RTL, netlist | met |
 | controller routed: DRC violations | 0 | 0 | | | | | routed | met |
-| controller: worst setup and hold slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate (ns) | at least 0 | 0.131, 0.389 | | | | | routed | met |
+| controller: worst setup and hold slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate (ns) | at least 0 | 0.028, 0.264 | | | | | routed | met |
 | planted faults | caught | | | | | | | 7 of 8 caught; pass_gate_long missed, pending |
 
 The model and the transistors are compared at each corner's own supply, which is 1.62 V at
 ss, sf and fs. Of the eight planted faults, four in the macro's configuration and one in each
 tile's, seven were caught: a sense amplifier with one latch NMOS left at its first size
-(sense_offset), the controller's leg thermometer one step high (logic_bench), blb0's write pass
+(sense_offset), the controller's leg decode typed one row off (logic_bench), blb0's write pass
 device put on the other column's select (timed_write_errors_ss), a resistor unit left out of
 wl_core's layout (LVS), a bitline contact left out of the bit cell's layout (LVS), the sense
 amplifier's inputs drawn crossed in the column slice (LVS) and a row gate's input via left out of
@@ -147,15 +148,17 @@ sae now follows the transistor read within 10% at every corner, with its bitline
 drawn slice too, at fs with 0.05% to spare (-9.95%).
 
 The controller is the routed block at every level: the flow's final netlist with its SPEF
-capacitance is the controller of every transistor bench, the model bench and the timed write.
-The flow builds no clock tree and gives the inputs no port buffers. Every flop but first_cycle
-loads through one of five kit clock gates that drive their flops directly (doc/notes/controller.md,
-section Back on the power line). Its share of the power is pending after three recorded
-attempts on the earlier loads. Its retention share is 1.79 nA. At ss the clock reaches wle
-1.04 ns and sae 1.05 ns after the clock edge in the model bench's block run, 0.05 ns later than
-on the estimated tiles. The routed controller takes a 60 by 60 um die with 77 cells. It is timed
-with its clock 45% and 55% high, and its worst setup slack, 0.131 ns at 55% high, comes at
-ss_n40C_1v60, a library 20 mV under the supply range.
+capacitance is the controller of every transistor bench, the model bench and the timed write,
+and its kit cells are simulated as extracted from the kit's own layouts, because their SPICE
+netlists carry no junctions and no inner wiring (doc/notes/controller.md, section The kit cells
+on their layouts). The flow builds no clock tree and gives the inputs no port buffers. Only
+first_cycle, the precharge_off latch, the load gate and the sleep gate see every clock edge, and
+the legs are decoded in their drivers from a 3-bit code register. The controller's share of the
+power, 200.8 uW, is over its 150 uW line and pending, and the macro's power row holds with
+11.5 uW to spare. Its retention share is 1.53 nA. At ss the clock reaches wle 1.28 ns and sae
+1.66 ns after the clock edge in the model bench's block run. The routed controller takes a 60 by
+60 um die with 57 cells. It is timed with its clock 45% and 55% high, and its worst setup slack,
+0.028 ns at 45% high, comes at ss_n40C_1v60, a library 20 mV under the supply range.
 
 wl_core's area is 2067.4 um² (15.4 by 134.25 um). The bit cell is drawn at 2.2 by 3.2 um and the
 16 by 16 array, with its word-line column and rail straps, takes 1924 um² (doc/notes/layout.md).
@@ -176,7 +179,7 @@ its own, each direction on its own statistics: code 6 at sf, 5 at tt and ff, 4 a
 The model raises write_unsafe above it, and the logic bench checks the flag against each corner's
 parameter file. The timed write writes both values at the floor code at ss and fs, from the
 controller's own edges and the stimulus generator's pins, on a reduced deck, and every written
-cell flipped at least 1.01 ns before its drive ended (wde's fall, which comes before the word
+cell flipped at least 1.13 ns before its drive ended (wde's fall, which comes before the word
 line's), against the 0.05 ns that the settle sweep allows (doc/notes/timed_write.md).
 
 Aging is a threshold shift by stress state, dVp on the pull-up that holds 1 and on the selector's
@@ -362,48 +365,48 @@ targets:
 
 ## CPU time
 
-Elapsed time of each bench in the CI run above, on eight cores with one ngspice thread a run and
-up to eight runs at once, taken from the first and last file that each run wrote. The whole CI
-run took 1582 s (26.4 minutes). It was not repeated pinned to two cores in this session, so the
-2-core budget stays on the pending list with the 103.1 minutes of the last 2-core run (bca5167,
-before the column slices and the decoder were drawn). The macro benches (march, pattern, wake,
-read, retention, power and the model bench) sum to 80.3 minutes over their run folders here,
-and to 82.0 minutes in that 2-core run. The two new tiles' configurations add about half a
-minute of wall time.
+Elapsed time of each bench in the CI run above, pinned to two cores with one ngspice thread a run
+and two runs at once, taken from the first and last file that each run wrote. The whole CI run
+took 8757 s (146.0 minutes), over the 120 minutes that CI may take on a two-core machine and the
+100 minutes aimed at, so the 2-core budget is on the pending list. The last 2-core run before
+this one took 103.1 minutes (bca5167), before the column slices and the decoder were drawn. The
+macro benches (march, pattern, wake, read, retention, power and the model bench) sum to
+140.0 minutes over their run folders here, against 82.0 minutes in that run, and the floor bench,
+which runs no whole macro, to 49.5 against 43.8 minutes. Simulating the controller's kit cells
+from their layouts costs no time: the power bench at tt took 250 s on the layouts and 251 s on
+the kit's SPICE netlists, run side by side on two cores of their own (2026-12-26).
 
 | bench | simulated | runs in CI | one tt run | all runs |
 |---|---|---|---|---|
-| march (64 accesses, 1 ns cap, trtol 20) | 1.29 us | 1 | 14.5 min | 14.5 min |
-| pattern (16 accesses, 1 ns cap, trtol 20) | 0.33 us | 5 | 4.1 min | 21.8 min |
-| wake (3 accesses, 100 ns in power-down, 250 ps cap, trtol 20) | 0.19 us | 5 | 2.2 min | 11.0 min |
-| read (one timed read from a preset state, 50 ps cap) | 18 ns | 13 | 72 s | 15.3 min |
-| retention (4 accesses, 2 us in power-down, 10 ns cap, Gear) | 2.10 us | 2 | 2.6 min | 5.1 min |
-| power (8 accesses, 1 ns cap) | 0.17 us | 1 | 2.8 min | 2.8 min |
-| model (the read's block runs, one 18 ns read, Icarus) |  | 5 | 1.7 min | 9.9 min |
-| floor (51 write-margin runs in both directions, 50 of them mismatch samples, their aged runs at 50 mV up to the floor, eight SNM codes) |  | 5 | 6.2 min | 29.7 min |
-| timed write (two writes on the reduced deck, one mismatch sample) | 37.75 ns | 8 |  | 4.4 min |
-| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 33 s | 2.5 min |
-| snm (one mismatch sample) | DC sweeps | 250 |  | 3.8 min |
-| snm_aged (one mismatch sample at sf, dVp = 50 mV) | DC sweeps | 50 |  | 50 s |
-| write margin (one mismatch sample, eight codes and the write code written back) | 9 ramps of 0.2 us | 250 |  | 10.1 min |
-| write_margin_aged (one mismatch sample at fs, dVp = 50 mV, both directions) | ramps of 0.2 us | 50 |  | 2.0 min |
-| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 |  | 4.8 min |
+| march (64 accesses, 1 ns cap, trtol 20) | 1.29 us | 1 | 23.9 min | 23.9 min |
+| pattern (16 accesses, 1 ns cap, trtol 20) | 0.33 us | 5 | 6.4 min | 38.8 min |
+| wake (3 accesses, 100 ns in power-down, 250 ps cap, trtol 20) | 0.19 us | 5 | 4.2 min | 18.8 min |
+| read (one timed read from a preset state, 50 ps cap) | 18 ns | 13 | 105 s | 28.8 min |
+| retention (4 accesses, 2 us in power-down, 10 ns cap, Gear) | 2.10 us | 2 | 4.0 min | 8.2 min |
+| power (8 accesses, 1 ns cap) | 0.17 us | 1 | 5.6 min | 5.6 min |
+| model (the read's block runs, one 18 ns read, Icarus) |  | 5 | 4.1 min | 15.9 min |
+| floor (51 write-margin runs in both directions, 50 of them mismatch samples, their aged runs at 50 mV up to the floor, eight SNM codes) |  | 5 | 9.6 min | 49.5 min |
+| timed write (two writes on the reduced deck, one mismatch sample) | 37.75 ns | 8 |  | 6.2 min |
+| selector (8 codes, extracted core and schematic copy, one row each) | 0.16 us | 5 | 86 s | 6.5 min |
+| snm (one mismatch sample) | DC sweeps | 250 |  | 7.0 min |
+| snm_aged (one mismatch sample at sf, dVp = 50 mV) | DC sweeps | 50 |  | 1.3 min |
+| write margin (one mismatch sample, eight codes and the write code written back) | 9 ramps of 0.2 us | 250 |  | 17.3 min |
+| write_margin_aged (one mismatch sample at fs, dVp = 50 mV, both directions) | ramps of 0.2 us | 50 |  | 3.2 min |
+| offset (one mismatch sample, 14 search steps) | 14 x 8 ns | 150 |  | 8.3 min |
 | logic (logic bench at five corners' parameters, at dVp 0 and 50 mV, and reset test in Icarus) |  | 1 | 1 s | 1 s |
-| flow (controller through OpenROAD, timed at four libraries and two duty ends) |  | 1 | 76 s | 76 s |
-| bit cell: snm on the extracted cell (one mismatch sample) | DC sweeps | 250 | | 4.7 min |
-| column slice: slice (four writes and four reads on two columns of drawn cells) | 160 ns | 5 | 7 s | 28 s |
-| column slice: slice_offset (the drawn sense amplifier's offset search through the mux) | search steps | 5 | 4 s | 17 s |
-| decoder: decode (all 16 row addresses) | 160 ns | 5 | 5 s | 23 s |
-| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one, write_select_swapped) | | | | 4.6 min of wall time |
-| wl_core: drc, lvs, pex, its selector at every corner and its layout fault | | | | 45 s of wall time |
-| bitcell: drc, lvs and pex of the cell and the array, its row at every corner and its layout fault | | | | 55 s of wall time |
-| column_slice: drc, lvs and pex of the slice, the row of eight and the bit cell, its two rows at every corner and its layout fault | | | | 20 s of wall time |
-| decoder: drc, lvs, pex, its row at every corner and its layout fault | | | | 15 s of wall time |
+| flow (controller through OpenROAD, timed at four libraries and two duty ends) |  | 1 | 107 s | 107 s |
+| bit cell: snm on the extracted cell (one mismatch sample) | DC sweeps | 250 | | 7.2 min |
+| column slice: slice (four writes and four reads on two columns of drawn cells) | 160 ns | 5 | 11 s | 48 s |
+| column slice: slice_offset (the drawn sense amplifier's offset search through the mux) | search steps | 5 | 4 s | 24 s |
+| decoder: decode (all 16 row addresses) | 160 ns | 5 | 15 s | 48 s |
+| faults (sense_latch_one_side, pass_gate_long, thermometer_off_by_one, write_select_swapped) | | | | 14.4 min of wall time |
+| wl_core: drc, lvs, pex, its selector at every corner and its layout fault | | | | 177 s of wall time |
+| bitcell: drc, lvs and pex of the cell and the array, its row at every corner and its layout fault | | | | 250 s of wall time |
+| column_slice: drc, lvs and pex of the slice, the row of eight and the bit cell, its two rows at every corner and its layout fault | | | | 60 s of wall time |
+| decoder: drc, lvs, pex, its row at every corner and its layout fault | | | | 39 s of wall time |
 
-The times of this run are not comparable one for one with the 2-core run's: here up to eight
-runs share the memory bus, there two did. The whole-macro decks and the timed write run
-ngspice's KLU solver with the operating point sent straight to gmin stepping
-(`.option klu noopiter`, doc/notes/benches.md).
+The whole-macro decks and the timed write run ngspice's KLU solver with the operating point sent
+straight to gmin stepping (`.option klu noopiter`, doc/notes/benches.md).
 
 A timed read at ss held 3.1 to 3.2 GB of resident memory (ngspice's maximum resident set under
 /usr/bin/time), with the schematic tiles as with the drawn ones, so eight whole-macro runs at
@@ -415,7 +418,7 @@ once come near the machine's 24 GB.
 |---|---|
 | cells/ | leaf subcircuits, one hand-written cell a file, except wl_selector, which gen_wl_selector.py types out unit by unit; wl_core gathers the selector and its drivers, column_slice one bit of the column periphery and decoder the header, predecoders and row gates |
 | netlist/ | array (typed out by gen_array.py), column periphery (eight column slices) and the top level |
-| rtl/, synth/, scripts/ | controller RTL, its Yosys script and the netlist-to-SPICE converter |
+| rtl/, synth/, scripts/ | controller RTL, its Yosys script, the netlist-to-SPICE converter and the check that every kit cell is simulated from its layout |
 | model/ | the real-number model, its bench, the Icarus testbenches of the model bench and the code sweep, and the parameter files per corner (generated) |
 | verif/ | the controller's logic bench and reset test, and the script that runs both |
 | flow/ | the OpenROAD flow's configuration, constraints, scripts and the reader of its reports |

@@ -2,7 +2,7 @@
 
 intwordlinesram is a 256-bit synchronous SRAM hard macro on SKY130, 32 words of 8 bits, for one supply of 1.62 to 1.98 V and -40 to 125 C. It takes one access every four cycles of a clock of up to 200 MHz and keeps its data in power-down with the clock stopped. Its word lines run from VDD_WL, a node that a resistor-ratioed divider sets to one of eight levels between VDD and about 75% of VDD. The level is chosen per access by a 3-bit read code and a 3-bit write code. A higher code gives a lower word line, which makes a read disturb the cell less (more read SNM) but writes harder (less write margin).
 
-Every figure here names its view: the model (the real-number model's bench), the schematic (block benches on hand-written cells), or the extracted core (the whole macro on transistors with wl_core, the selector and its word-line drivers, extracted from its layout). The extracted core and cells view also takes the bit cell extracted from its layout in every cell of the array. The code tables, the write margins and the plots come from the CI run of commit bca5167 (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-25), before the column periphery and the decoder were drawn, unless the text says otherwise. Their benches hold the selector and the cells alone, and those blocks did not change. The figures of the specification and the area come from the CI run of commit d8650b9 with every analog block drawn (the extracted tiles view), as their own text says. The controller is the routed block with its wiring capacitance, and every bench runs the clock 55% high.
+Every figure here names its view: the model (the real-number model's bench), the schematic (block benches on hand-written cells), or the extracted core (the whole macro on transistors with wl_core, the selector and its word-line drivers, extracted from its layout). The extracted core and cells view also takes the bit cell extracted from its layout in every cell of the array. The code tables, the write margins and the plots come from the CI run of commit bca5167 (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-25), before the column periphery and the decoder were drawn, unless the text says otherwise. Their benches hold the selector and the cells alone, and those blocks did not change. The figures of the specification come from the CI run of commit c6e1b8d (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-26) with every analog block drawn (the extracted tiles view), and the area from the tiles' own configurations, as their own text says. The controller is the routed block with its wiring capacitance, and its kit cells are extracted from the kit's own layouts. Every bench runs the clock 55% high.
 
 ## Ports
 
@@ -38,17 +38,17 @@ The sense amplifier fires on the rising edge one period after the sampling edge.
 
 t_access = T + t_sae + t_sense
 
-where t_sae is the controller's clock-to-sae delay and t_sense the sense amplifier's and output latch's delay. The model bench measures both on transistors at each corner, on the routed controller:
+where t_sae is the controller's clock-to-sae delay and t_sense the sense amplifier's and output latch's delay. The model bench measures both on transistors at each corner, on the routed controller with its kit cells extracted from the kit's layouts (CI run of commit c6e1b8d):
 
 | corner | supply | t_sae (ns) | t_sense (ns) | read access at 200 MHz (ns) |
 |---|---|---|---|---|
-| tt | 1.80 V | 0.63 | 0.42 | 6.05 |
-| ss | 1.62 V | 1.00 | 0.66 | 6.66 |
-| ff | 1.98 V | 0.51 | 0.32 | 5.83 |
-| sf | 1.62 V | 0.77 | 0.53 | 6.30 |
-| fs | 1.62 V | 0.74 | 0.51 | 6.25 |
+| tt | 1.80 V | 0.96 | 0.42 | 6.39 |
+| ss | 1.62 V | 1.66 | 0.67 | 7.32 |
+| ff | 1.98 V | 0.71 | 0.33 | 6.04 |
+| sf | 1.62 V | 1.17 | 0.53 | 6.70 |
+| fs | 1.62 V | 1.16 | 0.51 | 6.67 |
 
-These are the model's figures at each corner's own supply. The transistor read access at 1.62 V, which the specification's row holds, is in the table at the end. The specification's 12 ns holds for T up to about 10.3 ns at ss, that is for clocks of 100 MHz and faster. At a slower clock the data still arrives t_sae + t_sense after the sense edge, so a slower system can sample dout at the fourth rising edge.
+These are the model's figures at each corner's own supply. The transistor read access at 1.62 V, which the specification's row holds, is in the table at the end. The specification's 12 ns holds for T up to about 9.7 ns at ss, that is for clocks of about 104 MHz and faster, so a 100 MHz clock misses it there. At a slower clock the data still arrives t_sae + t_sense after the sense edge, so a slower system can sample dout at the fourth rising edge.
 
 ## Power-down and wake
 
@@ -154,7 +154,7 @@ The codes are chosen per part, or per lot, by sweeping them on the tester and ke
 2. Write code. With rcode at the value just found, write the checkerboard and its complement at wcode 0, then 1, and so on up to 7, and read back at the chosen rcode each time, at the lowest supply and the coldest temperature the tester reaches. The highest code at which every write passes is the limit. Use one code less even where every code passes, because a part's cell mismatch takes about one code of write margin, as the two write tables show. A lower write code is always safe for the written word but takes read SNM from the other word of the row, which the half-selected SNM row holds down to code 0 at every corner.
 3. Keep the chosen write code at or under the write-safe floor at 4.5 sigma in the table above. The model's write_unsafe output flags any code above it.
 
-`make code-sweep CORNER=ss` runs the same sweep on the model with the parameters of one corner (model/params/CORNER.params) and prints the chosen pair. On the model every read code passes at every corner, because the split at sae stays above 460 mV (464 mV at ss and code 7), so the sweep picks rcode 7. Its write codes keep one code under write_unsafe, which now sits at the 4.5-sigma floor, so it picks wcode 5 at sf, 4 at tt and ff, 3 at ss and 2 at fs, with the parameter files in model/params/ from the CI run of d8650b9 (2026-12-25, `make code-sweep CORNER=C` at each corner).
+`make code-sweep CORNER=ss` runs the same sweep on the model with the parameters of one corner (model/params/CORNER.params) and prints the chosen pair. On the model every read code passes at every corner, because the split at sae stays above 490 mV (496 mV at ss and code 7), so the sweep picks rcode 7. Its write codes keep one code under write_unsafe, which now sits at the 4.5-sigma floor, so it picks wcode 5 at sf, 4 at tt and ff, 3 at ss and 2 at fs, with the parameter files in model/params/ from the CI run of c6e1b8d (2026-12-26, `make code-sweep CORNER=C` at each corner).
 
 `make code-sweep-transistors CORNER=ss` runs the read codes on transistors instead: the model bench's timed read at each code, outside CI. At ss, 1.62 V and -40 C (run outside CI on the netlists of the CI run of commit f9811a5, with the Yosys controller and a 50% clock, 15 CPU minutes; not rerun on the routed controller) every code passed:
 
@@ -210,7 +210,7 @@ In the field, the tester's code sweep of the previous section is rerun and the c
 | block | area | basis |
 |---|---|---|
 | wl_core (selector and 16 word-line drivers) | 2067.4 um² (15.4 by 134.25 um) | drawn, the wl_core.area_um2 figure of signoff |
-| controller | 3600 um² (60 by 60 um die, 77 cells) | routed by the stock OpenROAD flow (`make flow`) |
+| controller | 3600 um² (60 by 60 um die, 57 cells) | routed by the stock OpenROAD flow (`make flow`) |
 | bit cell | 9.49 um² (2.585 by 3.67 um over its shared edge shapes, on a pitch of 2.2 by 3.2 um) | drawn, the bitcell.area_um2 figure of signoff, run of 2026-12-25 on commit 398b07a |
 | bit cell array | 1924 um² (37.1 by 51.9 um, with its word-line and strap columns) | drawn, the array.area_um2 figure of the same run |
 | column slice (one bit of periphery) | 146.08 um² (4.4 by 33.2 um) | drawn, the column_slice.area_um2 figure of signoff |
@@ -219,7 +219,7 @@ In the field, the tester's code sweep of the previous section is rerun and the c
 | drawn blocks and the controller | 10,366 um² | sum of the array, wl_core, the column periphery, the decoder and the controller's die |
 | whole macro | about 8,690 um² (64.7 by 134.25 um) | estimate from the tiles' sizes on the planned floorplan, if the controller's die is made to fit under the column periphery |
 
-The tile figures come from `signoff run signoff/column_slice.toml` and `signoff run signoff/decoder.toml` on the drawn layouts (2026-12-25), and wl_core's, the bit cell's and the array's from their own configurations. Every analog block is drawn. The tiles are not yet assembled into one layout, so the macro's area is still an estimate. On the planned floorplan the decoder (12.2 um with its clear strip at the wl_core edge), wl_core (15.4 um) and the array (37.1 um) sit side by side and wl_core's 134.25 um sets the height. The column periphery goes under the array, beside wl_core's divider, and leaves about 37 by 50 um under it for the controller. The routed controller takes a 60 by 60 um die today, and its 77 cells need about 35 by 35 um, so the flow's die has to shrink to fit there. The estimate is under the goal of 9,000 um² (35 um² a bit). With the controller beside the macro instead, it would grow by about its own die.
+The tile figures come from `signoff run signoff/column_slice.toml` and `signoff run signoff/decoder.toml` on the drawn layouts (2026-12-25), and wl_core's, the bit cell's and the array's from their own configurations. Every analog block is drawn. The tiles are not yet assembled into one layout, so the macro's area is still an estimate. On the planned floorplan the decoder (12.2 um with its clear strip at the wl_core edge), wl_core (15.4 um) and the array (37.1 um) sit side by side and wl_core's 134.25 um sets the height. The column periphery goes under the array, beside wl_core's divider, and leaves about 37 by 50 um under it for the controller. The routed controller takes a 60 by 60 um die today, and its 57 cells cover 903 um², about 36 by 36 um at 70% utilization, so the flow's die has to shrink to fit there. The estimate is under the goal of 9,000 um² (35 um² a bit). With the controller beside the macro instead, it would grow by about its own die.
 
 ![wl_core, turned a quarter, decoder side on top](wl_core_layout.png)
 
@@ -234,43 +234,43 @@ The three plots are drawn by `make plot-layout` (layout/plot_layout.py) from the
 
 | figure | limit | value, worst corner | view |
 |---|---|---|---|
-| read access at 1.62 V, every corner | at most 12 ns | 7.08 ns (ss) | extracted tiles |
-| read access at ss, 8 mismatch samples | at most 12 ns | 7.15 ns | extracted tiles |
-| read access, stretch | at most 8 ns | 7.08 ns (ss) | extracted tiles |
+| read access at 1.62 V, every corner | at most 12 ns | 7.70 ns (ss) | extracted tiles |
+| read access at ss, 8 mismatch samples | at most 12 ns | 7.76 ns | extracted tiles |
+| read access, stretch | at most 8 ns | 7.70 ns (ss) | extracted tiles |
 | read SNM at the read code, mean - 3 sigma of 50 | at least 50 mV | 292 mV (sf) | schematic |
 | VDD_WL at code 7 at the word-line peak, untrimmed | 68 to 82% of VDD | 73.98 to 74.92% | extracted core |
 | VDD_WL monotonic over the eight codes, smallest step | at least 1 mV | 47.7 mV (ss) | extracted core |
-| wake-up, pd release to valid data | at most 40 ns | 19.56 ns (ss) | extracted tiles |
-| active power, alternating reads and writes at 50 MHz, tt | at most 400 uW | 358.5 uW | extracted tiles |
-| retention current in power-down, tt | at most 100 nA | 6.63 nA | extracted tiles |
-| retention current at ff, 1.98 V, 125 C, stretch | at most 2000 nA | 284 nA | extracted tiles |
+| wake-up, pd release to valid data | at most 40 ns | 20.37 ns (ss) | extracted tiles |
+| active power, alternating reads and writes at 50 MHz, tt | at most 400 uW | 388.5 uW | extracted tiles |
+| retention current in power-down, tt | at most 100 nA | 6.37 nA | extracted tiles |
+| retention current at ff, 1.98 V, 125 C, stretch | at most 2000 nA | 277 nA | extracted tiles |
 | march over all 32 words, tt | 0 wrong bits | 0 | extracted tiles |
 | write and read pattern, every corner | 0 wrong bits | 0 | extracted tiles |
-| model's read access against the transistors | within 15% | -5.14% (ss) | model |
+| model's read access against the transistors | within 15% | -4.91% (ss) | model |
 | controller's self-checking bench, with each corner's parameters at dVp 0 and 50 mV | 0 failed checks | 0 | RTL |
 | outputs unknown after reset | 0 | 0 of 31 bits, RTL and netlist | RTL, netlist |
 | controller routed, DRC violations | 0 | 0 | routed |
-| worst setup slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate | at least 0 ns | 0.131 ns (ss_n40C_1v60, 55% high) | routed |
-| worst hold slack, same libraries and duty ends | at least 0 ns | 0.389 ns (ff_n40C_1v95) | routed |
-| smallest bitline split at sae in the timed read, every corner | at least 150 mV | 461 mV (ss) | extracted tiles |
-| the same at ss, 8 mismatch samples | at least 150 mV | 439 mV | extracted tiles |
+| worst setup slack, slow and fast hd libraries, clock 45 and 55% high, 5% derate | at least 0 ns | 0.028 ns (ss_n40C_1v60, 45% high) | routed |
+| worst hold slack, same libraries and duty ends | at least 0 ns | 0.264 ns (ff_n40C_1v95) | routed |
+| smallest bitline split at sae in the timed read, every corner | at least 150 mV | 473 mV (ss) | extracted tiles |
+| the same at ss, 8 mismatch samples | at least 150 mV | 452 mV | extracted tiles |
 | half-selected SNM at the write code, mean - 3 sigma of 50 | at least 50 mV | 166 mV (sf) | schematic |
 | write margin at the write code, mean - 3 sigma of 50 | at least 10% of VDD | 27.0% (fs) | schematic |
 | sense amplifier offset, mean -/+ 3 sigma of 30 | within +-75 mV | -49.7 / +41.5 mV (ff) | schematic |
-| timed write at the floor code, cell flip to the end of drive, 4 samples (ss code 4, fs code 3) | at least 0.05 ns | 1.01 ns (ss) | extracted tiles, schematic column bit |
+| timed write at the floor code, cell flip to the end of drive, 4 samples (ss code 4, fs code 3) | at least 0.05 ns | 1.13 ns (ss) | extracted tiles, schematic column bit |
 | timed write, cells not written | 0 | 0 | extracted tiles, schematic column bit |
-| model's split at sae against the transistors | within 10% | -9.95% (fs) | model |
-| model's word line at 90% against the transistors | within 10% | +1.01% (fs) | model |
-| model's VDD_WL at the peak against the transistors | within 10% | +1.46% (sf) | model |
-| model's split at sae | at least 150 mV | 435 mV (ss) | model |
-| model's word line at 90% ahead of the edge that fires sae | at least 0 ns | -0.025 ns (ss), missed and pending | model |
-| controller's share of the active power, tt | at most 150 uW (its budget line) | 170.0 uW, missed and pending | extracted tiles |
-| controller's share of the retention current, tt | at most 20 nA (its budget line) | 1.79 nA | extracted tiles |
+| model's split at sae against the transistors | within 10% | -7.53% (fs) | model |
+| model's word line at 90% against the transistors | within 10% | +0.61% (sf) | model |
+| model's VDD_WL at the peak against the transistors | within 10% | +1.22% (sf) | model |
+| model's split at sae | at least 150 mV | 474 mV (ss) | model |
+| model's word line at 90% ahead of the edge that fires sae | at least 0 ns | -0.29 ns (ss), missed and pending | model |
+| controller's share of the active power, tt | at most 150 uW (its budget line) | 200.8 uW, missed and pending | extracted tiles |
+| controller's share of the retention current, tt | at most 20 nA (its budget line) | 1.53 nA | extracted tiles |
 | aged read SNM at the read code, sf, dVp = 50 mV, mean - 3 sigma of 50 | at least 50 mV | 295 mV | schematic |
 | aged write margin at the floor code, fs (code 3), dVp = 50 mV, worse direction, mean - 3 sigma of 50 | at least 10% of VDD | 14.7% | schematic |
 | bit cell alone: read SNM at the read code, mean - 3 sigma of 50 | at least 50 mV | 290 mV (sf) | extracted |
 
-Every value in this table comes from the CI run of commit d8650b9 (`bash .ci/run` on a clean clone on eight cores, 2026-12-25), in which the macro's configuration met every row but controller_power and wordline_before_sense at ss, which are on the pending list, and the tiles' configurations met all of theirs. Every analog block is simulated as its extraction (view "extracted tiles"), with estimated wiring between the tiles, except the timed write's column bit. The first twelve rows are the specification's binding and stretch rows on the circuit, then come its rows on the model and the logic, and the rows from the split at sae down are the project's own. Every bench runs the clock 55% high.
+Every value in this table comes from the CI run of commit c6e1b8d (`bash .ci/run` on a clean clone pinned to two cores, 2026-12-26), in which the macro's configuration met every row but controller_power and wordline_before_sense at ss, which are on the pending list, and the tiles' configurations met all of theirs. Every analog block is simulated as its extraction (view "extracted tiles"), with estimated wiring between the tiles, except the timed write's column bit, and the controller's kit cells as extracted from the kit's own layouts. The first twelve rows are the specification's binding and stretch rows on the circuit, then come its rows on the model and the logic, and the rows from the split at sae down are the project's own. Every bench runs the clock 55% high.
 
 The kit's sky130_fd_sc_hd libraries stop at 100 C, so the controller's timing at 125 C is not covered by the flow's corners. The transistor benches run the controller's netlist at 125 C at ff and sf.
 

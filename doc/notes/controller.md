@@ -1,19 +1,19 @@
 # Controller
 
-The controller is rtl/controller.sv. `make controller` takes it through the OpenROAD flow (see below) and writes the routed block, with each net's wiring capacitance, as build/controller.spice for the macro netlists. At each rising edge first_cycle, the only flop on the free clock, records whether an access is taken. Everything else loads through one of five kit clock gates (dlclkp), each driving its own flops without a tree. The address, code and column-select flops load at the accepting edge, the data flops at an accepting write, write_access and half_q at the accepting edge through a small gate of their own, the three falling-edge phase flops at the two falling edges of an access, and the power-down flops while pd, asleep or waking is high.
+The controller is rtl/controller.sv. `make controller` takes it through the OpenROAD flow (see below) and writes the routed block, with each net's wiring capacitance, as build/controller.spice for the macro netlists. Every macro bench simulates its kit cells as extracted from the kit's own layouts (see the last section). At each rising edge first_cycle records whether an access is taken, and precharge_off, a latch that is open while the clock is low, takes first_cycle over at the next falling edge. These two, the load gate and the sleep gate are the only cells that see every clock edge. The load gate opens at the accepting edge for the row, code, write_access and half_q flops, the data gate behind it opens for the data flops at an accepting write, and the sleep gate opens for the power-down flops while pd, asleep or waking is high.
 
 ## Flops
 
 | flop | bits | clock | notes |
 |---|---|---|---|
 | first_cycle | 1 | clk | high from the accepting edge to the next rising edge |
-| asleep, waking | 2 | sleep_clock (dlclkp_1, enable pd, asleep or waking) | asleep drives dec_sleep and clamp, waking keeps ready low for one edge after wake |
-| row, leg, wsel | 13 | load_clock (dlclkp_2, enable accept) | leg and wsel reset while asleep |
-| dq | 8 | data_clock (dlclkp_2, enable accept and we) | hold the last written word |
-| write_access, half_q | 2 | select_clock (dlclkp_1, enable accept) | set wde and rsel_n within half a period |
-| precharge_off, select_phase, read_phase | 3 | phase_clock (dlclkp_1, enable accept or first_cycle), falling edge | high from F0 to F1, read_phase on reads only |
+| precharge_off | 1 | clk low (dlrtn latch) | high from F0 to F1 |
+| asleep, waking | 2 | sleep_clock (dlclkp_1 on clk, enable pd, asleep or waking) | asleep drives dec_sleep and clamp, waking keeps ready low for one edge after wake |
+| row | 4 | load_clock (dlclkp_4 on clk, enable accept) | |
+| code, write_access, half_q | 5 | load_clock | cleared while asleep; the code is wcode for a write and rcode for a read, in dfrbp flops for their inverted outputs |
+| dq | 8 | data_clock (dlclkp_1 on load_clock, enable we) | hold the last written word |
 
-The outputs are single gates on these flops: wl_en is first_cycle or select_phase, each rsel_n is wl_en for the half that is not addressed (so both are low while precharge is on), wle is first_cycle and precharge_off, wde is wle with write_access, sae is read_phase without first_cycle, and ready is low while any of first_cycle, precharge_off, asleep or waking is high. wl_en and rsel_n are decoded in their driver cells, and ready in a NOR4 of its own. Only one of their inputs changes at any clock edge, so they cannot glitch. At a rising edge precharge_off is never high without first_cycle, which is why acceptance looks at the rising-edge flops only.
+The outputs are single gates on these flops: wl_en is first_cycle or precharge_off, each rsel_n is wl_en for the half that is not addressed (so both are low while precharge is on), wle is first_cycle and precharge_off, wde is wle with write_access, sae is precharge_off without first_cycle or write_access, each wsel is write_access for its half, each leg is decoded from the code (leg[i] is code > i), and ready is low while any of first_cycle, precharge_off, asleep or waking is high. Each output but sae is decoded in its own driver cell, and ready in a NOR4 of its own. At the accepting edge first_cycle, the code, write_access and half_q change together, so the legs, wsel and rsel_n can glitch there, while precharge is still on and wde is low. At the other edges only one input of each changes. At a rising edge precharge_off is never high without first_cycle, which is why acceptance looks at the rising-edge flops only.
 
 ## Measured at tt and ss
 
@@ -64,7 +64,18 @@ flow/run.sh takes the RTL through the stock flow for sky130hd on a 60 by 60 um d
 
 The flow itself cannot time two waveforms at once. It sees a 50% clock with 0.25 ns of extra setup uncertainty between opposite edges only (rising to falling and falling to rising), which is exactly what either end of the range takes from a half-period path. timing.tcl then sets CLOCK_HIGH_NS, and the SDC creates the clock with that waveform and drops the extra uncertainty. No path is set false for the duty cycle.
 
-The figures below come from `make controller` on 2026-12-25 (the working tree of the commit that put the controller back on its power line), from the routed block with its extracted wiring.
+The figures below come from the flow bench of the CI run of c6e1b8d (pinned to two cores, 2026-12-26), from the routed block with its extracted wiring.
+
+| library | setup, 45% high | setup, 55% high | hold, either end |
+|---|---|---|---|
+| ss_n40C_1v60 | 0.028 ns | 0.101 ns | 0.667 ns |
+| ss_100C_1v60 | 0.124 ns | 0.357 ns | 0.709 ns |
+| ff_n40C_1v95 | 1.556 ns | 1.608 ns | 0.264 ns |
+| ff_100C_1v95 | 1.544 ns | 1.613 ns | 0.278 ns |
+
+The worst setup paths at 45% high run from half_q to rsel_n[1] and from the data flops to dq, and at 55% high from the precharge_off latch to sae, ready and pre_n. No tree is built (flow/no_tree.tcl), so the data flops, behind two gates, see their clock 1.04 ns after clk at ss_n40C_1v60 and 0.37 ns at ff_n40C_1v95. The block has 57 cells on its 3600 um² die (the CORE cells that flow/layout.tcl counts, without taps and fill), 903 um² of them.
+
+The block of the commit that put the controller back on its power line gave, on 2026-12-25:
 
 | library | setup, 45% high | setup, 55% high | hold, either end |
 |---|---|---|---|
@@ -72,8 +83,6 @@ The figures below come from `make controller` on 2026-12-25 (the working tree of
 | ss_100C_1v60 | 0.301 ns | 0.319 ns | 1.139 ns |
 | ff_n40C_1v95 | 1.598 ns | 1.569 ns | 0.389 ns |
 | ff_100C_1v95 | 1.573 ns | 1.573 ns | 0.404 ns |
-
-The worst setup paths at 45% high run from asleep and first_cycle to ready and sae, and at 55% high from precharge_off to ready and pre_n. No tree is built (flow/no_tree.tcl), so the latest gated flop sees its clock 0.55 ns after clk at ss_n40C_1v60 and 0.21 ns at ff_n40C_1v95. The block has 77 cells on its 3600 um² die (the CORE cells that flow/layout.tcl counts, without taps and fill), and hold repair added none.
 
 The block of 8b39308, with the flow's tree under the load gate and its delay-cell port buffers, gave:
 
@@ -97,7 +106,7 @@ Before the duty-cycle work, at a 50% clock, the slack was:
 
 **No room for a periphery budget.** A first SDC gave the outputs 1.0 ns of budget for the periphery and failed setup by about 1.5 ns, because clock-to-output reaches about 2.4 ns at ss_n40C_1v60. Every output is now checked against the next clock edge of either polarity, with no further budget. The periphery's own delays are timed by the transistor benches, which run the controller's netlist.
 
-**A half-period path that cannot happen.** write_access loads at an accepting edge, where precharge_off and sae are low, and sae can first rise at the next rising edge. The half-period check from write_access to sae, which failed by 0.15 ns, was set false in the SDC. Since write_access moved to clk (see the duty cycle below) that path met its check and the false path went. Now sae comes from read_phase, which samples write_access at F0, so no such path is left.
+**A half-period path that cannot happen.** write_access loads at an accepting edge, where precharge_off and sae are low, and sae can first rise at the next rising edge. The half-period check from write_access to sae, which failed by 0.15 ns, was set false in the SDC. Since write_access moved to clk (see the duty cycle below) that path met its check and the false path went, and later sae came from read_phase, which sampled write_access at F0. Since read_phase is gone (see the last section), sae takes write_access directly, so the SDC again declares the check against the falling edge false for setup, from write_access through sae's buffer, and keeps the check against the rising edge.
 
 **Clock tree on clk left out.** clk drives first_cycle and the clock gates directly. A tree on clk, padded to match the gates' delay, put 0.6 to 1.7 ns of latency ahead of every output at ss, so for a while the tree was built under the load gate only, and now no tree is built at all (see the power line below).
 
@@ -160,3 +169,50 @@ The final figures come from the CI run of 279e018 pinned to two cores (2026-12-2
 | fs | 0.72 ns (0.69) | 0.72 ns (0.67) | 0.74 ns (0.75) | 0.87 ns (0.90) | 6.28 ns (6.30) |
 
 wle rises behind the phase gate, so it comes 0.04 to 0.08 ns later than before and the word line's lead over sae shrinks by as much. The read access is set by sae, which comes from first_cycle on the free clock, and moved by at most 0.04 ns.
+
+## The kit cells on their layouts
+
+**The fault.** Every transistor bench converted the routed netlist onto the kit's sky130_fd_sc_hd SPICE netlists. Those carry no ad, as, pd or ps and no wiring inside the cell, so ngspice gave every diffusion in the controller zero junction capacitance and the cells' inner nets only their gate load. The kit's Liberty for tt_025C_1v80 gives a dfrtp_1 about 40 fJ of internal energy on CLK per cycle, and the power budget was built on 46 fJ a flop, but the controller drew 170.0 uW on those netlists at tt in the CI run of d8650b9. Extracted from the kit's own layouts, the same routed block drew 257.8 uW and the macro 447.2 uW, against the 400 uW of the power row (the power bench through `signoff sim` at tt, 2026-12-26, on the working tree of the commit that moved the view). The power row had been met on a view that lacks what the silicon has.
+
+**The view.** Each kit cell that the routed block or a bench instantiates has a [[cell]] entry in signoff/intwordlinesram.toml with `parasitics = "c"` and no schematic, so signoff extracts it from the kit's layout with Magic, capacitance only, with device areas and perimeters, as the tiles are extracted. The model bench lists the same cells and takes them from signoff's netlist instead of the kit's SPICE file. A kit cell without an entry would quietly fall back to its SPICE netlist, so scripts/kit_views.py, run by `make controller`, stops the build when the entries, the model bench's list and the instances in build/controller.spice and the benches differ.
+
+**Where the power went.** Each controller cell was given its own supply source in a copy of the power bench's run deck at tt (scratch decks, not kept), and the average current over the bench's 45 to 165 ns window was read per cell:
+
+| group | routed block of d8650b9 | now |
+|---|---|---|
+| first_cycle | 17.5 uW | 17.8 uW |
+| clock gates | 50.1 uW (five) | 25.5 uW (three) |
+| precharge_off, with select_phase and read_phase before | 25.9 uW (three gated falling-edge flops) | 13.6 uW (one latch) |
+| legs | 31.5 uW (seven thermometer flops) | 27.1 uW (three code flops, 18.2 uW, and seven leg drivers, 8.9 uW) |
+| wsel | 6.3 uW (two flops) | in its drivers |
+| row, write_access, half_q, dq | 40.1 uW | 40.7 uW |
+| output drivers and ready's NOR4 | 62.0 uW | 62.6 uW |
+| other logic and the flow's buffers | 24.5 uW | 13.5 uW |
+| controller | 257.8 uW | 200.8 uW |
+
+An idle dlclkp_1 costs about 5.2 uW on the layout view, and a flop about 2 uW for each clock pulse at 50 MHz and as much again when it turns over. The default code pair alternates rcode 7 and wcode 0, so all seven leg flops turned over at every access, and the code logic ahead of them switched with we.
+
+**What changed.** precharge_off is a dlrtn latch on the free clock, open while the clock is low. It takes first_cycle over at the falling edge after the accepting edge and lets it go at the next falling edge, as the gated falling-edge flop did, without the phase gate and its 0.3 ns at ss, and wl_en, rsel_n and sae decode it with first_cycle. The code of the access loads into three flops, and each leg is decoded from it in its own driver. The code flops are dfrbp for their inverted outputs, because leg 0 and leg 1 are ORs of the code bits, and an OR gate's falling edge took 1.04 ns (or3_1) and 1.41 ns (or3_2) at ss_n40C_1v60, where NAND gates on the inverted bits meet the half period. wsel is decoded in its drivers from write_access and half_q, which now load through the load gate and clear while asleep. The data gate sits behind the load gate, so it sees the clock only at an accepting edge. abc maps for the 2.25 ns half period. sae takes write_access directly, so its check against the falling edge after the accepting edge is declared false again (see above). Declaring it through the net sae crashed OpenROAD at floorplan (signal 11 in ExceptionThru::matches), so it goes through sae's buffer's input pin.
+
+**Attempts on the way.** Each was one run of `make controller`, timed at ss_n40C_1v60 45% high:
+
+| attempt | change | setup slack |
+|---|---|---|
+| 1 | legs decoded from write_access with separate read and write codes | -0.82 ns at global route, where the resizer could not buffer write_access's ten loads (RSZ-3006) and the flow stopped |
+| 2 | one code register, legs from an RTL thermometer | -0.31 ns, an or3_1 into leg 0 |
+| 3 | dlclkp_4 load gate, abc at 2.25 ns | -0.19 ns, the same or3_1; write_access to sae at the falling edge (-0.14 ns) stopped the resizer |
+| 4 | the false path, legs in their own drivers | -0.49 ns, or3_2 into leg 0 |
+| 5 | dfrbp code flops, NAND legs | 0.028 ns setup, 0.264 ns hold |
+
+**Results.** The CI run of c6e1b8d (pinned to two cores, 2026-12-26) took the power bench to 388.5 uW at tt, 200.8 uW of it in the controller, so the power row holds with 11.5 uW to spare and the controller's own line of 150 uW stays pending. On the kit's SPICE netlists the same block draws 143.3 uW (signoff sim at tt, 2026-12-26). Its retention share is 1.53 nA. The model bench of that run measured these delays from the clock edge on transistors, with the kit cells on their layouts:
+
+| corner | clk to wl_en | clk to wle | clk to sae | word line at 90% ahead of sae | transistor read at the corner's own supply |
+|---|---|---|---|---|---|
+| tt | 0.83 ns | 0.75 ns | 0.96 ns | 0.75 ns | 6.59 ns |
+| ss | 1.45 ns | 1.28 ns | 1.66 ns | -0.29 ns | 7.70 ns |
+| ff | 0.64 ns | 0.56 ns | 0.71 ns | 1.04 ns | 6.19 ns |
+| sf | 0.96 ns | 0.94 ns | 1.17 ns | 0.47 ns | 6.96 ns |
+| fs | 1.03 ns | 0.87 ns | 1.16 ns | 0.53 ns | 6.94 ns |
+
+Against the block runs of the CI run of d8650b9, on the kit netlists and the same drawn tiles, the clock reaches wle 0.07 to 0.24 ns and sae 0.18 to 0.60 ns later. sae now follows first_cycle, which drives ten gate inputs, through a NOR3 and the buf_8, and its fall at ss keeps 0.10 ns at 55% high. The word line's lead over the sense edge shrank with wle, and at ss it is now 0.29 ns late, so that row stays pending. Read access at 1.62 V is 7.70 ns at ss against the 12 ns limit and the 8 ns stretch.
+

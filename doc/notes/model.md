@@ -87,3 +87,7 @@ Once the bit cell was drawn, the macro's array took the extracted cell, whose ne
 The bitline block run (benches/model/bitline.sp) now holds one column slice on its two columns of cells instead of the loose precharge, mux, write driver and sense amplifier with the column's old wire estimates, and the controller block run loads the controller with the eight slices instead of eight bare sense amplifiers, so pre_n, rsel_n, wsel, wde, dq and sae carry the slices' gates. The macro's configuration gives both runs the slice's extraction, and the decoder's too. In the CI run of d8650b9 the model's split at sae follows the transistor read within 10% at every corner (0.60, -5.60, -0.61, -4.27 and -9.95% at tt, ss, ff, sf and fs), so model_split is met, at fs with 0.05% to spare. Its last recorded figure at fs was -13.1% (CI run of 3e27ae0), and no fit of split_max or the slope was changed to get there. The sense run (benches/model/sense.sp) keeps the schematic sense amplifier, so the model's read access is 2.5 to 5.1% short of the transistors', which take 0.3 ns longer from sae to dout at ss on the drawn slice than on its schematic (the read bench at ss through `signoff sim`, before and after the slice got its layout key).
 
 The drawn decoder moved the model's word line at 90% past the edge that fires sae at ss (wl90_lead_ns = -0.025 ns in the same run), and that row is on the pending list (design review case 39).
+
+## Kit cells from their layouts
+
+The model bench no longer includes the kit's sky130_fd_sc_hd SPICE file in its decks. Its cell list in signoff/intwordlinesram.toml names every kit cell of the controller and the benches, so signoff's netlist carries them as extracted from the kit's layouts, as every deck bench takes them (doc/notes/controller.md, section The kit cells on their layouts). A kit cell missing from the list now stops ngspice with an unknown subcircuit. In the CI run of c6e1b8d (2026-12-26) the controller block run at ss measured the clock to wle at 1.28 ns and to sae at 1.66 ns, against 1.04 and 1.05 ns on the kit netlists in the CI run of d8650b9, and the model's read access stayed within -4.91% of the transistor read at ss and -2.43% to -3.93% elsewhere.

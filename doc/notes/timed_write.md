@@ -88,7 +88,7 @@ All four rows were met in these runs, and in every write wde ended the drive. Th
 
 At ss without mismatch the first write's wde rises 1.02 ns after the falling clock edge, its word line crosses 50% of its peak 1.44 ns and 90% 2.19 ns after that edge, and the cell flips at 1.76 ns, between the two. wde falls 1.01 ns after the next rising edge and the word line falls through 50% of its peak 1.62 ns after it. So the cell flips about 0.3 ns after its word line is half up, well before it is fully up, and about 1.5 ns of drive is left after the flip, where the settle sweep shows that none is needed. At fs the same edges come at 0.75, 1.01, 1.79 and 1.23 ns after the falling edge, and 0.75 and 1.20 ns after the rising edge. The worry that the driven window is too short for a reduced code does not hold on this deck, because the write driver has the bitline near ground long before the word line is up. The cells, column and decoder are schematics with estimated wire loads, and only wl_core is extracted.
 
-The controller that was put back on its power line (doc/notes/controller.md) raises wde behind its phase gate, while wde still falls from first_cycle on the free clock. In the CI run of 279e018 pinned to two cores (2026-12-25), with that controller, wde rose 1.19 ns after the falling edge at ss in the first mismatch sample, against 1.02 ns above, and fell 0.60 ns before the word line at ss and 0.45 ns at fs, as in the settle sweep. With 4 samples at each corner that run gave 1.22 to 1.33 ns at ss and code 5 and 1.57 to 1.65 ns at fs and code 3, with no wrong cell, every figure measured to wde's fall.
+The controller that was put back on its power line (doc/notes/controller.md) raises wde behind its phase gate, while wde still falls from first_cycle on the free clock. In the CI run of 279e018 pinned to two cores (2026-12-25), with that controller, wde rose 1.19 ns after the falling edge at ss in the first mismatch sample, against 1.02 ns above, and fell 0.60 ns before the word line at ss and 0.45 ns at fs, as in the settle sweep. With 4 samples at each corner that run gave 1.22 to 1.33 ns at ss and code 5 and 1.57 to 1.65 ns at fs and code 3, with no wrong cell, every figure measured to wde's fall. wde now rises from the precharge_off latch on the free clock, and the controller's kit cells are simulated from their layouts (doc/notes/controller.md, section The kit cells on their layouts). The CI run of c6e1b8d pinned to two cores (2026-12-26) gave 1.13 to 1.44 ns at ss and code 4 and 1.37 to 1.61 ns at fs and code 3, with no wrong cell.
 
 CI runs 4 samples at each corner. With a sigma of about 0.055 ns in the 8-sample runs of 2026-12-24, the smallest margin sits more than 25 sigma above the 0.05 ns limit, so 4 samples lose little.
 
