@@ -3,8 +3,12 @@ layout: each cell instantiated there has a [[cell]] entry with parasitics = "c",
 without an instance, and the command benches that list kit cells list the same ones."""
 
 import argparse
+import pathlib
 import sys
 import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from measure.model import joined  # noqa: E402
 
 KIT = "sky130_fd_sc_hd__"
 
@@ -14,16 +18,10 @@ def instantiated(paths):
     cells = set()
     for path in paths:
         try:
-            lines = open(path).read().splitlines()
+            text = open(path).read()
         except OSError as error:
             raise SystemExit(f"cannot read {path}: {error}")
-        joined = []
-        for line in lines:
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            else:
-                joined.append(line)
-        for line in joined:
+        for line in joined(text):
             words = line.split()
             if words and words[0][0] in "xX" and words[-1].startswith(KIT):
                 cells.add(words[-1])
